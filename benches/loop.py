@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Whole transistor loop: preset codes and vtune, a 1 ns phase error, run until settled."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sscg import phase, power  # noqa: E402
+from sscg.spiceio import SimulationOutputError, read_values, read_wrdata  # noqa: E402
+from sscg.timing import crossings  # noqa: E402
+
+FREF = 125e6
+N_INT, FRACTION = 23, 0.94
+MODULUS = N_INT + FRACTION
+TARGET_HZ = MODULUS * FREF
+
+# Preset codes: the band and fine code that put the ring nearest 2.9925 GHz at vmid (ring_bands, tt)
+BAND = 16
+FINE = 16
+
+# Two short runs with the pump parked measure the ring at two vtune levels, so the
+# filter can be preset at the lock point. The preset leaves only the phase error.
+PROBE_VOLTS = (0.50, 0.65)
+PROBE_NS = 24.0
+
+# The modulator is held in reset (modulus 23) and the pump parked until STOP_NS, so
+# the divider edges are periodic there and the first reference edge can be placed
+# 1 ns after one of them. The reference is low across the stop, before and after.
+STOP_NS = 32.0
+PHASE_ERROR_NS = 1.0
+CYCLES = int(os.environ.get("LOOP_CYCLES", 144))
+WINDOW = 32
+STEPS_PER_CYCLE = 25
+
+# Blocks left out of the operating point: their flops have no DC state, so they start from zero.
+NO_OPERATING_POINT = ("xpfd", "xdiv", "xmod", "xcnvd")
+
+WAVES = ("ref", "div", "vco", "word", "vtune")
+RAILS = ("ivcc", "ivdd")
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def controls(vdd):
+    lines = [f"vhigh high 0 {vdd}"]
+    for index, level in enumerate(bits(BAND)):
+        lines.append(f"xrb{index} {'high' if level else '0'} b{index} 0 rppd w=0.5u l=2u")
+    for index, level in enumerate(bits(FINE)):
+        lines.append(f"xrf{index} {'high' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
+    lines += [
+        "xren high ring_en 0 rppd w=0.5u l=2u",
+        "xrbe high bias_en 0 rppd w=0.5u l=2u",
+        "xrpre 0 preset 0 rppd w=0.5u l=2u",
+    ]
+    return lines
+
+
+def operating_top():
+    """sscg_top without the blocks that have no DC state, their nets held at rest."""
+    text = (ROOT / "spice" / "sscg_top.sp").read_text()
+    kept = [line for line in text.splitlines() if not line.split() or line.split()[0] not in NO_OPERATING_POINT]
+    body = "\n".join(kept)
+    rest = "\n".join(["vop_up up 0 0", "vop_upb upb 0 {vdd}", "vop_dn dn 0 0", "vop_dnb dnb 0 {vdd}",
+                      "vop_ctrl vctrl 0 {vctrl_preset}", "vop_clk div_clk 0 0", ".ends sscg_top"])
+    return body.replace(".ends sscg_top", rest)
+
+
+def operating_deck(header, netlist, vdd, vcc, volts):
+    lines = [
+        "* loop operating point: every block with a DC state, filter held at the preset",
+        f".include {header}",
+        f".include {netlist}",
+        ".include op_top.sp",
+        f".param vctrl_preset={volts[0]}",
+        f"vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 {vdd}",
+        "vref ref 0 0",
+        "vd0 d0 0 0", "vd1 d1 0 0", "vd2 d2 0 0", "vd3 d3 0 0",
+        "xrcp 0 cp_en 0 rppd w=0.5u l=2u",
+        *controls(vdd),
+        "xtop ref div_clk mon_clk d0 d1 d2 d3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4",
+        "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 sscg_top",
+        ".control",
+        "set num_threads=1",
+        "set width=400",
+    ]
+    for index, value in enumerate(volts):
+        lines += [f"alterparam vctrl_preset = {value}", "reset", "op", f"print all > op{index}.txt"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_operating_point(path):
+    """Node voltages inside xtop from `print all`, as .ic assignments."""
+    values = {}
+    pattern = re.compile(r"^\s*(xtop\.[^\s#]+)\s*=\s*([-+0-9.eE]+)\s*$")
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if len(values) < 100:
+        raise SimulationOutputError(f"{path}: operating point has only {len(values)} nodes")
+    return values
+
+
+def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
+    """The closed loop, or with `probe` only the pre-phase with the pump parked."""
+    period = 1 / FREF
+    stop = (PROBE_NS if probe else STOP_NS) * 1e-9
+    tstop = stop if probe else stop + 12e-9 + CYCLES * period
+    tmax = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
+
+    lines = [
+        "* loop: whole transistor loop from preset codes with a 1 ns phase error",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/divchain.sp",
+        f".include {ROOT}/spice/logic_drivers.sp",
+        f".include {ROOT}/spice/sscg_top.sp",
+        "",
+        f"vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 {vdd}",
+        "",
+        "* reference through its source resistance; moved at the stop",
+        f"vrefsrc refsrc 0 pulse(0 {vdd} 0.5n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
+        "xrref refsrc ref 0 rppd w=0.5u l=1u",
+        "xcref ref 0 cparasitic c=10f",
+        "",
+        "* control levels from the logic, each through a kit resistor",
+        *controls(vdd),
+        f"vcpsrc cpsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
+        "xrcp cpsrc cp_en 0 rppd w=0.5u l=2u",
+        f"vrstsrc rstsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
+        "",
+        "* modulator in co-simulation, word through the logic's output drivers",
+        f".model loop_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+        f".model loop_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p",
+        f'.model loop_mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        "aclocks [ref rstsrc] [ref_d rst_d] loop_in",
+        "amash [ref_d rst_d] [p3 p2 p1 p0] loop_mash",
+        "aword [p3 p2 p1 p0] [q3 q2 q1 q0] loop_out",
+        "xdrv0 q0 d0 vdd 0 logic_out",
+        "xdrv1 q1 d1 vdd 0 logic_out",
+        "xdrv2 q2 d2 vdd 0 logic_out",
+        "xdrv3 q3 d3 vdd 0 logic_out",
+        "",
+        "xtop ref div_clk mon_clk d0 d1 d2 d3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4",
+        "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 sscg_top",
+        "",
+        "* loads: post-divider input on clk_out, the logic's inputs on mon_clk and the window outputs",
+        "xcop clk_outp 0 cap_cmim w=8.16u l=8.16u",
+        "xcon clk_outn 0 cap_cmim w=8.16u l=8.16u",
+        "xqlp vcc clk_outp latchp 0 npn13G2",
+        "xqln vcc clk_outn latchn 0 npn13G2",
+        "xrlp latchp 0 0 rppd w=1u l=20u",
+        "xrln latchn 0 0 rppd w=1u l=20u",
+        "xcmon mon_clk 0 cparasitic c=10f",
+        "xchi hi 0 cparasitic c=5f",
+        "xclo lo 0 cparasitic c=5f",
+        "",
+        "* The ring sits at its balanced point after the operating point, so a kick",
+        "* starts it; the source carries no current after 1.1 ns.",
+        "ikick xtop.tap1p 0 pulse(0 300u 1n 10p 10p 50p 1)",
+        "",
+        "* operating point of the blocks with a DC state, filter at the preset",
+    ]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(initial.items())]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
+    if probe:
+        lines += [
+            "save v(xtop.tap2p) v(xtop.tap2n)",
+            f"tran 1p {tstop:.6g} 0 {tmax:.4g} uic",
+            "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
+            "wrdata probe.txt vco",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    lines += [
+        "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune) i(vvcc) i(vvdd)",
+        f"stop when time > {stop:.6g}",
+        f"tran 1p {tstop:.6g} 0 {tmax:.4g} uic",
+        "",
+        "* next divider edge from the last two before the stop",
+        f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={stop - 17e-9:.6g}",
+        f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={stop - 17e-9:.6g}",
+        "let div_period = div_b - div_a",
+        f"let skip = ceil(({stop:.6g} + 0.5n - {PHASE_ERROR_NS}n - div_b) / div_period)",
+        f"let ref_first = div_b + skip * div_period + {PHASE_ERROR_NS}n",
+        "let cp_on = ref_first + 1n",
+        "let rst_off = ref_first + 1n",
+        "echo pre_div_period_s = $&div_period",
+        "echo first_reference_s = $&ref_first",
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_first 30p 30p {period / 2 - 30e-12:.6g} {period:.6g} ]",
+        f"alter @vcpsrc[pulse] = [ 0 {vdd} $&cp_on 30p 30p 1 2 ]",
+        f"alter @vrstsrc[pulse] = [ 0 {vdd} $&rst_off 30p 30p 1 2 ]",
+        "delete all",
+        "resume",
+        "",
+        f"let word = (v(d0) + 2 * v(d1) + 4 * v(d2) + 8 * v(d3)) / {vdd}",
+        "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
+        "wrdata waves.txt v(ref) v(div_clk) vco word v(xtop.vtune)",
+        "wrdata rails.txt i(vvcc) i(vvdd)",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(run, deck, name):
+    (run / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(run / f"{name}.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
+                                stdout=output, stderr=subprocess.STDOUT)
+    log = (run / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationOutputError(f"ngspice run {name} failed; see {run / (name + '.log')}")
+    return log
+
+
+def probe_frequency(path):
+    data = read_wrdata(path, ["vco"])
+    time = data["time"]
+    edges = crossings(time, data["vco"], 0.0)
+    edges = edges[edges > time[-1] - 10e-9]
+    if edges.size < 10:
+        raise SimulationOutputError(f"{path}: the ring gave {edges.size} edges in the last 10 ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    vvp = ROOT / "build" / "rtl" / "mash_cosim.vvp"
+    if not vvp.is_file():
+        print(f"loop: {vvp} is missing; run make build first", file=sys.stderr)
+        return 1
+    shutil.copy(vvp, run / "mash_cosim.vvp")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
+    (run / "op_top.sp").write_text(operating_top())
+
+    try:
+        # ring frequency at two filter levels, pump parked
+        ngspice(run, operating_deck(header, netlist, vdd, vcc, PROBE_VOLTS), "op_probe")
+        frequencies = []
+        for index, volts in enumerate(PROBE_VOLTS):
+            initial = read_operating_point(run / f"op{index}.txt")
+            ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", initial, True), f"probe{index}")
+            (run / "probe.txt").rename(run / f"probe{index}.txt")
+            frequencies.append(probe_frequency(run / f"probe{index}.txt"))
+        gain = (frequencies[1] - frequencies[0]) / (PROBE_VOLTS[1] - PROBE_VOLTS[0])
+        if gain <= 0:
+            raise SimulationOutputError(f"ring gain {gain / 1e6:.0f} MHz/V is not positive")
+        preset = PROBE_VOLTS[0] + (TARGET_HZ - frequencies[0]) / gain
+        if not 0.3 < preset < 0.9:
+            raise SimulationOutputError(f"lock point {preset:.3f} V lies outside the pump's range")
+
+        # closed loop from the lock point
+        ngspice(run, operating_deck(header, netlist, vdd, vcc, (preset,)), "op_preset")
+        initial = read_operating_point(run / "op0.txt")
+        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", initial, False), "loop")
+        printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
+        waves = read_wrdata(run / "waves.txt", WAVES)
+        closed = waves["time"] >= printed["first_reference_s"] - 2e-9
+        waves = {name: values[closed] for name, values in waves.items()}
+        rails = read_wrdata(run / "rails.txt", RAILS)
+        figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW)
+    except SimulationOutputError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    start = figures["times"][-WINDOW - 1]
+    stop = figures["times"][-1]
+    power_mw = power.mean_power_mw(rails["time"], [rails["ivcc"], rails["ivdd"]], [vcc, vdd], start, stop)
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+
+    print(f"locked = {int(figures['locked'])}")
+    print(f"power_mw = {power_mw:.2f}")
+    print(f"settle_us = {figures['settling_time'] * 1e6:.3f}")
+    print(f"static_phase_ps = {figures['static_phase_error'] * 1e12:.1f}")
+    print(f"initial_phase_ps = {figures['initial_phase_error'] * 1e12:.1f}")
+    print(f"count_errors = {figures['count_errors']}")
+    print(f"reference_cycles = {figures['cycles']}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"vtune_preset_v = {preset:.4f}")
+    print(f"vtune_v = {figures['vtune_final']:.4f}")
+    print(f"timepoints = {int(read_wrdata(run / 'rails.txt', RAILS)['time'].size)}")
+    if cpu:
+        print(f"cpu_s = {float(cpu[-1]):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+* divchain: four div23 cells, modulus 16 + P (16 to 31)
+*
+* The chain's output is the modulus output of the second cell, inverted:
+* outp rises where mo2 falls, half an input period after mo1 rises. Every
+* cell samples its P within about 7 input periods before and one after the
+* mo1 rise, so a P retimed on outp's rising edge arrives in the quiet part
+* of the cycle (see doc/notes/divider.md).
+
+.subckt divchain ckp ckn p0p p0n p1p p1n p2p p2n p3p p3n outp outn ibias vcc vss
+
+* bias: diode-connected unit tail device, 50 uA
+xmbias ibias ibias vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcbias ibias vss cparasitic c=20f
+
+* input followers, the ring tap's only load (one Nx=1 base per side, as the ring's dummy)
+* 400 uA each, to slew the 60 fF of cell-1 clock bases within a 5.5 GHz half period
+* The followers carry a thousandth of the kit's thermal resistance (selft=0.001).
+* With the full value the operating point search of chain, converter and register
+* together runs away to NaN, and with selft=0 the transient's operating point is
+* singular. Each follower dissipates about 0.35 mW and would warm by about 4 K.
+xqinp vcc ckp ck1p vss npn13G2 Nx=1 selft=0.001
+xqinn vcc ckn ck1n vss npn13G2 Nx=1 selft=0.001
+xminp ck1p ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xminn ck1n ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcck1p ck1p vss cparasitic c=15f
+xcck1n ck1n vss cparasitic c=15f
+
+* cells, currents tapered with the clock rate (400, 200, 100, 100 uA a latch)
+x1 ck1p ck1n outn outp p0p p0n ck2p ck2n mo1p mo1n ibias vcc vss div23 tail=8 load=3.5u follow=3
+x2 ck2p ck2n mo3p mo3n p1p p1n ck3p ck3n outn outp ibias vcc vss div23 tail=4 load=7u follow=2
+x3 ck3p ck3n mo4p mo4n p2p p2n ck4p ck4n mo3p mo3n ibias vcc vss div23 tail=2 load=14u follow=1
+x4 ck4p ck4n vcc milow p3p p3n o4p o4n mo4p mo4n ibias vcc vss div23 tail=2 load=14u follow=1
+
+* the last cell's mi held at logic one: mip at vcc, min a load drop below
+xrlow vcc milow vss rppd w=1u l=14u
+xmlow milow ibias vss vss sg13_hv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* output is mo2 inverted (outp = mo2n), also the first cell's mi
+xcoutp outp vss cparasitic c=10f
+xcoutn outn vss cparasitic c=10f
+.ends divchain

@@ -1,0 +1,62 @@
+* Window comparators on vtune for drift tracking
+
+* Comparator with an nmos input pair, output high when inp > inn
+.subckt vwin_compn inp inn o bn vdd vss
+xn1 d1 inp t vss sg13_lv_nmos w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u l=0.5u
+xn2 o1 inn t vss sg13_lv_nmos w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u l=0.5u
+xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
+xp2 o1 d1 vdd vdd sg13_lv_pmos w=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
+* 10 uA tail, a fifth of the reference device
+xn3 t bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
+* gain stage, twice the load diode against a 10 uA sink
+xp3 o2 o1 vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xn4 o2 bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
+xp4 o o2 vdd vdd sg13_lv_pmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xn5 o o2 vss vss sg13_lv_nmos w=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u l=0.13u
+xco1 o1 vss cparasitic c=2f
+xco2 o2 vss cparasitic c=2f
+.ends vwin_compn
+
+* Comparator with a pmos input pair, output high when inp > inn
+.subckt vwin_compp inp inn o bn bp vdd vss
+xp1 d1 inp t vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xp2 o1 inn t vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xn1 d1 d1 vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=1u
+xn2 o1 d1 vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=1u
+* 10 uA tail
+xp3 t bp vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+* gain stage, twice the load diode against a 10 uA source
+xn3 o2 o1 vss vss sg13_lv_nmos w=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u l=1u
+xp4 o2 bp vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+xp5 o o2 vdd vdd sg13_lv_pmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
+xn4 o o2 vss vss sg13_lv_nmos w=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u l=0.13u
+xco1 o1 vss cparasitic c=2f
+xco2 o2 vss cparasitic c=2f
+.ends vwin_compp
+
+.subckt vwin vtune hi lo vmid ibias vdd vss
+
+* ladder, 80 uA, taps at 0.375, 0.479 and 0.583 of vdd
+* 3.75 kOhm at vmid presets the filter in about 4 us; lengths include the 35 Ohm of the heads
+xr1 vss vl vss rppd w=2u l=43.13u b=0
+xr2 vl vmid vss rppd w=2u l=11.79u b=0
+xr3 vmid vh vss rppd w=2u l=11.79u b=0
+xr4 vh vdd vss rppd w=2u l=47.95u b=0
+
+* bias: 50 uA reference, 10 uA mirrors
+* 2 um length keeps the pin above 0.4 V at the fast corner
+xn0 ibias ibias vss vss sg13_lv_nmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=2u
+xn1 bp ibias vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
+xp1 bp bp vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
+
+* hi above 0.70 V, nmos pair for the upper threshold
+xhi vtune vh hi ibias vdd vss vwin_compn
+* lo below 0.45 V, pmos pair for the lower threshold
+xlo vl vtune lo ibias bp vdd vss vwin_compp
+
+* wire loads
+xcvl vl vss cparasitic c=5f
+xcvh vh vss cparasitic c=5f
+xcvt vtune vss cparasitic c=5f
+xcib ibias vss cparasitic c=10f
+.ends vwin

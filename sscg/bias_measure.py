@@ -1,0 +1,57 @@
+"""Figures of the bias block: supply rejection, output compliance and start-up settling."""
+
+import math
+
+import numpy as np
+
+
+def _finite_array(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name}: expected a non-empty 1-D sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: non-finite values")
+    return array
+
+
+def _current(name, value):
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name}: expected a positive current, got {value!r}")
+    return value
+
+
+def psr_pct_per_v(ripple_current, dc_current, ripple_volts=1.0):
+    """|dI/I| / dVcc in %/V from the output current's ripple amplitude and its DC value."""
+    ripple = float(ripple_current)
+    if not math.isfinite(ripple):
+        raise ValueError(f"ripple current is not finite: {ripple!r}")
+    volts = float(ripple_volts)
+    if not math.isfinite(volts) or volts <= 0:
+        raise ValueError(f"ripple amplitude must be positive, got {volts!r}")
+    return 100.0 * abs(ripple) / _current("dc current", dc_current) / volts
+
+
+def compliance_pct(currents, reference_current):
+    """Largest departure of a swept output current from its reference, in %."""
+    swept = _finite_array("currents", currents)
+    reference = _current("reference current", reference_current)
+    return 100.0 * float(np.max(np.abs(swept - reference))) / reference
+
+
+def settle_time(time, current, final, tolerance=0.02):
+    """First time after which the current stays within tolerance of final; inf if it never does."""
+    time = _finite_array("time", time)
+    current = _finite_array("current", current)
+    if time.size != current.size:
+        raise ValueError("time and current differ in length")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    final = _current("final current", final)
+    outside = np.nonzero(np.abs(current - final) > tolerance * final)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        return math.inf
+    return float(time[last + 1])

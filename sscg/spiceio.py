@@ -1,0 +1,62 @@
+"""Reading ngspice output: wrdata tables and printed name = value lines."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationOutputError(RuntimeError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file, as {name: array}, with "time" first.
+
+    wrdata writes a (scale, value) pair of columns for every vector, so a
+    file of k vectors has 2k numeric columns. `names` are the vectors in the
+    order they were written.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationOutputError(f"{path}: simulation output is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationOutputError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+    if not rows:
+        raise SimulationOutputError(f"{path}: no data")
+    width = 2 * len(names)
+    if any(len(row) != width for row in rows):
+        raise SimulationOutputError(f"{path}: expected {width} columns for {len(names)} vectors")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise SimulationOutputError(f"{path}: non-finite values")
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
+
+
+_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+
+
+def read_values(log_text, names):
+    """The numbers that a log prints as `name = value`; each name must appear."""
+    found = {}
+    for line in log_text.splitlines():
+        match = _ASSIGNMENT.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationOutputError(f"unparsed value in {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationOutputError(f"log lacks {', '.join(missing)}")
+    return found

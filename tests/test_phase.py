@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from sscg import phase
+from sscg.spiceio import SimulationOutputError
+
+VDD = 1.2
+T_REF = 8e-9
+N = 23.94
+TAU = 0.4e-6
+STATIC = 20e-12
+INITIAL = 1e-9
+DIVIDER_DELAY = 15e-12
+
+
+def moduli(cycles, seed=3):
+    """Moduli of mean N swinging 20..27 like the modulator's: a first-order carry plus a differenced random term."""
+    generator = np.random.default_rng(seed)
+    accumulator, carries = 0.0, []
+    for _ in range(cycles + 1):
+        accumulator += N - 23
+        carries.append(int(accumulator >= 1.0))
+        accumulator -= carries[-1]
+    shaped = generator.integers(-2, 2, cycles + 2)
+    return np.array([23 + carries[k] + shaped[k + 1] - shaped[k] for k in range(cycles + 1)])
+
+
+def clock(rising, period, low=0.0, high=VDD):
+    """Piecewise-linear square wave with 20 ps edges centred on the given rising times."""
+    edge = 10e-12
+    points = []
+    for start in rising:
+        fall = start + period / 2
+        points += [(start - edge, low), (start + edge, high), (fall - edge, high), (fall + edge, low)]
+    time, value = zip(*points)
+    return np.array(time), np.array(value)
+
+
+def synthetic(cycles=900, delay=lambda t: INITIAL * np.exp(-t / TAU) + STATIC, wrong_at=None):
+    """wrdata columns of a loop whose oscillator phase lags by delay(t) and whose divider counts the moduli."""
+    counts = moduli(cycles)
+    vco_period = T_REF / N
+    total = int(np.sum(counts)) + 50
+    ideal = np.arange(total) * vco_period + 2e-9
+    vco_edges = ideal + delay(ideal)
+    starts = np.concatenate(([0], np.cumsum(counts)))[: cycles + 1]
+    div_edges = vco_edges[starts] + DIVIDER_DELAY
+    ref_edges = 2e-9 + np.arange(cycles) * T_REF
+
+    words = counts - 16
+    if wrong_at is not None:
+        words[wrong_at] += 1
+
+    grid = []
+    signals = {}
+    for name, (time, value) in {
+        "ref": clock(ref_edges, T_REF),
+        "div": clock(div_edges, T_REF),
+        "vco": clock(vco_edges, vco_period, low=-0.4, high=0.4),
+    }.items():
+        signals[name] = (time, value)
+        grid.append(time)
+    # the word changes half a cycle after each divider edge
+    change = div_edges + T_REF / 2
+    word_time = np.concatenate(([0.0], np.column_stack((change[:-1] - 1e-12, change[:-1] + 1e-12)).ravel()))
+    word_value = np.concatenate(([words[0]], np.column_stack((words[:-1], words[1:])).ravel())).astype(float)
+    signals["word"] = (word_time, word_value)
+    grid.append(word_time)
+
+    time = np.unique(np.concatenate(grid))
+    time = time[(time >= 0) & (time <= ref_edges[-1] + T_REF / 4)]
+    data = {"time": time}
+    for name, (points, value) in signals.items():
+        data[name] = np.interp(time, points, value)
+    data["vtune"] = np.full(time.size, 0.556)
+    return data, counts
+
+
+def test_settling_of_decaying_error():
+    data, counts = synthetic()
+    result = phase.analyse(data, N, VDD)
+    expected = TAU * math.log(INITIAL / 50e-12)
+    # the raw error carries the moduli's own phase, whose window mean is not zero
+    pattern = phase.modulator_phase(counts[: result["cycles"] - 1], N, T_REF / N)
+    static = STATIC + DIVIDER_DELAY + np.mean(pattern[-64:])
+    assert result["settled"] and result["locked"]
+    assert result["settling_time"] == pytest.approx(expected, abs=2 * T_REF)
+    assert result["static_phase_error"] == pytest.approx(static, abs=2e-12)
+    assert result["initial_phase_error"] == pytest.approx(INITIAL + STATIC, abs=0.5e-9)
+    assert result["count_errors"] == 0
+
+
+def test_modulator_pattern_is_removed_before_settling():
+    result = phase.analyse(synthetic()[0], N, VDD)
+    tail = result["errors"][-200:]
+    assert np.ptp(tail) > 0.3e-9
+    assert np.ptp(result["corrected"][-200:]) < 5e-12
+
+
+def test_slow_decay_does_not_settle():
+    data, _ = synthetic(cycles=300, delay=lambda t: INITIAL * np.exp(-t / 4e-6))
+    result = phase.analyse(data, N, VDD)
+    assert not result["settled"]
+    assert not result["locked"]
+
+
+def test_swapped_edges_flip_the_sign():
+    reference = np.arange(10) * T_REF
+    divider = reference + np.linspace(300e-12, 100e-12, 10)
+    _, lagging, _ = phase.phase_errors(reference, divider)
+    _, swapped, _ = phase.phase_errors(divider, reference)
+    assert np.all(lagging > 0)
+    np.testing.assert_allclose(swapped, -lagging)
+
+
+def test_wrong_count_fails_lock():
+    result = phase.analyse(synthetic(wrong_at=880)[0], N, VDD)
+    assert result["settled"]
+    assert result["count_errors"] == 1
+    assert not result["locked"]
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert phase.main([str(tmp_path / "absent.txt"), "--modulus", "23.94"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "loop.txt"
+    path.write_text("0 1 0 1 0 0 0 0 0 0\n1e-9 1 1e-9 nonsense 1e-9 0 1e-9 0 1e-9 0.5\n")
+    assert phase.main([str(path), "--modulus", "23.94"]) == 1
+    assert "unparsed" in capsys.readouterr().err
+
+
+def test_too_few_edges_fails():
+    with pytest.raises(SimulationOutputError, match="edges"):
+        phase.phase_errors([1e-9], [1.1e-9, 9e-9])

@@ -1,0 +1,170 @@
+import numpy as np
+import pytest
+
+from sscg import psr, timing
+
+F0 = 3e9
+PERIOD = 1 / F0
+SENSITIVITY = 100e-12  # s/V
+AMPLITUDE = 10e-3
+
+
+def test_period_sensitivity_sign_and_scale():
+    # a positive output deviation on a rising edge makes it cross early: the period shrinks
+    assert psr.period_sensitivity(0.01, 1e10) == pytest.approx(-8e-12)
+    assert psr.period_sensitivity(0.01, -1e10) == pytest.approx(8e-12)
+    assert psr.period_sensitivity(0.01, 1e10, stages=2) == pytest.approx(-4e-12)
+
+
+def test_step_response_of_a_shifted_ramp():
+    time = np.linspace(0, 100e-12, 1001)
+    nominal = 1e10 * (time - 50e-12)
+    stepped = nominal + 0.002
+    gain, slope = psr.step_response((time, nominal), (time, stepped), 50e-12, 0.01)
+    assert gain == pytest.approx(0.2)
+    assert slope == pytest.approx(1e10)
+    falling = psr.step_response((time, -nominal), (time[::3], -nominal[::3] - 0.002), 50e-12, 0.01)
+    assert falling == pytest.approx((-0.2, -1e10))
+
+
+def test_deviation_of_a_known_ripple():
+    # slow ripple: excess phase -K A cos(wt) / (w T0), so pk-pk = K A f0 / (pi fm)
+    fm = 10e6
+    result = psr.predict(SENSITIVITY, AMPLITUDE, fm, PERIOD, count=int(2 * F0 / fm) + 1)
+    expected = SENSITIVITY * AMPLITUDE * F0 / (np.pi * fm)
+    assert result["deviation_pp"] == pytest.approx(expected, rel=0.02)
+
+    ideal = PERIOD * np.arange(result["edges"].size)
+    lagging = -np.cos(2 * np.pi * fm * ideal)
+    assert np.corrcoef(result["excess_phase"], lagging)[0, 1] > 0.99
+    flipped = psr.predict(-SENSITIVITY, AMPLITUDE, fm, PERIOD, count=result["edges"].size)
+    assert np.corrcoef(flipped["excess_phase"], lagging)[0, 1] < -0.99
+
+
+def test_cycle_to_cycle_follows_the_closed_form():
+    # sqrt(2) K A D sin(pi fm / f0), with D the average of the ripple over the 2N transitions
+    for fm in (10e6, 500e6, F0 / 2):
+        x = np.pi * fm / F0
+        averaging = np.sin(x) / (2 * psr.STAGES * np.sin(x / (2 * psr.STAGES)))
+        expected = np.sqrt(2) * SENSITIVITY * AMPLITUDE * averaging * np.sin(x)
+        result = psr.predict(SENSITIVITY, AMPLITUDE, fm, PERIOD, count=4000)
+        assert result["cycle_to_cycle"] == pytest.approx(expected, rel=0.03)
+
+
+def test_cycle_to_cycle_of_a_slow_ripple_in_a_short_record():
+    # two ripple periods only: the jitter is tiny beside the deviations themselves
+    fm = 10e6
+    x = np.pi * fm / F0
+    expected = np.sqrt(2) * SENSITIVITY * AMPLITUDE * np.sin(x)
+    result = psr.predict(SENSITIVITY, AMPLITUDE, fm, PERIOD, count=int(2 * F0 / fm) + 1)
+    assert result["cycle_to_cycle"] == pytest.approx(expected, rel=0.03)
+
+
+def test_null_at_f0():
+    result = psr.predict(SENSITIVITY, AMPLITUDE, F0, PERIOD, count=200)
+    assert result["cycle_to_cycle"] < 1e-6 * SENSITIVITY * AMPLITUDE
+    nearby = psr.predict(SENSITIVITY, AMPLITUDE, 0.9 * F0, PERIOD, count=200)
+    assert nearby["cycle_to_cycle"] > 0.01 * SENSITIVITY * AMPLITUDE
+
+
+def test_measure_agrees_with_prediction_on_its_own_edges():
+    result = psr.predict(SENSITIVITY, AMPLITUDE, 50e6, PERIOD, count=200)
+    measured = psr.measure(result["edges"])
+    assert measured["deviation_pp"] == pytest.approx(result["deviation_pp"])
+    assert measured["cycle_to_cycle"] == pytest.approx(result["cycle_to_cycle"], rel=1e-3)
+    assert psr.shape_agreement(measured["excess_phase"], result["excess_phase"]) > 0.999
+    assert psr.shape_agreement(-measured["excess_phase"], result["excess_phase"]) < -0.999
+
+
+def test_shares_and_dominant_in_both_orders():
+    gains = {"tail": 0.01, "load": -0.03, "varactor": 0.06}
+    assert psr.shares(gains) == pytest.approx({"tail": 10.0, "load": 30.0, "varactor": 60.0})
+    assert psr.dominant(gains) == "varactor"
+    assert psr.dominant({"varactor": 0.01, "load": -0.03, "tail": 0.002}) == "load"
+    assert psr.dominant({"tail": -0.05, "varactor": 0.04}) == "tail"
+    with pytest.raises(ValueError):
+        psr.dominant({})
+
+
+def test_bad_inputs():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="step"):
+        psr.step_response((time, time), (time, time), 0.5e-9, 0.0)
+    with pytest.raises(ValueError, match="outside"):
+        psr.step_response((time, time), (time, time), 2e-9, 0.01)
+    with pytest.raises(ValueError):
+        psr.predict(SENSITIVITY, AMPLITUDE, 10e6, PERIOD, count=2)
+    with pytest.raises(timing.SimulationOutputError):
+        psr.measure(np.array([0.0, 1.0]))
+
+
+def test_settled_response_of_a_known_drift_and_delay():
+    # a 10 mV step at 1 ns that lengthens every period by 0.05 ps and, once settled,
+    # leaves the edges 0.3 ps early: +5 ps/V and -30 ps/V
+    nominal = PERIOD / 2 * np.arange(80)
+    settled = (nominal - 1e-9) / PERIOD * 0.05e-12 - 0.3e-12
+    transient = -0.2e-12 * np.exp(-(nominal - 1e-9) / 0.5e-9)
+    stepped = nominal + np.where(nominal > 1e-9, settled + transient, 0.0)
+    sensitivity, delay = psr.settled_response(nominal, stepped, 0.01, 6e-9, 1e-9, PERIOD)
+    assert sensitivity == pytest.approx(5e-12, rel=0.01)
+    assert delay == pytest.approx(-30e-12, rel=0.01)
+    flipped = psr.settled_response(nominal, 2 * nominal - stepped, 0.01, 6e-9, 1e-9, PERIOD)
+    assert flipped == pytest.approx((-5e-12, 30e-12), rel=0.01)
+    gain = psr.gain_from_sensitivity(5e-12, 1e10)
+    assert psr.period_sensitivity(gain, 1e10) == pytest.approx(5e-12)
+    with pytest.raises(ValueError, match="edges"):
+        psr.settled_response(nominal, stepped, 0.01, 1.0, 1e-9, PERIOD)
+
+
+def test_delay_term_adds_in_quadrature_and_keeps_the_null():
+    # slow ripple: excess phase -K A cos(wt) / (w T0) + d A sin(wt), over 20 ripple periods
+    # so that the least-squares clock takes little of the sine
+    fm = 10e6
+    count = int(20 * F0 / fm) + 1
+    integral = SENSITIVITY * AMPLITUDE * F0 / (2 * np.pi * fm)
+    delay = integral / AMPLITUDE
+    result = psr.predict(SENSITIVITY, AMPLITUDE, fm, PERIOD, count, delay=delay)
+    assert result["deviation_pp"] == pytest.approx(2 * np.hypot(integral, delay * AMPLITUDE), rel=0.05)
+    ideal = PERIOD * np.arange(count)
+    assert np.corrcoef(psr.predict(0.0, AMPLITUDE, fm, PERIOD, count, delay=delay)["excess_phase"],
+                       np.sin(2 * np.pi * fm * ideal))[0, 1] > 0.99
+    null = psr.predict(SENSITIVITY, AMPLITUDE, F0, PERIOD, 200, delay=delay)
+    assert null["cycle_to_cycle"] < 1e-6 * SENSITIVITY * AMPLITUDE
+
+
+RING = """
+.subckt demo_stage inp inn outp outn vb vcc vss
+xq1 outn inp e vss npn13G2 Nx=1
+xq2 outp inn e vss npn13G2 Nx=1
+xr1 vcc outp vss rppd w=1u l=1.8u
+xr2 vcc outn vss rppd w=1u l=1.8u
+xvar vb outp vb vb sg13_hv_pmos w=8u l=1u ng=4 as=2p ad=2p ps=9u pd=9u
+.ends demo_stage
+.subckt ring p n vb vcc vss
+x1 n p p n vb vcc vss demo_stage
+xrb vcc vb vss rppd w=4u l=30u
+xcb vb vcc cap_cmim w=36u l=36u
+xmt t t vcc vcc sg13_hv_pmos w=8u l=1u as=2p ad=2p ps=9u pd=9u
+xqf vcc p f vss npn13G2 Nx=1
+.ends ring
+"""
+
+
+def test_supply_split_by_source():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    from ring_psr import split_supply
+
+    text, counts = split_supply(RING)
+    assert counts == {"tail": 1, "load": 2, "varactor": 2, "follower": 1}
+    lines = text.splitlines()
+    assert "xr1 psr_load outp vss rppd w=1u l=1.8u" in lines
+    assert "xrb psr_varactor vb vss rppd w=4u l=30u" in lines
+    assert "xcb vb psr_varactor cap_cmim w=36u l=36u" in lines
+    assert "xqf psr_follower p f vss npn13G2 Nx=1" in lines
+    assert "xmt t t vcc vcc sg13_hv_pmos w=8u l=1u as=2p ad=2p ps=9u pd=9u" in lines
+    assert "x1 n p p n vb vcc vss psr_load psr_varactor psr_follower demo_stage" in lines
+    with pytest.raises(Exception, match="loads and varactor"):
+        split_supply(RING.replace("xvar", "*xvar"))

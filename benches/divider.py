@@ -38,7 +38,7 @@ LATENCY = 2
 CASES = [("3g0", 3.0), ("3g2", 3.2), ("top", TOP_GHZ)]
 
 WAVES = ["vin", "cml", "div_clk", "ck1", "ck2", "ck3", "ck4", "mo1", "mo2", "mo3", "mo4",
-         "pb0", "pb1", "pb2", "pb3", "ivcc", "ivdd"]
+         "pb0", "pb1", "pb2", "pb3", "power"]
 
 
 BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
@@ -64,7 +64,8 @@ def bias_lines(cells):
 def netlist(fin, stop, d_sources, waves):
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
-    points = 40
+    # Steps over 4 ps let Newton fail on the input follower at a clock edge.
+    step = min(1 / fin / 40, 4e-12)
     lines = [
         "divider bench",
         f".include {header}",
@@ -109,7 +110,7 @@ def netlist(fin, stop, d_sources, waves):
         ".nodeset v(ckp)={vcc-0.05} v(ckn)={vcc-0.45} v(xdiv.ck1p)={vcc-0.9} v(xdiv.ck1n)={vcc-1.3}",
         ".nodeset v(ib_div)=0.83 v(ib_mod)=0.83 v(ib_cnv)=0.64",
         "",
-        f".tran {1 / fin / points:.4g} {stop:.6g}",
+        f".tran {step:.4g} {stop:.6g}",
         ".control",
         "run",
         "let vin = v(ckp) - v(ckn)",
@@ -124,8 +125,7 @@ def netlist(fin, stop, d_sources, waves):
     lines.append("let mo4 = v(xdiv.mo4p) - v(xdiv.mo4n)")
     for k in range(4):
         lines.append(f"let pb{k} = v(p{k}p) - v(p{k}n)")
-    lines.append("let ivcc = -i(vcc)")
-    lines.append("let ivdd = -i(vdd)")
+    lines.append("let power = -i(vcc) * v(vcc) - i(vdd) * v(vdd)")
     lines.append(f"wrdata waves.dat {' '.join(waves)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -218,8 +218,7 @@ def run_case(workdir, tag, fin_ghz, vdd):
     fall_time = max(b - a for a, b in zip(fall_90, fall_10) if b > a)
 
     span = (time >= output[0]) & (time <= output[min(checked, output.size - 1)])
-    power = np.mean(data["ivcc"][span]) * float(os.environ.get("SIGNOFF_VCC", 2.5)) \
-        + np.mean(data["ivdd"][span]) * vdd
+    power = np.trapezoid(data["power"][span], time[span]) / np.ptp(time[span])
     return {
         "errors": errors,
         "checked": checked,
@@ -249,7 +248,7 @@ def main():
     for tag, fin_ghz in CASES:
         results[tag] = run_case(workdir, tag, fin_ghz, vdd)
         result = results[tag]
-        print(f"* {tag}: counts {list(result['counts'])} commanded {list(result['expected'])}")
+        print(f"* {tag}: counts {[int(c) for c in result['counts']]} commanded {[int(c) for c in result['expected']]}")
 
     for tag, result in results.items():
         print(f"count_errors_{tag} = {result['errors']}")

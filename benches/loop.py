@@ -26,22 +26,24 @@ TARGET_HZ = MODULUS * FREF
 BAND = 16
 FINE = 16
 
-# Two short runs with the pump parked measure the ring at two vtune levels, so the
-# filter can be preset at the lock point. The preset leaves only the phase error.
+# Every run starts at power-on: both supplies ramp from zero in 2 ns, so the operating
+# point is trivial and the bias starts as it does on silicon. The ring is kicked once
+# the bias has settled.
+KICK_NS = 160.0
+
+# Two runs with the pump parked measure the ring at two vtune levels, so the filter
+# can be preset at the lock point. The preset leaves only the phase error.
 PROBE_VOLTS = (0.50, 0.65)
-PROBE_NS = 24.0
+PROBE_NS = KICK_NS + 20.0
 
 # The modulator is held in reset (modulus 23) and the pump parked until STOP_NS, so
 # the divider edges are periodic there and the first reference edge can be placed
 # 1 ns after one of them. The reference is low across the stop, before and after.
-STOP_NS = 32.0
+STOP_NS = KICK_NS + 30.0
 PHASE_ERROR_NS = 1.0
 CYCLES = int(os.environ.get("LOOP_CYCLES", 144))
 WINDOW = 32
 STEPS_PER_CYCLE = 25
-
-# Blocks left out of the operating point: their flops have no DC state, so they start from zero.
-NO_OPERATING_POINT = ("xpfd", "xdiv", "xmod", "xcnvd")
 
 WAVES = ("ref", "div", "vco", "word", "vtune")
 RAILS = ("ivcc", "ivdd")
@@ -51,69 +53,21 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def controls(vdd):
-    lines = [f"vhigh high 0 {vdd}"]
+def controls():
+    lines = []
     for index, level in enumerate(bits(BAND)):
-        lines.append(f"xrb{index} {'high' if level else '0'} b{index} 0 rppd w=0.5u l=2u")
+        lines.append(f"xrb{index} {'vdd' if level else '0'} b{index} 0 rppd w=0.5u l=2u")
     for index, level in enumerate(bits(FINE)):
-        lines.append(f"xrf{index} {'high' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
+        lines.append(f"xrf{index} {'vdd' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
     lines += [
-        "xren high ring_en 0 rppd w=0.5u l=2u",
-        "xrbe high bias_en 0 rppd w=0.5u l=2u",
+        "xren vdd ring_en 0 rppd w=0.5u l=2u",
+        "xrbe vdd bias_en 0 rppd w=0.5u l=2u",
         "xrpre 0 preset 0 rppd w=0.5u l=2u",
     ]
     return lines
 
 
-def operating_top():
-    """sscg_top without the blocks that have no DC state, their nets held at rest."""
-    text = (ROOT / "spice" / "sscg_top.sp").read_text()
-    kept = [line for line in text.splitlines() if not line.split() or line.split()[0] not in NO_OPERATING_POINT]
-    body = "\n".join(kept)
-    rest = "\n".join(["vop_up up 0 0", "vop_upb upb 0 {vdd}", "vop_dn dn 0 0", "vop_dnb dnb 0 {vdd}",
-                      "vop_ctrl vctrl 0 {vctrl_preset}", "vop_clk div_clk 0 0", ".ends sscg_top"])
-    return body.replace(".ends sscg_top", rest)
-
-
-def operating_deck(header, netlist, vdd, vcc, volts):
-    lines = [
-        "* loop operating point: every block with a DC state, filter held at the preset",
-        f".include {header}",
-        f".include {netlist}",
-        ".include op_top.sp",
-        f".param vctrl_preset={volts[0]}",
-        f"vvcc vcc 0 {vcc}",
-        f"vvdd vdd 0 {vdd}",
-        "vref ref 0 0",
-        "vd0 d0 0 0", "vd1 d1 0 0", "vd2 d2 0 0", "vd3 d3 0 0",
-        "xrcp 0 cp_en 0 rppd w=0.5u l=2u",
-        *controls(vdd),
-        "xtop ref div_clk mon_clk d0 d1 d2 d3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4",
-        "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 sscg_top",
-        ".control",
-        "set num_threads=1",
-        "set width=400",
-    ]
-    for index, value in enumerate(volts):
-        lines += [f"alterparam vctrl_preset = {value}", "reset", "op", f"print all > op{index}.txt"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_operating_point(path):
-    """Node voltages inside xtop from `print all`, as .ic assignments."""
-    values = {}
-    pattern = re.compile(r"^\s*(xtop\.[^\s#]+)\s*=\s*([-+0-9.eE]+)\s*$")
-    for line in Path(path).read_text().splitlines():
-        match = pattern.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    if len(values) < 100:
-        raise SimulationOutputError(f"{path}: operating point has only {len(values)} nodes")
-    return values
-
-
-def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
+def loop_deck(header, netlist, vdd, vcc, vvp, preset, probe):
     """The closed loop, or with `probe` only the pre-phase with the pump parked."""
     period = 1 / FREF
     stop = (PROBE_NS if probe else STOP_NS) * 1e-9
@@ -128,8 +82,8 @@ def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
         f".include {ROOT}/spice/logic_drivers.sp",
         f".include {ROOT}/spice/sscg_top.sp",
         "",
-        f"vvcc vcc 0 {vcc}",
-        f"vvdd vdd 0 {vdd}",
+        f"vvcc vcc 0 pwl(0 0 2n {vcc})",
+        f"vvdd vdd 0 pwl(0 0 2n {vdd})",
         "",
         "* reference through its source resistance; moved at the stop",
         f"vrefsrc refsrc 0 pulse(0 {vdd} 0.5n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
@@ -137,7 +91,7 @@ def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
         "xcref ref 0 cparasitic c=10f",
         "",
         "* control levels from the logic, each through a kit resistor",
-        *controls(vdd),
+        *controls(),
         f"vcpsrc cpsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
         "xrcp cpsrc cp_en 0 rppd w=0.5u l=2u",
         f"vrstsrc rstsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
@@ -168,14 +122,13 @@ def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
         "xchi hi 0 cparasitic c=5f",
         "xclo lo 0 cparasitic c=5f",
         "",
-        "* The ring sits at its balanced point after the operating point, so a kick",
-        "* starts it; the source carries no current after 1.1 ns.",
-        "ikick xtop.tap1p 0 pulse(0 300u 1n 10p 10p 50p 1)",
+        "* The balanced ring needs a kick once the bias has settled; the source carries",
+        "* no current after it.",
+        f"ikick xtop.tap1p 0 pulse(0 300u {KICK_NS}n 10p 10p 50p 1)",
         "",
-        "* operating point of the blocks with a DC state, filter at the preset",
-    ]
-    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(initial.items())]
-    lines += [
+        "* filter preset, held through the power-on while the pump is parked",
+        f".ic v(xtop.vctrl)={preset:.5f} v(xtop.xlpf.z)={preset:.5f} v(xtop.vtune)={preset:.5f}",
+
         "",
         ".control",
         "set num_threads=1",
@@ -184,7 +137,7 @@ def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
     if probe:
         lines += [
             "save v(xtop.tap2p) v(xtop.tap2n)",
-            f"tran 1p {tstop:.6g} 0 {tmax:.4g} uic",
+            f"tran 1p {tstop:.6g} 0 {tmax:.4g}",
             "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
             "wrdata probe.txt vco",
             ".endc",
@@ -195,7 +148,7 @@ def loop_deck(header, netlist, vdd, vcc, vvp, initial, probe):
     lines += [
         "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune) i(vvcc) i(vvdd)",
         f"stop when time > {stop:.6g}",
-        f"tran 1p {tstop:.6g} 0 {tmax:.4g} uic",
+        f"tran 1p {tstop:.6g} 0 {tmax:.4g}",
         "",
         "* next divider edge from the last two before the stop",
         f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={stop - 17e-9:.6g}",
@@ -257,15 +210,12 @@ def main():
         return 1
     shutil.copy(vvp, run / "mash_cosim.vvp")
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
-    (run / "op_top.sp").write_text(operating_top())
 
     try:
         # ring frequency at two filter levels, pump parked
-        ngspice(run, operating_deck(header, netlist, vdd, vcc, PROBE_VOLTS), "op_probe")
         frequencies = []
         for index, volts in enumerate(PROBE_VOLTS):
-            initial = read_operating_point(run / f"op{index}.txt")
-            ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", initial, True), f"probe{index}")
+            ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", volts, True), f"probe{index}")
             (run / "probe.txt").rename(run / f"probe{index}.txt")
             frequencies.append(probe_frequency(run / f"probe{index}.txt"))
         gain = (frequencies[1] - frequencies[0]) / (PROBE_VOLTS[1] - PROBE_VOLTS[0])
@@ -276,9 +226,7 @@ def main():
             raise SimulationOutputError(f"lock point {preset:.3f} V lies outside the pump's range")
 
         # closed loop from the lock point
-        ngspice(run, operating_deck(header, netlist, vdd, vcc, (preset,)), "op_preset")
-        initial = read_operating_point(run / "op0.txt")
-        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", initial, False), "loop")
+        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", preset, False), "loop")
         printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
         waves = read_wrdata(run / "waves.txt", WAVES)
         closed = waves["time"] >= printed["first_reference_s"] - 2e-9

@@ -34,12 +34,12 @@ def main():
     for axis, folder in zip(axes[0], arguments.folders):
         table = band_table(folder) / 1e9
         for code in CODES:
-            axis.plot(VTUNE, table[code], color="tab:blue", linewidth=0.8)
+            axis.plot(VTUNE, table[code], color="tab:blue", linewidth=0.8, marker=".", markersize=3)
         axis.axhspan(2.8, 3.2, color="tab:green", alpha=0.15, linewidth=0)
         axis.set_title(folder.name)
         axis.set_xlabel("vtune (V)")
         axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("frequency (GHz), fine bank at mid code")
+    axes[0][0].set_ylabel("GHz, fine bank at mid code")
     figure.suptitle(arguments.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.output, dpi=90)

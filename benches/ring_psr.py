@@ -191,6 +191,7 @@ class Bench:
         self.netlist = netlist
         self.split_netlist = split_netlist
         self.runs = 0
+        self.vtune = None
 
     def circuit(self, code, supplies, split):
         """Ring, bias and lpf with vtune held at the preset level, taps loaded by followers."""
@@ -262,7 +263,7 @@ class Bench:
         if not vtune:
             raise SimulationOutputError(f"{log.name}: no vtune printed")
         data = read_wrdata(output, ["p1", "n1"])
-        data["vtune"] = float(vtune.group(1))
+        data["vtune"] = self.vtune = float(vtune.group(1))
         return data
 
 
@@ -345,15 +346,23 @@ def both_edges(data, source):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def ripple_run(bench, code, name, amplitude, frequency, duration, period, sensitivity, steps, delay):
+def ripple_run(bench, code, name, amplitude, frequency, duration, period, sensitivity, steps, delay, reference=None):
     supplies = [f"vvcc vcc 0 dc {{vcc}} sin({{vcc}} {amplitude:g} {frequency:.8g})"]
     data = bench.run(name, code, supplies, SETTLE + duration, period / steps, start=SETTLE)
     edges = timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name)
-    measured = psr.measure(edges)
+    measured = psr.measure(edges, reference)
+    raw = psr.measure(edges)
     mean_period = float(np.mean(timing.periods(edges)))
     predicted = psr.predict(sensitivity, amplitude, frequency, mean_period, edges.size, start=edges[0], delay=delay)
-    agreement = psr.shape_agreement(measured["excess_phase"], predicted["excess_phase"])
-    return measured, predicted, agreement, mean_period
+    count = min(measured["excess_phase"].size, predicted["excess_phase"].size)
+    agreement = psr.shape_agreement(measured["excess_phase"][:count], predicted["excess_phase"][:count])
+    return measured, predicted, agreement, mean_period, raw
+
+
+def reference_run(bench, code, duration, period):
+    """The edges without ripple, over the span and time limit of the run at fm."""
+    data = bench.run("reference", code, steady(["vcc"]), SETTLE + duration, period / 50, start=SETTLE)
+    return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source="reference")
 
 
 def main():
@@ -402,13 +411,19 @@ def main():
     print(f"# dominant source of supply gain: {psr.dominant(parts)}")
 
     # ripple at the row's frequency
-    measured, predicted, agreement, mean_period = ripple_run(
-        bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, sensitivity, 50, delays["all"])
+    # the run without ripple takes out the slow start-up drift of the bias
+    reference = reference_run(bench, code, 2 / frequency, period)
+    measured, predicted, agreement, mean_period, raw = ripple_run(
+        bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, sensitivity, 50, delays["all"],
+        reference)
     f0 = 1 / mean_period
+    print(f"vtune_v = {bench.vtune:.4f}")
     print(f"f0_ghz = {f0 / 1e9:.4f}")
     print(f"ripple_mv = {amplitude * 1e3:.3f}")
     print(f"ripple_mhz = {frequency / 1e6:.3f}")
     print(f"deviation_pp_ps = {measured['deviation_pp'] * 1e12:.4f}")
+    print(f"deviation_pp_ps_raw = {raw['deviation_pp'] * 1e12:.4f}")
+    print(f"reference_pp_ps = {psr.measure(reference)['deviation_pp'] * 1e12:.4f}")
     print(f"predicted_pp_ps = {predicted['deviation_pp'] * 1e12:.4f}")
     edge_prediction = psr.predict(edge_sensitivity, amplitude, frequency, mean_period, predicted["edges"].size,
                                   start=predicted["edges"][0])
@@ -422,12 +437,13 @@ def main():
     print(f"varactor_share_pct = {shares['varactor']:.1f}")
 
     # ripple at f0, where cycle-to-cycle jitter has its null, at f0/2, where it peaks, and at 50 MHz
-    for suffix, ripple, duration, steps in (("f0", f0, F0_PERIODS / f0, 100),
-                                            ("half_f0", f0 / 2, F0_PERIODS / f0, 100),
-                                            (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY,
-                                             2 / EXTRA_FREQUENCY, 50)):
-        measured, predicted, agreement, _ = ripple_run(
-            bench, code, f"ripple_{suffix}", amplitude, ripple, duration, period, sensitivity, steps, delays["all"])
+    for suffix, ripple, duration, steps, paired in (
+            ("f0", f0, F0_PERIODS / f0, 100, None),
+            ("half_f0", f0 / 2, F0_PERIODS / f0, 100, None),
+            (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY, 2 / EXTRA_FREQUENCY, 50, reference)):
+        measured, predicted, agreement, _, _ = ripple_run(
+            bench, code, f"ripple_{suffix}", amplitude, ripple, duration, period, sensitivity, steps, delays["all"],
+            paired)
         print(f"ripple_mhz_{suffix} = {ripple / 1e6:.3f}")
         print(f"deviation_pp_ps_{suffix} = {measured['deviation_pp'] * 1e12:.4f}")
         print(f"predicted_pp_ps_{suffix} = {predicted['deviation_pp'] * 1e12:.4f}")

@@ -1,13 +1,4 @@
 * div23: Vaucher 2/3 cell in CML, npn13G2 with rppd loads on vcc
-*
-* ck is taken one Vbe below the CML levels (from an emitter follower), so
-* the clock pairs sit under the data pairs. o leaves through the cell's own
-* followers at the same shifted levels for the next cell. mi, mo and p are
-* CML at vcc levels. vb is the gate line of the sg13_hv_nmos tails, 50 uA
-* per unit device.
-*
-* Parameters: tail = latch tail in 50 uA units, load = load length for a
-* 0.35 V swing, follow = output follower current in 50 uA units.
 
 * plain D latch, transparent while ckt is high
 .subckt div23_latch dp dn qp qn ckt ckh vb vcc vss tail=2 load=7u
@@ -44,6 +35,10 @@ xcqn qn vss cparasitic c=6f
 xctail tail vss cparasitic c=4f
 .ends div23_norlatch
 
+* ck and o sit one Vbe below the CML levels, so the clock pairs fit under the
+* data pairs. tail and follow count 50 uA units of the vb line, and load is
+* the rppd length for a 0.37 V swing at that tail. mip and pp are not used:
+* the gates compare the other leg against vref.
 .subckt div23 ckp ckn mip min pp pn op on mop mon vb vcc vss tail=2 load=7u follow=1
 
 * prescaler loop: q1 = not (q2 or q4) on ck low, q2 = q1 on ck high

@@ -1,10 +1,4 @@
 * divchain: four div23 cells, modulus 16 + P (16 to 31)
-*
-* The chain's output is the modulus output of the second cell, inverted:
-* outp rises where mo2 falls, half an input period after mo1 rises. Every
-* cell samples its P within about 7 input periods before and one after the
-* mo1 rise, so a P retimed on outp's rising edge arrives in the quiet part
-* of the cycle (see doc/notes/divider.md).
 
 .subckt divchain ckp ckn p0p p0n p1p p1n p2p p2n p3p p3n outp outn ibias vcc vss
 
@@ -13,7 +7,7 @@ xmbias ibias ibias vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u p
 xcbias ibias vss cparasitic c=20f
 
 * input followers, the ring tap's only load (one Nx=1 base per side, as the ring's dummy)
-* 400 uA each, to slew the 60 fF of cell-1 clock bases within a 5.5 GHz half period
+* 400 uA each, to slew the 60 fF of cell-1 clock bases within a 5.5 GHz half period.
 * The followers carry a thousandth of the kit's thermal resistance (selft=0.001).
 * With the full value the operating point search of chain, converter and register
 * together runs away to NaN, and with selft=0 the transient's operating point is
@@ -35,7 +29,9 @@ x4 ck4p ck4n vcc milow p3p p3n o4p o4n mo4p mo4n ibias vcc vss div23 tail=2 load
 xrlow vcc milow vss rppd w=1u l=14u
 xmlow milow ibias vss vss sg13_hv_nmos w=10u l=0.5u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* output is mo2 inverted (outp = mo2n), also the first cell's mi
+* The output is mo2 inverted, so outp rises half an input period after mo1.
+* The cells sample P from about 7 input periods before that edge to one after
+* it, and a P retimed on outp's rising edge arrives after the last window.
 xcoutp outp vss cparasitic c=10f
 xcoutn outn vss cparasitic c=10f
 .ends divchain

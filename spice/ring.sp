@@ -116,7 +116,7 @@ xoff ibias enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * Varactor bias: vb = vcc - ib*rb from a ground-referenced pair. The output
 * is the side driven by vtune, so ib falls as vtune rises and Kvco is
-* positive. 100 uA tail, mirror ratio 8, rb 1.76 kohm.
+* positive. 100 uA tail, mirror ratio 8, rb 1.95 kohm.
 xmpt vt pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrsa vt sa vss rppd w=1u l=1.9u
 xrsb vt sb vss rppd w=1u l=1.9u
@@ -126,8 +126,8 @@ xmnd nd nd vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmns ns nd vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xmnc vb nbc ns vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * rb against the well capacitance: vb follows vcc within 1 % at 10 MHz,
-* and rb(cb + well) puts the filter pole near 45 MHz
-xrb vcc vb vss rppd w=4u l=27u
+* and rb(cb + well) puts the filter pole near 40 MHz
+xrb vcc vb vss rppd w=4u l=30u
 xcb vb vcc cap_cmim w=36u l=36u
 * n-well of the eight varactors to substrate, about 250 um2 and 70 um of edge
 xwell vb vss cparasitic c=80f

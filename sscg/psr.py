@@ -100,13 +100,27 @@ def predict(sensitivity, amplitude, frequency, period, count, start=0.0, stages=
     }
 
 
-def measure(edges):
-    """The same figures from a transient's edge times."""
-    phase_error = timing.excess_phase(edges)
+def measure(edges, reference=None):
+    """The same figures from a transient's edge times.
+
+    With `reference`, the edges of the same circuit without the ripple, the
+    two are paired in order and only their difference is measured, so a slow
+    start-up drift common to both drops out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if reference is None:
+        phase_error = timing.excess_phase(edges)
+        period_series = timing.periods(edges)
+    else:
+        reference = np.asarray(reference, dtype=float)
+        count = min(edges.size, reference.size)
+        shift = edges[:count] - reference[:count]
+        phase_error = timing.excess_phase(shift + np.mean(timing.periods(edges)) * np.arange(count))
+        period_series = np.mean(timing.periods(edges)) + np.diff(shift)
     return {
         "excess_phase": phase_error,
         "deviation_pp": timing.peak_to_peak(phase_error),
-        "cycle_to_cycle": timing.cycle_to_cycle(timing.periods(edges)),
+        "cycle_to_cycle": timing.cycle_to_cycle(period_series),
     }
 
 

@@ -76,6 +76,18 @@ def test_measure_agrees_with_prediction_on_its_own_edges():
     assert psr.shape_agreement(-measured["excess_phase"], result["excess_phase"]) < -0.999
 
 
+def test_reference_removes_a_common_drift():
+    # a start-up drift common to both runs, and a known 1 ps amplitude ripple response on one
+    index = np.arange(600)
+    reference = PERIOD * index + 3e-12 * np.exp(-index / 60.0)
+    response = 1e-12 * np.sin(2 * np.pi * index / 300)
+    measured = psr.measure(reference + response, reference)
+    assert measured["deviation_pp"] == pytest.approx(2e-12, rel=0.05)
+    assert psr.measure(reference + response)["deviation_pp"] > 2.5e-12
+    assert np.corrcoef(measured["excess_phase"], response)[0, 1] > 0.9
+    assert np.corrcoef(psr.measure(reference - response, reference)["excess_phase"], response)[0, 1] < -0.9
+
+
 def test_shares_and_dominant_in_both_orders():
     gains = {"tail": 0.01, "load": -0.03, "varactor": 0.06}
     assert psr.shares(gains) == pytest.approx({"tail": 10.0, "load": 30.0, "varactor": 60.0})

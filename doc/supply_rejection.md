@@ -13,7 +13,7 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 The run has three parts:
 
 1. **Supply gain.** A 10 mV vcc step with a 10 ps edge is applied so that it ends one transition (T0/2N) before a rising crossing of p1−n1, and it is then held for 10 ns. The same step is repeated on each group of vcc connections alone (see below). A run without the step, with the same time limit and span, is the reference.
-2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are compared with an ideal clock at their mean frequency (least-squares line through the edge times), and the peak-to-peak of the difference is `deviation_pp_ps`. The same is done with the ripple at f0 and at f0/2 over 30 periods, and at 50 MHz over two ripple periods.
+2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the bias block's output filter (about 200 ns) is still settling from the ring's start, which moves the edges by about 1 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. The same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter).
 3. **Prediction.** The tool builds dT_k for each run's ripple from the measured dT/dV, on the run's own edge times, and prints the predicted deviation and cycle-to-cycle jitter beside the measured ones. `phase_correlation` is the correlation of the measured and predicted excess phase, which is near +1 only when the sign is right.
 
 Edges are found by a cubic through the four samples around each crossing, because 50 time steps a cycle leave a linear interpolation error of about 0.05 ps on the period. The ripple runs at fm use 50 steps a cycle, and those at f0 and f0/2 use 100. The trapezoidal rule's small frequency error (0.2 % at 50 steps a cycle) is a constant offset, which the ideal clock at the mean frequency removes.

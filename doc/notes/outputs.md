@@ -36,13 +36,13 @@ Schematic, from `signoff sim` of each bench at each corner.
 | `prescaler.count_errors` (3.0, 3.2 and 5.5 GHz) | 0 | 0 | 0 |
 | `prescaler.power_mw` at 3.0 GHz | 6.93 | 5.93 | 8.21 |
 
-Outside sign-off, the prescaler bench was also run by hand at higher top frequencies. It still counts 32 at 12 GHz at the slow corner, at 10 GHz at the fast corner, and at 10 GHz with ss models at -40 °C and vcc = 2.375 V. At that slow and cold crossing the output buffer swings 373 mV. With ff models at 125 °C and vcc = 2.375 V the `bias` operating point does not converge in the buffer bench, so the buffer was run there with a kit-resistor current instead: 395 mV.
+Outside sign-off, the prescaler bench was also run by hand at higher top frequencies. It still counts 32 at 12 GHz at the slow corner, at 10 GHz at the fast corner, and at 10 GHz with ss models at -40 °C and vcc = 2.375 V. At that slow and cold crossing the output buffer swings 373 mV. With ff models at 125 °C and vcc = 2.375 V the `bias` operating point does not converge in the buffer bench, so both blocks were run there with a kit-resistor current instead. The buffer swings 395 mV, and the prescaler counts 32 in every period at 3.0, 3.2 and 5.5 GHz.
 
 ## Design failures
 
 **First cut over the power budget.** With stage 1 at 0.4 mA a latch and 0.3 mA followers on the tap, the prescaler drew 8.1 mW at tt against its 7 mW budget. The slow corner still counted at 9 GHz, so both were cut (0.3 mA and 0.2 mA), which gives 6.9 mW with the count still right at 12 GHz at the slow corner.
 
-**Prescaler bench over its CPU time.** With the `bias` block in the deck the three runs took 4 minutes of CPU at tt, because the bias block adds about 40 % to each time step. The runs now start from a preset count instead of settling for one output period, and step at 40 points an input cycle, which is enough to count.
+**Prescaler bench over its CPU time.** With the `bias` block in the deck the three runs took 4 minutes of CPU at tt, because the bias block takes about 40 % of each time step. The runs now start from a preset count instead of settling for one output period, and step at 40 points an input cycle, which is enough to count.
 
 **A count lost to the first toggle.** The first preset started every stage one edge from the output's carry. At 10 GHz (ss, -40 °C) the first output edge then came more than an input period late and the first period counted 31, probably because a latch leaving the DC state starts from its full regenerated swing. The preset now lets stages 1 to 3 toggle before the first output edge, which leaves the first edge 0.02 to 0.12 input periods late, and the count is centred between input edges as described above.
 

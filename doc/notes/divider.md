@@ -1,0 +1,51 @@
+# Divider chain, modulus register and converter
+
+The chain is four Vaucher 2/3 cells in CML (`div23`), wired in `divchain` so that the modulus is 16 + P. Each cell holds four latches. Two form the prescaler loop (q1 = not (q2 or q4) while ck is low, q2 = q1 while ck is high) and two the end-of-cycle logic (mo = mi and q2 while ck is low, q4 = mo and P while ck is high). The AND gates sit inside the latches as single-level ECL gates against a mid-swing reference, because a third stacked level does not fit under 2.375 V. Clocks are taken one Vbe down, from emitter followers, so the clock pairs sit under the data pairs.
+
+| Cell | Latch tail | Load | Follower |
+|---|---|---|---|
+| 1 (P0, input clock) | 400 uA | 0.92 kohm | 150 uA |
+| 2 (P1) | 200 uA | 1.83 kohm | 100 uA |
+| 3 (P2) | 100 uA | 3.67 kohm | 50 uA |
+| 4 (P3) | 100 uA | 3.67 kohm | 50 uA |
+
+The chain's input is one npn13G2 follower per side (400 uA), the same tap load as the ring's dummy. The 50 uA on `ibias` goes into a diode-connected sg13_hv_nmos unit, and every tail is a multiple of that unit on the same gate line.
+
+## Output and the P-sampling window
+
+Each cell samples its P while its mo is high and its clock is high (latch 4 transparent). In one output cycle these windows fall within about 6.5 input periods before the rising edge of mo1 and one input period after it: cell 4 first, cell 1 last. The chain's output is mo2 inverted, so `outp` rises half an input period after mo1 rises, at the end of cell 2's window and half a period before the end of cell 1's. `modreg` retimes the word on that edge (through `c2cmos`), so the new P reaches the cells one converter delay, one flop delay and one level-shifter edge later. That is after cell 1's window closes and long before cell 4's next one opens. A word captured on a rising edge of div_clk sets the length of the output cycle that starts on the following rising edge, so the bench's latency is two cycles from the word's load to its count.
+
+## modreg and c2cmos
+
+`modreg` buffers div_clk once and clocks four static master-slave flops. Static flops were chosen over TSPC so that nothing floats while div_clk stops. Each flop drives a thick-oxide nmos pair with rppd loads on vcc, 50 uA into 7.3 kohm, which gives the cells' 0.37 V swing.
+
+`c2cmos` takes the CML pair down through followers and a 0.6 V drop across rppd at 100 uA into an nmos pair with a pmos mirror on vdd, followed by two inverters. `out` follows `inp`.
+
+## Results
+
+Measured by the `divider` bench (schematic, with estimated wire loads and the bias block). The chain is clocked through 500 ohm by a differential sine between vcc - 0.45 V and vcc - 0.05 V. The word is driven through 1 kohm from the middle of each reference cycle, retimed by `modreg` on div_clk from `c2cmos`, and runs 24, 24, 23, 24, 20, 27, 28, 16, 31. Every output cycle's count of input periods is compared with its commanded modulus. The P margin is the smallest time between a P crossing at a cell and that cell's sampling window. Power covers the chain, `modreg` and one `c2cmos` at 3.0 GHz.
+
+| Figure | tt |
+|---|---|
+| count errors at 3.0, 3.2 and 5.5 GHz (9 cycles each) | 0, 0, 0 |
+| P margin at 3.0, 3.2 and 5.5 GHz | 722, 729, 784 ps |
+| power | 15.1 mW |
+| c2cmos delay (CML crossing to vdd/2) | 349 ps |
+| c2cmos 10-90 % rise and fall into the pfd input and 20 fF | 74, 77 ps |
+| ngspice CPU time | 682 s |
+
+At tt and 3.0 GHz, div_clk rises 579 ps after mo1 and the four P bits cross 455 to 545 ps after that. Cell 1 samples from 144 to 308 ps after the mo1 rise and cell 4 from 1.97 to 0.64 ns before the next one.
+
+## Design failures
+
+### Operating point of chain, converter and register together
+
+The transient's operating point of the whole bench failed with every node at NaN, always naming the chain's input follower. The followers (collector on vcc, 0.35 mW) heat by about 4 K, and with the kit's thermal resistance Newton's early steps ran their temperature away. With selft=0 the transient's operating point was singular instead, since the thermal node is then left with nothing but the kit's 1 Gohm. The followers now carry a thousandth of the kit's thermal resistance (selft=0.001), and the bench gives the operating point search a starting point with `.nodeset` on the clock and bias nodes. A plain `.op` of the same deck converged throughout, so the failure only showed in the transient.
+
+### Time steps over a clock edge
+
+With steps of a fortieth of the 3 GHz period (8.3 ps) the transient stopped at a clock edge with the input follower at the edge of quasi-saturation (its base is only 50 mV below its collector). Steps of at most 4 ps and `trtol=1` run through, at about twice the CPU time.
+
+### Speed-up capacitor in the converter's level shift
+
+The first converter bridged a 14 kohm shift resistor with a MIM. Its divider against the gate load passes about two thirds of an edge at once and the rest with a 0.4 ns time constant, longer than div_clk's 0.36 ns low pulse at 5.5 GHz. A 6 kohm shift at 100 uA without the MIM settles with about 70 ps into the gate load.

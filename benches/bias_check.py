@@ -22,6 +22,11 @@ STARTUP_OFF_VOLTS = 0.2
 ORDERS = [("vdd_first", 2e-6, 0.0), ("vcc_first", 0.0, 2e-6), ("together", 0.0, 0.0)]
 RAMP = 1e-6
 STOP = 8e-6
+# power-on of the whole chip: 2 ns ramps, the same orders 50 ns apart
+FAST_ORDERS = [("vdd_first", 50e-9, 0.0), ("vcc_first", 0.0, 50e-9), ("together", 0.0, 0.0)]
+FAST_RAMP = 2e-9
+FAST_STOP = 2e-6
+FAST_LIMIT = 150e-9
 
 
 def environment():
@@ -107,35 +112,50 @@ def static_deck(env, vcc):
     ])
 
 
-def startup_deck(env):
+def startup_deck(env, orders, ramp, stop, step, ceiling):
     lines = ["* bias_check start-up from each supply order",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}"]
-    for index, (name, vcc_start, vdd_start) in enumerate(ORDERS):
+    for index, (name, vcc_start, vdd_start) in enumerate(orders):
         suffix = f"_{index}"
         lines += [
             f"* {name}",
-            f"vcc{suffix} vcc{suffix} 0 pwl(0 0 {vcc_start} 0 {vcc_start + RAMP} {{vcc}})",
-            f"vdd{suffix} vdd{suffix} 0 pwl(0 0 {vdd_start} 0 {vdd_start + RAMP} {{vdd}})",
-            f"ven{suffix} en{suffix} 0 pwl(0 0 {vdd_start} 0 {vdd_start + RAMP} {{vdd}})",
+            f"vcc{suffix} vcc{suffix} 0 pwl({ramp_points(vcc_start, ramp, '{vcc}')})",
+            f"vdd{suffix} vdd{suffix} 0 pwl({ramp_points(vdd_start, ramp, '{vdd}')})",
+            f"ven{suffix} en{suffix} 0 pwl({ramp_points(vdd_start, ramp, '{vdd}')})",
             instance(suffix, f"en{suffix}", f"vcc{suffix}", f"vdd{suffix}"),
             *loads(suffix),
         ]
     probes = []
-    for index in range(len(ORDERS)):
+    for index in range(len(orders)):
         probes += [f"i(vring_{index})", f"v(xbias_{index}.su)"]
     lines += [
         ".control",
         "set num_threads=1",
-        # A 2 ns ceiling on the step: with 10 ns trap stopped on the npn's thermal node
-        # while vcc ramped.
-        f"tran 1n {STOP} 0 2n",
+        f"tran {step} {stop} 0 {ceiling}",
         f"wrdata startup.dat {' '.join(probes)}",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines), probes
+
+
+def ramp_points(start, ramp, level):
+    if start > 0:
+        return f"0 0 {start} 0 {start + ramp} {level}"
+    return f"0 0 {ramp} {level}"
+
+
+def startup_times(data, orders, ramp, i_dc):
+    """Worst settling of i_ring after the last supply is up, and the highest start-up node at the end."""
+    times = []
+    gate_volts = []
+    for index, (_, vcc_start, vdd_start) in enumerate(orders):
+        settled = settle_time(data["time"], data[f"i(vring_{index})"], i_dc, SETTLE_TOLERANCE)
+        times.append(settled - max(vcc_start, vdd_start) - ramp)
+        gate_volts.append(data[f"v(xbias_{index}.su)"][-1])
+    return max(times), max(gate_volts)
 
 
 def run(folder, name, text):
@@ -165,17 +185,19 @@ def main():
     values = read_values(run(folder, "static", static_deck(env, vcc)), names)
     i_dc = values["i_dc"]
 
-    text, probes = startup_deck(env)
+    # A 2 ns ceiling on the step: with 10 ns trap stopped on the npn's thermal node
+    # while vcc ramped.
+    text, probes = startup_deck(env, ORDERS, RAMP, STOP, "1n", "2n")
     run(folder, "startup", text)
-    data = read_wrdata(folder / "startup.dat", probes)
-    times = []
-    gate_volts = []
-    for index, (_, vcc_start, vdd_start) in enumerate(ORDERS):
-        settled = settle_time(data["time"], data[f"i(vring_{index})"], i_dc, SETTLE_TOLERANCE)
-        times.append(settled - max(vcc_start, vdd_start))
-        gate_volts.append(data[f"v(xbias_{index}.su)"][-1])
-    worst = max(times)
-    startup_ok = int(max(gate_volts) < STARTUP_OFF_VOLTS and worst <= STARTUP_LIMIT)
+    slow, slow_gate = startup_times(read_wrdata(folder / "startup.dat", probes), ORDERS, RAMP, i_dc)
+    slow += RAMP
+
+    text, probes = startup_deck(env, FAST_ORDERS, FAST_RAMP, FAST_STOP, "0.2n", "1n")
+    run(folder, "startup_fast", text)
+    fast, fast_gate = startup_times(read_wrdata(folder / "startup.dat", probes), FAST_ORDERS, FAST_RAMP, i_dc)
+
+    gate = max(slow_gate, fast_gate)
+    startup_ok = int(gate < STARTUP_OFF_VOLTS and slow <= STARTUP_LIMIT and fast <= FAST_LIMIT)
 
     figures = {
         "i_out_ua": i_dc * 1e6,
@@ -184,8 +206,9 @@ def main():
         "compliance_pct": compliance_pct([values["swept_min"], values["swept_max"]], i_dc),
         "i_off_ua": max(abs(values[f"off_{pin}"]) for pin in PINS) * 1e6,
         "startup_ok": startup_ok,
-        "startup_us": worst * 1e6 if math.isfinite(worst) else 999.0,
-        "startup_gate_v": max(gate_volts),
+        "startup_us": slow * 1e6 if math.isfinite(slow) else 999.0,
+        "startup_fast_ns": fast * 1e9 if math.isfinite(fast) else 99999.0,
+        "startup_gate_v": gate,
         "power_mw": values["power_w"] * 1e3,
     }
     for name, value in figures.items():

@@ -73,8 +73,9 @@ def netlist(fin, stop, d_sources, waves):
         f".include {ROOT / 'spice' / 'divchain.sp'}",
         f".param fin={fin:.6g}",
         # trtol=1: the default lets a step run over a CML edge, and Newton
-        # then fails at the next point
-        ".option method=trap trtol=1",
+        # then fails at the next point. rshunt (10 Gohm a node) helps the
+        # operating point at slow, though not yet enough for the whole deck.
+        ".option method=trap trtol=1 rshunt=1e10",
         "",
         "* supplies; the bias currents and loads have their own",
         "vcc vcc 0 {vcc}",

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 
 from sscg import phase, power  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_values, read_wrdata  # noqa: E402
-from sscg.timing import crossings  # noqa: E402
 
 FREF = 125e6
 N_INT, FRACTION = 23, 0.94
@@ -26,24 +25,25 @@ TARGET_HZ = MODULUS * FREF
 BAND = 16
 FINE = 16
 
-# Every run starts at power-on: both supplies ramp from zero in 2 ns, so the operating
-# point is trivial and the bias starts as it does on silicon. The ring is kicked once
-# the bias has settled.
-KICK_NS = 160.0
+# Filter preset: the lock point of band 16, fine 16 at tt, from the ring's frequency at vmid
+# (3.019 GHz, ring_psr) and its gain (+457 MHz/V, ring_bands)
+PRESET_V = 0.517
 
-# Two runs with the pump parked measure the ring at two vtune levels, so the filter
-# can be preset at the lock point. The preset leaves only the phase error.
-PROBE_VOLTS = (0.50, 0.65)
-PROBE_NS = KICK_NS + 20.0
-
-# The modulator is held in reset (modulus 23) and the pump parked until STOP_NS, so
-# the divider edges are periodic there and the first reference edge can be placed
-# 1 ns after one of them. The reference is low across the stop, before and after.
-STOP_NS = KICK_NS + 30.0
+# The loop run starts at power-on: both supplies ramp from zero in 2 ns, so the operating
+# point is trivial and the bias starts as it does on silicon (about 130 ns). The balanced
+# ring needs a kick once the bias is up. The modulator is held in reset (modulus 23) and
+# the pump parked until STOP_NS, so the divider edges are periodic there and the first
+# reference edge can be placed 1 ns after one of them.
+KICK_NS = 150.0
+STOP_NS = 190.0
 PHASE_ERROR_NS = 1.0
-CYCLES = int(os.environ.get("LOOP_CYCLES", 144))
+CYCLES = int(os.environ.get("LOOP_CYCLES", 136))
 WINDOW = 32
-STEPS_PER_CYCLE = 25
+
+# modreg captures the word on a rising edge of div_clk, and the chain applies it to the
+# cycle that starts on the next rising edge
+WORD_LATENCY = 1
+STEPS_PER_CYCLE = 20
 
 WAVES = ("ref", "div", "vco", "word", "vtune")
 RAILS = ("ivcc", "ivdd")
@@ -67,12 +67,25 @@ def controls():
     return lines
 
 
-def loop_deck(header, netlist, vdd, vcc, vvp, preset, probe):
-    """The closed loop, or with `probe` only the pre-phase with the pump parked."""
+def output_load():
+    """Post-divider input on clk_out: 100 fF a side and the data pair of a CML latch."""
+    return [
+        "xcop clk_outp 0 cap_cmim w=8.12u l=8.12u",
+        "xcon clk_outn 0 cap_cmim w=8.12u l=8.12u",
+        "xqlp latn clk_outp latt 0 npn13G2 Nx=1",
+        "xqln latp clk_outn latt 0 npn13G2 Nx=1",
+        "xrlp vcc latp 0 rppd w=0.5u l=1.69u",
+        "xrln vcc latn 0 rppd w=0.5u l=1.69u",
+        "xrlt latt 0 0 rppd w=0.5u l=8u",
+    ]
+
+
+def loop_deck(header, netlist, vdd, vcc, vvp, preset):
+    """The whole loop from power-on, closed at the stop."""
     period = 1 / FREF
-    stop = (PROBE_NS if probe else STOP_NS) * 1e-9
-    tstop = stop if probe else stop + 12e-9 + CYCLES * period
     tmax = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
+    stop = STOP_NS * 1e-9
+    tstop = stop + 12e-9 + CYCLES * period
 
     lines = [
         "* loop: whole transistor loop from preset codes with a 1 ns phase error",
@@ -112,40 +125,20 @@ def loop_deck(header, netlist, vdd, vcc, vvp, preset, probe):
         "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 sscg_top",
         "",
         "* loads: post-divider input on clk_out, the logic's inputs on mon_clk and the window outputs",
-        "xcop clk_outp 0 cap_cmim w=8.16u l=8.16u",
-        "xcon clk_outn 0 cap_cmim w=8.16u l=8.16u",
-        "xqlp vcc clk_outp latchp 0 npn13G2",
-        "xqln vcc clk_outn latchn 0 npn13G2",
-        "xrlp latchp 0 0 rppd w=1u l=20u",
-        "xrln latchn 0 0 rppd w=1u l=20u",
+        *output_load(),
         "xcmon mon_clk 0 cparasitic c=10f",
         "xchi hi 0 cparasitic c=5f",
         "xclo lo 0 cparasitic c=5f",
         "",
-        "* The balanced ring needs a kick once the bias has settled; the source carries",
-        "* no current after it.",
+        "* the balanced ring needs a kick once the bias is up; the source carries no current after it",
         f"ikick xtop.tap1p 0 pulse(0 300u {KICK_NS}n 10p 10p 50p 1)",
         "",
-        "* filter preset, held through the power-on while the pump is parked",
+        "* filter preset at the lock point, held through the power-on while the pump is parked",
         f".ic v(xtop.vctrl)={preset:.5f} v(xtop.xlpf.z)={preset:.5f} v(xtop.vtune)={preset:.5f}",
-
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-    ]
-    if probe:
-        lines += [
-            "save v(xtop.tap2p) v(xtop.tap2n)",
-            f"tran 1p {tstop:.6g} 0 {tmax:.4g}",
-            "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
-            "wrdata probe.txt vco",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-
-    lines += [
         "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune) i(vvcc) i(vvdd)",
         f"stop when time > {stop:.6g}",
         f"tran 1p {tstop:.6g} 0 {tmax:.4g}",
@@ -189,16 +182,6 @@ def ngspice(run, deck, name):
     return log
 
 
-def probe_frequency(path):
-    data = read_wrdata(path, ["vco"])
-    time = data["time"]
-    edges = crossings(time, data["vco"], 0.0)
-    edges = edges[edges > time[-1] - 10e-9]
-    if edges.size < 10:
-        raise SimulationOutputError(f"{path}: the ring gave {edges.size} edges in the last 10 ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -212,27 +195,13 @@ def main():
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
 
     try:
-        # ring frequency at two filter levels, pump parked
-        frequencies = []
-        for index, volts in enumerate(PROBE_VOLTS):
-            ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", volts, True), f"probe{index}")
-            (run / "probe.txt").rename(run / f"probe{index}.txt")
-            frequencies.append(probe_frequency(run / f"probe{index}.txt"))
-        gain = (frequencies[1] - frequencies[0]) / (PROBE_VOLTS[1] - PROBE_VOLTS[0])
-        if gain <= 0:
-            raise SimulationOutputError(f"ring gain {gain / 1e6:.0f} MHz/V is not positive")
-        preset = PROBE_VOLTS[0] + (TARGET_HZ - frequencies[0]) / gain
-        if not 0.3 < preset < 0.9:
-            raise SimulationOutputError(f"lock point {preset:.3f} V lies outside the pump's range")
-
-        # closed loop from the lock point
-        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", preset, False), "loop")
+        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", PRESET_V), "loop")
         printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
         waves = read_wrdata(run / "waves.txt", WAVES)
         closed = waves["time"] >= printed["first_reference_s"] - 2e-9
         waves = {name: values[closed] for name, values in waves.items()}
         rails = read_wrdata(run / "rails.txt", RAILS)
-        figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW)
+        figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW, latency=WORD_LATENCY)
     except SimulationOutputError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -249,10 +218,9 @@ def main():
     print(f"initial_phase_ps = {figures['initial_phase_error'] * 1e12:.1f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"reference_cycles = {figures['cycles']}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"vtune_preset_v = {preset:.4f}")
+    print(f"vtune_preset_v = {PRESET_V:.4f}")
     print(f"vtune_v = {figures['vtune_final']:.4f}")
-    print(f"timepoints = {int(read_wrdata(run / 'rails.txt', RAILS)['time'].size)}")
+    print(f"timepoints = {int(rails['time'].size)}")
     if cpu:
         print(f"cpu_s = {float(cpu[-1]):.0f}")
     return 0

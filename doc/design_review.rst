@@ -97,3 +97,9 @@ test or run covers the case today, and which part it waits for when it is not co
      - Rows at every corner for the output swing at 3.2 GHz into its load and for prescaler and
        divider counts at the top frequency.
      - Covered by the project rows ``outbuf_swing``, ``prescaler_count`` and ``divider_count``.
+
+Three hazards were left for the designers to show. The divider cells' P-sampling window against the
+retime edge is measured by the ``divider`` bench (``p_margin_ps``, 722 ps at tt, schematic; slow and
+fast do not run yet). The bias start-up from every supply order is checked by ``bias_check``
+(``startup_ok`` over three orders with 1 µs and 2 ns ramps, at every corner). The flow's slack waits
+for the logic.

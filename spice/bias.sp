@@ -10,15 +10,17 @@ xmp2 sp2 g vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41
 xmc2 y gc sp2 vcc sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * one unit against eight, dVbe = VT ln 8
-xq1 x x vss vss npn13G2 Nx=1
-xq2a y2 y2 vss vss npn13G2 Nx=1
-xq2b y2 y2 vss vss npn13G2 Nx=1
-xq2c y2 y2 vss vss npn13G2 Nx=1
-xq2d y2 y2 vss vss npn13G2 Nx=1
-xq2e y2 y2 vss vss npn13G2 Nx=1
-xq2f y2 y2 vss vss npn13G2 Nx=1
-xq2g y2 y2 vss vss npn13G2 Nx=1
-xq2h y2 y2 vss vss npn13G2 Nx=1
+* Self-heating is off on every npn here. None dissipates 10 uW, and above
+* about 90 C the kit's thermal node turns NaN in the transient op.
+xq1 x x vss vss npn13G2 Nx=1 selft=0
+xq2a y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2b y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2c y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2d y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2e y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2f y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2g y2 y2 vss vss npn13G2 Nx=1 selft=0
+xq2h y2 y2 vss vss npn13G2 Nx=1 selft=0
 xr1 y y2 vss rppd w=1u l=24.3u  $ 6.4 kOhm, PTAT share about 35 %
 xr2a x vss vss rppd w=1u l=172u  $ 45 kOhm, Vbe/R2 cancels the PTAT slope
 xr2b y vss vss rppd w=1u l=172u
@@ -31,7 +33,7 @@ xma1 da x tail vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 xma2 amp y tail vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmn1 da da vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2 amp da vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcc amp vss cap_cmim w=26u l=26u  $ 1 pF, dominant pole of the loop
+xcc amp vss cap_cmim w=18u l=18u  $ 0.5 pF, dominant pole; 1 pF took 250 ns to settle at slow
 
 * gate driver; the diode keeps g referred to vcc
 xmd g amp vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -43,14 +45,14 @@ xwg g vss cparasitic c=10f
 xmqc nq g vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ 12 uA
 xmnq nq nq vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcnq nq vss cap_cmim w=26u l=26u  $ keeps core ripple off the sink
-xmcs gc nq vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcb gc gc vcc vcc sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sets 0.25 V across the mirrors
+xmcs gc nq vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 24 uA, twice the copy: 5 pF settles in 150 ns
+xmcb gc gc vcc vcc sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sets 0.25 V across the mirrors
 xccb gc vcc cap_cmim w=58u l=58u  $ 5 pF against the cascodes' Cgd to the pins
 
 * output gate line filter, referred to vcc
 * The resistor sits over an n-well tied to vcc; over the substrate its own
 * capacitance to vss tripled the supply gain at 10 MHz.
-xrf g go vcc rppd w=0.5u l=95u  $ 50 kOhm, 0.4 us with the line, settles well inside 5 us
+xrf g go vcc rppd w=0.5u l=95u  $ 50 kOhm, 0.4 us with the line
 xcf go vcc cap_cmim w=58u l=58u  $ 5 pF
 xwgo go vcc cparasitic c=60f  $ line to nine outputs, routed over vcc
 xwgc gc vcc cparasitic c=60f
@@ -59,18 +61,37 @@ xwgc gc vcc cparasitic c=60f
 * While x carries no current, su holds g and gc low and pushes amp up, so the
 * loop starts from above its point instead of creeping out of the region
 * where both npn branches are off.
-xqsu su x vss vss npn13G2 Nx=2  $ twice Q1, off threshold near a tenth of the current
+xqsu su x vss vss npn13G2 Nx=2 selft=0  $ twice Q1, off threshold near a tenth of the current
 xmpu su dis vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 1 uA
 xmsd su dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsu g su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsc gc su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsa vcc su amp vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsu g su vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ short and strong: the kick lasts 20 to 40 ns
+xmsc gc su vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gc from vcc to about 1 V in 20 ns
+xcsu enh su cap_cmim w=8u l=8u  $ 0.1 pF kick from enh, so su is up within the 2 ns power-on ramp
+xmsa vcc su amp vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ twice as wide overshot amp at slow
 
 * enable level shift, dis at vcc while en is low
 xme1 dis en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ beats xme2 at en = 1.14 V
 xme2 dis vss vcc vcc sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak pull-up
 xme3 enh dis vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xme4 enh dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* filter bypass
+* A copy of the gate driver at twice the current drives go through xmfb while
+* sfb is low, so go follows g instead of waiting on 50 kOhm and 7 pF. sfb is
+* held low by su (and by dis while disabled) and then ramps up on 1 uA.
+* Its inverter latches it at vcc: go gains about 0.2 %/V of supply gain per fF
+* to a node that does not follow vcc, so the switch gate must.
+xmgr gr gr vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=19.2p ad=15.2p ps=120.8u pd=83.04u
+xmdr gr amp vss vss sg13_hv_nmos w=8u l=1u ng=2 as=1.84p ad=1.36p ps=14.52u pd=9.36u
+xwgr gr vss cparasitic c=10f
+xmfb gr sfb go gr sg13_hv_pmos w=12u l=0.5u ng=2 as=2.68p ad=2.04p ps=20.24u pd=12.68u  $ own well on gr: at ss, -40 C the body effect kept it off
+xmfp sfb dis vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 1 uA
+xmfs sfb su vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfd sfb dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcfb sfb vss cap_cmim w=16u l=16u  $ 0.4 pF, latches 0.25 to 0.7 us after power-on
+xmip sfn sfb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmin sfn sfb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfl sfb sfn vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * off switches
 xmo1 g enh vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

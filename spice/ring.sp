@@ -6,22 +6,22 @@
 * and varactor, 15 um tap stub, at 0.15 fF/um
 xwire node vss cparasitic c=12f
 
-* fixed MIM: the top band at slow sits near 4.2 GHz, where the coarse LSB
-* stays at 3 % of f over 2.8 to 3.2 GHz; layout takes it out if the wires
-* come out heavier than the estimate
-xfix node vss cap_cmim w=2.4u l=2.4u
+* Fixed MIM: brings the top band at slow down to about 3.9 GHz so the coarse
+* LSB stays near 3 % of f over 2.8 to 3.2 GHz. Layout takes it out if the
+* wires come out heavier than the estimate.
+xfix node vss cap_cmim w=2.95u l=2.95u
 
 * Varactor in its own n-well, gate on the node and channel and well on vb,
 * so supply ripple moves both sides together. Two wide fingers of 0.4 um
-* keep its quality factor above 10 at 3 GHz in accumulation.
+* keep its Q at 3 GHz between 7 (full accumulation) and 17.
 xvar vb node vb vb sg13_hv_pmos w=18u l=0.4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 
-* coarse bank, binary; LSB 3 % of f at 3.2 GHz at slow, 2.7 % at tt
-xc0 node c0 cap_cmim w=1.4u l=1.4u
-xc1 node c1 cap_cmim w=1.4u l=2.8u
-xc2 node c2 cap_cmim w=2.8u l=2.8u
-xc3 node c3 cap_cmim w=2.8u l=5.6u
-xc4 node c4 cap_cmim w=5.6u l=5.6u
+* coarse bank, binary; LSB sized so all bits on reach 2.7 GHz at fast
+xc0 node c0 cap_cmim w=1.45u l=1.45u
+xc1 node c1 cap_cmim w=1.45u l=2.9u
+xc2 node c2 cap_cmim w=2.9u l=2.9u
+xc3 node c3 cap_cmim w=2.9u l=5.8u
+xc4 node c4 cap_cmim w=5.8u l=5.8u
 * switch Q above 10 at 3 GHz; wider only adds off capacitance
 xs0 c0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs1 c1 b1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -116,7 +116,7 @@ xoff ibias enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * Varactor bias: vb = vcc - ib*rb from a ground-referenced pair. The output
 * is the side driven by vtune, so ib falls as vtune rises and Kvco is
-* positive. 100 uA tail, mirror ratio 8, rb 1.95 kohm.
+* positive. 100 uA tail, mirror ratio 8, 1.96 kohm from vb to ac ground.
 xmpt vt pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrsa vt sa vss rppd w=1u l=1.9u
 xrsb vt sb vss rppd w=1u l=1.9u
@@ -125,10 +125,17 @@ xmb vss vref sb sb sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=2
 xmnd nd nd vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmns ns nd vss vss sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xmnc vb nbc ns vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* rb against the well capacitance: vb follows vcc within 1 % at 10 MHz,
-* and rb(cb + well) puts the filter pole near 40 MHz
-xrb vcc vb vss rppd w=4u l=30u
+* rb against the well capacitance puts the filter pole near 40 MHz
+* and cb holds vb to vcc above it
+xrb vcc vb vss rppd w=4u l=32.6u
 xcb vb vcc cap_cmim w=36u l=36u
+* vb tracks vcc by 0.92 rather than 1. The varactor's supply push then
+* sits between the loads' at slow and at fast, so their difference stays
+* small at both. rbl sets the ratio and the source mirror puts vb's DC
+* level back (1.96 kohm times 102 uA is 8 % of vcc), so the tuning curve
+* does not move.
+xrbl vb vss vss rppd w=1u l=95u
+xmpi vb pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * n-well of the eight varactors to substrate, about 250 um2 and 70 um of edge
 xwell vb vss cparasitic c=80f
 * vref about 0.575 V at vdd 1.2 V, the lpf's preset level

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from sscg.counting import count_errors, cycle_counts
 from sscg.spiceio import SimulationOutputError, read_wrdata
 from sscg.timing import crossings
 
@@ -56,20 +57,6 @@ def settling(errors, tolerance=50e-12, window=64):
     return index <= errors.size - 2 * window, index, final
 
 
-def cycle_counts(vco_edges, div_edges):
-    """Oscillator edges in each divider cycle [t_k, t_k+1)."""
-    index = np.searchsorted(np.asarray(vco_edges, dtype=float), np.asarray(div_edges, dtype=float), side="left")
-    return np.diff(index).astype(int)
-
-
-def count_errors(counts, commanded):
-    counts = np.asarray(counts, dtype=int)
-    commanded = np.asarray(commanded, dtype=int)
-    if counts.shape != commanded.shape:
-        raise ValueError(f"{counts.size} counts against {commanded.size} commanded moduli")
-    return int(np.count_nonzero(counts != commanded))
-
-
 def words_at(time, word, instants):
     """The modulus word (0 to 15) read at each instant from its analog sum of bits."""
     values = np.interp(instants, time, word)
@@ -80,8 +67,11 @@ def words_at(time, word, instants):
     return rounded.astype(int)
 
 
-def analyse(data, modulus, vdd, tolerance=50e-12, window=64):
-    """Figures of a loop run from its wrdata columns (see COLUMNS)."""
+def analyse(data, modulus, vdd, tolerance=50e-12, window=64, latency=0):
+    """Figures of a loop run from its wrdata columns (see COLUMNS).
+
+    The word present at divider edge k sets the length of cycle k + latency.
+    """
     time = data["time"]
     ref_edges = crossings(time, data["ref"], vdd / 2)
     div_edges = crossings(time, data["div"], vdd / 2)
@@ -93,13 +83,14 @@ def analyse(data, modulus, vdd, tolerance=50e-12, window=64):
 
     # the last paired edge closes no counted cycle
     counts = cycle_counts(vco_edges, div_used)
-    commanded = words_at(time, data["word"], div_used[:-1]) + WORD_OFFSET
+    words = words_at(time, data["word"], div_used[:-1]) + WORD_OFFSET
+    commanded = np.concatenate((np.full(latency, -1), words[:words.size - latency]))
 
     vco_period = float(np.mean(np.diff(ref_edges))) / modulus
     corrected = errors - modulator_phase(counts, modulus, vco_period)
     settled, index, _ = settling(corrected, tolerance, window)
-    last = slice(cycles - 1 - window, cycles - 1)
-    wrong = count_errors(counts[last], commanded[last])
+    last = slice(max(cycles - 1 - window, latency), cycles - 1)
+    wrong, _ = count_errors(counts[last], commanded[last])
 
     return {
         "settled": settled,

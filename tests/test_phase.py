@@ -137,3 +137,12 @@ def test_garbled_file_fails(tmp_path, capsys):
 def test_too_few_edges_fails():
     with pytest.raises(SimulationOutputError, match="edges"):
         phase.phase_errors([1e-9], [1.1e-9, 9e-9])
+
+
+def test_wrong_word_latency_fails_lock():
+    # the synthetic divider applies each word to the cycle that its edge starts
+    data = synthetic()[0]
+    assert phase.analyse(data, N, VDD, latency=0)["count_errors"] == 0
+    late = phase.analyse(data, N, VDD, latency=1)
+    assert late["count_errors"] > 0
+    assert not late["locked"]

@@ -13,16 +13,16 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 The run has three parts:
 
 1. **Supply gain.** A 10 mV vcc step with a 10 ps edge is applied so that it ends one transition (T0/2N) before a rising crossing of p1−n1, and it is then held for 10 ns. The same step is repeated on each group of vcc connections alone (see below). A run without the step, with the same time limit and span, is the reference.
-2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the bias block's output filter (about 200 ns) is still settling from the ring's start, which moves the edges by about 1 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. The same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter).
+2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the circuit is still settling slowly from the ring's start, which alone moves the edges by 1.5 to 1.7 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. The same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter).
 3. **Prediction.** The tool builds dT_k for each run's ripple from the measured dT/dV, on the run's own edge times, and prints the predicted deviation and cycle-to-cycle jitter beside the measured ones. `phase_correlation` is the correlation of the measured and predicted excess phase, which is near +1 only when the sign is right.
 
 Edges are found by a cubic through the four samples around each crossing, because 50 time steps a cycle leave a linear interpolation error of about 0.05 ps on the period. The ripple runs at fm use 50 steps a cycle, and those at f0 and f0/2 use 100. The trapezoidal rule's small frequency error (0.2 % at 50 steps a cycle) is a constant offset, which the ideal clock at the mean frequency removes.
 
 ## Edge gain, drift and delay
 
-Taken literally, dVo/dV is the deviation that the step leaves at the first crossing after it. We print this as `supply_gain_edge`, but it does not predict a slow ripple. The step's 10 ps edge pushes the output common mode through the load resistors while the node capacitance holds it back, and the two sides of a switching stage answer differently, so the first crossing moves early by 0.1 to 0.2 ps. A 10 MHz ripple has no such edge. The later edges then drift the other way at a steady rate as the varactor bias and the collector junctions settle to the new supply.
+Taken literally, dVo/dV is the deviation that the step leaves at the first crossing after it. We print this as `supply_gain_edge`, but it does not predict a slow ripple. The step's 10 ps edge pushes the output common mode through the load resistors while the node capacitance holds it back, and the two sides of a switching stage answer differently, so the first crossing moves early by 0.1 to 0.2 ps. A 10 MHz ripple has no such edge. The later edges then drift at a steady rate, often the other way, and that drift is what a slow ripple sees.
 
-We therefore read the step response from the later edges. From 5 ns after the step to the end of the hold, the difference between the stepped and reference edge times is close to a straight line. Its slope gives dT for every period, and the printed `supply_gain` is the per-transition dVo/dV that gives this dT through the formula above. Where the line stands at the step is a delay term (`delay_ps_per_v`), which moves each edge in proportion to the supply itself. It is what the slower settling and the first transitions leave behind, and it adds c (v(t_k+1) − v(t_k)) to each period deviation. The delay term matters when the drift terms of the sources cancel, because it is in quadrature with the integrated drift. At f0 it vanishes with the rest.
+We therefore read the step response from the later edges. From 5 ns after the step to the end of the hold, the difference between the stepped and reference edge times is close to a straight line. Its slope gives dT for every period, and the printed `supply_gain` is the per-transition dVo/dV that gives this dT through the formula above. Where the line stands at the step is a delay term (`delay_ps_per_v`), which moves each edge in proportion to the supply itself. It is what the first transitions and the settling leave behind, and it adds the delay times the ripple's change over the period to each period deviation. The delay term matters when the drift terms of the sources cancel, because it is in quadrature with the integrated drift. At f0 it vanishes with the rest.
 
 On the first version of the ring, the edge gain predicted 125 ps with the wrong sign for 10 mV at 10 MHz at tt, while the drift predicted 9.98 ps against 9.96 ps measured (ring_psr at tt, schematic). The ring was changed afterwards, and the results below are for the ring as it stands.
 
@@ -37,14 +37,46 @@ The bench splits the ring's vcc by device before the step runs, so each group ca
 | varactor | resistors and capacitors from vcc to the varactors' bias node V_b (R_b top and C_b) |
 | follower | bipolar collectors on vcc (the tap followers and the stage-4 dummy) |
 
-A share is the magnitude of a group's settled gain over the sum of the magnitudes, so groups that oppose each other are both counted. The sum of the group gains is printed next to the gain of the whole step, and the two agree within 5 % at every corner, so the groups add up.
+A share is the magnitude of a group's settled gain over the sum of the magnitudes, so groups that oppose each other are both counted. The sum of the group gains is printed next to the gain of the whole step. They agree within 0.5 ps/V, against about 25 ps/V for each of the two main groups, so the groups add up.
 
 ## Results
 
-RESULTS
+All figures are schematic, for 10 mV on vcc, measured by `ring_psr` at the corner named. The ring's band capacitors changed between the fast run and the tt run, so the two rows are from slightly different ring revisions. The slow run came later, after a change in the bias block. The five mismatch samples at tt have not been run on these revisions. Deviations are peak-to-peak and the cycle-to-cycle jitter is rms, both deterministic (the runs are noiseless).
+
+| Corner | Band code | f0 (GHz) | vtune (V) | dT/dV (ps/V) | Delay (ps/V) | Measured at 10 MHz (ps) | Predicted (ps) | Correlation |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 3.019 | 0.574 | -0.24 | -36.8 | 0.86 | 0.87 | 0.609 |
+| fast | 31 | 2.990 | 0.603 | 3.05 | -19.4 | 2.73 | 3.09 | 0.997 |
+| slow | 7 | 3.043 | 0.545 | -5.78 | -62.4 | 6.71 | 6.30 | 0.997 |
+
+The specification's limit is 6 ps at 10 MHz. It is met at tt and fast and missed at slow (6.71 ps), where the varactor path outweighs the loads (varactor −29.4 ps/V, 53 %, against load +24.1 ps/V, 44 %). Without the reference run the same edges read 1.52 ps at tt, 3.98 ps at fast and 7.18 ps at slow, much of it the start-up drift that the reference run alone shows (1.68, 1.49 and 4.96 ps).
+
+| Source group | dT/dV at tt (ps/V) | Share at tt | dT/dV at fast (ps/V) | Share at fast |
+|---|---|---|---|---|
+| load | +24.9 | 48 % | +24.2 | 51 % |
+| varactor | -25.3 | 49 % | -21.5 | 46 % |
+| tail | +1.2 | 2 % | +1.1 | 2 % |
+| follower | -0.6 | 1 % | -0.4 | 1 % |
+
+The load and varactor paths each move the period by over 20 ps/V, in opposite directions, and what reaches the output is their difference, which changes sign between tt and slow. A step on the load resistors alone lifts the output common mode, which raises the varactors' gate-to-well voltage and the HBT collector-base voltage, and a step on the varactor bias alone lowers the former. The tail and the followers are minor. The varactor's share of the supply gain is printed as `varactor_share_pct`.
+
+| Ripple | Corner | Deviation measured / predicted (ps) | Cycle-to-cycle measured / predicted (fs) |
+|---|---|---|---|
+| 10 MHz | tt | 0.86 / 0.87 | 0.11 / 0.12 |
+| 50 MHz | tt | 0.77 / 0.75 | 2.91 / 2.79 |
+| f0/2 (1.510 GHz) | tt | 0.51 / 0.42 | 657 / 764 |
+| f0 (3.019 GHz) | tt | 0.21 / 0.003 | 1.90 / 0.030 |
+| 10 MHz | fast | 2.73 / 3.09 | 0.41 / 0.46 |
+| 50 MHz | fast | 0.96 / 0.77 | 3.37 / 2.73 |
+| f0/2 (1.495 GHz) | fast | 0.57 / 0.34 | 795 / 631 |
+| f0 (2.990 GHz) | fast | 0.20 / 0.002 | 1.90 / 0.020 |
+
+At f0 the predicted cycle-to-cycle jitter vanishes, and the transient's falls to a few femtoseconds, over 300 times below its value at f0/2. Figure `ring_psr.png` (ring_psr at tt, schematic) shows the prediction against ripple frequency with the transient's points, made by `python3 doc/plot_ring_psr.py doc/ring_psr.png LOG`, where LOG holds the bench's printed figures.
+
+![Predicted and measured deviation and jitter against ripple frequency](ring_psr.png)
 
 ## Limits of the method
 
-The settled gain is a low-frequency gain, which holds well at 10 MHz. At 50 MHz the measured deviation is larger than predicted, because the varactor bias V_b no longer follows vcc above its pole and the cancellation between the load and varactor paths weakens. Near f0 the step's fast response is what matters. The prediction there is zero by construction, and the measured cycle-to-cycle jitter at f0 stays about 15 times below the predicted peak near f0/2, so the null is seen in the transient too.
+The drift and delay are read over 10 ns after the step. Settling slower than that is not in the step response, and the prediction at 10 MHz is 1 % high at tt, 13 % high at fast and 6 % low at slow. The step's first transitions are folded into the delay term, so near f0/2 the predicted cycle-to-cycle jitter is within 25 % of the transient's, while the predicted peak-to-peak deviation there is up to 40 % low. An earlier ring with a large net sensitivity showed the same method predicting 9.98 ps against 9.96 ps measured at tt.
 
-The testbench takes about 8 minutes of ngspice CPU time a corner, most of it the 200 ns run at 10 MHz (about 30,000 time points of some 330 devices).
+The testbench takes 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices).

@@ -36,11 +36,19 @@ Measured by the `divider` bench (schematic, with estimated wire loads and the bi
 
 At tt and 3.0 GHz, div_clk rises 579 ps after mo1 and the four P bits cross 455 to 545 ps after that. Cell 1 samples from 144 to 308 ps after the mo1 rise and cell 4 from 1.97 to 0.64 ns before the next one.
 
+## Open items
+
+The bench has run whole only at tt. At slow and fast the transient's operating point fails with every node at NaN, naming the chain's input follower (kit-resistor bias currents) or the bias block's core transistor (bias block in the deck). The chain alone with fixed P levels starts and divides at slow (5.5 GHz, P = 15, 31 input periods an output cycle), and so does chain and converter with the register present but not connected. A 10 Gohm rshunt on every node (kept in the bench) made that cut-down deck start, but not the whole one. Counts, margins and power at slow and fast are therefore not measured yet.
+
+The 15.1 mW at tt is over the 14.5 mW that the chain (13 mW), `modreg` (0.5 mW) and one `c2cmos` (1 mW) were given. Cell 1 at 300 uA a latch and cell 4 at 50 uA would bring it under, once the slow corner runs to show the speed at 5.5 GHz.
+
+The bench takes 682 s of CPU at tt, more than the five minutes aimed at, because steps are held at 4 ps (see below) over about 200 ns of simulated time.
+
 ## Design failures
 
 ### Operating point of chain, converter and register together
 
-The transient's operating point of the whole bench failed with every node at NaN, always naming the chain's input follower. The followers (collector on vcc, 0.35 mW) heat by about 4 K, and with the kit's thermal resistance Newton's early steps ran their temperature away. With selft=0 the transient's operating point was singular instead, since the thermal node is then left with nothing but the kit's 1 Gohm. The followers now carry a thousandth of the kit's thermal resistance (selft=0.001), and the bench gives the operating point search a starting point with `.nodeset` on the clock and bias nodes. A plain `.op` of the same deck converged throughout, so the failure only showed in the transient.
+The transient's operating point of the whole bench failed with every node at NaN, always naming the chain's input follower. The followers (collector on vcc, 0.35 mW) heat by about 4 K, and with the kit's thermal resistance Newton's early steps ran their temperature away. With selft=0 the transient's operating point was singular instead, since the thermal node is then left with nothing but the kit's 1 Gohm. The followers now carry a thousandth of the kit's thermal resistance (selft=0.001), and the bench gives the operating point search a starting point with `.nodeset` on the clock and bias nodes. A plain `.op` of the same deck converged throughout, so the failure only showed in the transient. A floating wire-load node in a cut-down deck gave the same symptom, which made the search for the cause slow.
 
 ### Time steps over a clock edge
 

@@ -2,7 +2,7 @@
 
 ## Fine-bank middle plates without a DC path
 
-The fine unit is two minimum MIMs in series, and the plate between them had no DC connection, so the operating point failed with a singular matrix. On silicon the same node would float at whatever charge processing left on it. A minimum antenna diode (dantenna) from each middle plate to the substrate now holds it at ground, at about 0.1 fF of extra load. A minimum off nmos did the same job but cost a transistor evaluation for each of the forty units.
+The fine unit is two minimum MIMs in series, and the plate between them had no DC connection, so the operating point failed with a singular matrix. On silicon the same node would float at whatever charge processing left on it. A minimum antenna diode (dantenna) from each middle plate to the substrate held it at ground first, at about 0.1 fF of extra load. In the whole loop, whose supplies ramp from zero, ngspice's time step stalled near 0.24 ns with those diodes in place and ran through without them. The drain junction of a minimum off nmos now holds each middle plate instead, at the cost of a transistor evaluation for each of the forty units.
 
 ## Reference input left unconnected
 
@@ -10,7 +10,7 @@ The mirror diode was first drawn on an internal node instead of the `ibias` port
 
 ## Varactor loss reversed the tuning
 
-With 1 um gate length and four 2 um fingers, the hv pmos varactor has a large series resistance in accumulation (the model's bulk and well resistances scale with fingers over width). At 4 to 5 GHz its conductance lowered the swing, and a smaller swing crosses sooner, so the ring ran faster as the varactor went further into accumulation and Kvco came out negative. The varactor now has a 0.4 um gate in two wide fingers, which keeps its quality factor above 10 at 3 GHz, and the V-to-I drives it over about 0 to 1.1 V of gate-to-well voltage.
+With 1 um gate length and four 2 um fingers, the hv pmos varactor has a large series resistance in accumulation (the model's bulk and well resistances scale with fingers over width). At 4 to 5 GHz its conductance lowered the swing, and a smaller swing crosses sooner, so the ring ran faster as the varactor went further into accumulation and Kvco came out negative. Its Q at 3 GHz was about 2. The varactor now has a 0.4 um gate in two wide fingers, with a Q of 7 to 17 at 3 GHz over the tuning range, and the V-to-I drives it over about 0 to 1.2 V of gate-to-well voltage.
 
 ## V-to-I current on the wrong side of the pair
 
@@ -24,10 +24,10 @@ An `.ic` kick on one tap made the transient's operating point fail at the slow c
 
 The first diode stack for the cascode gate (two narrow hv nmos) stood at 2.2 V at tt and wanted 2.39 V at slow, so the pmos feeding it ran out of headroom and the gate followed vcc. Wider stack devices bring it to 1.76 to 1.85 V over the corners, which leaves the pmos 0.5 V and the tail 0.6 V. The tail and reference devices were doubled in width for the same reason, so the reference diode overdrive is about 0.4 V.
 
-## Coarse step too large at the slow corner
+## Coarse step against the corner spread
 
-With the bank sized only for the range, the step between bands near 3.2 GHz reached 3.45 % at slow while the top band stood at 4.8 GHz, far above the 3.8 GHz needed. The coarse MIMs were made 13 % smaller and a fixed MIM per node takes up the range that the top band had to spare, so the step near 3.2 GHz falls to about 3 % at slow and the fast corner still reaches below 2.7 GHz.
+Resistor and MIM tolerances move the ring by -17 % at slow and +23 % at fast, so five binary bits must cover about 1.4 to 1 in frequency. With the bank sized for range alone, the top band at slow stood at 4.8 GHz and the step near 3.2 GHz reached 3.45 %. A fixed MIM per node now takes up the top band's spare range. Shrinking the coarse MIMs at the same time left the fast corner at 2.86 GHz, above the 2.8 GHz row, so they were grown back by 7 % with more fixed MIM. The largest step over 2.8 to 3.2 GHz is 3.15 % at slow, above the 3 % aim, and the varactor range of 6 to 8 % keeps the overlap at 3.7 % or more. A sixth bit would bring the step under 3 %.
 
 ## Bench run time
 
-A first band bench took 10 s a run: 1 ps steps and a 1 ns settling wait. The kicked ring settles to 0.01 % within two cycles, so each run now lasts 7.5 periods at 50 steps a cycle, and takes its step and length from the period measured in the run before it.
+A first band bench took 10 s of CPU a run, with 1 ps steps and a 1 ns settling wait. The kicked ring settles to 0.01 % within two cycles, so each run now lasts 7.5 periods at 50 steps a cycle and takes its step and length from the period measured in the run before it. The middle-plate diodes in place of off transistors saved another 15 %. A corner still takes 6 to 7 minutes of CPU, because the ring and bias hold about 200 PSP transistors and every one is evaluated at each step.

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT", os.getcwd())).resolve()
 sys.path.insert(0, str(ROOT))
 
+from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.counting import (  # noqa: E402
     count_errors,
     crossings,
@@ -39,26 +40,6 @@ CASES = [("3g0", 3.0), ("3g2", 3.2), ("top", TOP_GHZ)]
 
 WAVES = ["vin", "cml", "div_clk", "ck1", "ck2", "ck3", "ck4", "mo1", "mo2", "mo3", "mo4",
          "pb0", "pb1", "pb2", "pb3", "power"]
-
-
-BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
-BIAS_USED = {"i_div": "ib_div", "i_mod": "ib_mod", "i_cnvd": "ib_cnv"}
-
-
-def bias_lines(cells):
-    """The bias block on its own supply when the netlist holds it, else kit resistors."""
-    if ".subckt bias " in Path(cells).read_text().lower():
-        pins = [BIAS_USED.get(pin, pin) for pin in BIAS_PINS]
-        lines = ["* bias block, its spare outputs into diode loads",
-                 f"xbias vdd {' '.join(pins)} vbias vdd 0 bias"]
-        lines += [f"xload_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=10u l=0.5u "
-                  "as=3.4p ad=3.4p ps=20.68u pd=20.68u"
-                  for pin in BIAS_PINS if pin not in BIAS_USED]
-        return lines
-    return ["* 50 uA bias currents",
-            "xrbd vbias ib_div 0 rppd w=0.5u l=64u",
-            "xrbm vbias ib_mod 0 rppd w=0.5u l=64u",
-            "xrbc vbias ib_cnv 0 rppd w=0.5u l=72u"]
 
 
 def netlist(fin, stop, d_sources, waves):
@@ -89,7 +70,9 @@ def netlist(fin, stop, d_sources, waves):
         "xrsp sp ckp 0 rppd w=1u l=1.9u",
         "xrsn sn ckn 0 rppd w=1u l=1.9u",
         "",
-        *bias_lines(cells),
+        "* bias block, its spare outputs into diode loads",
+        *bias_lines({"i_div": "ib_div", "i_mod": "ib_mod", "i_cnvd": "ib_cnv"}, supply="vbias",
+                    width="10u", area="3.4p", perimeter="20.68u"),
         "",
         "xdiv ckp ckn p0p p0n p1p p1n p2p p2n p3p p3n outp outn ib_div vcc 0 divchain",
         "xcnv outp outn div_clk ib_cnv vcc vdd 0 c2cmos",

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sscg.clocks import duty, output_span, smallest, swing  # noqa: E402
+from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
@@ -19,21 +20,6 @@ SETTLE_CYCLES = 8
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
 EDGE = 40e-12
-BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
-
-
-def bias_lines(netlist):
-    """The bias block when the netlist holds it, else a kit resistor from vcc."""
-    if ".subckt bias " in Path(netlist).read_text().lower():
-        pins = ["ibias" if pin == "i_buf" else pin for pin in BIAS_PINS]
-        lines = [f"xbias vdd {' '.join(pins)} vcc vdd 0 bias"]
-        lines += [f"xload_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-                  for pin in BIAS_PINS if pin != "i_buf"]
-        return lines
-    # 50 uA at tt into a 0.93 V diode
-    return ["xrbias vcc ibias 0 rppd w=0.5u l=61.5u"]
-
-
 def deck(frequency, header, netlist, output):
     period = 1.0 / frequency
     stop = (SETTLE_CYCLES + MEASURED_CYCLES + 0.5) * period
@@ -59,7 +45,7 @@ def deck(frequency, header, netlist, output):
         "",
         "xdut inp inn outp outn ibias vccdut 0 outbuf",
         "",
-        *bias_lines(netlist),
+        *bias_lines({"i_buf": "ibias"}),
         "",
         "* post-divider input: 100 fF a side and the data pair of a CML latch at 0.4 mA",
         "xclp outp 0 cap_cmim w=8.12u l=8.12u",

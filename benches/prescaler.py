@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sscg.clocks import centred_counts, modulus_errors, output_span  # noqa: E402
+from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
@@ -21,21 +22,6 @@ LATENCY_CYCLES = 8
 # 40 steps a cycle are enough to count, and the bias block makes each step costly
 STEPS_PER_CYCLE = 40
 EDGE = 40e-12
-BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
-
-
-def bias_lines(netlist):
-    """The bias block when the netlist holds it, else a kit resistor from vcc."""
-    if ".subckt bias " in Path(netlist).read_text().lower():
-        pins = ["ibias" if pin == "i_psc" else pin for pin in BIAS_PINS]
-        lines = [f"xbias vdd {' '.join(pins)} vcc vdd 0 bias"]
-        lines += [f"xload_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-                  for pin in BIAS_PINS if pin != "i_psc"]
-        return lines
-    # 50 uA at tt into a 0.93 V diode
-    return ["xrbias vcc ibias 0 rppd w=0.5u l=61.5u"]
-
-
 # converter input: one follower per side into about 100 uA
 LOAD = ["xqlp vccload op lp 0 npn13G2 Nx=1",
         "xqln vccload on ln 0 npn13G2 Nx=1",
@@ -97,7 +83,7 @@ def deck(frequency, header, netlist, output):
         "",
         "xdut ckp ckn op on ibias vccdut 0 prescaler",
         "",
-        *bias_lines(netlist),
+        *bias_lines({"i_psc": "ibias"}),
         "",
         *LOAD,
         "",

@@ -20,16 +20,18 @@ test or run covers the case today, and which part it waits for when it is not co
        a rail as soon as the preset is released.
      - serious
      - The V-to-I current falls as vtune rises, so Kvco is positive.
-     - Covered: ``ring_bands`` prints ``kvco_sign`` over every band at every corner, and the
-       typical ``loop`` run locks. The ``cycles`` bench waits for the next part.
+     - Covered in part: ``ring_bands`` prints ``kvco_sign`` (+1 over every band at every corner,
+       schematic). The typical ``loop`` run does not reach lock yet and the ``cycles`` bench waits
+       for the next part.
    * - R2
      - An NMOS varactor in the grounded substrate sees vcc ripple on gate and source but not on
        its body, which alone uses most of the pushing budget.
      - serious
      - sg13_hv_pmos varactors in their own n-well with source, drain and well on the bias node
        V_b, which follows vcc.
-     - Covered: ``ring_psr`` at every corner and five mismatch samples; the time-domain tool
-       prints the varactor bias path's share of the supply gain.
+     - Covered: ``ring_psr`` at every corner and five mismatch samples, and the time-domain tool
+       prints the varactor bias path's share of the supply gain (49 % at tt, 53 % at slow,
+       schematic). The row is missed at slow (6.71 ps) and stays in the pending list.
    * - R3
      - A bare schematic top of 3.6 GHz at the slow corner leaves too little for extraction, and
        the fast-corner ring outruns the dividers.
@@ -70,8 +72,9 @@ test or run covers the case today, and which part it waits for when it is not co
      - serious
      - The whole loop runs at typical only and is kept short; the other corners use the
        settling run and the ten-cycle run.
-     - Covered: the CPU time and time points of the typical ``loop`` run are recorded in the
-       README.
+     - Open: the typical ``loop`` run stops at 89 ns with "timestep too small", so no CPU time
+       of a settled run is recorded yet; ``doc/notes/loop.md`` keeps the attempts. The behavioural
+       loop's 232 s and 370,000 time points are in the README.
    * - R9
      - The first filter gives about 46° of phase margin.
      - minor
@@ -89,14 +92,17 @@ test or run covers the case today, and which part it waits for when it is not co
      - serious
      - The ``divider`` bench drives a fixed modulus sequence through ``modreg`` at every corner,
        23 to 24 and back, 20, 27, 28, 16 and 31, and compares each count with its word.
-     - Covered by the project row ``divider_count``.
+     - The project row ``divider_count`` holds it at tt; at slow and fast the ``divider`` bench
+       does not run yet, so the row is on the pending list.
    * - C2
      - No row holds the clock output's swing or the prescaler's and dividers' counts at the
        highest ring frequency.
      - serious
      - Rows at every corner for the output swing at 3.2 GHz into its load and for prescaler and
        divider counts at the top frequency.
-     - Covered by the project rows ``outbuf_swing``, ``prescaler_count`` and ``divider_count``.
+     - The project rows ``outbuf_swing`` and ``prescaler_count`` cover the output and the
+       prescaler at every corner. The divider is shown to 5.5 GHz while the ring reaches
+       7.27 GHz at fast, which stays on the pending list.
 
 Three hazards were left for the designers to show. The divider cells' P-sampling window against the
 retime edge is measured by the ``divider`` bench (``p_margin_ps``, 722 ps at tt, schematic; slow and

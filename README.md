@@ -17,36 +17,33 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is extracted yet) on the kit's models, printed by the named bench through `signoff sim` or `signoff run`. No figure comes from a model.
+Every figure below comes from a schematic simulation on the kit's models (no layout is extracted yet, and no figure comes from a model), printed by the named bench through `signoff sim`. The blocks were still changing while some benches ran, and the CI log prints every figure of the last `signoff run` on the committed design. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.754 | 2.664 | `ring_bands` |
 | Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.906 | 6.105 | `ring_bands` |
 | Band overlap (%) | ≥ 3.0 | 4.34 | 3.73 | 4.83 | `ring_bands` |
-| Kvco near 3 GHz (MHz/V) | positive | +457 | +462 | +454 | `ring_bands` |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 0.86 | see CI | 2.73 | `ring_psr` |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 457 | +1, 462 | +1, 454 | `ring_bands` |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 0.86 | 6.71 (missed) | 2.73 | `ring_psr` |
+| Time-domain prediction of the same (ps) | | 0.87 | 6.30 | 3.09 | `ring_psr` |
+| Varactor bias path's share of the supply gain (%) | | 49 | 53 | 46 | `ring_psr` |
 | Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` |
 | Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` |
-| Output swing at 3.2 GHz (mV) | ≥ 250 | 403 | 397 | 413 | `outbuf` |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 397 | 413 | `outbuf` |
 | Prescaler count errors at 3.0, 3.2 and 5.5 GHz | 0 | 0 | 0 | 0 | `prescaler` |
 | Divider count errors, modulus sequence through modreg | 0 | 0 | no run | no run | `divider` |
-| Bias start-up after a 2 ns ramp (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |
-| Whole transistor loop locked | 1 | see below | | | `loop` |
+| P change to sampling window, smallest margin (ps) | > 0 | 722 | no run | no run | `divider` |
+| Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |
+| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` |
 
-The whole-loop figures (lock, settling time, static phase error, power, CPU time and time points) are in the next section. The CI log prints every figure of the last `signoff run`, and `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The supply deviation is missed at slow, where the varactor bias path (−29.4 ps/V) outweighs the vcc loads (+24.1 ps/V). `doc/supply_rejection.md` explains the method and the split by source.
 
 ## The whole loop on transistors
 
-The `loop` bench runs every analog block on transistors with the modulator in co-simulation at N = 23.94, at the typical corner. One power-on run ramps both supplies from zero with the ring disabled, and its final node voltages become the initial conditions of the later runs. Two short runs with the pump parked measure the ring at two vtune levels, so the filter can be preset at the lock point. The closed-loop run then holds the modulator in reset until the divider edges are periodic, places the first reference edge 1 ns after a divider edge, releases the pump and the modulator, and runs a fixed number of reference cycles. `locked` is 1 when the phase error, with the modulator's own pattern removed, has settled within 50 ps and every divider cycle of the last 32 counted its commanded modulus.
+The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner. Both supplies ramp from zero in 2 ns and the filter is preset at the ring's lock point. The modulator is held in reset and the pump parked until the divider edges are periodic, then the first reference edge is placed 1 ns after a divider edge and the pump and the modulator are released. `locked` is 1 when the phase error, with the modulator's own pattern removed, has settled within 50 ps and every divider cycle of the last 32 counted its commanded modulus.
 
-| Figure | tt | Run |
-|---|---|---|
-| locked | pending CI | `loop` |
-| Settling time (µs) | pending CI | `loop` |
-| Static phase error (ps) | pending CI | `loop` |
-| Power, both rails, locked (mW) | pending CI | `loop` |
-| ngspice CPU time (s) and time points | pending CI | `loop` |
+The loop does not lock yet: its transient stops at 89 ns, as the bias comes up and the ring starts, with "timestep too small" on a ring transistor, so no lock, settling time, power or CPU time of a locked run is recorded. `doc/notes/loop.md` keeps each attempt to start it and what stopped it. The behavioural loop of `benches/loop_behavioural.sp` (behavioural ring, divider, detector and pump, the kit's filter, the modulator in co-simulation) locks at tt: from a filter preset at the lock point it settles within 50 ps in 0.44 µs (55 reference cycles) with a static phase error of 2.3 ps, in 232 s of CPU and about 370,000 time points.
 
 ## Tools
 
@@ -54,7 +51,7 @@ The project needs these on the machine: ngspice 45 with the IHP SG13G2 models un
 
 ## Getting started
 
-Two commands set a fresh machine up. The first runs the main job, the whole transistor loop at the typical corner (about an hour of one core), and the second passes the tests:
+Two commands set a fresh machine up. The first runs the main job, the whole transistor loop at the typical corner, and the second passes the tests:
 
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
     python3 -m pip install -r requirements.txt && make test

@@ -142,7 +142,8 @@ def main():
     shutil.copy(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("\nset num_threads=1\n")
-    top = float(os.environ.get("TOP_GHZ", "5.5")) * 1e9
+    # the ring's highest frequency, all bands off at fast (ring_bands top_ghz 7.27), with margin
+    top = float(os.environ.get("TOP_GHZ", "7.5")) * 1e9
 
     errors = 0
     cpu = 0.0

@@ -31,13 +31,13 @@ Every figure below comes from a schematic simulation on the kit's models (no lay
 | Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` |
 | Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` |
 | Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 397 | 413 | `outbuf` |
-| Prescaler count errors at 3.0, 3.2 and 5.5 GHz | 0 | 0 | 0 | 0 | `prescaler` |
-| Divider count errors, modulus sequence through modreg | 0 | 0 | no run | no run | `divider` |
-| P change to sampling window, smallest margin (ps) | > 0 | 722 | no run | no run | `divider` |
+| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | see CI | 0 | `prescaler` |
+| Divider count errors, modulus sequence through modreg | 0 | 0 * | no run | no run | `divider` |
+| P change to sampling window, smallest margin (ps) | > 0 | 722 * | no run | no run | `divider` |
 | Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |
 | Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` |
 
-The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The supply deviation is missed at slow, where the varactor bias path (−29.4 ps/V) outweighs the vcc loads (+24.1 ps/V). `doc/supply_rejection.md` explains the method and the split by source.
+The figures marked * come from an earlier form of the `divider` bench; the bench as committed stops at its operating point (NaN) at every corner. The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The supply deviation is missed at slow, where the varactor bias path (−29.4 ps/V) outweighs the vcc loads (+24.1 ps/V). `doc/supply_rejection.md` explains the method and the split by source.
 
 ## The whole loop on transistors
 

@@ -21,7 +21,7 @@ The p1/n1 tap drives a follower pair (0.4 mA a side) and then one differential p
 
 Both benches drive the tap through a 500 Ω rppd from a trapezoid between vcc − 0.45 V and vcc − 0.05 V with 40 ps edges, take `ibias` from the `bias` block (its other outputs into diode loads), and power the block under test from its own source. `outbuf` loads each side with 100 fF of cap_cmim and the data pair of a CML latch at about 0.4 mA. `prescaler` loads the output with the input stage of the `c2cmos` converter, one npn13G2 follower per side at about 100 µA.
 
-The prescaler run starts from a preset count (`.ic` on every latch output), so it needs no settling period, and counts four output periods at 3.0 GHz, 3.2 GHz and the top frequency (5.5 GHz unless `TOP_GHZ` is set). The first toggle of a stage out of the DC state is a few picoseconds slower than later ones. The input edges are therefore counted between points moved by a common amount from the output edges, so that they fall midway between input edges. A slipped or extra input cycle still shows, and a late first edge does not cost a count.
+The prescaler run starts from a preset count (`.ic` on every latch output), so it needs no settling period, and counts four output periods at 3.0 GHz, 3.2 GHz and the top frequency (7.5 GHz unless `TOP_GHZ` is set, above the 7.27 GHz that `ring_bands` reports at fast). The first toggle of a stage out of the DC state is a few picoseconds slower than later ones. The input edges are therefore counted between points moved by a common amount from the output edges, so that they fall midway between input edges. A slipped or extra input cycle still shows, and a late first edge does not cost a count.
 
 ## Results
 
@@ -33,7 +33,7 @@ Schematic, from `signoff sim` of each bench at each corner.
 | `outbuf.swing_mv_3g0` | 402.6 | 398.1 | 413.0 |
 | `outbuf.duty_pct` | 49.75 | 49.78 | 49.72 |
 | `outbuf.power_mw` | 7.92 | 6.78 | 9.39 |
-| `prescaler.count_errors` (3.0, 3.2 and 5.5 GHz) | 0 | 0 | 0 |
+| `prescaler.count_errors` (3.0, 3.2 and 5.5 GHz, the earlier top) | 0 | 0 | 0 |
 | `prescaler.power_mw` at 3.0 GHz | 6.93 | 5.93 | 8.21 |
 
 Outside sign-off, the prescaler bench was also run by hand at higher top frequencies. It still counts 32 at 12 GHz at the slow corner, at 10 GHz at the fast corner, and at 10 GHz with ss models at -40 °C and vcc = 2.375 V. At that slow and cold crossing the output buffer swings 373 mV. With ff models at 125 °C and vcc = 2.375 V the `bias` operating point does not converge in the buffer bench, so both blocks were run there with a kit-resistor current instead. The buffer swings 395 mV, and the prescaler counts 32 in every period at 3.0, 3.2 and 5.5 GHz.
@@ -51,3 +51,5 @@ Outside sign-off, the prescaler bench was also run by hand at higher top frequen
 **Operating point with KLU.** With the bias block in the deck, the buffer bench's operating point failed at the slow corner under KLU (time step too small at the input follower), while the default solver converges. The buffer bench uses the default solver, which costs nothing at its size. The prescaler bench tries KLU first, which is about a quarter faster, and repeats a failed run once with the default solver.
 
 **Models not loaded.** A bench run from a shell whose `PDK` variable named another kit read the OSDI models from the wrong path and found no rppd model. The benches now set `PDK=ihp-sg13g2` for ngspice.
+
+With the top raised to 7.5 GHz, `prescaler` at fast counts 32 in every period (0 errors, schematic).

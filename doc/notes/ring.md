@@ -31,3 +31,19 @@ Resistor and MIM tolerances move the ring by -17 % at slow and +23 % at fast, so
 ## Bench run time
 
 A first band bench took 10 s of CPU a run, with 1 ps steps and a 1 ns settling wait. The kicked ring settles to 0.01 % within two cycles, so each run now lasts 7.5 periods at 50 steps a cycle and takes its step and length from the period measured in the run before it. The middle-plate diodes in place of off transistors saved another 15 %. A corner still takes 6 to 7 minutes of CPU, because the ring and bias hold about 200 PSP transistors and every one is evaluated at each step.
+
+## Supply ripple through the varactor bias at slow
+
+With V_b following vcc one to one, 10 mV at 10 MHz on vcc moved the edges by 6.71 ps peak to peak at slow, above the 6 ps row (ring_psr at slow, schematic). A vcc step pushes the period through two paths that nearly cancel. The loads lift the taps (about +24 ps/V at every corner), and R_b and C_b lift V_b (-21.5 ps/V at fast, -25.3 at tt, -29.4 at slow). Only their difference reaches the output, and at slow the varactor path wins by 5.8 ps/V.
+
+V_b now follows vcc by 0.92 instead of 1. A 24.5 kohm rppd from V_b to ground (`xrbl`) sets the ratio together with a longer R_b (2.13 kohm), so V_b still sees 1.96 kohm to AC ground and the V-to-I gain is unchanged. A copy of the V-to-I tail mirror (`xmpi`, about 100 uA) feeds V_b from vcc and puts its DC level back, because 1.96 kohm times 102 uA is 8 % of vcc. An operating point of ring and bias over vtune 0.35 to 0.8 V shows V_b within 3 mV of its old value at tt, 13 mV above it at slow and 10 mV below it at fast. The extra vcc current is about 65 uA.
+
+| Corner | Varactor path (ps/V) | Load path (ps/V) | Net dT/dV (ps/V) | Delay (ps/V) | Deviation at 10 MHz (ps) |
+|---|---|---|---|---|---|
+| tt | -25.3 to -23.7 | +24.9 to +24.9 | -0.24 to +1.09 | -36.8 to -50.4 | 0.86 to 1.35 |
+| fast | -21.5 to -20.5 | +24.2 to +24.0 | +3.05 to +3.76 | -19.4 to -31.8 | 2.73 to 3.59 |
+| slow | -29.4 to -27.3 | +24.1 to +23.7 | -5.78 to -4.49 | -62.4 to -75.1 | 6.71 to 5.01 |
+
+All figures are from ring_psr (schematic, before and after the change). The varactor path fell by 5 to 7 % rather than 8 %, because part of V_b's step response in the 10 ns that the bench reads still comes through C_b against the well and varactor capacitance, which the new resistor does not change. The delay term also grew, which adds about 1.5 ps in quadrature at slow. The row is now met at every corner, with 1 ps to spare at slow. A ratio near 0.90 would bring slow and fast closer together (about 4.5 and 4.0 ps, estimated from the path figures above), and it has not been simulated.
+
+The bands after the change (ring_bands, schematic) are: at slow 1.755 to 3.907 GHz with 3.65 % overlap and a largest step of 3.15 %, and at fast 2.663 to 6.102 GHz with 4.85 % overlap. Kvco stays positive at both (457 and 455 MHz/V).

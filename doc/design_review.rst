@@ -30,8 +30,8 @@ test or run covers the case today, and which part it waits for when it is not co
      - sg13_hv_pmos varactors in their own n-well with source, drain and well on the bias node
        V_b, which follows vcc.
      - Covered: ``ring_psr`` at every corner and five mismatch samples, and the time-domain tool
-       prints the varactor bias path's share of the supply gain (49 % at tt, 53 % at slow,
-       schematic). The row is missed at slow (6.71 ps) and stays in the pending list.
+       prints the varactor bias path's share of the supply gain. The row is met at every
+       corner on the schematic (1.35, 5.01 and 3.59 ps at tt, slow and fast).
    * - R3
      - A bare schematic top of 3.6 GHz at the slow corner leaves too little for extraction, and
        the fast-corner ring outruns the dividers.

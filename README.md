@@ -21,13 +21,13 @@ Every figure below comes from a schematic simulation on the kit's models (no lay
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.754 | 2.664 | `ring_bands` |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.906 | 6.105 | `ring_bands` |
-| Band overlap (%) | ≥ 3.0 | 4.34 | 3.73 | 4.83 | `ring_bands` |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 457 | +1, 462 | +1, 454 | `ring_bands` |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 0.86 | 6.71 (missed) | 2.73 | `ring_psr` |
-| Time-domain prediction of the same (ps) | | 0.87 | 6.30 | 3.09 | `ring_psr` |
-| Varactor bias path's share of the supply gain (%) | | 49 | 53 | 46 | `ring_psr` |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.755 | 2.663 | `ring_bands` |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.907 | 6.102 | `ring_bands` |
+| Band overlap (%) | ≥ 3.0 | 4.34 | 3.65 | 4.85 | `ring_bands` |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 457 | +1, 457 | +1, 455 | `ring_bands` |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.35 | 5.01 | 3.59 | `ring_psr` |
+| Time-domain prediction, previous ring revision (ps) | | 0.87 against 0.86 | 6.30 against 6.71 | 3.09 against 2.73 | `ring_psr` |
+| Varactor bias path's share of the supply gain, previous revision (%) | | 49 | 53 | 46 | `ring_psr` |
 | Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` |
 | Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` |
 | Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 397 | 413 | `outbuf` |
@@ -37,7 +37,7 @@ Every figure below comes from a schematic simulation on the kit's models (no lay
 | Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |
 | Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` |
 
-The figures marked * come from an earlier form of the `divider` bench; the bench as committed stops at its operating point (NaN) at every corner. The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The supply deviation is missed at slow, where the varactor bias path (−29.4 ps/V) outweighs the vcc loads (+24.1 ps/V). `doc/supply_rejection.md` explains the method and the split by source.
+The figures marked * come from an earlier form of the `divider` bench; the bench as committed stops at its operating point (NaN) at every corner. The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The varactor bias follows vcc by 0.92, which balances its supply push against the loads' at every corner (with full tracking the row was missed at slow, 6.71 ps). `doc/supply_rejection.md` explains the method and the split by source.
 
 ## The whole loop on transistors
 

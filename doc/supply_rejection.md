@@ -41,6 +41,20 @@ A share is the magnitude of a group's settled gain over the sum of the magnitude
 
 ## Results
 
+The varactor bias now follows vcc by 0.92 rather than 1 (a 24.5 kΩ rppd from V_b to vss, with a source mirror that restores V_b's DC level), because with full tracking the varactor path outweighed the loads at slow and the row was missed there (6.71 ps). The ring as it stands gives, for 10 mV at 10 MHz on vcc (ring_psr, schematic):
+
+| Corner | Varactor path (ps/V) | Load path (ps/V) | Net dT/dV (ps/V) | Delay (ps/V) | Deviation at 10 MHz (ps) |
+|---|---|---|---|---|---|
+| tt | -23.7 | +24.9 | +1.09 | -50.4 | 1.35 |
+| slow | -27.3 | +23.7 | -4.49 | -75.1 | 5.01 |
+| fast | -20.5 | +24.0 | +3.76 | -31.8 | 3.59 |
+
+The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI.
+
+The tables below come from the previous revision of the ring, with full tracking, where the prediction was compared with the transient at several ripple frequencies.
+
+### Previous revision
+
 All figures are schematic, for 10 mV on vcc, measured by `ring_psr` at the corner named. The ring's band capacitors changed between the fast run and the tt run, so the two rows are from slightly different ring revisions. The slow run came later, after a change in the bias block. The five mismatch samples at tt have not been run on these revisions. Deviations are peak-to-peak and the cycle-to-cycle jitter is rms, both deterministic (the runs are noiseless).
 
 | Corner | Band code | f0 (GHz) | vtune (V) | dT/dV (ps/V) | Delay (ps/V) | Measured at 10 MHz (ps) | Predicted (ps) | Correlation |

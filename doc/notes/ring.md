@@ -26,7 +26,7 @@ The first diode stack for the cascode gate (two narrow hv nmos) stood at 2.2 V a
 
 ## Coarse step against the corner spread
 
-Resistor and MIM tolerances move the ring by -17 % at slow and +23 % at fast, so five binary bits must cover about 1.4 to 1 in frequency. With the bank sized for range alone, the top band at slow stood at 4.8 GHz and the step near 3.2 GHz reached 3.45 %. A fixed MIM per node now takes up the top band's spare range. Shrinking the coarse MIMs at the same time left the fast corner at 2.86 GHz, above the 2.8 GHz row, so they were grown back by 7 % with more fixed MIM. The largest step over 2.8 to 3.2 GHz is 3.15 % at slow, above the 3 % aim, and the varactor range of 6 to 8 % keeps the overlap at 3.7 % or more. A sixth bit would bring the step under 3 %.
+Resistor and MIM tolerances move the ring by -17 % at slow and +23 % at fast, so five binary bits must cover about 1.4 to 1 in frequency. With the bank sized for range alone, the top band at slow stood at 4.8 GHz and the step near 3.2 GHz reached 3.45 %. A fixed MIM per node now takes up the top band's spare range. Shrinking the coarse MIMs at the same time left the fast corner at 2.86 GHz, above the 2.8 GHz row, so they were grown back by 7 % with more fixed MIM. The largest step over 2.8 to 3.2 GHz is 3.15 % at slow, above the 3 % aim, and the varactor range of 6 to 8 % keeps the overlap at 3.65 % or more (ring_bands at slow, schematic). A sixth bit would bring the step under 3 %.
 
 ## Bench run time
 
@@ -44,6 +44,13 @@ V_b now follows vcc by 0.92 instead of 1. A 24.5 kohm rppd from V_b to ground (`
 | fast | -21.5 to -20.5 | +24.2 to +24.0 | +3.05 to +3.76 | -19.4 to -31.8 | 2.73 to 3.59 |
 | slow | -29.4 to -27.3 | +24.1 to +23.7 | -5.78 to -4.49 | -62.4 to -75.1 | 6.71 to 5.01 |
 
-All figures are from ring_psr (schematic, before and after the change). The varactor path fell by 5 to 7 % rather than 8 %, because part of V_b's step response in the 10 ns that the bench reads still comes through C_b against the well and varactor capacitance, which the new resistor does not change. The delay term also grew, which adds about 1.5 ps in quadrature at slow. The row is now met at every corner, with 1 ps to spare at slow. A ratio near 0.90 would bring slow and fast closer together (about 4.5 and 4.0 ps, estimated from the path figures above), and it has not been simulated.
+All figures are from ring_psr (schematic, before and after the change). The varactor path fell by 5 to 7 % rather than 8 %, because part of V_b's step response in the 10 ns that the bench reads still comes through C_b against the well and varactor capacitance, which the new resistor does not change. The delay term also grew, and at slow it now adds about 1.5 ps in quadrature. The row is now met at every corner, with 1 ps to spare at slow. A ratio near 0.90 would bring slow and fast closer together (about 4.5 and 4.0 ps, estimated from the path figures above), and it has not been simulated.
 
-The bands after the change (ring_bands, schematic) are: at slow 1.755 to 3.907 GHz with 3.65 % overlap and a largest step of 3.15 %, and at fast 2.663 to 6.102 GHz with 4.85 % overlap. Kvco stays positive at both (457 and 455 MHz/V).
+The tuning curve barely moves (ring_bands, schematic, the same bench run on the old and new ring):
+
+| Corner | Bands (GHz) | Overlap (%) | Largest step (%) | Kvco (MHz/V) | Ring and bias power (mW) |
+|---|---|---|---|---|---|
+| slow, before | 1.754 to 3.906 | 3.73 | 3.15 | 462 | 10.34 |
+| slow, after | 1.755 to 3.907 | 3.65 | 3.15 | 457 | 10.47 |
+| fast, before | 2.664 to 6.105 | 4.83 | 2.14 | 454 | 14.35 |
+| fast, after | 2.663 to 6.102 | 4.85 | 2.14 | 455 | 14.55 |

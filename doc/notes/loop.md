@@ -20,4 +20,4 @@ One power-on run (gear, 0.25 ns steps, ring disabled, reference held low) ended 
 
 ## Current state
 
-The bench now runs a single transient from the supply ramp at 20 time steps a VCO cycle, with the filter preset at the lock point that `ring_psr` (3.019 GHz at vmid) and `ring_bands` (+457 MHz/V) give for band 16 and fine code 16. It stops at 89 ns, as the bias comes up and the ring starts, with "timestep too small" on a ring transistor (`xtop.xring.x1.xq2`). The divider bench shows the same failure on its input followers at 8.3 ps steps and runs through at 4 ps. At 4 ps the loop's 1.3 µs would take about 325,000 time points, several hours of one core, so the next step is to find what in the npn13G2 model breaks Newton at these steps rather than to shrink them. The rows `lock_typical` and `power` stay in `signoff/pending` until then.
+The bench now runs a single transient from the supply ramp at 20 time steps a VCO cycle, with the filter preset at the lock point that `ring_psr` (3.019 GHz at vmid) and `ring_bands` (+457 MHz/V) give for band 16 and fine code 16. It stops at 89 ns, as the bias comes up and the ring starts, with "timestep too small" on a ring transistor (`xtop.xring.x1.xq2`). The divider bench shows the same failure on its input followers at 8.3 ps steps and runs through at 4 ps. At 50 steps a VCO cycle (6.7 ps) the same run passed the ring's start and the reference alignment: the divider period with the modulator in reset was 7.596 ns (3.028 GHz at the 0.517 V preset, 1.2 % above the lock frequency), and the first reference edge was placed at 194.1 ns. That took about 33 minutes of CPU for 190 ns on a loaded machine, so the whole settling run at that step would take several hours of one core, beyond CI. The next step is to find what in the npn13G2 model breaks Newton at the larger steps rather than to shrink them, and to measure the preset from the loaded ring in the same run. The rows `lock_typical` and `power` stay in `signoff/pending` until then.

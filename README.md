@@ -17,21 +17,23 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-Every figure below comes from a schematic simulation on the kit's models (no layout is extracted yet, and no figure comes from a model), printed by the named bench through `signoff sim`. The blocks were still changing while some benches ran, and the CI log prints every figure of the last `signoff run` on the committed design. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+Every figure below comes from a schematic simulation on the kit's models (no layout is extracted yet, and no figure comes from a model), printed by the named bench through `signoff sim` or `signoff run`. The blocks were still changing while some benches ran, and the CI log prints every figure of the last `signoff run` on the committed design. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.755 | 2.663 | `ring_bands` |
 | Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.907 | 6.102 | `ring_bands` |
-| Band overlap (%) | ≥ 3.0 | 4.34 | 3.65 | 4.85 | `ring_bands` |
+| Band overlap (%) | ≥ 3.0 | 4.31 | 3.65 | 4.85 | `ring_bands` |
 | Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 457 | +1, 457 | +1, 455 | `ring_bands` |
 | Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.35 | 5.01 | 3.59 | `ring_psr` |
+| Supply deviation, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.13 to 2.30 | | | `ring_psr` |
 | Time-domain prediction, previous ring revision (ps) | | 0.87 against 0.86 | 6.30 against 6.71 | 3.09 against 2.73 | `ring_psr` |
 | Varactor bias path's share of the supply gain, previous revision (%) | | 49 | 53 | 46 | `ring_psr` |
 | Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` |
+| The same, mismatch samples 1 and 2 at tt (dBc; samples 3 to 5 stop) | ≤ −32 | −87.2, −75.5 | | | `pump_spur` |
 | Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` |
-| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 397 | 413 | `outbuf` |
-| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | see CI | 0 | `prescaler` |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 398 | 413 | `outbuf` |
+| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | 0 | 0 | `prescaler` |
 | Divider count errors, modulus sequence through modreg | 0 | 0 * | no run | no run | `divider` |
 | P change to sampling window, smallest margin (ps) | > 0 | 722 * | no run | no run | `divider` |
 | Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |

@@ -19,7 +19,7 @@ N_INT, FRACTION = 23, 0.94
 MODULUS = N_INT + FRACTION
 TARGET_HZ = MODULUS * FREF
 
-# Preset codes: the band and fine code that put the ring nearest 2.9925 GHz at vmid (ring_bands, tt)
+# Preset codes: the band nearest 3.0 GHz at vmid (band search of ring_psr at tt) and the fine bank at mid code
 BAND = 16
 FINE = 16
 
@@ -35,7 +35,7 @@ PRESET_V = 0.517
 KICK_NS = 150.0
 STOP_NS = 190.0
 PHASE_ERROR_NS = 1.0
-CYCLES = int(os.environ.get("LOOP_CYCLES", 136))
+CYCLES = 136
 WINDOW = 32
 
 # modreg captures the word on a rising edge of div_clk, and the chain applies it to the

@@ -200,6 +200,9 @@ def main():
         waves = {name: values[closed] for name, values in waves.items()}
         rails = read_wrdata(run / "rails.txt", RAILS)
         figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW, latency=WORD_LATENCY)
+        cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+        if not cpu:
+            raise SimulationOutputError("log lacks the analysis time")
     except SimulationOutputError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -207,7 +210,6 @@ def main():
     start = figures["times"][-WINDOW - 1]
     stop = figures["times"][-1]
     power_mw = power.mean_power_mw(rails["time"], [rails["ivcc"], rails["ivdd"]], [vcc, vdd], start, stop)
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
 
     print(f"locked = {int(figures['locked'])}")
     print(f"power_mw = {power_mw:.2f}")
@@ -219,8 +221,7 @@ def main():
     print(f"vtune_preset_v = {PRESET_V:.4f}")
     print(f"vtune_v = {figures['vtune_final']:.4f}")
     print(f"timepoints = {int(rails['time'].size)}")
-    if cpu:
-        print(f"cpu_s = {float(cpu[-1]):.0f}")
+    print(f"cpu_s = {float(cpu[-1]):.0f}")
     return 0
 
 

@@ -20,6 +20,8 @@ SETTLE_CYCLES = 8
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 100
 EDGE = 40e-12
+
+
 def deck(frequency, header, netlist, output):
     period = 1.0 / frequency
     stop = (SETTLE_CYCLES + MEASURED_CYCLES + 0.5) * period

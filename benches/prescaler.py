@@ -22,6 +22,8 @@ LATENCY_CYCLES = 8
 # 40 steps a cycle are enough to count, and the bias block makes each step costly
 STEPS_PER_CYCLE = 40
 EDGE = 40e-12
+
+
 # converter input: one follower per side into about 100 uA
 LOAD = ["xqlp vccload op lp 0 npn13G2 Nx=1",
         "xqln vccload on ln 0 npn13G2 Nx=1",

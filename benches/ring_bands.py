@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.ringfreq import band_figures, read_frequency  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
@@ -21,7 +23,6 @@ FINE_FULL = 31
 VTUNE_MID = 0.575
 VTUNE = (0.35, 0.80)
 COLUMNS = ("p1", "n1", "icc", "idd")
-BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
 
 # Each run takes its time step and length from the period measured in the
 # run before it. The runs go from the fastest code to the slowest, so a run
@@ -33,16 +34,11 @@ STEPS_PER_CYCLE = 50
 CYCLES = 7.5
 
 
-def bias_lines(netlist):
-    """The bias block when the netlist holds it, else a kit resistor from vcc."""
+def bias_include(netlist):
+    """The bias schematic, where the configuration lists the ring alone."""
     if ".subckt bias " in Path(netlist).read_text().lower():
-        pins = ["ibias" if pin == "i_ring" else pin for pin in BIAS_PINS]
-        lines = [f"xbias vdd {' '.join(pins)} vcc vdd 0 bias"]
-        lines += [f"xload_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
-                  for pin in BIAS_PINS if pin != "i_ring"]
-        return lines
-    # 50 uA at tt into the ring's 1.2 V diode
-    return ["xrbias vcc ibias 0 rppd w=0.5u l=54u"]
+        return []
+    return [f".include {ROOT}/spice/bias.sp"]
 
 
 def bits(value, prefix):
@@ -55,6 +51,7 @@ def deck(runs, header, netlist, vdd):
         "* ring_bands",
         f".include {header}",
         f".include {netlist}",
+        *bias_include(netlist),
         "",
         "* supplies; the tap followers have their own so the ring's power reads alone",
         "vcc vcc 0 {vcc}",
@@ -65,7 +62,7 @@ def deck(runs, header, netlist, vdd):
         *(f"v{name} {name} 0 0" for name in [*bits(0, "b"), *bits(0, "f")]),
         "ven en 0 {vdd}",
         "",
-        *bias_lines(netlist),
+        *bias_lines({"i_ring": "ibias"}),
         "",
         "xring vtune b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd 0 ring",
         "",

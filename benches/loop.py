@@ -1,123 +1,173 @@
 #!/usr/bin/env python3
-"""Whole transistor loop: preset codes and vtune, a 1 ns phase error, run until settled."""
+"""Whole transistor loop: lock point of the loaded ring, then closed from preset codes with a phase error."""
 
 import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sscg import phase, power  # noqa: E402
-from sscg.spiceio import SimulationOutputError, read_values, read_wrdata  # noqa: E402
+from sscg.ringfreq import frequency, lock_point  # noqa: E402
+from sscg.spiceio import SimulationOutputError, read_raw, read_values, read_wrdata  # noqa: E402
 
 FREF = 125e6
 N_INT, FRACTION = 23, 0.94
 MODULUS = N_INT + FRACTION
 TARGET_HZ = MODULUS * FREF
 
-# Preset codes: the band nearest 3.0 GHz at vmid (band search of ring_psr at tt) and the fine bank at mid code
-BAND = 16
+# Codes as band search leaves them at tt: the band whose frequency at vmid is
+# nearest the target, fine bank at mid code. The bench checks the band against
+# its neighbours on the loaded ring.
+BAND = 17
 FINE = 16
+BANDS = 32
 
-# Filter preset: the lock point of band 16, fine 16 at tt, from the ring's frequency at vmid
-# (3.019 GHz, ring_psr) and its gain (+457 MHz/V, ring_bands)
-PRESET_V = 0.517
+# Runs. The power-on uses gear at coarse steps: the bias starts, and the
+# enabled ring stays at its balanced point because gear damps the growing mode
+# at such steps. Every later run restarts from the state that the run before
+# it ended in, at 50 steps a VCO cycle, and there the ring starts within 2 ns.
+# A run's frequency is its mean over the last MEASURED_CYCLES.
+POWER_ON_NS = 800.0
+POWER_ON_STEP_NS = 0.25
+START_NS = 20.0
+PROBE_NS = 12.0
+MEASURE_NS = 8.0
+MEASURED_CYCLES = 20
+PROBE_STEP_V = 0.07
+STEPS_PER_CYCLE = 50
 
-# The loop run starts at power-on: both supplies ramp from zero in 2 ns, so the operating
-# point is trivial and the bias starts as it does on silicon (about 130 ns). The balanced
-# ring needs a kick once the bias is up. The modulator is held in reset (modulus 23) and
-# the pump parked until STOP_NS, so the divider edges are periodic there and the first
-# reference edge can be placed 1 ns after one of them.
-KICK_NS = 150.0
-STOP_NS = 190.0
-PHASE_ERROR_NS = 1.0
-CYCLES = 136
+# Trap with xmu = 0.49 in the fine runs. Pure trap now and then stalled Newton
+# at a clock edge of the first divider cell ("timestep too small" at 6.5 ns of
+# one closed run and 31.8 ns of one start), and a touch of damping runs both
+# through. The ring's frequency then lies within 0.05 % of trap at 100 steps a
+# cycle, where gear at 50 steps read 0.85 % low.
+FINE_OPTIONS = ".options method=trap xmu=0.49 klu"
+
+# Closed run: the modulator is held in reset (modulus 23) until ALIGN_NS, and
+# then the first reference edge is placed so that the divider, once the
+# modulator runs, leads the reference by PHASE_ERROR_NS on average over the run.
+# The modulator's words from reset take the mean of its own phase pattern (some
+# -0.9 ns, as it starts at modulus 23) out of that step.
+RESET_MODULUS = 23
+ALIGN_NS = 16.5
+PHASE_ERROR_NS = 0.25
+CYCLES = 64
 WINDOW = 32
 
 # modreg captures the word on a rising edge of div_clk, and the chain applies it to the
 # cycle that starts on the next rising edge
 WORD_LATENCY = 1
-STEPS_PER_CYCLE = 20
 
 WAVES = ("ref", "div", "vco", "word", "vtune")
 RAILS = ("ivcc", "ivdd")
+
+# Nets whose state the next run takes from the operating point rather than from
+# the last run: the filter and pump (preset anew), the window comparators and
+# the varactor bias that follow vtune, the codes and enable, and bench sources.
+RESOLVED = re.compile(
+    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns)$|xring\.x(rb|cb|rbl|well|rsa|rsb)\.)"
+    r"|(ref|hi|lo|ring_en|cp_en|preset|bias_en|[bf][0-4]|vcc|vdd|logic|vccl|q[0-3]|\w+src)$"
+    r"|x(rb|rf)[0-4]\.|x(ren|rcp|rpre|rbe)\.)")
+
+
+FILTER = re.compile(r"^xtop\.(vctrl|vtune|xlpf\.)")
+
+
+def next_band(code, measured):
+    """The coarse code one step towards the target: a higher code adds capacitance."""
+    return code + 1 if measured > TARGET_HZ else code - 1
 
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def controls():
+def controls(band, fine):
+    """Static levels from the logic, each through a kit resistor."""
     lines = []
-    for index, level in enumerate(bits(BAND)):
-        lines.append(f"xrb{index} {'vdd' if level else '0'} b{index} 0 rppd w=0.5u l=2u")
-    for index, level in enumerate(bits(FINE)):
-        lines.append(f"xrf{index} {'vdd' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
+    for index, level in enumerate(bits(band)):
+        lines.append(f"xrb{index} {'logic' if level else '0'} b{index} 0 rppd w=0.5u l=2u")
+    for index, level in enumerate(bits(fine)):
+        lines.append(f"xrf{index} {'logic' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
     lines += [
-        "xren vdd ring_en 0 rppd w=0.5u l=2u",
-        "xrbe vdd bias_en 0 rppd w=0.5u l=2u",
+        "xrbe logic bias_en 0 rppd w=0.5u l=2u",
         "xrpre 0 preset 0 rppd w=0.5u l=2u",
+        "xren logic ring_en 0 rppd w=0.5u l=2u",
+        "xrcp cpsrc cp_en 0 rppd w=0.5u l=2u",
     ]
     return lines
 
 
 def output_load():
-    """Post-divider input on clk_out: 100 fF a side and the data pair of a CML latch."""
+    """Post-divider input on clk_out: 100 fF a side and the data pair of a CML latch, on its own supply."""
     return [
         "xcop clk_outp 0 cap_cmim w=8.12u l=8.12u",
         "xcon clk_outn 0 cap_cmim w=8.12u l=8.12u",
         "xqlp latn clk_outp latt 0 npn13G2 Nx=1",
         "xqln latp clk_outn latt 0 npn13G2 Nx=1",
-        "xrlp vcc latp 0 rppd w=0.5u l=1.69u",
-        "xrln vcc latn 0 rppd w=0.5u l=1.69u",
+        "xrlp vccl latp 0 rppd w=0.5u l=1.69u",
+        "xrln vccl latn 0 rppd w=0.5u l=1.69u",
         "xrlt latt 0 0 rppd w=0.5u l=8u",
     ]
 
 
-def loop_deck(header, netlist, vdd, vcc, vvp, preset):
-    """The whole loop from power-on, closed at the stop."""
-    period = 1 / FREF
-    tmax = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
-    stop = STOP_NS * 1e-9
-    tstop = stop + 12e-9 + CYCLES * period
+def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune):
+    """Everything but the analysis: the IP, its loads, the logic's levels and the modulator.
 
+    The IP's rails (vcc, vdd) feed only the IP. The logic's drivers and levels
+    and the output load have their own sources, so the rails' currents are the
+    IP's power. `state` holds the node voltages to start from, `vtune` the
+    filter preset.
+    """
+    period = 1 / FREF
+    supply = (lambda volts: f"pwl(0 0 2n {volts})") if ramp else (lambda volts: f"{volts}")
+    if ramp:
+        reference = f"pwl(0 0 2n {vdd} 3n {vdd} 3.03n 0)"
+    else:
+        reference = f"pulse({vdd} 0 0.1n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})"
     lines = [
-        "* loop: whole transistor loop from preset codes with a 1 ns phase error",
+        "* loop: whole transistor loop",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
         f".include {ROOT}/spice/divchain.sp",
         f".include {ROOT}/spice/logic_drivers.sp",
         f".include {ROOT}/spice/sscg_top.sp",
         "",
-        f"vvcc vcc 0 pwl(0 0 2n {vcc})",
-        f"vvdd vdd 0 pwl(0 0 2n {vdd})",
+        "* the IP's rails, the logic's and the load's",
+        f"vvcc vcc 0 {supply(vcc)}",
+        f"vvdd vdd 0 {supply(vdd)}",
+        f"vlogic logic 0 {supply(vdd)}",
+        f"vload vccl 0 {supply(vcc)}",
         "",
-        "* reference through its source resistance; moved at the stop",
-        f"vrefsrc refsrc 0 pulse(0 {vdd} 0.5n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
+        "* Reference through its source resistance. Every run begins on a falling edge, which",
+        "* the modulator, held in reset, answers with the reset word. The power-on needs no more",
+        "* than that edge, and its clock would only cost time steps.",
+        f"vrefsrc refsrc 0 {reference}",
         "xrref refsrc ref 0 rppd w=0.5u l=1u",
         "xcref ref 0 cparasitic c=10f",
         "",
-        "* control levels from the logic, each through a kit resistor",
-        *controls(),
+        "* codes, enables and preset from the logic",
+        *controls(band, fine),
         f"vcpsrc cpsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
-        "xrcp cpsrc cp_en 0 rppd w=0.5u l=2u",
         f"vrstsrc rstsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
         "",
         "* modulator in co-simulation, word through the logic's output drivers",
         f".model loop_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
         f".model loop_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p",
-        f'.model loop_mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        '.model loop_mash d_cosim simulation="ivlng" sim_args=["mash_cosim.vvp"] delay=10p',
         "aclocks [ref rstsrc] [ref_d rst_d] loop_in",
         "amash [ref_d rst_d] [p3 p2 p1 p0] loop_mash",
         "aword [p3 p2 p1 p0] [q3 q2 q1 q0] loop_out",
-        "xdrv0 q0 d0 vdd 0 logic_out",
-        "xdrv1 q1 d1 vdd 0 logic_out",
-        "xdrv2 q2 d2 vdd 0 logic_out",
-        "xdrv3 q3 d3 vdd 0 logic_out",
+        *(f"xdrv{bit} q{bit} d{bit} logic 0 logic_out" for bit in range(4)),
         "",
         "xtop ref div_clk mon_clk d0 d1 d2 d3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4",
         "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 sscg_top",
@@ -128,61 +178,208 @@ def loop_deck(header, netlist, vdd, vcc, vvp, preset):
         "xchi hi 0 cparasitic c=5f",
         "xclo lo 0 cparasitic c=5f",
         "",
-        "* the balanced ring needs a kick once the bias is up; the source carries no current after it",
-        f"ikick xtop.tap1p 0 pulse(0 300u {KICK_NS}n 10p 10p 50p 1)",
-        "",
-        "* filter preset at the lock point, held through the power-on while the pump is parked",
-        f".ic v(xtop.vctrl)={preset:.5f} v(xtop.xlpf.z)={preset:.5f} v(xtop.vtune)={preset:.5f}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune) i(vvcc) i(vvdd)",
-        f"stop when time > {stop:.6g}",
-        f"tran 1p {tstop:.6g} 0 {tmax:.4g}",
-        "",
-        "* next divider edge from the last two before the stop",
-        f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={stop - 17e-9:.6g}",
-        f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={stop - 17e-9:.6g}",
-        "let div_period = div_b - div_a",
-        f"let skip = ceil(({stop:.6g} + 0.5n - {PHASE_ERROR_NS}n - div_b) / div_period)",
-        f"let ref_first = div_b + skip * div_period + {PHASE_ERROR_NS}n",
-        "let cp_on = ref_first + 1n",
-        "let rst_off = ref_first + 1n",
-        "echo pre_div_period_s = $&div_period",
-        "echo first_reference_s = $&ref_first",
-        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_first 30p 30p {period / 2 - 30e-12:.6g} {period:.6g} ]",
-        f"alter @vcpsrc[pulse] = [ 0 {vdd} $&cp_on 30p 30p 1 2 ]",
-        f"alter @vrstsrc[pulse] = [ 0 {vdd} $&rst_off 30p 30p 1 2 ]",
-        "delete all",
-        "resume",
-        "",
-        f"let word = (v(d0) + 2 * v(d1) + 4 * v(d2) + 8 * v(d3)) / {vdd}",
-        "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
-        "wrdata waves.txt v(ref) v(div_clk) vco word v(xtop.vtune)",
-        "wrdata rails.txt i(vvcc) i(vvdd)",
-        "rusage time",
-        ".endc",
-        ".end",
+        "* start state and filter preset",
+        f".ic v(xtop.vctrl)={vtune:.5f} v(xtop.xlpf.z)={vtune:.5f} v(xtop.vtune)={vtune:.5f}",
     ]
-    return "\n".join(lines) + "\n"
+    held, guessed = state
+    lines += [f".ic {name}={value:.9g}" for name, value in sorted(held.items())]
+    lines += [f".nodeset {name}={value:.9g}" for name, value in sorted(guessed.items())]
+    return lines
 
 
-def ngspice(run, deck, name):
-    (run / f"{name}.sp").write_text(deck)
+def state_of(raw, changed_bits=()):
+    """Node voltages at the end of a run, as (held, guessed) for the next run's operating point.
+
+    Held nodes keep their voltage through the operating point. The nets that the
+    next run solves anew are only guessed, which spares the search its gmin
+    steps, except the filter (preset anew) and the bank nodes of a changed code
+    bit. Bench nodes outside the IP are not guessed.
+    """
+    names, table = read_raw(raw)
+    banks = re.compile(r"^xtop\.xring\.xl\d[pn]\.(" + "|".join(changed_bits) + r")$") if changed_bits else None
+    held, guessed = {}, {}
+    for name, value in zip(names, table[-1]):
+        if not name.startswith("v(") or "#" in name:
+            continue
+        node = name[2:-1]
+        if banks and banks.match(node):
+            continue
+        if not RESOLVED.match(node):
+            held[f"v({node})"] = float(value)
+        elif node.startswith("xtop.") and not FILTER.match(node):
+            guessed[f"v({node})"] = float(value)
+    if not held:
+        raise SimulationOutputError(f"{raw}: no node voltages")
+    return held, guessed
+
+
+def bank_nodes(old_band, new_band):
+    """Bank nodes whose switch changes between two coarse codes (fine code unchanged)."""
+    return [f"c{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
+
+
+def ngspice(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(run / f"{name}.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
+    with open(folder / f"{name}.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                                 stdout=output, stderr=subprocess.STDOUT)
-    log = (run / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationOutputError(f"ngspice run {name} failed; see {run / (name + '.log')}")
-    return log
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    failed = ("timestep too small" in log.lower() or "simulation(s) aborted" in log
+              or re.search(r"^\s*meas \w+ \w+ .* failed!", log, re.M))
+    if result.returncode != 0 or failed:
+        raise SimulationOutputError(f"ngspice run {name} failed; see {folder / (name + '.log')}")
+    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    if not cpu:
+        raise SimulationOutputError(f"{name}.log lacks the analysis time")
+    return log, float(cpu[-1])
+
+
+def tap_frequency(raw):
+    """The ring's frequency at tap 2 over the cycles that a run stored."""
+    names, table = read_raw(raw)
+    try:
+        columns = [table[:, names.index(name)] for name in ("time", "v(xtop.tap2p)", "v(xtop.tap2n)")]
+    except ValueError:
+        raise SimulationOutputError(f"{raw}: lacks time or the ring's tap 2") from None
+    return frequency(*columns, cycles=MEASURED_CYCLES)
+
+
+def vvp_sequence(run):
+    """Moduli of the modulator RTL from reset, one a reference cycle, as the closed run counts them."""
+    image = ROOT / "build" / "rtl" / "mash_sequence.vvp"
+    result = subprocess.run(["vvp", "-n", str(image), f"+cycles={CYCLES + 1}"], cwd=run,
+                            capture_output=True, text=True)
+    words = [line for line in result.stdout.splitlines() if line.strip().isdigit()]
+    if result.returncode != 0 or len(words) != CYCLES + 1:
+        raise SimulationOutputError(f"{image.name} gave {len(words)} of {CYCLES + 1} words")
+    # divider cycle 0 runs on the word captured before the reset ends
+    return [RESET_MODULUS] + [int(word) for word in words[:CYCLES - 1]]
+
+
+def pattern_offset(counts):
+    """Mean phase that the moduli put on the divider edges over the run, in seconds."""
+    return float(np.mean(phase.modulator_phase(counts, MODULUS, 1 / TARGET_HZ)[:CYCLES]))
+
+
+class Loop:
+    """The runs of one bench, each in its own folder under `run`."""
+
+    def __init__(self, run, header, cells, vdd, vcc):
+        self.run, self.header, self.cells = run, header, cells
+        self.vdd, self.vcc = vdd, vcc
+        self.cpu = 0.0
+        self.timepoints = 0
+        self.step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
+        self.lock = threading.Lock()
+
+    def folder(self, name):
+        path = self.run / name
+        path.mkdir(exist_ok=True)
+        shutil.copy(self.run / ".spiceinit", path / ".spiceinit")
+        shutil.copy(self.run / "mash_cosim.vvp", path / "mash_cosim.vvp")
+        return path
+
+    def simulate(self, name, lines, control):
+        folder = self.folder(name)
+        deck = "\n".join([*lines, "", *control, ".end"]) + "\n"
+        log, cpu = ngspice(folder, name, deck)
+        with self.lock:
+            self.cpu += cpu
+            self.timepoints += sum(int(points) for points in re.findall(r"Transient timepoints\s*=\s*(\d+)", log))
+        return folder, log
+
+    def stored_run(self, name, band, state, vtune, stop_ns, store_ns, power_on=False):
+        """One run that stores every node over its last `store_ns` and writes them to state.raw.
+
+        The power-on ramps the supplies from zero at coarse steps, and its operating
+        point at zero supply needs the default solver.
+        """
+        lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune)
+        step = POWER_ON_STEP_NS * 1e-9 if power_on else self.step
+        options = ".options method=gear" if power_on else FINE_OPTIONS
+        control = [
+            options,
+            ".control",
+            "set num_threads=1",
+            "set filetype=binary",
+            f"tran 1p {stop_ns}n {stop_ns - store_ns}n {step:.4g}",
+            "write state.raw all",
+            "rusage all",
+            ".endc",
+        ]
+        folder, _ = self.simulate(name, lines, control)
+        return folder / "state.raw"
+
+    def power_on(self, band, vtune):
+        return self.stored_run("power_on", band, ({}, {}), vtune, POWER_ON_NS, 0.5, power_on=True)
+
+    def start(self, band, vtune, power_on):
+        """The ring started from the power-on state; its frequency once running."""
+        raw = self.stored_run("start", band, state_of(power_on), vtune, START_NS, MEASURE_NS + 0.5)
+        return raw, tap_frequency(raw)
+
+    def probe(self, name, band, vtune, start_raw, start_band):
+        """Frequency at (band, vtune), restarted from the running ring."""
+        state = state_of(start_raw, bank_nodes(start_band, band))
+        raw = self.stored_run(name, band, state, vtune, PROBE_NS, MEASURE_NS + 0.5)
+        return tap_frequency(raw)
+
+    def closed(self, band, vtune, start_raw, start_band, offset):
+        """The loop closed from the running ring at (band, vtune); returns the run's folder and log.
+
+        The first reference edge follows a divider edge by the phase error plus
+        `offset`, in seconds.
+        """
+        period = 1 / FREF
+        vdd = self.vdd
+        state = state_of(start_raw, bank_nodes(start_band, band))
+        lines = netlist(self.header, self.cells, vdd, self.vcc, band, FINE, False, state, vtune)
+        align = ALIGN_NS * 1e-9
+        # the first reference edge comes at most a divider period and 0.5 ns after the stop
+        tstop = align + 9.5e-9 + CYCLES * period
+        control = [
+            FINE_OPTIONS,
+            ".control",
+            "set num_threads=1",
+            "set numdgt=12",
+            "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune)",
+            "+ v(hi) v(lo) i(vvcc) i(vvdd)",
+            f"stop when time > {align:.6g}",
+            f"tran 1p {tstop:.6g} 0 {self.step:.4g}",
+            "",
+            "* next divider edge from the last two before the stop",
+            f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={align - 17e-9:.6g}",
+            f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={align - 17e-9:.6g}",
+            "let div_period = div_b - div_a",
+            f"let placed = {PHASE_ERROR_NS * 1e-9 + offset:.6g}",
+            f"let skip = ceil(({align:.6g} + 0.5n - placed - div_b) / div_period)",
+            "let ref_first = div_b + skip * div_period + placed",
+            "let cp_on = ref_first + 1n",
+            "let rst_off = ref_first + 1n",
+            "echo pre_div_period_s = $&div_period",
+            "echo first_reference_s = $&ref_first",
+            f"alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_first 30p 30p {period / 2 - 30e-12:.6g} {period:.6g} ]",
+            f"alter @vcpsrc[pulse] = [ 0 {vdd} $&cp_on 30p 30p 1 2 ]",
+            f"alter @vrstsrc[pulse] = [ 0 {vdd} $&rst_off 30p 30p 1 2 ]",
+            "delete all",
+            "resume",
+            "",
+            f"let word = (v(d0) + 2 * v(d1) + 4 * v(d2) + 8 * v(d3)) / {vdd}",
+            "let vco = v(xtop.tap2p) - v(xtop.tap2n)",
+            "wrdata waves.txt v(ref) v(div_clk) vco word v(xtop.vtune)",
+            "wrdata rails.txt i(vvcc) i(vvdd)",
+            "wrdata window.txt v(hi) v(lo)",
+            "rusage all",
+            ".endc",
+        ]
+        folder, log = self.simulate("closed", lines, control)
+        return folder, log
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcc = float(os.environ["SIGNOFF_VCC"])
     vvp = ROOT / "build" / "rtl" / "mash_cosim.vvp"
@@ -191,37 +388,79 @@ def main():
         return 1
     shutil.copy(vvp, run / "mash_cosim.vvp")
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run / ".spiceinit")
+    loop = Loop(run, header, cells, vdd, vcc)
 
     try:
-        log = ngspice(run, loop_deck(header, netlist, vdd, vcc, "mash_cosim.vvp", PRESET_V), "loop")
+        # power-on, ring off; vmid is the window ladder's level that band search presets
+        raw = loop.power_on(BAND, 0.575)
+        names, table = read_raw(raw)
+        vmid = float(table[-1, names.index("v(xtop.vmid)")])
+
+        # The loaded ring at vmid, and its neighbours towards the target for as long as
+        # they come nearer, which is where band search's neighbour count ends. A second
+        # level of vtune gives the gain; for the preset band it runs beside the first
+        # neighbour.
+        start_raw, f_preset = loop.start(BAND, vmid, raw)
+        bands = {BAND: f_preset}
+        band, nearer = BAND, next_band(BAND, f_preset)
+        step = PROBE_STEP_V if f_preset < TARGET_HZ else -PROBE_STEP_V
+        with ThreadPoolExecutor(2) as pool:
+            neighbour = pool.submit(loop.probe, f"band{nearer}", nearer, vmid, start_raw, BAND)
+            second = pool.submit(loop.probe, f"gain{BAND}", BAND, vmid + step, start_raw, BAND)
+            bands[nearer], f_step = neighbour.result(), second.result()
+        while nearer in bands and abs(bands[nearer] - TARGET_HZ) < abs(bands[band] - TARGET_HZ):
+            band, nearer = nearer, next_band(nearer, bands[nearer])
+            if 0 <= nearer < BANDS and nearer not in bands:
+                bands[nearer] = loop.probe(f"band{nearer}", nearer, vmid, start_raw, BAND)
+        f_mid = bands[band]
+        if band != BAND:
+            step = PROBE_STEP_V if f_mid < TARGET_HZ else -PROBE_STEP_V
+            f_step = loop.probe(f"gain{band}", band, vmid + step, start_raw, BAND)
+        v_lock, gain = lock_point(TARGET_HZ, (vmid, f_mid), (vmid + step, f_step))
+
+        offset = pattern_offset(vvp_sequence(run))
+        folder, log = loop.closed(band, v_lock, start_raw, BAND, offset)
         printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
-        waves = read_wrdata(run / "waves.txt", WAVES)
+        waves = read_wrdata(folder / "waves.txt", WAVES)
         closed = waves["time"] >= printed["first_reference_s"] - 2e-9
         waves = {name: values[closed] for name, values in waves.items()}
-        rails = read_wrdata(run / "rails.txt", RAILS)
         figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW, latency=WORD_LATENCY)
-        cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-        if not cpu:
-            raise SimulationOutputError("log lacks the analysis time")
+        rails = read_wrdata(folder / "rails.txt", RAILS)
+        window = read_wrdata(folder / "window.txt", ("hi", "lo"))
     except SimulationOutputError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    start = figures["times"][-WINDOW - 1]
-    stop = figures["times"][-1]
-    power_mw = power.mean_power_mw(rails["time"], [rails["ivcc"], rails["ivdd"]], [vcc, vdd], start, stop)
+    pre_closure = RESET_MODULUS / printed["pre_div_period_s"]
+    start, stop = figures["times"][-WINDOW - 1], figures["times"][-1]
+    in_window = (window["time"] >= start) & (window["time"] <= stop)
+    window_flags = int(np.max(window["hi"][in_window]) > vdd / 2) + 2 * int(np.max(window["lo"][in_window]) > vdd / 2)
 
     print(f"locked = {int(figures['locked'])}")
-    print(f"power_mw = {power_mw:.2f}")
+    if figures["locked"]:
+        rails_ip = [rails["ivcc"], rails["ivdd"]]
+        print(f"power_mw = {power.mean_power_mw(rails['time'], rails_ip, [vcc, vdd], start, stop):.2f}")
+    else:
+        print("# no power figure: the run did not lock")
     print(f"settle_us = {figures['settling_time'] * 1e6:.3f}")
     print(f"static_phase_ps = {figures['static_phase_error'] * 1e12:.1f}")
     print(f"initial_phase_ps = {figures['initial_phase_error'] * 1e12:.1f}")
+    step_ps = (figures["corrected"][0] - np.mean(figures["corrected"][-WINDOW:])) * 1e12
+    print(f"phase_step_ps = {step_ps:.1f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"reference_cycles = {figures['cycles']}")
-    print(f"vtune_preset_v = {PRESET_V:.4f}")
+    print(f"band = {band}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"vtune_preset_v = {v_lock:.4f}")
+    print(f"pre_closure_ghz = {pre_closure / 1e9:.5f}")
+    print(f"pre_closure_error_pct = {100 * (pre_closure / TARGET_HZ - 1):.3f}")
     print(f"vtune_v = {figures['vtune_final']:.4f}")
-    print(f"timepoints = {int(rails['time'].size)}")
-    print(f"cpu_s = {float(cpu[-1]):.0f}")
+    print(f"window_flags = {window_flags}")
+    print(f"timepoints = {loop.timepoints}")
+    print(f"cpu_s = {loop.cpu:.0f}")
+    for code, measured in sorted(bands.items()):
+        print(f"# band {code} at vmid ({vmid:.4f} V): {measured / 1e9:.5f} GHz")
+    print(f"# band {band} at {vmid + step:.4f} V: {f_step / 1e9:.5f} GHz")
     return 0
 
 

@@ -21,8 +21,8 @@ test or run covers the case today, and which part it waits for when it is not co
      - serious
      - The V-to-I current falls as vtune rises, so Kvco is positive.
      - Covered in part: ``ring_bands`` prints ``kvco_sign`` (+1 over every band at every corner,
-       schematic). The typical ``loop`` run does not reach lock yet and the ``cycles`` bench waits
-       for the next part.
+       schematic), and the typical ``loop`` run measures a positive gain on the loaded ring and
+       locks from its preset. The ``cycles`` bench at every corner waits for the next part.
    * - R2
      - An NMOS varactor in the grounded substrate sees vcc ripple on gate and source but not on
        its body, which alone uses most of the pushing budget.
@@ -72,9 +72,9 @@ test or run covers the case today, and which part it waits for when it is not co
      - serious
      - The whole loop runs at typical only and is kept short; the other corners use the
        settling run and the ten-cycle run.
-     - Open: the typical ``loop`` run stops at 89 ns with "timestep too small", so no CPU time
-       of a settled run is recorded yet; ``doc/notes/loop.md`` keeps the attempts. The behavioural
-       loop's 232 s and 370,000 time points are in the README.
+     - Covered at tt: the ``loop`` bench prints its CPU time and time points, which the README
+       records with the wall time of CI; ``doc/notes/loop.md`` keeps how the run was made short.
+       The settling and ten-cycle runs for the other corners wait for the next part.
    * - R9
      - The first filter gives about 46° of phase margin.
      - minor
@@ -92,8 +92,9 @@ test or run covers the case today, and which part it waits for when it is not co
      - serious
      - The ``divider`` bench drives a fixed modulus sequence through ``modreg`` at every corner,
        23 to 24 and back, 20, 27, 28, 16 and 31, and compares each count with its word.
-     - The project row ``divider_count`` holds it at tt; at slow and fast the ``divider`` bench
-       does not run yet, so the row is on the pending list.
+     - The project rows ``divider_count`` and ``divider_p_window`` hold it at every corner, but
+       the ``divider`` bench stops before its 3.2 GHz sequence at tt (a NaN on a thermal node)
+       and at its first operating point at slow and fast, so both rows are on the pending list.
    * - C2
      - No row holds the clock output's swing or the prescaler's and dividers' counts at the
        highest ring frequency.
@@ -101,11 +102,102 @@ test or run covers the case today, and which part it waits for when it is not co
      - Rows at every corner for the output swing at 3.2 GHz into its load and for prescaler and
        divider counts at the top frequency.
      - The project rows ``outbuf_swing`` and ``prescaler_count`` cover the output and the
-       prescaler at every corner. The divider is shown to 5.5 GHz while the ring reaches
-       7.27 GHz at fast, which stays on the pending list.
+       prescaler at every corner. The divider is not yet shown at the ring's fast-corner top,
+       which stays on the pending list.
 
 Three hazards were left for the designers to show. The divider cells' P-sampling window against the
-retime edge is measured by the ``divider`` bench (``p_margin_ps``, 722 ps at tt, schematic; slow and
-fast do not run yet). The bias start-up from every supply order is checked by ``bias_check``
-(``startup_ok`` over three orders with 1 µs and 2 ns ramps, at every corner). The flow's slack waits
-for the logic.
+retime edge is measured by the ``divider`` bench (``p_margin_ps``). An earlier form of the bench gave
+722 ps at tt on the schematic, and the bench as it stands does not finish, so no margin is recorded
+now. The bias start-up from every supply order is checked by ``bias_check`` (``startup_ok`` over three
+orders with 1 µs and 2 ns ramps, at every corner). The flow's slack waits for the logic.
+
+Review of the first loop as built
+---------------------------------
+
+The landed first loop was read once more, case by case from its netlists and printed figures, and
+three of the findings were then diagnosed by simulation. Rows R12, R13, R15 and R18 are fixed in
+the ``loop`` bench and the dividers; the others are not fixed yet and wait for the next part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The ring follows vdd through the varactor V-to-I's ``vref`` divider and the bank switches'
+       gate drive: 10 mV at 10 MHz on vdd gives about 27 ps pk-pk.
+     - serious
+     - ``vref``, ``vmid`` and the window thresholds from one source that does not follow vdd,
+       and the bank gates from a quiet level.
+     - Open: not fixed yet. The ``vdd_deviation`` row and ``pump_spur`` with ripple on vdd come
+       with the fix.
+   * - R12
+     - The loop preset came from the unloaded ring and left the loaded ring 1.2 % fast, and the
+       run was too short to settle from there.
+     - serious
+     - The bench measures the loaded ring at vmid and in the neighbouring band, keeps the nearer
+       band and presets vtune at the lock point from two measured levels.
+     - Covered: ``loop`` at tt prints the frequency before closure (``pre_closure_error_pct``,
+       within 0.1 % of 2.9925 GHz), the band it kept, the gain it measured and the final vtune
+       with the window comparators' flags.
+   * - R13
+     - ``power_mw`` was printed whether or not the run locked, and included the bench's load.
+     - serious
+     - Power only from a locked run, over its last window, from the IP's own rails; the load,
+       the logic's drivers and its levels have their own sources.
+     - Covered: ``loop`` prints ``power_mw`` only when ``locked`` is 1, from ``vvcc`` and ``vvdd``
+       alone over the last 32-cycle window.
+   * - R14
+     - The pump's dump node recovers slowly after a long one-sided pulse, and ``pump_spur``
+       probes inside that recovery (no charge seen at mismatch samples 3 to 5).
+     - serious
+     - A stronger dump buffer or a smaller dump capacitor, and a bench that lets the dump settle.
+     - Open: not fixed yet; ``ref_spur_mismatch`` stays on the pending list.
+   * - R15
+     - The whole loop stopped at 89 ns with "timestep too small", and at a step that ran through
+       it would have taken hours.
+     - serious
+     - A 30 mV built-in offset at the divider chain's and the prescaler's inputs, a chain of short
+       runs that restart from saved states, 50 steps a VCO cycle with KLU, and a run sized to
+       settle plus one window (``doc/notes/loop.md``).
+     - Covered: ``loop`` at tt runs through in CI and prints ``cpu_s`` and ``timepoints``; the
+       README records them with the wall time of each configuration.
+   * - R16
+     - The bias starts in 182 ns at ss, -40 °C and 2.375 V, and finds no operating point at ff,
+       125 °C and 2.375 V; neither crossing is a row.
+     - minor
+     - Mend the start-up and keep both crossings as rows.
+     - Open: not fixed yet.
+   * - R17
+     - The ``divider`` bench stops at slow and fast and tops at 5.5 GHz, below the ring's
+       7.27 GHz at fast.
+     - minor
+     - Run the chain and prescaler at the ring's own fast-corner top, at every corner.
+     - Open: the bench still does not finish (see C1); the prescaler counts right at 7.5 GHz.
+   * - R18
+     - The loop bench kicked the ring with an ideal current source on a tap.
+     - minor
+     - The ring starts from its own enable and the power-on, with no kick.
+     - Covered: ``loop`` has no current source on the ring; the ring starts by itself when the
+       first restart resolves it at 50 steps a cycle.
+   * - R19
+     - ``pump_spur`` uses a fixed Kvco of 400 MHz/V and the preset level.
+     - minor
+     - Measure Kvco and the lock point in the same command bench.
+     - Open: not fixed yet (``pump_spur_kvco`` on the pending list).
+   * - R20
+     - ``bias_check`` reports a failed start at mismatch samples 1 and 3, and no row holds it.
+     - serious
+     - Make the bias start on every sample, corner, crossing and supply order, with
+       ``startup_ok`` as a row.
+     - Open: not fixed yet.
+   * - R21
+     - The ring's gain is 457 to 548 MHz/V, not 400, so the loop crosses over near 1.7 to
+       2.0 MHz.
+     - minor
+     - Set the pump current from the measured gain at each corner.
+     - Open: not fixed yet. The ``loop`` bench prints the gain it measured at its lock point.

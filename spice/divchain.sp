@@ -13,7 +13,10 @@ xcbias ibias vss cparasitic c=20f
 * together runs away to NaN, and with selft=0 the transient's operating point is
 * singular. Each follower dissipates about 0.35 mW and would warm by about 4 K.
 xqinp vcc ckp ck1p vss npn13G2 Nx=1 selft=0.001
-xqinn vcc ckn ck1n vss npn13G2 Nx=1 selft=0.001
+xqinn vcc ckn e1n vss npn13G2 Nx=1 selft=0.001
+* Built-in offset: 75 ohm at 400 uA puts ck1n 30 mV under ck1p, so with the
+* ring stopped the chain holds a state instead of sitting balanced
+xroff e1n ck1n vss rppd w=4u l=0.9u
 xminp ck1p ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xminn ck1n ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xcck1p ck1p vss cparasitic c=15f

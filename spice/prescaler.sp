@@ -45,7 +45,15 @@ xmref ibias ibias vss vss sg13_hv_nmos w=2u l=0.5u m=2 ad=0.68p as=0.68p pd=4.68
 xcb ibias vss cparasitic c=20f
 
 * tap load, 0.2 mA a side: 5.5 GHz edges into four clock bases and 8 fF of wire
-xin ckp ckn c1p c1n ibias vcc vss prescaler_follower units=8 cwire=8f
+* Built-in offset: 150 ohm at 200 uA puts c1n 30 mV under c1p, so the first
+* stage holds a state with the ring stopped instead of free-running
+xqinp vcc ckp c1p vss npn13G2 Nx=1
+xqinn vcc ckn e1n vss npn13G2 Nx=1
+xroff e1n c1n vss rppd w=2u l=0.9u
+xminp c1p ibias vss vss sg13_hv_nmos w=2u l=0.5u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xminn c1n ibias vss vss sg13_hv_nmos w=2u l=0.5u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcc1p c1p vss cparasitic c=8f
+xcc1n c1n vss cparasitic c=8f
 
 * stage 1, 5.5 GHz in: 0.3 mA a latch into 1 kohm (300 mV)
 xd1 c1p c1n q1p q1n ibias vcc vss prescaler_div2 rlen=1.69u units=12 cwire=3f

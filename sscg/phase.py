@@ -46,15 +46,19 @@ def settling(errors, tolerance=50e-12, window=64):
 
     Returns (settled, index, final mean): `index` is the first cycle from which every
     later cycle stays inside the band. A run settles only if the band holds over the
-    last two windows, because a slow drift can stay inside it over one.
+    whole last window and the means of that window's two halves differ by at most half
+    the tolerance, because a drift that would leave the band within one more window can
+    stay inside it for a while.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 * window:
-        raise SimulationOutputError(f"{errors.size} cycles; settling needs two {window}-cycle windows")
-    final = float(np.mean(errors[-window:]))
+    if errors.size < window + 1:
+        raise SimulationOutputError(f"{errors.size} cycles; settling needs more than one {window}-cycle window")
+    last = errors[-window:]
+    final = float(np.mean(last))
     outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
     index = 0 if outside.size == 0 else int(outside[-1]) + 1
-    return index <= errors.size - 2 * window, index, final
+    drift = abs(float(np.mean(last[window // 2:]) - np.mean(last[:window // 2])))
+    return index <= errors.size - window and drift <= tolerance / 2, index, final
 
 
 def words_at(time, word, instants):

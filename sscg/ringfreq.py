@@ -64,3 +64,19 @@ def band_figures(low, high, span, target=3.0e9, lower=2.8e9, upper=3.2e9):
         "kvco": float((high[nearest] - low[nearest]) / span),
         "nearest_code": nearest,
     }
+
+
+def lock_point(target, first, second):
+    """Control voltage at which a ring reaches `target`, from two (vtune, frequency) points.
+
+    The tuning curve is taken as the line through both points, so the answer
+    is good near them. Returns (vtune, gain in Hz/V). A gain that is not
+    positive is an error: the loop would run to a rail.
+    """
+    (v_first, f_first), (v_second, f_second) = first, second
+    if v_second == v_first:
+        raise ValueError("the two points need different control voltages")
+    gain = (f_second - f_first) / (v_second - v_first)
+    if not gain > 0:
+        raise SimulationOutputError(f"ring gain {gain / 1e6:.0f} MHz/V is not positive")
+    return v_first + (target - f_first) / gain, gain

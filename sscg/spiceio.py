@@ -60,3 +60,42 @@ def read_values(log_text, names):
     if missing:
         raise SimulationOutputError(f"log lacks {', '.join(missing)}")
     return found
+
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file of real data.
+
+    Returns (names, table) with table[point, variable]; names are as ngspice
+    writes them (time, v(node), i(source)), in lower case.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationOutputError(f"{path}: simulation output is missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationOutputError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1].lower() for entry in header[number + 1:] if entry.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationOutputError(f"{path}: complex data is not read here")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationOutputError(f"{path}: header lacks the variable or point count") from None
+    if len(names) != count:
+        raise SimulationOutputError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if data.size != count * points:
+        raise SimulationOutputError(f"{path}: {data.size} values for {points} points of {count} variables")
+    table = data.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise SimulationOutputError(f"{path}: non-finite values")
+    return names, table

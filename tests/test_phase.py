@@ -146,3 +146,20 @@ def test_wrong_word_latency_fails_lock():
     late = phase.analyse(data, N, VDD, latency=1)
     assert late["count_errors"] > 0
     assert not late["locked"]
+
+
+def test_drift_inside_the_band_does_not_settle():
+    # a ramp of 60 ps over the last window stays inside +-50 ps of its mean but is still moving
+    ramp = lambda t: STATIC + 60e-12 * np.clip((t - 1.5e-6) / (64 * T_REF), 0, None)
+    data, _ = synthetic(cycles=260, delay=ramp)
+    result = phase.analyse(data, N, VDD)
+    assert result["settling_cycles"] <= result["cycles"] - 64
+    assert not result["settled"]
+
+
+def test_one_window_after_settling_is_enough():
+    # settles in about 27 cycles, then one 32-cycle window
+    data, _ = synthetic(cycles=64, delay=lambda t: 300e-12 * np.exp(-t / 80e-9) + STATIC)
+    result = phase.analyse(data, N, VDD, window=32)
+    assert result["settled"] and result["locked"]
+    assert result["settling_time"] == pytest.approx(80e-9 * math.log(300 / 50), abs=2 * T_REF)

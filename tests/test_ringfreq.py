@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sscg.ringfreq import band_figures, frequency, read_frequency
+from sscg.ringfreq import band_figures, frequency, lock_point, read_frequency
 from sscg.spiceio import SimulationOutputError
 
 
@@ -126,3 +126,22 @@ def test_band_figures_rejects_bad_tables():
         band_figures(broken, high, 0.45)
     with pytest.raises(SimulationOutputError, match="band"):
         band_figures(low * 3, high * 3, 0.45)
+
+
+def test_lock_point_on_a_known_line():
+    # 3.0 GHz at 0.5 V and 500 MHz/V: 2.9925 GHz lies 15 mV lower
+    vtune, gain = lock_point(2.9925e9, (0.5, 3.0e9), (0.57, 3.035e9))
+    assert gain == pytest.approx(500e6)
+    assert vtune == pytest.approx(0.485)
+
+
+def test_lock_point_in_either_order():
+    first, second = (0.575, 2.9934e9), (0.505, 2.9583e9)
+    assert lock_point(2.9925e9, first, second) == pytest.approx(lock_point(2.9925e9, second, first))
+
+
+def test_lock_point_refuses_a_falling_curve():
+    with pytest.raises(SimulationOutputError, match="not positive"):
+        lock_point(3.0e9, (0.5, 3.0e9), (0.6, 2.95e9))
+    with pytest.raises(ValueError):
+        lock_point(3.0e9, (0.5, 3.0e9), (0.5, 3.1e9))

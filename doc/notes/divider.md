@@ -9,7 +9,7 @@ The chain is four Vaucher 2/3 cells in CML (`div23`), wired in `divchain` so tha
 | 3 (P2) | 100 uA | 3.67 kohm | 50 uA |
 | 4 (P3) | 100 uA | 3.67 kohm | 50 uA |
 
-The chain's input is one npn13G2 follower per side (400 uA), the same tap load as the ring's dummy. The 50 uA on `ibias` goes into a diode-connected sg13_hv_nmos unit, and every tail is a multiple of that unit on the same gate line.
+The chain's input is one npn13G2 follower per side (400 uA), the same tap load as the ring's dummy. A 75 ohm rppd in the `n` follower's emitter puts a built-in offset of 30 mV on the first cell's clock, so with the ring stopped the latches hold a state instead of carrying current with a balanced clock (see `loop.md`). The 50 uA on `ibias` goes into a diode-connected sg13_hv_nmos unit, and every tail is a multiple of that unit on the same gate line.
 
 ## Output and the P-sampling window
 
@@ -38,7 +38,7 @@ At tt and 3.0 GHz, div_clk rises 579 ps after mo1 and the four P bits cross 455 
 
 ## Open items
 
-The bench has run whole only at tt. At slow and fast the transient's operating point fails with every node at NaN, naming the chain's input follower (kit-resistor bias currents) or the bias block's core transistor (bias block in the deck). The chain alone with fixed P levels starts and divides at slow (5.5 GHz, P = 15, 31 input periods an output cycle), and so does chain and converter with the register present but not connected. A 10 Gohm rshunt on every node (kept in the bench) made that cut-down deck start, but not the whole one. Counts, margins and power at slow and fast are therefore not measured yet.
+The bench has run whole only at tt, in an earlier form. As it stands, with the built-in offset, its 3.0 GHz sequence runs at tt and the 3.2 GHz run stops at 13.8 ns with a NaN on a VBIC thermal node and "timestep too small" (`signoff sim`, tt), so no count or margin is recorded. At slow and fast the transient's operating point fails with every node at NaN, naming the chain's input follower (kit-resistor bias currents) or the bias block's core transistor (bias block in the deck). The chain alone with fixed P levels starts and divides at slow (5.5 GHz, P = 15, 31 input periods an output cycle), and so does chain and converter with the register present but not connected. A 10 Gohm rshunt on every node (kept in the bench) made that cut-down deck start, but not the whole one. Counts, margins and power at slow and fast are therefore not measured yet.
 
 The 15.1 mW at tt is over the 14.5 mW that the chain (13 mW), `modreg` (0.5 mW) and one `c2cmos` (1 mW) were given. Cell 1 at 300 uA a latch and cell 4 at 50 uA would bring it under, once the slow corner runs to show the speed at 5.5 GHz.
 

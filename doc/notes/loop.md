@@ -1,23 +1,48 @@
-# Whole transistor loop: design failures
+# Whole transistor loop
 
-The `loop` bench runs every analog block on transistors from `spice/sscg_top.sp`, with the modulator in co-simulation through d_cosim and Icarus, at the typical corner. It does not reach lock yet: the transient stops before the loop is closed. Each attempt below was run at tt on the schematic.
+The `loop` bench runs every analog block on transistors from `spice/sscg_top.sp`, with the modulator in co-simulation through d_cosim and Icarus, at the typical corner. It is a chain of short ngspice runs, each started from the node voltages that the run before it ended in:
 
-## Operating point of the whole top
+| Run | What it does | Steps |
+|---|---|---|
+| `power_on` | both supplies ramp from zero in 2 ns with the codes preset and the ring enabled, 800 ns | gear, at most 250 ps |
+| `start` | the ring starts and runs 20 ns at vmid; its frequency over the last 20 cycles | trap with xmu = 0.49, 50 a VCO cycle |
+| `neighbour`, `gain` | the neighbouring band at vmid, and the preset band 70 mV towards the target, side by side | as above |
+| `closed` | the chosen band at the lock point, the first reference edge placed for a 250 ps phase error, then the loop closed for 64 reference cycles | as above |
 
-The operating point of the whole top failed in every form ngspice offers (Newton, gmin and source stepping, and the transient operating point). Two blocks have no DC state to find. The detector's reset path (two flops, a nand and three inverters) is a loop with an odd number of inversions while a clock input sits high or at mid-rail, and the divider chain's latches see a balanced clock from the ring's balanced tap. The ring, bias, filter, prescaler and output buffer alone converge. The bench therefore starts from a supply ramp, where the operating point is trivial.
+The power-on needs no resolution of the ring, and gear at 250 ps damps the ring's growing mode, so the ring stays at its balanced point while the bias starts. Restarted at 50 steps a cycle, the same state starts the ring within 2 ns, with its tail currents already settled, so its frequency is steady to 0.02 % within 15 ns. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the bank nodes of a changed code bit are solved again from their saved voltages as guesses (`.nodeset`).
 
-## Start with `uic` and a partial initial state
+The modulator is held in reset (modulus 23) until the first reference edge and starts from zero accumulators, so its own phase pattern has a mean of about −0.9 ns over the run, and placing the reference a fixed time after a divider edge left the loop a step of 1.4 ns to settle. The bench therefore runs the modulator RTL alone in Icarus (`rtl/mash_sequence.sv`), whose words match the counts of the transistor run cycle for cycle, and places the first reference edge so that the divider leads it by 250 ps on average over the run.
 
-With `uic` and `.ic` on the filter nodes, the filter came up at zero. A `cap_cmim` holds its charge on an internal node behind 55 mΩ, which `uic` starts at zero. The same run showed that the bias had not started at all 110 ns after a 2 ns ramp. Both led to the supply ramp without `uic`, where the `.ic` values hold through the operating point at zero supply, and to a faster start-up of the bias (see `bias.md`).
+Band and fine codes are picked as band search would pick them. The `start` run measures the preset band at vmid (the window ladder's level), `neighbour` the next band towards the target, and the nearer of the two is kept. A second level of vtune in the kept band gives the ring's gain, and the lock point is where the line through the two points reaches 23.94 × 125 MHz. The closed run prints its own frequency before closure from the divider period at the reset modulus of 23.
 
-## Antenna diodes stalled the supply ramp
+`locked` is 1 when the phase error, with the modulator's own pattern removed, stays within 50 ps of its final mean over the last 32 reference cycles, the means of that window's two halves differ by at most 25 ps (a drift that would leave the band within one more window), and every divider cycle in the window counted its commanded modulus. Power is printed only from a locked run, averaged over that window, from the IP's two rails. The post-divider load on clk_out, the logic's drivers and its static levels each have their own source.
 
-With the ring's fine-bank middle plates held by dantenna diodes, the time step fell to 1e-21 s at 0.24 ns of the ramp and never recovered. The ring alone showed it, and it ran through with the diodes removed. The middle plates are now held by the drain junction of a minimum off nmos (see `ring.md`).
+## Design failures
 
-## Power-on state reused as initial conditions
+### Operating point of the whole top
 
-One power-on run (gear, 0.25 ns steps, ring disabled, reference held low) ended in a settled DC state in about 4 minutes of CPU, and its node voltages were given as `.ic` to the later runs. Their operating points converged, but each transient then stopped within a few nanoseconds with "timestep too small" on an npn13G2 (the mon_clk converter's follower, a prescaler latch, the bias core). Switching every npn13G2's self-heating off moved the failure to another device and did not remove it. The same message came with trap and with gear, and with tighter and looser tolerances.
+The operating point of the whole top fails in every form ngspice offers (Newton, gmin and source stepping, and the transient operating point), and also with `.nodeset` on every node from a settled power-on run. The detector's reset path is a loop with an odd number of inversions while a clock input sits high or at mid-rail, and the divider chain's latches saw a balanced clock from the ring's balanced tap. Every run therefore starts from a supply ramp or from a saved state.
 
-## Current state
+### Dividers with a balanced clock
 
-The bench now runs a single transient from the supply ramp at 20 time steps a VCO cycle, with the filter preset at the lock point that `ring_psr` (3.019 GHz at vmid) and `ring_bands` (+457 MHz/V) give for band 16 and fine code 16. It stops at 89 ns, as the bias comes up and the ring starts, with "timestep too small" on a ring transistor (`xtop.xring.x1.xq2`). The divider bench shows the same failure on its input followers at 8.3 ps steps and runs through at 4 ps. At 50 steps a VCO cycle (6.7 ps) the same run passed the ring's start and the reference alignment: the divider period with the modulator in reset was 7.596 ns (3.028 GHz at the 0.517 V preset, 1.2 % above the lock frequency), and the first reference edge was placed at 194.1 ns. That took about 33 minutes of CPU for 190 ns on a loaded machine, so the whole settling run at that step would take several hours of one core, beyond CI. The next step is to find what in the npn13G2 model breaks Newton at the larger steps rather than to shrink them, and to measure the preset from the loaded ring in the same run. The rows `lock_typical` and `power` stay in `signoff/pending` until then.
+The first loop stopped at 89 ns with "timestep too small", as the bias came up and before the ring ran. The divider chain alone, with its clock pair held balanced, stops the same way at 86 ns with 16.7 ps steps, because its latches carry current with no clean clock. The prescaler with a balanced clock runs free near 8.5 GHz in its first stage. Both inputs now carry a built-in offset of about 30 mV (a kit resistor in the `n` follower's emitter: 75 Ω at 0.4 mA in `divchain`, 150 Ω at 0.2 mA in `prescaler`), which also keeps mon_clk and div_clk quiet on silicon while the ring is off. The chain alone then runs through 200 ns and holds 33 mV across its first clock pair. The prescaler still toggles a few times while the bias comes up, because the offset grows with the follower current, and then holds.
+
+### Power-on at coarse steps
+
+The power-on with trap failed between 62 and 80 ns at every maximum step from 50 ps to 1 ns, always while the prescaler's latches resolved their first state as the bias came up. Cut down to the bias and the prescaler, the deck failed the same way, and a larger offset (45 and 63 mV) did not help. With gear the whole top runs through at 250 and 500 ps. KLU fails the operating point at zero supply, so the power-on uses the default solver.
+
+### Ring enabled in the restart
+
+With the ring enabled only at the start of the restarted run, it took 25 ns to start, because its tail mirrors' gates (about 2.6 pF) charge from the 50 µA reference, and its frequency was still falling by 1.2 MHz a nanosecond at 45 ns. The ring is now enabled in the power-on.
+
+### Modulator word during the power-on
+
+The modulator resets synchronously, and with the reference held low during the power-on its word stayed unknown, so the divider ran at a modulus of 16 and the closed run placed its reference edge from a wrong period. Every run now begins on a falling reference edge, which the modulator answers with the reset word (modulus 23).
+
+### Newton stalls with trap
+
+With pure trap at 50 steps a cycle, one closed run stopped at 6.5 ns and one start run at 31.8 ns with "timestep too small". The device that ngspice names changed with a bystander's settings (the post-divider load's latch, then the monitor converter's follower), and at the failing step the fastest nodes were the clock pair's emitters in the first divider cell. Neither more Newton iterations (itl4 = 100) nor a larger gmin got past the point, while any change of the step sequence did, which points at trap's point-to-point ringing on those stiff nodes. Gear runs both decks through, but reads the ring 0.85 % slow against trap at 100 steps a cycle (2.9977 GHz), which moves the lock point by some 50 mV. Trap with xmu = 0.49 runs both through and reads 2.9967 GHz (pure trap at 50 steps: 2.9927 GHz), so every restarted run uses it. A 1 TΩ shunt on every node got one run through but not the next, so it is not kept.
+
+### Earlier attempts
+
+Before the restarts, the bench ran from the supply ramp alone. At 20 steps a VCO cycle it stopped at 89 ns (above), and at 50 steps a cycle it passed the ring's start and the reference alignment but took about 33 CPU minutes for 190 ns on a loaded machine. It also kicked the balanced ring with an ideal current source on a tap, which the ring now does without, and preset vtune from the unloaded ring's figures (0.517 V), which left the loaded ring 1.2 % fast.

@@ -17,6 +17,8 @@ Five master-slave divide-by-2 stages divide the p3/n3 tap by 32. A latch is a tr
 
 The p1/n1 tap drives a follower pair (0.4 mA a side) and then one differential pair of npn13G2 with Nx = 2 at 2.4 mA, into 170 Ω rppd loads (w = 4 µm). That gives 400 mV single-ended and a time constant of about 22 ps into the 100 fF and latch input of the post-divider.
 
+The prescaler's input followers carry a built-in offset: a 150 Ω rppd in the `n` follower's emitter drops 30 mV at 0.2 mA, so with the ring stopped the first stage holds a state instead of running free near 8.5 GHz (see `loop.md`). The three count runs of `prescaler` still give 0 errors at every corner with it (schematic, `signoff sim`).
+
 ## Testbenches
 
 Both benches drive the tap through a 500 Ω rppd from a trapezoid between vcc − 0.45 V and vcc − 0.05 V with 40 ps edges, take `ibias` from the `bias` block (its other outputs into diode loads), and power the block under test from its own source. `outbuf` loads each side with 100 fF of cap_cmim and the data pair of a CML latch at about 0.4 mA. `prescaler` loads the output with the input stage of the `c2cmos` converter, one npn13G2 follower per side at about 100 µA.

@@ -353,6 +353,8 @@ def ripple_run(bench, code, name, amplitude, frequency, duration, period, sensit
     measured = psr.measure(edges, reference)
     raw = psr.measure(edges)
     mean_period = float(np.mean(timing.periods(edges)))
+    if sensitivity is None:
+        return measured, None, None, mean_period, raw
     predicted = psr.predict(sensitivity, amplitude, frequency, mean_period, edges.size, start=edges[0], delay=delay)
     count = min(measured["excess_phase"].size, predicted["excess_phase"].size)
     agreement = psr.shape_agreement(measured["excess_phase"][:count], predicted["excess_phase"][:count])
@@ -386,6 +388,19 @@ def main():
     print(f"band_ghz = {band_frequency / 1e9:.4f}")
     period = 1 / band_frequency
 
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed:
+        # a mismatch sample is judged on the deviation alone; the supply-gain steps,
+        # the prediction and the other ripple frequencies run at the corners
+        print(f"# mismatch sample {seed}: deviation at the row's ripple only; no supply-gain steps, "
+              "no prediction, no other ripple frequency")
+        reference = reference_run(bench, code, 2 / frequency, period)
+        measured, _, _, mean_period, raw = ripple_run(
+            bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, None, 50, None, reference)
+        print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
+        print_usage(bench)
+        return
+
     # supply gains and slope at the crossing, then the period sensitivity
     edge_gains, gains, delays, slope = supply_gains(bench, code, period)
     sensitivity = psr.period_sensitivity(gains["all"], slope)
@@ -417,13 +432,7 @@ def main():
         bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, sensitivity, 50, delays["all"],
         reference)
     f0 = 1 / mean_period
-    print(f"vtune_v = {bench.vtune:.4f}")
-    print(f"f0_ghz = {f0 / 1e9:.4f}")
-    print(f"ripple_mv = {amplitude * 1e3:.3f}")
-    print(f"ripple_mhz = {frequency / 1e6:.3f}")
-    print(f"deviation_pp_ps = {measured['deviation_pp'] * 1e12:.4f}")
-    print(f"deviation_pp_ps_raw = {raw['deviation_pp'] * 1e12:.4f}")
-    print(f"reference_pp_ps = {psr.measure(reference)['deviation_pp'] * 1e12:.4f}")
+    print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
     print(f"predicted_pp_ps = {predicted['deviation_pp'] * 1e12:.4f}")
     edge_prediction = psr.predict(edge_sensitivity, amplitude, frequency, mean_period, predicted["edges"].size,
                                   start=predicted["edges"][0])
@@ -451,6 +460,20 @@ def main():
         print(f"c2c_predicted_ps_{suffix} = {predicted['cycle_to_cycle'] * 1e12:.4e}")
         print(f"phase_correlation_{suffix} = {agreement:.3f}")
 
+    print_usage(bench)
+
+
+def print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference):
+    print(f"vtune_v = {bench.vtune:.4f}")
+    print(f"f0_ghz = {1 / mean_period / 1e9:.4f}")
+    print(f"ripple_mv = {amplitude * 1e3:.3f}")
+    print(f"ripple_mhz = {frequency / 1e6:.3f}")
+    print(f"deviation_pp_ps = {measured['deviation_pp'] * 1e12:.4f}")
+    print(f"deviation_pp_ps_raw = {raw['deviation_pp'] * 1e12:.4f}")
+    print(f"reference_pp_ps = {psr.measure(reference)['deviation_pp'] * 1e12:.4f}")
+
+
+def print_usage(bench):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_runs = {bench.runs}")
     print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -93,8 +93,9 @@ test or run covers the case today, and which part it waits for when it is not co
      - The ``divider`` bench drives a fixed modulus sequence through ``modreg`` at every corner,
        23 to 24 and back, 20, 27, 28, 16 and 31, and compares each count with its word.
      - The project rows ``divider_count`` and ``divider_p_window`` hold it at every corner, but
-       the ``divider`` bench stops before its 3.2 GHz sequence at tt (a NaN on a thermal node)
-       and at its first operating point at slow and fast, so both rows are on the pending list.
+       the ``divider`` bench does not pass: at tt its 3.0 GHz sequence counts 22 for 23 and 26
+       for 27 and its 3.2 GHz sequence stops with "timestep too small", and at slow and fast it
+       stops at its first operating point (NaN), so both rows are on the pending list.
    * - C2
      - No row holds the clock output's swing or the prescaler's and dividers' counts at the
        highest ring frequency.

@@ -17,35 +17,58 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-Every figure below comes from a schematic simulation on the kit's models (no layout is extracted yet, and no figure comes from a model), printed by the named bench through `signoff sim` or `signoff run`. The blocks were still changing while some benches ran, and the CI log prints every figure of the last `signoff run` on the committed design. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+Every figure below comes from a schematic simulation on the kit's models: no layout is extracted yet, and no figure comes from a model. The column "Run" names the run that printed it:
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.755 | 2.663 | `ring_bands` |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.907 | 6.102 | `ring_bands` |
-| Band overlap (%) | ≥ 3.0 | 4.31 | 3.65 | 4.85 | `ring_bands` |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 457 | +1, 457 | +1, 455 | `ring_bands` |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.35 | 5.01 | 3.59 | `ring_psr` |
-| Supply deviation, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.13 to 2.30 | | | `ring_psr` |
-| Time-domain prediction, previous ring revision (ps) | | 0.87 against 0.86 | 6.30 against 6.71 | 3.09 against 2.73 | `ring_psr` |
-| Varactor bias path's share of the supply gain, previous revision (%) | | 49 | 53 | 46 | `ring_psr` |
-| Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` |
-| The same, mismatch samples 1 and 2 at tt (dBc; samples 3 to 5 stop) | ≤ −32 | −87.2, −75.5 | | | `pump_spur` |
-| Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` |
-| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 398 | 413 | `outbuf` |
-| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | 0 | 0 | `prescaler` |
-| Divider count errors, modulus sequence through modreg | 0 | 0 * | no run | no run | `divider` |
-| P change to sampling window, smallest margin (ps) | > 0 | 722 * | no run | no run | `divider` |
-| Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` |
-| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` |
+- **CI**: `signoff run signoff/sscg.toml` (and `signoff/ring.toml` for the ring's own configuration) in a fresh clone on 2026-12-21, on the blocks as they are committed now. The CI log prints every figure of each later run.
+- **loop**: `make loop CORNER=tt`, that is `signoff sim signoff/sscg.toml loop --corner tt`, on 2026-12-21, on the blocks and bench as committed now.
+- **sim**: `signoff sim signoff/sscg.toml BENCH` on 2026-12-21 at every corner (`bias_check` and `pump_check` have no row, so `signoff run` does not run them).
 
-The figures marked * come from an earlier form of the `divider` bench; the bench as committed stops at its operating point (NaN) at every corner. The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; `ring_bands` measures about 457 MHz/V, which would raise the spur by about 1.2 dB. The varactor bias follows vcc by 0.92, which balances its supply push against the loads' at every corner (with full tracking the row was missed at slow, 6.71 ps). `doc/supply_rejection.md` explains the method and the split by source.
+`signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+
+| Figure | Limit | tt | slow | fast | Bench | Run |
+|---|---|---|---|---|---|---|
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.755 | 2.663 | `ring_bands` | CI |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.907 | 6.102 | `ring_bands` | CI |
+| Band overlap (%) | ≥ 3.0 | 4.31 | 3.65 | 4.85 | `ring_bands` | CI |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 456 | +1, 457 | +1, 455 | `ring_bands` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.35 | 5.01 | 3.59 | `ring_psr` | CI |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.13 to 2.30 | | | `ring_psr` | CI |
+| Time-domain prediction of that deviation (ps pk-pk) | | 1.59 | 5.05 | 3.79 | `ring_psr` | CI |
+| Deviation with ripple at f0, measured and predicted (ps pk-pk) | | 0.19, 0.005 | 0.16, 0.001 | 0.19, 0.004 | `ring_psr` | CI |
+| Varactor bias path's share of the supply gain (%) | | 47.3 | 51.9 | 44.6 | `ring_psr` | CI |
+| Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` | CI |
+| The same, mismatch samples 1 and 2 at tt (dBc; samples 3 to 5 stop) | ≤ −32 | −87.2, −75.5 | | | `pump_spur` | CI |
+| Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` | sim |
+| Parked pump's output current (nA) | | 0.006 | 0.9 | 21,300 | `pump_check` | sim |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 398 | 413 | `outbuf` | CI |
+| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | 0 | 0 | `prescaler` | CI |
+| Divider count errors, modulus sequence through modreg | 0 | 2 at 3.0 GHz, then stops | stops | stops | `divider` | CI |
+| Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` | sim |
+| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` | sim |
+| Whole loop locked (1 = settled and every count right) | = 1 | 1 | | | `loop` | loop |
+| Power of both rails, locked window (mW) | ≤ 70 | 42.97 | | | `loop` | loop |
+| Settling time of the phase error from closure (µs) | | 0.168 | | | `loop` | loop |
+| Static phase error over the last window (ps) | | 41.1 | | | `loop` | loop |
+
+The time-domain prediction tracks the transient within 1 to 18 %, and both show the null at f0, where the cycle-to-cycle jitter falls to about 2 fs against 0.4 to 0.8 ps at f0/2 (`ring_psr` prints both). The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; the loop measures 586 MHz/V on the loaded ring at its lock point. The divider bench counts 22 for 23 and 26 for 27 in its 3.0 GHz sequence at tt, stops in its 3.2 GHz sequence, and stops at its first operating point at slow and fast, while the loop, driving the same chain from the ring, counts every modulus from 20 to 27 right. The parked pump's 21 µA at fast is an open fault of the pump (`doc/notes/pump.md`). `doc/supply_rejection.md` explains the supply-rejection method and the split by source.
+
+The review's findings R1, R2 and R8 are covered by these runs: the sign of the ring's gain by `ring_bands` (`kvco_sign` +1 over every band at every corner) and by the `loop` run's gain probe on the loaded ring; the varactor bias path's share of the supply deviation by `ring_psr` (`varactor_share_pct` above); and the loop's CPU time by the `loop` run below. `doc/design_review.rst` holds every finding with its coverage.
 
 ## The whole loop on transistors
 
-The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner. Both supplies ramp from zero in 2 ns and the filter is preset at the ring's lock point. The modulator is held in reset and the pump parked until the divider edges are periodic, then the first reference edge is placed 1 ns after a divider edge and the pump and the modulator are released. `locked` is 1 when the phase error, with the modulator's own pattern removed, has settled within 50 ps and every divider cycle of the last 32 counted its commanded modulus.
+The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). Both supplies ramp from zero with the ring enabled, the ring starts in the first restart, the bench measures the loaded ring in the preset band and its neighbour and presets the filter at the lock point of the nearer band, then closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus.
 
-The loop does not lock yet: its transient stops at 89 ns, as the bias comes up and the ring starts, with "timestep too small" on a ring transistor, so no lock, settling time, power or CPU time of a locked run is recorded. `doc/notes/loop.md` keeps each attempt to start it and what stopped it. The behavioural loop of `benches/loop_behavioural.sp` (behavioural ring, divider, detector and pump, the kit's filter, the modulator in co-simulation) locks at tt: from a filter preset at the lock point it settles within 50 ps in 0.44 µs (55 reference cycles) with a static phase error of 2.3 ps, in 232 s of CPU and about 370,000 time points.
+The run of 2026-12-21 (`loop`, schematic, tt) locks. The loaded ring ran at 2.9959 GHz in band 17 at vmid and at 2.9257 GHz in band 18, so band 17 was kept; a level 70 mV lower gave 586 MHz/V, and the filter was preset at 0.5692 V, where the ring ran at 2.9928 GHz before closure, 0.011 % from 23.94 × 125 MHz. From 641 ps at the first reference edge (the edge is placed for 250 ps on average over the modulator's pattern), the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps, every divider cycle counted its modulus, vtune stood at 0.5693 V and neither window flag was set. Both rails drew 42.97 mW in that window.
+
+| Run of the chain | Time points | Elapsed in ngspice (s) |
+|---|---|---|
+| `power_on`, 800 ns, gear at most 250 ps | 3,394 | 99 |
+| `start`, 20 ns, 50 steps a VCO cycle | 3,040 | 195 |
+| `band18` and `gain17`, 12 ns each, side by side | 1,830 each | 80 and 82 |
+| `closed`, 538 ns | 81,553 | 2,844 |
+| whole bench (`timepoints`, and `cpu_s` as CPU time) | 91,647 | 3,280 CPU |
+
+The bench took 54 minutes of wall time on an otherwise idle machine; its `minutes` is 90 for a loaded one. In CI it starts only when the benches of the earlier rows free a core.
 
 ## Tools
 
@@ -58,7 +81,9 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator, runs the tests and then `signoff run` on every configuration, and prints `signoff/pending`.
+`make loop` prints every figure of the bench and judges its rows; it exits non-zero while `step_agreement_typical` has no figure (the phase-domain model that gives `step_error_pct` is not built yet, see `signoff/pending`).
+
+`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator, runs the tests and then `signoff run` on every configuration (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints how long each took, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
@@ -77,4 +102,4 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 | `sscg/` | measurement code of the benches and the supply-rejection tool |
 | `tests/` | unit tests, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | design notes, the design review table and the supply-rejection note |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations, their locked limits and the pending list |

@@ -17,6 +17,10 @@ Band and fine codes are picked as band search would pick them. The `start` run m
 
 `locked` is 1 when the phase error, with the modulator's own pattern removed, stays within 50 ps of its final mean over the last 32 reference cycles, the means of that window's two halves differ by at most 25 ps (a drift that would leave the band within one more window), and every divider cycle in the window counted its commanded modulus. Power is printed only from a locked run, averaged over that window, from the IP's two rails. The post-divider load on clk_out, the logic's drivers and its static levels each have their own source.
 
+## Result
+
+`make loop CORNER=tt` on 2026-12-21 (schematic): band 17 kept (2.9959 GHz at vmid against 2.9257 GHz in band 18), 586 MHz/V between 0.505 and 0.575 V, preset 0.5692 V, 2.9928 GHz before closure; settled within 50 ps in 0.168 µs (21 reference cycles), static phase error 41.1 ps, no count error and no window flag over the last 32 cycles, 42.97 mW from both rails; 3280 s of CPU and 91,647 time points, of which the closed run took 2844 s and 81,553 points for 538 ns.
+
 ## Design failures
 
 ### Operating point of the whole top

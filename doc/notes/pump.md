@@ -29,3 +29,7 @@ The precharge nodes of the flip-flops are dynamic, so the operating point at tim
 ## Comparator bias pin
 
 The comparators' reference diode was 10/1 µm, and with the bias block's 50 µA the `ibias` pin sat at 0.38 V at the fast corner, below the 0.4 V that the bias outputs need. The reference diode and its mirrors were lengthened to 2 µm, which puts the pin at 0.43 V at the fast corner, also when hot at 1.14 V, and 0.49 V at slow.
+
+## Open: parked pump at the fast corner
+
+`pump_check` (schematic, `signoff sim`, 2026-12-21) measures the parked pump's output current, enable low with one half steered on and the output held at 0.575 V: 0.006 nA at tt and 0.9 nA at slow, but 21.3 µA at fast. While the filter is preset through its gate, such a current pulls vtune off `vmid`, so the fast corner's preset level is not to be trusted until the cause is found. Not mended yet; `pump_parked_fast` stays on the pending list.

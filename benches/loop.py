@@ -391,7 +391,7 @@ def main():
     loop = Loop(run, header, cells, vdd, vcc)
 
     try:
-        # power-on, ring off; vmid is the window ladder's level that band search presets
+        # power-on with the ring enabled; vmid is the window ladder's level that band search presets
         raw = loop.power_on(BAND, 0.575)
         names, table = read_raw(raw)
         vmid = float(table[-1, names.index("v(xtop.vmid)")])

@@ -6,6 +6,8 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +28,8 @@ STEP = 10e-3
 STEP_EDGE = 10e-12
 EXTRA_FREQUENCY = 50e6
 F0_PERIODS = 30
+# ngspice processes of one bench run at a time, one thread each
+PARALLEL_RUNS = 3
 GROUPS = ["tail", "load", "varactor", "follower"]
 SPLIT_PORTS = {"load": "psr_load", "varactor": "psr_varactor", "follower": "psr_follower"}
 
@@ -192,6 +196,7 @@ class Bench:
         self.split_netlist = split_netlist
         self.runs = 0
         self.vtune = None
+        self.lock = threading.Lock()
 
     def circuit(self, code, supplies, split):
         """Ring, bias and lpf with vtune held at the preset level, taps loaded by followers."""
@@ -255,7 +260,8 @@ class Bench:
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                     stderr=subprocess.STDOUT, env=environment)
-        self.runs += 1
+        with self.lock:
+            self.runs += 1
         log_text = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"^\s*error", log_text, re.IGNORECASE | re.MULTILINE):
             raise SimulationOutputError(f"ngspice failed on {deck.name}; see {log.name}")
@@ -346,10 +352,15 @@ def both_edges(data, source):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def ripple_run(bench, code, name, amplitude, frequency, duration, period, sensitivity, steps, delay, reference=None):
+def ripple_edges(bench, code, name, amplitude, frequency, duration, period, steps):
+    """Edges of p1-n1 with a sinusoid of `amplitude` at `frequency` on vcc."""
     supplies = [f"vvcc vcc 0 dc {{vcc}} sin({{vcc}} {amplitude:g} {frequency:.8g})"]
     data = bench.run(name, code, supplies, SETTLE + duration, period / steps, start=SETTLE)
-    edges = timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name)
+    return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name)
+
+
+def ripple_figures(edges, amplitude, frequency, sensitivity, delay, reference=None):
+    """Measured deviation of a ripple run and, given a sensitivity, the prediction beside it."""
     measured = psr.measure(edges, reference)
     raw = psr.measure(edges)
     mean_period = float(np.mean(timing.periods(edges)))
@@ -388,21 +399,29 @@ def main():
     print(f"band_ghz = {band_frequency / 1e9:.4f}")
     period = 1 / band_frequency
 
+    # Independent runs go side by side, each an ngspice process of its own: the
+    # supply-gain steps, the run without ripple and the run at the row's ripple.
+    # The run without ripple takes out the slow start-up drift of the bias.
     seed = os.environ.get("SIGNOFF_SEED", "")
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        gains_job = None if seed else pool.submit(supply_gains, bench, code, period)
+        reference_job = pool.submit(reference_run, bench, code, 2 / frequency, period)
+        fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, 50)
+        reference, fm_edges = reference_job.result(), fm_job.result()
+        gains_result = gains_job.result() if gains_job else None
+
     if seed:
         # a mismatch sample is judged on the deviation alone; the supply-gain steps,
         # the prediction and the other ripple frequencies run at the corners
         print(f"# mismatch sample {seed}: deviation at the row's ripple only; no supply-gain steps, "
               "no prediction, no other ripple frequency")
-        reference = reference_run(bench, code, 2 / frequency, period)
-        measured, _, _, mean_period, raw = ripple_run(
-            bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, None, 50, None, reference)
+        measured, _, _, mean_period, raw = ripple_figures(fm_edges, amplitude, frequency, None, None, reference)
         print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
         print_usage(bench)
         return
 
     # supply gains and slope at the crossing, then the period sensitivity
-    edge_gains, gains, delays, slope = supply_gains(bench, code, period)
+    edge_gains, gains, delays, slope = gains_result
     sensitivity = psr.period_sensitivity(gains["all"], slope)
     edge_sensitivity = psr.period_sensitivity(edge_gains["all"], slope)
     parts = {group: gains[group] for group in GROUPS}
@@ -426,11 +445,8 @@ def main():
     print(f"# dominant source of supply gain: {psr.dominant(parts)}")
 
     # ripple at the row's frequency
-    # the run without ripple takes out the slow start-up drift of the bias
-    reference = reference_run(bench, code, 2 / frequency, period)
-    measured, predicted, agreement, mean_period, raw = ripple_run(
-        bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, sensitivity, 50, delays["all"],
-        reference)
+    measured, predicted, agreement, mean_period, raw = ripple_figures(
+        fm_edges, amplitude, frequency, sensitivity, delays["all"], reference)
     f0 = 1 / mean_period
     print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
     print(f"predicted_pp_ps = {predicted['deviation_pp'] * 1e12:.4f}")
@@ -446,13 +462,16 @@ def main():
     print(f"varactor_share_pct = {shares['varactor']:.1f}")
 
     # ripple at f0, where cycle-to-cycle jitter has its null, at f0/2, where it peaks, and at 50 MHz
-    for suffix, ripple, duration, steps, paired in (
-            ("f0", f0, F0_PERIODS / f0, 100, None),
-            ("half_f0", f0 / 2, F0_PERIODS / f0, 100, None),
-            (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY, 2 / EXTRA_FREQUENCY, 50, reference)):
-        measured, predicted, agreement, _, _ = ripple_run(
-            bench, code, f"ripple_{suffix}", amplitude, ripple, duration, period, sensitivity, steps, delays["all"],
-            paired)
+    extras = (("f0", f0, F0_PERIODS / f0, 100, None),
+              ("half_f0", f0 / 2, F0_PERIODS / f0, 100, None),
+              (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY, 2 / EXTRA_FREQUENCY, 50, reference))
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = [pool.submit(ripple_edges, bench, code, f"ripple_{suffix}", amplitude, ripple, duration, period, steps)
+                for suffix, ripple, duration, steps, _ in extras]
+        extra_edges = [job.result() for job in jobs]
+    for (suffix, ripple, _, _, paired), edges in zip(extras, extra_edges):
+        measured, predicted, agreement, _, _ = ripple_figures(
+            edges, amplitude, ripple, sensitivity, delays["all"], paired)
         print(f"ripple_mhz_{suffix} = {ripple / 1e6:.3f}")
         print(f"deviation_pp_ps_{suffix} = {measured['deviation_pp'] * 1e12:.4f}")
         print(f"predicted_pp_ps_{suffix} = {predicted['deviation_pp'] * 1e12:.4f}")

@@ -83,7 +83,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 
 `make loop` prints every figure of the bench and judges its rows; it exits non-zero while `step_agreement_typical` has no figure (the phase-domain model that gives `step_error_pct` is not built yet, see `signoff/pending`).
 
-`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator, runs the tests and then `signoff run` on every configuration (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints how long each took, and prints `signoff/pending`.
+`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator, runs the tests and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|

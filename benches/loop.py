@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sscg import phase, power  # noqa: E402
+from sscg import lockcheck, phase, power  # noqa: E402
 from sscg.ringfreq import frequency, lock_point  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_raw, read_values, read_wrdata  # noqa: E402
 
@@ -37,13 +38,21 @@ BANDS = 32
 # it ended in, at 50 steps a VCO cycle, and there the ring starts within 2 ns.
 # A run's frequency is its mean over the last MEASURED_CYCLES.
 POWER_ON_NS = 800.0
-POWER_ON_STEP_NS = 0.25
+# With the supplies ramped in 2 ns the power-on stopped at 22 to 36 ns on a
+# timestep too small while the bias's start-up drove its outputs, at 250 ps and
+# at 50 ps steps; a 20 ns ramp runs through.
+POWER_ON_STEP_NS = 0.05
+RAMP_NS = 20.0
 START_NS = 20.0
 PROBE_NS = 12.0
 MEASURE_NS = 8.0
 MEASURED_CYCLES = 20
 PROBE_STEP_V = 0.07
 STEPS_PER_CYCLE = 50
+
+# window comparators' thresholds, and the least distance of a lock point from them
+WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
+LOCK_MARGIN_V = 0.02
 
 # Trap with xmu = 0.49 in the fine runs. Pure trap now and then stalled Newton
 # at a clock edge of the first divider cell ("timestep too small" at 6.5 ns of
@@ -59,6 +68,7 @@ FINE_OPTIONS = ".options method=trap xmu=0.49 klu"
 # -0.9 ns, as it starts at modulus 23) out of that step.
 RESET_MODULUS = 23
 ALIGN_NS = 16.5
+SHORT_ALIGN_NS = 9.0
 PHASE_ERROR_NS = 0.25
 CYCLES = 64
 WINDOW = 32
@@ -74,7 +84,8 @@ RAILS = ("ivcc", "ivdd")
 # the last run: the filter and pump (preset anew), the window comparators and
 # the varactor bias that follow vtune, the codes and enable, and bench sources.
 RESOLVED = re.compile(
-    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns)$|xring\.x(rb|cb|rbl|well|rsa|rsb)\.)"
+    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4])$"
+    r"|xring\.x(rb|cb|rbl|well|rsa|rsb|q[bf][0-4])\.)"
     r"|(ref|hi|lo|ring_en|cp_en|preset|bias_en|[bf][0-4]|vcc|vdd|logic|vccl|q[0-3]|\w+src)$"
     r"|x(rb|rf)[0-4]\.|x(ren|rcp|rpre|rbe)\.)")
 
@@ -82,9 +93,9 @@ RESOLVED = re.compile(
 FILTER = re.compile(r"^xtop\.(vctrl|vtune|xlpf\.)")
 
 
-def next_band(code, measured):
+def next_band(code, measured, target=TARGET_HZ):
     """The coarse code one step towards the target: a higher code adds capacitance."""
-    return code + 1 if measured > TARGET_HZ else code - 1
+    return code + 1 if measured > target else code - 1
 
 
 def bits(code):
@@ -120,7 +131,7 @@ def output_load():
     ]
 
 
-def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune):
+def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash_cosim.vvp"):
     """Everything but the analysis: the IP, its loads, the logic's levels and the modulator.
 
     The IP's rails (vcc, vdd) feed only the IP. The logic's drivers and levels
@@ -129,9 +140,9 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune):
     filter preset.
     """
     period = 1 / FREF
-    supply = (lambda volts: f"pwl(0 0 2n {volts})") if ramp else (lambda volts: f"{volts}")
+    supply = (lambda volts: f"pwl(0 0 {RAMP_NS}n {volts})") if ramp else (lambda volts: f"{volts}")
     if ramp:
-        reference = f"pwl(0 0 2n {vdd} 3n {vdd} 3.03n 0)"
+        reference = f"pwl(0 0 {RAMP_NS}n {vdd} {RAMP_NS + 1}n {vdd} {RAMP_NS + 1.03}n 0)"
     else:
         reference = f"pulse({vdd} 0 0.1n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})"
     lines = [
@@ -163,7 +174,7 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune):
         "* modulator in co-simulation, word through the logic's output drivers",
         f".model loop_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
         f".model loop_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p",
-        '.model loop_mash d_cosim simulation="ivlng" sim_args=["mash_cosim.vvp"] delay=10p',
+        f'.model loop_mash d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p',
         "aclocks [ref rstsrc] [ref_d rst_d] loop_in",
         "amash [ref_d rst_d] [p3 p2 p1 p0] loop_mash",
         "aword [p3 p2 p1 p0] [q3 q2 q1 q0] loop_out",
@@ -178,9 +189,16 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune):
         "xchi hi 0 cparasitic c=5f",
         "xclo lo 0 cparasitic c=5f",
         "",
-        "* start state and filter preset",
-        f".ic v(xtop.vctrl)={vtune:.5f} v(xtop.xlpf.z)={vtune:.5f} v(xtop.vtune)={vtune:.5f}",
     ]
+    if ramp:
+        # The filter is preset by every later run, not here: held at vmid with the
+        # supplies at zero, it left the power-on with no operating point at tt.
+        # The bank gates' quiet rail charges through 200 kOhm into 5 pF, about 1 us,
+        # longer than the power-on, so it starts at its settled level.
+        lines += ["* start state", f".ic v(xtop.xring.vq)={vdd}"]
+    else:
+        lines += ["* start state and filter preset",
+                  f".ic v(xtop.vctrl)={vtune:.5f} v(xtop.xlpf.z)={vtune:.5f} v(xtop.vtune)={vtune:.5f}"]
     held, guessed = state
     lines += [f".ic {name}={value:.9g}" for name, value in sorted(held.items())]
     lines += [f".nodeset {name}={value:.9g}" for name, value in sorted(guessed.items())]
@@ -245,48 +263,53 @@ def tap_frequency(raw):
     return frequency(*columns, cycles=MEASURED_CYCLES)
 
 
-def vvp_sequence(run):
+def vvp_sequence(run, cycles=CYCLES, image=ROOT / "build" / "rtl" / "mash_sequence.vvp",
+                 reset_modulus=RESET_MODULUS):
     """Moduli of the modulator RTL from reset, one a reference cycle, as the closed run counts them."""
-    image = ROOT / "build" / "rtl" / "mash_sequence.vvp"
-    result = subprocess.run(["vvp", "-n", str(image), f"+cycles={CYCLES + 1}"], cwd=run,
+    result = subprocess.run(["vvp", "-n", str(image), f"+cycles={cycles + 1}"], cwd=run,
                             capture_output=True, text=True)
     words = [line for line in result.stdout.splitlines() if line.strip().isdigit()]
-    if result.returncode != 0 or len(words) != CYCLES + 1:
-        raise SimulationOutputError(f"{image.name} gave {len(words)} of {CYCLES + 1} words")
+    if result.returncode != 0 or len(words) != cycles + 1:
+        raise SimulationOutputError(f"{Path(image).name} gave {len(words)} of {cycles + 1} words")
     # divider cycle 0 runs on the word captured before the reset ends
-    return [RESET_MODULUS] + [int(word) for word in words[:CYCLES - 1]]
+    return [reset_modulus] + [int(word) for word in words[:cycles - 1]]
 
 
-def pattern_offset(counts):
+def pattern_offset(counts, modulus=MODULUS, cycles=CYCLES):
     """Mean phase that the moduli put on the divider edges over the run, in seconds."""
-    return float(np.mean(phase.modulator_phase(counts, MODULUS, 1 / TARGET_HZ)[:CYCLES]))
+    return float(np.mean(phase.modulator_phase(counts, modulus, 1 / (modulus * FREF))[:cycles]))
 
 
 class Loop:
     """The runs of one bench, each in its own folder under `run`."""
 
-    def __init__(self, run, header, cells, vdd, vcc):
+    def __init__(self, run, header, cells, vdd, vcc, modulus=MODULUS, image="mash_cosim.vvp"):
         self.run, self.header, self.cells = run, header, cells
         self.vdd, self.vcc = vdd, vcc
+        self.target = modulus * FREF
+        self.image = image
         self.cpu = 0.0
         self.timepoints = 0
-        self.step = 1 / (STEPS_PER_CYCLE * TARGET_HZ)
+        self.runs = {}
+        self.step = 1 / (STEPS_PER_CYCLE * self.target)
         self.lock = threading.Lock()
 
     def folder(self, name):
         path = self.run / name
         path.mkdir(exist_ok=True)
         shutil.copy(self.run / ".spiceinit", path / ".spiceinit")
-        shutil.copy(self.run / "mash_cosim.vvp", path / "mash_cosim.vvp")
+        shutil.copy(self.run / self.image, path / self.image)
         return path
 
     def simulate(self, name, lines, control):
         folder = self.folder(name)
         deck = "\n".join([*lines, "", *control, ".end"]) + "\n"
         log, cpu = ngspice(folder, name, deck)
+        points = sum(int(count) for count in re.findall(r"Transient timepoints\s*=\s*(\d+)", log))
         with self.lock:
             self.cpu += cpu
-            self.timepoints += sum(int(points) for points in re.findall(r"Transient timepoints\s*=\s*(\d+)", log))
+            self.timepoints += points
+            self.runs[name] = (cpu, points)
         return folder, log
 
     def stored_run(self, name, band, state, vtune, stop_ns, store_ns, power_on=False):
@@ -295,7 +318,7 @@ class Loop:
         The power-on ramps the supplies from zero at coarse steps, and its operating
         point at zero supply needs the default solver.
         """
-        lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune)
+        lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune, self.image)
         step = POWER_ON_STEP_NS * 1e-9 if power_on else self.step
         options = ".options method=gear" if power_on else FINE_OPTIONS
         control = [
@@ -325,44 +348,62 @@ class Loop:
         raw = self.stored_run(name, band, state, vtune, PROBE_NS, MEASURE_NS + 0.5)
         return tap_frequency(raw)
 
-    def closed(self, band, vtune, start_raw, start_band, offset):
+    def closed(self, band, vtune, start_raw, start_band, offset, cycles=CYCLES,
+               phase_error=PHASE_ERROR_NS * 1e-9, probes=(), short=False):
         """The loop closed from the running ring at (band, vtune); returns the run's folder and log.
 
         The first reference edge follows a divider edge by the phase error plus
-        `offset`, in seconds.
+        `offset`, in seconds. `probes` are further vectors, saved and written to
+        probes.txt. A `short` run takes the divider period at the reset modulus
+        from the target rather than from two edges, and stops 0.4 of a reference
+        period after its last counted cycle.
         """
         period = 1 / FREF
         vdd = self.vdd
         state = state_of(start_raw, bank_nodes(start_band, band))
-        lines = netlist(self.header, self.cells, vdd, self.vcc, band, FINE, False, state, vtune)
-        align = ALIGN_NS * 1e-9
+        lines = netlist(self.header, self.cells, vdd, self.vcc, band, FINE, False, state, vtune, self.image)
+        align = (SHORT_ALIGN_NS if short else ALIGN_NS) * 1e-9
         # the first reference edge comes at most a divider period and 0.5 ns after the stop
-        tstop = align + 9.5e-9 + CYCLES * period
+        tstop = align + 9.5e-9 + cycles * period
+        if short:
+            alignment = [
+                "* next divider edge from the one before the stop, at the target's period",
+                f"meas tran div_b when v(div_clk)={vdd / 2} rise=1 from=0.3n",
+                f"let div_period = {RESET_MODULUS / self.target:.6g}",
+            ]
+        else:
+            alignment = [
+                "* next divider edge from the last two before the stop",
+                f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={align - 17e-9:.6g}",
+                f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={align - 17e-9:.6g}",
+                "let div_period = div_b - div_a",
+                "echo pre_div_period_s = $&div_period",
+            ]
+        ending = [f"let ref_end = ref_first + {(cycles - 0.4) * period:.6g}", "stop when time > $&ref_end"]
+        if not short:
+            ending = []
         control = [
             FINE_OPTIONS,
             ".control",
             "set num_threads=1",
             "set numdgt=12",
             "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune)",
-            "+ v(hi) v(lo) i(vvcc) i(vvdd)",
+            "+ v(hi) v(lo) i(vvcc) i(vvdd)" + "".join(f" {probe}" for probe in probes),
             f"stop when time > {align:.6g}",
             f"tran 1p {tstop:.6g} 0 {self.step:.4g}",
             "",
-            "* next divider edge from the last two before the stop",
-            f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={align - 17e-9:.6g}",
-            f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={align - 17e-9:.6g}",
-            "let div_period = div_b - div_a",
-            f"let placed = {PHASE_ERROR_NS * 1e-9 + offset:.6g}",
+            *alignment,
+            f"let placed = {phase_error + offset:.6g}",
             f"let skip = ceil(({align:.6g} + 0.5n - placed - div_b) / div_period)",
             "let ref_first = div_b + skip * div_period + placed",
             "let cp_on = ref_first + 1n",
             "let rst_off = ref_first + 1n",
-            "echo pre_div_period_s = $&div_period",
             "echo first_reference_s = $&ref_first",
             f"alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_first 30p 30p {period / 2 - 30e-12:.6g} {period:.6g} ]",
             f"alter @vcpsrc[pulse] = [ 0 {vdd} $&cp_on 30p 30p 1 2 ]",
             f"alter @vrstsrc[pulse] = [ 0 {vdd} $&rst_off 30p 30p 1 2 ]",
             "delete all",
+            *ending,
             "resume",
             "",
             f"let word = (v(d0) + 2 * v(d1) + 4 * v(d2) + 8 * v(d3)) / {vdd}",
@@ -370,11 +411,51 @@ class Loop:
             "wrdata waves.txt v(ref) v(div_clk) vco word v(xtop.vtune)",
             "wrdata rails.txt i(vvcc) i(vvdd)",
             "wrdata window.txt v(hi) v(lo)",
+            *([f"wrdata probes.txt {' '.join(probes)}"] if probes else []),
             "rusage all",
             ".endc",
         ]
         folder, log = self.simulate("closed", lines, control)
         return folder, log
+
+
+def lock_search(loop, preset, vmid, start_raw, f_preset, neighbours=True):
+    """Band and lock point of the loaded ring, as band search would find them.
+
+    The neighbours towards the target are measured at vmid for as long as they
+    come nearer, which is where band search's neighbour count ends. A second
+    level of vtune gives the gain; for the preset band it runs beside the first
+    neighbour. Without `neighbours` the preset band is kept when its lock point
+    lies inside the window. Returns (band, {band: frequency at vmid}, lock
+    point, gain, (vtune, frequency) of the second level).
+    """
+    target = loop.target
+    bands = {preset: f_preset}
+    band, nearer = preset, next_band(preset, f_preset, target)
+    step = PROBE_STEP_V if f_preset < target else -PROBE_STEP_V
+    if not neighbours:
+        f_step = loop.probe(f"gain{preset}", preset, vmid + step, start_raw, preset)
+        v_lock, gain = lock_point(target, (vmid, f_preset), (vmid + step, f_step))
+        if WINDOW_LOW + LOCK_MARGIN_V < v_lock < WINDOW_HIGH - LOCK_MARGIN_V:
+            return preset, bands, v_lock, gain, (vmid + step, f_step)
+        bands[nearer] = loop.probe(f"band{nearer}", nearer, vmid, start_raw, preset)
+    else:
+        with ThreadPoolExecutor(2) as pool:
+            neighbour = pool.submit(loop.probe, f"band{nearer}", nearer, vmid, start_raw, preset)
+            second = pool.submit(loop.probe, f"gain{preset}", preset, vmid + step, start_raw, preset)
+            bands[nearer], f_step = neighbour.result(), second.result()
+    for _ in range(BANDS):
+        if nearer not in bands or abs(bands[nearer] - target) >= abs(bands[band] - target):
+            break
+        band, nearer = nearer, next_band(nearer, bands[nearer], target)
+        if 0 <= nearer < BANDS and nearer not in bands:
+            bands[nearer] = loop.probe(f"band{nearer}", nearer, vmid, start_raw, preset)
+    f_mid = bands[band]
+    if band != preset:
+        step = PROBE_STEP_V if f_mid < target else -PROBE_STEP_V
+        f_step = loop.probe(f"gain{band}", band, vmid + step, start_raw, preset)
+    v_lock, gain = lock_point(target, (vmid, f_mid), (vmid + step, f_step))
+    return band, bands, v_lock, gain, (vmid + step, f_step)
 
 
 def main():
@@ -396,27 +477,8 @@ def main():
         names, table = read_raw(raw)
         vmid = float(table[-1, names.index("v(xtop.vmid)")])
 
-        # The loaded ring at vmid, and its neighbours towards the target for as long as
-        # they come nearer, which is where band search's neighbour count ends. A second
-        # level of vtune gives the gain; for the preset band it runs beside the first
-        # neighbour.
         start_raw, f_preset = loop.start(BAND, vmid, raw)
-        bands = {BAND: f_preset}
-        band, nearer = BAND, next_band(BAND, f_preset)
-        step = PROBE_STEP_V if f_preset < TARGET_HZ else -PROBE_STEP_V
-        with ThreadPoolExecutor(2) as pool:
-            neighbour = pool.submit(loop.probe, f"band{nearer}", nearer, vmid, start_raw, BAND)
-            second = pool.submit(loop.probe, f"gain{BAND}", BAND, vmid + step, start_raw, BAND)
-            bands[nearer], f_step = neighbour.result(), second.result()
-        while nearer in bands and abs(bands[nearer] - TARGET_HZ) < abs(bands[band] - TARGET_HZ):
-            band, nearer = nearer, next_band(nearer, bands[nearer])
-            if 0 <= nearer < BANDS and nearer not in bands:
-                bands[nearer] = loop.probe(f"band{nearer}", nearer, vmid, start_raw, BAND)
-        f_mid = bands[band]
-        if band != BAND:
-            step = PROBE_STEP_V if f_mid < TARGET_HZ else -PROBE_STEP_V
-            f_step = loop.probe(f"gain{band}", band, vmid + step, start_raw, BAND)
-        v_lock, gain = lock_point(TARGET_HZ, (vmid, f_mid), (vmid + step, f_step))
+        band, bands, v_lock, gain, (v_step, f_step) = lock_search(loop, BAND, vmid, start_raw, f_preset)
 
         offset = pattern_offset(vvp_sequence(run))
         folder, log = loop.closed(band, v_lock, start_raw, BAND, offset)
@@ -445,8 +507,19 @@ def main():
     print(f"settle_us = {figures['settling_time'] * 1e6:.3f}")
     print(f"static_phase_ps = {figures['static_phase_error'] * 1e12:.1f}")
     print(f"initial_phase_ps = {figures['initial_phase_error'] * 1e12:.1f}")
-    step_ps = (figures["corrected"][0] - np.mean(figures["corrected"][-WINDOW:])) * 1e12
-    print(f"phase_step_ps = {step_ps:.1f}")
+    step = figures["corrected"][0] - np.mean(figures["corrected"][-WINDOW:])
+    print(f"phase_step_ps = {step * 1e12:.1f}")
+    try:
+        # the model fitted at the corner from its block benches, started as this run
+        import model
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        fit = model.measure(os.environ)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        response = lockcheck.model_step(fit, band, FINE, step, figures["cycles"], MODULUS)
+        print(f"step_error_pct = {lockcheck.step_error_pct(figures['corrected'], response, WINDOW):.2f}")
+        print(f"# model fit: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU")
+    except (SimulationOutputError, ImportError, KeyError, OSError, ValueError) as error:
+        print(f"loop: no step_error_pct: {error}", file=sys.stderr)
     print(f"count_errors = {figures['count_errors']}")
     print(f"reference_cycles = {figures['cycles']}")
     print(f"band = {band}")
@@ -460,7 +533,7 @@ def main():
     print(f"cpu_s = {loop.cpu:.0f}")
     for code, measured in sorted(bands.items()):
         print(f"# band {code} at vmid ({vmid:.4f} V): {measured / 1e9:.5f} GHz")
-    print(f"# band {band} at {vmid + step:.4f} V: {f_step / 1e9:.5f} GHz")
+    print(f"# band {band} at {v_step:.4f} V: {f_step / 1e9:.5f} GHz")
     return 0
 
 

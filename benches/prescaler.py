@@ -1,4 +1,4 @@
-"""Prescaler bench: divide-by-32 counts at 3.0 GHz, 3.2 GHz and the top frequency, and power."""
+"""Prescaler bench: divide-by-32 counts at 3.0 GHz, 3.2 GHz and the ring's own top, and power."""
 
 import os
 import resource
@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sscg.clocks import centred_counts, modulus_errors, output_span  # noqa: E402
+from sscg.clocks import centred_counts, modulus_errors, output_span, ring_top_clock  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
@@ -22,6 +22,7 @@ LATENCY_CYCLES = 8
 # 40 steps a cycle are enough to count, and the bias block makes each step costly
 STEPS_PER_CYCLE = 40
 EDGE = 40e-12
+NOMINAL_LEVELS = ("{vcc-0.05}", "{vcc-0.45}")
 
 
 # converter input: one follower per side into about 100 uA
@@ -59,11 +60,12 @@ def start_state():
     return lines
 
 
-def deck(frequency, header, netlist, output):
+def deck(frequency, header, netlist, output, levels=NOMINAL_LEVELS, edge=EDGE):
     period = 1.0 / frequency
     stop = (LEAD_CYCLES + COUNTED_PERIODS * MODULUS + LATENCY_CYCLES) * period
     step = period / STEPS_PER_CYCLE
-    width = period / 2 - EDGE
+    width = period / 2 - edge
+    high, low = levels
     lines = [
         f"* prescaler at {frequency / 1e9:.3f} GHz",
         f".include {header}",
@@ -76,8 +78,8 @@ def deck(frequency, header, netlist, output):
         "vdd vdd 0 {vdd}",
         "",
         "* ring tap p3/n3 at CML levels, through about the ring's 500 ohm load",
-        f"vsrcp srcp 0 pulse({{vcc-0.45}} {{vcc-0.05}} 20p {EDGE} {EDGE} {width} {period})",
-        f"vsrcn srcn 0 pulse({{vcc-0.05}} {{vcc-0.45}} 20p {EDGE} {EDGE} {width} {period})",
+        f"vsrcp srcp 0 pulse({low} {high} 20p {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})",
+        f"vsrcn srcn 0 pulse({high} {low} 20p {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})",
         "xrsp srcp ckp 0 rppd w=0.5u l=0.7u",
         "xrsn srcn ckn 0 rppd w=0.5u l=0.7u",
         "xcwp ckp 0 cparasitic c=10f",
@@ -125,10 +127,10 @@ def simulate(folder, name, text):
     raise SimulationOutputError(f"ngspice failed on {path.name}; see {name}.log")
 
 
-def measure(frequency, header, netlist, folder):
+def measure(frequency, header, netlist, folder, levels=NOMINAL_LEVELS, edge=EDGE):
     """Counts, power over whole output periods, and CPU seconds."""
     name = f"prescaler_{frequency / 1e9:.3f}".replace(".", "g")
-    seconds = simulate(folder, name, deck(frequency, header, netlist, f"{name}.txt"))
+    seconds = simulate(folder, name, deck(frequency, header, netlist, f"{name}.txt", levels, edge))
     data = read_wrdata(folder / f"{name}.txt", ["clock", "output", "current", "supply"])
     counts = centred_counts(data["time"], data["clock"], data["output"])
     first, last = output_span(data["time"], data["output"])
@@ -144,24 +146,42 @@ def main():
     shutil.copy(spiceinit, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("\nset num_threads=1\n")
-    # the ring's highest frequency, all bands off at fast (ring_bands top_ghz 7.27), with margin
-    top = float(os.environ.get("TOP_GHZ", "7.5")) * 1e9
-
     errors = 0
     cpu = 0.0
-    for frequency in (3.0e9, 3.2e9, top):
+    for frequency in (3.0e9, 3.2e9):
         counts, power, seconds = measure(frequency, header, netlist, folder)
         wrong = modulus_errors(counts, MODULUS, COUNTED_PERIODS)
         cpu += seconds
         print(f"# {frequency / 1e9:.3f} GHz: counts {' '.join(str(c) for c in counts)}, "
               f"{power:.3f} mW, ngspice {seconds:.1f} s")
         errors += wrong
-        if frequency == top:
-            print(f"count_errors_top = {wrong}")
         if frequency == 3.0e9:
             print(f"power_mw = {power:.3f}")
+
+    # the ring's own top and its tap's levels, measured in this run; the tap
+    # is close to a sine there, 10-90 % in about 0.3 of a period
+    ring_cpu = []
+
+    def run(name, lines, control):
+        target = folder / name
+        target.mkdir(exist_ok=True)
+        shutil.copy(folder / ".spiceinit", target / ".spiceinit")
+        ring_cpu.append(simulate(target, name, "\n".join([*lines, "", *control, ".end", ""])))
+        return target
+
+    top, high, low = ring_top_clock(run, header, netlist, ".options method=trap xmu=0.49")
+    cpu += sum(ring_cpu)
+    counts, power, seconds = measure(top, header, netlist, folder, (f"{high:.4f}", f"{low:.4f}"),
+                                     min(EDGE, 0.3 / top))
+    wrong = modulus_errors(counts, MODULUS, COUNTED_PERIODS)
+    cpu += seconds
+    errors += wrong
+    print(f"# ring top {top / 1e9:.4f} GHz, tap from {low:.4f} to {high:.4f} V: "
+          f"counts {' '.join(str(c) for c in counts)}, ngspice {seconds:.1f} s")
+    print(f"top_ghz = {top / 1e9:.4f}")
+    print(f"count_errors_top = {wrong}")
     print(f"count_errors = {errors}")
-    print(f"# ngspice cpu {cpu:.1f} s")
+    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

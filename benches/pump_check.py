@@ -1,4 +1,4 @@
-"""pump_check: pump mismatch, dead zone, detector at 250 MHz, window thresholds, vmid and power."""
+"""pump_check: pump mismatch, dead zone, dump recovery, detector at 250 MHz, window thresholds, vmid and power."""
 
 import os
 import re
@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sscg.power import mean_power_mw  # noqa: E402
 from sscg.pump import (cycle_charges, dead_zone, mismatch_pct, net_widths,  # noqa: E402
-                       settle_time, threshold)
+                       recovery_time, settle_time, threshold)
 from sscg.spiceio import SimulationOutputError, read_values, read_wrdata  # noqa: E402
 
 CONTROL_VOLTS = [0.35, 0.575, 0.80]
@@ -21,6 +21,10 @@ REFERENCE_HZ = 125e6
 FAST_HZ = 250e6
 FAST_ERROR_PS = 400
 EDGE = 50e-12
+RECOVERY_ERROR = 5e-9
+RECOVERY_CYCLES = 5
+RECOVERY_TOLERANCE = 5e-3
+HOLD = 20e-9
 BIAS_PINS = ["i_ring", "i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
 
 
@@ -35,8 +39,10 @@ def bias_lines(netlist):
     return ["xrcp vcc i_cp 0 rppd w=1u l=145u", "xrwin vcc i_win 0 rppd w=1u l=145u"]
 
 
-def supplies(netlist):
-    return ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vcc vcc 0 {vcc}", "ven en 0 {vdd}",
+def supplies(netlist, ripple=0.0):
+    """The rails and the bias; `ripple` puts a sine at the reference frequency on the whole 1.2 V rail."""
+    rail = f"sin({{vdd}} {ripple:g} {REFERENCE_HZ:g})" if ripple else "{vdd}"
+    return [f"vdd vdd 0 {rail}", f"vddb vddb 0 {rail}", "vcc vcc 0 {vcc}", f"ven en 0 {rail}",
             *bias_lines(netlist)]
 
 
@@ -64,6 +70,19 @@ def rail_volts(header):
     return float(match.group(1))
 
 
+def state_lines(name, sign=""):
+    """Output current of one static pump state, averaged over the second half of a held transient.
+
+    ngspice's operating point is not to be trusted here: after a change of
+    state it returned source currents that jump between solves with the same
+    node voltages (70.2 and 71.4 uA for one state, 84.8 uA with KLU, and
+    21 uA for the parked pump at fast against 14 pA solved again). The held
+    transient gives one value with either solver.
+    """
+    return [f"tran {HOLD / 200:.3e} {HOLD:.3e}", f"meas tran m_{name} avg i(vout) from={HOLD / 2:.3e} to={HOLD:.3e}",
+            f"let cur = {sign}m_{name}", f'echo "{name} = $&cur"']
+
+
 def dc_deck(header, netlist, vdd):
     lines = ["* pump_check: pump currents, window thresholds and vmid", f".include {header}",
              f".include {netlist}", "", *supplies(netlist), "",
@@ -73,27 +92,35 @@ def dc_deck(header, netlist, vdd):
              "* comparators, with the filter's preset gate on vmid",
              "vtn vt 0 0.575", "xwin vt hi lo vmid i_win vdd 0 vwin",
              "xlpf out lpft 0 vmid vdd 0 lpf", "",
-             ".control", "set num_threads=1", "op", "let vmid_op = v(vmid)", 'echo "vmid = $&vmid_op"']
+             ".control", "set num_threads=1", "op", "let vmid_op = v(vmid)", 'echo "vmid = $&vmid_op"',
+             # the sweep goes first: started after the held transients it found the comparators stuck
+             "dc vtn 0.3 0.9 1m", "wrdata window.txt v(hi) v(lo)", "alter vtn dc = 0.575"]
     for index, volts in enumerate(CONTROL_VOLTS):
         lines += [f"alter vout dc = {volts}",
                   f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-                  "op", "let cur = i(vout)", f'echo "iup_{index} = $&cur"',
+                  *state_lines(f"iup_{index}"),
                   "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-                  "op", "let cur = -i(vout)", f'echo "idn_{index} = $&cur"']
+                  *state_lines(f"idn_{index}", "-")]
     lines += ["alter ven dc = 0", "alter vout dc = 0.575",
               f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-              "op", "let cur = i(vout)", 'echo "parked_up = $&cur"',
+              *state_lines("parked_up"),
               "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-              "op", "let cur = i(vout)", 'echo "parked_dn = $&cur"', f"alter ven dc = {vdd}"]
-    lines += ["dc vtn 0.3 0.9 1m", "wrdata window.txt v(hi) v(lo)", ".endc", ".end"]
+              *state_lines("parked_dn"), f"alter ven dc = {vdd}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pwl(name, node, edges, period, volts):
-    """Clock source with a rising edge at each time in `edges`, high for half a period."""
+    """Clock source with a rising edge at each time in `edges`, high for half a period.
+
+    An edge moved close to the next one (a long phase error) gets a shorter
+    high time, so that it falls at least a quarter period before the next rise.
+    """
     points = ["0 0"]
-    for edge in edges:
-        fall = edge + period / 2
+    for edge, following in zip(edges, [*edges[1:], edges[-1] + period]):
+        fall = min(edge + period / 2, following - period / 4)
+        if fall <= edge + 2 * EDGE:
+            raise ValueError(f"clock edges at {edge:g} and {following:g} s are too close")
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {volts}",
                    f"{fall:.6e} {volts}", f"{fall + EDGE:.6e} 0"]
     body = "\n".join(f"+ {point}" for point in points)
@@ -101,9 +128,9 @@ def pwl(name, node, edges, period, volts):
 
 
 def loop_deck(header, netlist, ref_edges, fb_edges, period, stop, vdd, output, signals, start_volts=0.575,
-              steps=800):
+              steps=800, ripple=0.0):
     lines = [f"* pump_check: detector, pump and filter at {1e-6 / period:.0f} MHz", f".include {header}",
-             f".include {netlist}", "", *supplies(netlist), "",
+             f".include {netlist}", "", *supplies(netlist, ripple), "",
              "* clocks with 50 ps edges through 1 kOhm",
              pwl("vrs", "rs", ref_edges, period, vdd), pwl("vfs", "fs", fb_edges, period, vdd),
              "xrr rs ref 0 rppd w=1u l=3.6u", "xrf fs fb 0 rppd w=1u l=3.6u", "",
@@ -124,9 +151,9 @@ def loop_deck(header, netlist, ref_edges, fb_edges, period, stop, vdd, output, s
 
 def measure_dc(folder, header, netlist, vdd):
     log = run(folder, "pump_dc", dc_deck(header, netlist, vdd))
-    names = ["vmid", "parked_up", "parked_dn"]
+    names = ["parked_up", "parked_dn"]
     names += [f"{kind}_{i}" for i in range(len(CONTROL_VOLTS)) for kind in ("iup", "idn")]
-    values = read_values(log, names)
+    values = read_values(log, ["vmid", *names])
     up = [values[f"iup_{i}"] for i in range(len(CONTROL_VOLTS))]
     down = [values[f"idn_{i}"] for i in range(len(CONTROL_VOLTS))]
     window = read_wrdata(folder / "window.txt", ["hi", "lo"])
@@ -143,24 +170,44 @@ def measure_dead_zone(folder, header, netlist, vdd, pump_current):
     errors = [0.0] * 6
     for error in ERRORS_PS:
         errors += [error * 1e-12, 0.0, -error * 1e-12, 0.0]
+    sweep = len(errors)
+    # then one long pulse of each sign, each followed by cycles at zero error
+    pulses = []
+    for error in (RECOVERY_ERROR, -RECOVERY_ERROR):
+        pulses.append(len(errors) + 1)
+        errors += [0.0, error] + [0.0] * RECOVERY_CYCLES
     ref_edges = [start + k * period for k in range(len(errors))]
     fb_edges = [edge + error for edge, error in zip(ref_edges, errors)]
     stop = ref_edges[-1] + period
     text = loop_deck(header, netlist, ref_edges, fb_edges, period, stop, vdd, "pump_125.txt",
-                     ["i(vamm)", "i(vdd)"])
+                     ["i(vamm)", "i(vdd)", "v(xcp.dump)", "v(vctrl)"])
     run(folder, "pump_125", text)
-    data = read_wrdata(folder / "pump_125.txt", ["current", "supply"])
+    data = read_wrdata(folder / "pump_125.txt", ["current", "supply", "dump", "vctrl"])
     windows = [edge - period / 4 for edge in ref_edges]
     charges = cycle_charges(data["time"], data["current"], windows, period)
     swept, net = [], []
-    for index in [k for k, error in enumerate(errors) if error != 0]:
+    for index in [k for k, error in enumerate(errors[:sweep]) if error != 0]:
         offset = (charges[index - 1] + charges[index + 1]) / 2
         swept.append(errors[index])
         net.append(charges[index] - offset)
         print(f"# error {errors[index] * 1e12:+6.1f} ps: net charge {net[-1] * 1e15:+8.3f} fC")
     zone = dead_zone(swept, net, 0.0, pump_current)
-    power = mean_power_mw(data["time"], [data["supply"]], [vdd], windows[4], windows[-1] + period)
-    return zone, power
+    power = mean_power_mw(data["time"], [data["supply"]], [vdd], windows[4], windows[sweep - 1] + period)
+
+    # recovery from the later of the pulse's two edges, against the dump's offset in the cycle before
+    recoveries = []
+    for index in pulses:
+        first = min(ref_edges[index], fb_edges[index])
+        later = max(ref_edges[index], fb_edges[index])
+        quiet = (first - period / 2, first - 0.1e-9)
+        stop = ref_edges[index] + RECOVERY_CYCLES * period
+        recovery = recovery_time(data["time"], data["dump"], data["vctrl"], quiet, later, stop, RECOVERY_TOLERANCE)
+        shown = data["dump"] - data["vctrl"]
+        inside = (data["time"] >= first) & (data["time"] < later + period)
+        print(f"# pulse {errors[index] * 1e9:+.0f} ns: dump moves {1e3 * (shown[inside].max() - shown[inside].min()):.1f}"
+              f" mV, back within {RECOVERY_TOLERANCE * 1e3:.0f} mV after {recovery * 1e9:.2f} ns")
+        recoveries.append(recovery)
+    return zone, power, max(recoveries)
 
 
 def measure_fast(folder, header, netlist, vdd):
@@ -223,8 +270,9 @@ def main():
     print(f"icp_ua = {pump_current * 1e6:.2f}")
     print(f"parked_na = {parked * 1e9:.3f}")
 
-    zone, power = measure_dead_zone(folder, header, netlist, vdd, pump_current)
+    zone, power, recovery = measure_dead_zone(folder, header, netlist, vdd, pump_current)
     print(f"dead_zone_ps = {zone * 1e12:g}")
+    print(f"dump_recovery_ns = {recovery * 1e9:.3f}")
     print(f"pfd_fmax_ok = {measure_fast(folder, header, netlist, vdd)}")
     print(f"vwin_hi_v = {high:.4f}")
     print(f"vwin_lo_v = {low:.4f}")

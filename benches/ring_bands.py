@@ -34,11 +34,10 @@ STEPS_PER_CYCLE = 50
 CYCLES = 7.5
 
 
-def bias_include(netlist):
-    """The bias schematic, where the configuration lists the ring alone."""
-    if ".subckt bias " in Path(netlist).read_text().lower():
-        return []
-    return [f".include {ROOT}/spice/bias.sp"]
+def block_includes(netlist):
+    """The bias and window schematics, where the configuration lists the ring alone."""
+    text = Path(netlist).read_text().lower()
+    return [f".include {ROOT}/spice/{cell}.sp" for cell in ("bias", "vwin") if f".subckt {cell} " not in text]
 
 
 def bits(value, prefix):
@@ -51,7 +50,7 @@ def deck(runs, header, netlist, vdd):
         "* ring_bands",
         f".include {header}",
         f".include {netlist}",
-        *bias_include(netlist),
+        *block_includes(netlist),
         "",
         "* supplies; the tap followers have their own so the ring's power reads alone",
         "vcc vcc 0 {vcc}",
@@ -62,9 +61,11 @@ def deck(runs, header, netlist, vdd):
         *(f"v{name} {name} 0 0" for name in [*bits(0, "b"), *bits(0, "f")]),
         "ven en 0 {vdd}",
         "",
-        *bias_lines({"i_ring": "ibias"}),
+        *bias_lines({"i_ring": "ibias", "i_win": "i_win"}),
         "",
-        "xring vtune b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd 0 ring",
+        "* the ring's reference is the window block's vmid, as in the top",
+        "xwin vtune hi lo vmid i_win vdd 0 vwin",
+        "xring vtune vmid b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd 0 ring",
         "",
         "* next blocks' inputs: one emitter follower per side on every tap, 200 uA",
     ]

@@ -1,4 +1,4 @@
-"""Ring supply rejection: phase deviation for a ripple on vcc, measured and predicted."""
+"""Ring supply rejection: phase deviation for a ripple on vcc, measured and predicted, and on vdd, measured."""
 
 import os
 import re
@@ -20,7 +20,7 @@ from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 TARGET = 3.0e9
 BAND_BITS = 5
 FINE_MID = [0, 0, 0, 0, 1]
-UNUSED_BIAS = ["i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp", "i_win"]
+UNUSED_BIAS = ["i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp"]
 SETTLE = 5e-9
 STEP_SETTLE = 2.5e-9
 STEP_HOLD = 10e-9
@@ -29,7 +29,7 @@ STEP_EDGE = 10e-12
 EXTRA_FREQUENCY = 50e6
 F0_PERIODS = 30
 # ngspice processes of one bench run at a time, one thread each
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "3"))
 GROUPS = ["tail", "load", "varactor", "follower"]
 SPLIT_PORTS = {"load": "psr_load", "varactor": "psr_varactor", "follower": "psr_follower"}
 
@@ -198,9 +198,14 @@ class Bench:
         self.vtune = None
         self.lock = threading.Lock()
 
-    def circuit(self, code, supplies, split):
-        """Ring, bias and lpf with vtune held at the preset level, taps loaded by followers."""
+    def circuit(self, code, supplies, split, vdd_supply=None):
+        """Ring, bias, window and lpf with vtune held at the preset level, taps loaded by followers.
+
+        Code bits, enables and preset are tied to the vdd node itself, so a
+        ripple on vdd reaches them as it would from the logic.
+        """
         bits = [(code >> bit) & 1 for bit in range(BAND_BITS)]
+        levels = [*("vdd" if value else "0" for value in bits), *("vdd" if value else "0" for value in FINE_MID)]
         tail = "vcc_tail" if split else "vcc"
         ring_extra = " " + " ".join(f"vcc_{group}" for group in SPLIT_PORTS) if split else ""
         follower = "vcc_follower" if split else "vcc"
@@ -210,25 +215,19 @@ class Bench:
             "",
             "* supplies",
             *supplies,
-            "vvdd vdd 0 {vdd}",
+            vdd_supply or "vvdd vdd 0 {vdd}",
             "",
-            "* band, fine at mid code, enables and preset",
-            *(f"vb{bit} b{bit} 0 {{{'vdd' if value else '0'}}}" for bit, value in enumerate(bits)),
-            *(f"vf{bit} f{bit} 0 {{{'vdd' if value else '0'}}}" for bit, value in enumerate(FINE_MID)),
-            "ven en 0 {vdd}",
-            "vpreset preset 0 {vdd}",
-            "",
-            "* preset level from a kit divider, the same ratio as the ring's own reference",
-            "xrm1 vdd vmid 0 rppd w=0.5u l=48u",
-            "xrm2 vmid 0 0 rppd w=0.5u l=44u",
-            "xlpf vctrl vtune preset vmid vdd 0 lpf",
+            "* filter preset and the ring's reference from the window block's vmid",
+            "xwin vtune hi lo vmid i_win vdd 0 vwin",
+            "xlpf vctrl vtune vdd vmid vdd 0 lpf",
             "",
             "* bias, unused outputs into diode loads",
-            f"xbias vdd i_ring {' '.join(UNUSED_BIAS)} {tail} vdd 0 bias",
+            f"xbias vdd i_ring {' '.join(UNUSED_BIAS)} i_win {tail} vdd 0 bias",
             *(f"xd_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
               for pin in UNUSED_BIAS),
             "",
-            f"xring vtune b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 i_ring {tail} vdd 0{ring_extra} ring",
+            "* band, fine at mid code and enable on the vdd node",
+            f"xring vtune vmid {' '.join(levels)} vdd p1 n1 p2 n2 p3 n3 i_ring {tail} vdd 0{ring_extra} ring",
             "",
             "* next blocks' inputs: one emitter follower per side on every tap",
         ]
@@ -244,11 +243,11 @@ class Bench:
         ]
         return lines
 
-    def run(self, name, code, supplies, stop, maximum_step, start=0.0, split=False):
+    def run(self, name, code, supplies, stop, maximum_step, start=0.0, split=False, vdd_supply=None):
         deck = self.folder / f"{name}.sp"
         output = self.folder / f"{name}.txt"
         log = self.folder / f"{name}.log"
-        text = [f"* ring_psr {name}", *self.circuit(code, supplies, split), "",
+        text = [f"* ring_psr {name}", *self.circuit(code, supplies, split, vdd_supply), "",
                 ".control", "set num_threads=1", "save v(p1) v(n1) v(vtune)",
                 f"tran {maximum_step:.4g} {stop:.6g} {start:.6g} {maximum_step:.4g}",
                 f"wrdata {output.name} v(p1) v(n1)",
@@ -352,10 +351,16 @@ def both_edges(data, source):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def ripple_edges(bench, code, name, amplitude, frequency, duration, period, steps):
-    """Edges of p1-n1 with a sinusoid of `amplitude` at `frequency` on vcc."""
-    supplies = [f"vvcc vcc 0 dc {{vcc}} sin({{vcc}} {amplitude:g} {frequency:.8g})"]
-    data = bench.run(name, code, supplies, SETTLE + duration, period / steps, start=SETTLE)
+def ripple_edges(bench, code, name, amplitude, frequency, duration, period, steps, rail="vcc"):
+    """Edges of p1-n1 with a sinusoid of `amplitude` at `frequency` on vcc or on vdd alone."""
+    ripple = f"v{rail} {rail} 0 dc {{{rail}}} sin({{{rail}}} {amplitude:g} {frequency:.8g})"
+    if rail == "vcc":
+        supplies, vdd_supply = [ripple], None
+    elif rail == "vdd":
+        supplies, vdd_supply = steady(["vcc"]), ripple
+    else:
+        raise ValueError(f"no supply rail named {rail}")
+    data = bench.run(name, code, supplies, SETTLE + duration, period / steps, start=SETTLE, vdd_supply=vdd_supply)
     return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name)
 
 
@@ -407,14 +412,17 @@ def main():
         gains_job = None if seed else pool.submit(supply_gains, bench, code, period)
         reference_job = pool.submit(reference_run, bench, code, 2 / frequency, period)
         fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, 50)
+        vdd_job = None if seed else pool.submit(ripple_edges, bench, code, "ripple_vdd", amplitude, frequency,
+                                                2 / frequency, period, 50, "vdd")
         reference, fm_edges = reference_job.result(), fm_job.result()
+        vdd_edges = vdd_job.result() if vdd_job else None
         gains_result = gains_job.result() if gains_job else None
 
     if seed:
         # a mismatch sample is judged on the deviation alone; the supply-gain steps,
         # the prediction and the other ripple frequencies run at the corners
-        print(f"# mismatch sample {seed}: deviation at the row's ripple only; no supply-gain steps, "
-              "no prediction, no other ripple frequency")
+        print(f"# mismatch sample {seed}: deviation at the row's ripple on vcc only; no supply-gain steps, "
+              "no prediction, no vdd ripple, no other ripple frequency")
         measured, _, _, mean_period, raw = ripple_figures(fm_edges, amplitude, frequency, None, None, reference)
         print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
         print_usage(bench)
@@ -460,6 +468,14 @@ def main():
     print(f"c2c_predicted_ps = {predicted['cycle_to_cycle'] * 1e12:.4e}")
     print(f"phase_correlation = {agreement:.3f}")
     print(f"varactor_share_pct = {shares['varactor']:.1f}")
+
+    # the same ripple on vdd alone, against the same reference run
+    vdd_measured = psr.measure(vdd_edges, reference)
+    vdd_raw = psr.measure(vdd_edges)
+    print(f"vdd_deviation_pp_ps = {vdd_measured['deviation_pp'] * 1e12:.4f}")
+    print(f"vdd_deviation_pp_ps_raw = {vdd_raw['deviation_pp'] * 1e12:.4f}")
+    vdd_pushing = psr.pushing_from_deviation(vdd_measured["deviation_pp"], frequency, 1 / mean_period) / amplitude
+    print(f"vdd_pushing_mhz_per_v = {vdd_pushing / 1e6:.2f}")
 
     # ripple at f0, where cycle-to-cycle jitter has its null, at f0/2, where it peaks, and at 50 MHz
     extras = (("f0", f0, F0_PERIODS / f0, 100, None),

@@ -22,7 +22,8 @@ test or run covers the case today, and which part it waits for when it is not co
      - The V-to-I current falls as vtune rises, so Kvco is positive.
      - Covered in part: ``ring_bands`` prints ``kvco_sign`` (+1 over every band at every corner,
        schematic), and the typical ``loop`` run measures a positive gain on the loaded ring and
-       locks from its preset. The ``cycles`` bench at every corner waits for the next part.
+       locks from its preset. The ``cycles`` bench prints ``correction_ok``, the sign of the
+       pump's net charge against the phase error, at every corner.
    * - R2
      - An NMOS varactor in the grounded substrate sees vcc ripple on gate and source but not on
        its body, which alone uses most of the pushing budget.
@@ -46,27 +47,35 @@ test or run covers the case today, and which part it waits for when it is not co
        puts up to 2 ns of phase error on the reference.
      - serious
      - Fine unit of two minimum MIMs in series with a minimum switch, about 0.65 % a step.
-     - The fine bank is in the schematic ring. ``make temp-ramp`` with step reversals waits for
-       the model.
+     - The fine bank is in the schematic ring. ``drift_track`` steps one LSB towards the centre
+       and waits 512 cycles; ``drift_lock`` (``model``, 165 °C ramps both ways) and the ``logic``
+       ramp cases hold it, and the patch ``tests/faults/drift_direction.patch`` makes the ramp
+       cases miss.
    * - R5
      - Quarter-period windows read 0.75 % for a 0.50 % spread, and window counts repeat their
        quantization every two periods.
      - serious
      - Depth from the correlation of each cycle's count with the triangle, over 64 periods.
-     - Waits for the monitor and the model (``monitor_depth``, ``make bist``).
+     - Covered: ``freq_monitor`` correlates each cycle's count with the triangle over 64
+       periods; ``monitor_depth`` from the ``model`` bench and the ``logic`` monitor case, where
+       the old window formula reads 0.67 % for 0.50 %.
    * - R6
      - A plain binary band search can stop a whole band step away, so the loop settles outside
        the pump's range without ``cal_fail``.
      - serious
      - Count the last code's neighbour too and keep the nearer; ``cal_fail`` from the final count
        and from a lock-wait timeout.
-     - Waits for the logic bench.
+     - Covered: ``band_search`` counts the last code's neighbour over 256 cycles and keeps the
+       nearer; ``cal_fail`` comes from the final count and an 8192-cycle lock-wait timeout.
+       The ``logic`` cases band_edge, kvco_high, no_band_slow and no_band_fast hold it.
    * - R7
      - A div_clk counter sampled on ref_clk's rising edge reads 255 to 257 in lock, so slips pass
        as lock.
      - serious
      - Sample on ref_clk's falling edge, exact windows for lock, 2π slips counted in the model.
-     - Waits for the logic and the model.
+     - Covered: ``lock_detect`` samples the div_clk count on ref_clk's falling edge and also
+       requires one div_clk edge in every cycle of a window; the model counts 2π slips from the
+       phase error. The ``logic`` cases slip and off_frequency raise loss of lock.
    * - R8
      - The whole transistor loop takes 40 minutes to 2 hours a corner.
      - serious
@@ -74,50 +83,53 @@ test or run covers the case today, and which part it waits for when it is not co
        settling run and the ten-cycle run.
      - Covered at tt: the ``loop`` bench prints its CPU time and time points (3280 s and 91,647
        in the run of 2026-12-21, schematic), which the README records with the wall time of CI; ``doc/notes/loop.md`` keeps how the run was made short.
-       The settling and ten-cycle runs for the other corners wait for the next part.
+       At every corner the ``settle`` bench (behavioural ring and dividers fitted at the corner,
+       the rest on transistors) and the ``cycles`` bench (ten reference cycles on transistors)
+       serve in its place.
    * - R9
      - The first filter gives about 46° of phase margin.
      - minor
      - C1 80 pF, R1 6.3 kΩ, C2 4 pF, R3 2.5 kΩ, C3 1 pF.
-     - The filter values are in ``lpf``. Crossover and margin from the fitted model wait for the
-       model.
+     - The filter values are in ``lpf``. The ``model`` bench prints crossover and margin from
+       the fitted Kvco and pump current at each corner (about 61°).
    * - R10
      - Band search and lock windows take about 21 µs, beyond the 15 µs cold-lock stretch row.
      - minor
      - 32 settling and 128 counting cycles a step, two 128-cycle lock windows.
-     - Waits for the logic and the model (``cold_lock_us``).
+     - Covered: ``cold_lock_us`` from the ``model`` bench at every corner, 14.6 µs at slow and
+       fast and 15.7 µs at tt (model), so the stretch row is missed at tt.
    * - C1
      - With N = 24.00 and no spread the modulus may never change during the short transistor
        runs, so a P word that changes inside a cell's sampling window goes unseen.
      - serious
      - The ``divider`` bench drives a fixed modulus sequence through ``modreg`` at every corner,
        23 to 24 and back, 20, 27, 28, 16 and 31, and compares each count with its word.
-     - The project rows ``divider_count`` and ``divider_p_window`` hold it at every corner, but
-       the ``divider`` bench does not pass: at tt its 3.0 GHz sequence counts 22 for 23 and 26
-       for 27 and its 3.2 GHz sequence stops with "timestep too small", and at slow and fast it
-       stops at its first operating point (NaN), so both rows are on the pending list.
+     - Covered: the project rows ``divider_count`` and ``divider_p_window`` at every corner,
+       with 0 count errors at 3.0 and 3.2 GHz and at the ring's top. The ``cycles`` bench
+       (ten reference cycles of the whole transistor loop with a modulus that changes every
+       cycle) counts one short on every odd modulus at fast, which the ``divider`` bench does
+       not show; that case is open (``lock_count`` on the pending list).
    * - C2
      - No row holds the clock output's swing or the prescaler's and dividers' counts at the
        highest ring frequency.
      - serious
      - Rows at every corner for the output swing at 3.2 GHz into its load and for prescaler and
        divider counts at the top frequency.
-     - The project rows ``outbuf_swing`` and ``prescaler_count`` cover the output and the
-       prescaler at every corner. The divider is not yet shown at the ring's fast-corner top,
-       which stays on the pending list.
+     - Covered: the project rows ``outbuf_swing``, ``prescaler_count`` and ``divider_count``,
+       the last two at the ring's own top measured in the same run (7.54 GHz at fast).
 
 Three hazards were left for the designers to show. The divider cells' P-sampling window against the
-retime edge is measured by the ``divider`` bench (``p_margin_ps``). An earlier form of the bench gave
-722 ps at tt on the schematic, and the bench as it stands does not finish, so no margin is recorded
-now. The bias start-up from every supply order is checked by ``bias_check`` (``startup_ok`` over three
+retime edge is measured by the ``divider`` bench (``p_margin_ps``): at least 518 ps, at fast, with
+the smallest margin at cell 1's window against P0's change. The bias start-up from every supply order is checked by ``bias_check`` (``startup_ok`` over three
 orders with 1 µs and 2 ns ramps, at every corner). The flow's slack waits for the logic.
 
 Review of the first loop as built
 ---------------------------------
 
 The landed first loop was read once more, case by case from its netlists and printed figures, and
-three of the findings were then diagnosed by simulation. Rows R12, R13, R15 and R18 are fixed in
-the ``loop`` bench and the dividers; the others are not fixed yet and wait for the next part.
+three of the findings were then diagnosed by simulation. Every row below now has its fix and the
+test or run that covers it; where a case is covered only in part, the row says what is left and
+``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +146,12 @@ the ``loop`` bench and the dividers; the others are not fixed yet and wait for t
      - serious
      - ``vref``, ``vmid`` and the window thresholds from one source that does not follow vdd,
        and the bank gates from a quiet level.
-     - Open: not fixed yet. The ``vdd_deviation`` row and ``pump_spur`` with ripple on vdd come
-       with the fix.
+     - Covered: ``vref`` is a ring port fed by ``vwin``'s ``vmid``, which the bias's 50 µA HBT
+       reference makes in an rppd ladder with both thresholds, and the bank gates are driven
+       from ``vq``, an RC copy of vdd inside the ring. The own row ``vdd_deviation`` (``ring_psr``
+       with the ripple on vdd alone, code bits on that rail) holds it at every corner, and
+       ``pump_spur`` prints ``vdd_spur_dbc`` for 10 mV at 125 MHz on vdd (own row
+       ``vdd_ref_spur``).
    * - R12
      - The loop preset came from the unloaded ring and left the loaded ring 1.2 % fast, and the
        run was too short to settle from there.
@@ -157,7 +173,10 @@ the ``loop`` bench and the dividers; the others are not fixed yet and wait for t
        probes inside that recovery (no charge seen at mismatch samples 3 to 5).
      - serious
      - A stronger dump buffer or a smaller dump capacitor, and a bench that lets the dump settle.
-     - Open: not fixed yet; ``ref_spur_mismatch`` stays on the pending list.
+     - Covered: 50 µA buffer tails and a 1 pF dump. ``pump_check`` prints
+       ``dump_recovery_ns`` after a 5 ns one-sided pulse (3.4, 5.0 and 2.1 ns at tt, slow and
+       fast, schematic), and ``pump_spur`` waits until the zero-error charge has stopped moving
+       before it probes, so ``ref_spur_mismatch`` gives all five figures.
    * - R15
      - The whole loop stopped at 89 ns with "timestep too small", and at a step that ran through
        it would have taken hours.
@@ -172,13 +191,19 @@ the ``loop`` bench and the dividers; the others are not fixed yet and wait for t
        125 °C and 2.375 V; neither crossing is a row.
      - minor
      - Mend the start-up and keep both crossings as rows.
-     - Open: not fixed yet.
+     - Covered outside CI: ``bias_check`` with ``BIAS_CROSSING=ss_cold`` or ``ff_hot`` runs
+       both crossings, nominal and on five mismatch samples; the start-up takes 82 to 91 ns
+       and 92 to 97 ns there (``doc/notes/bias.md``). The thermal node now carries a
+       thousandth of the kit's resistance, which found the operating point at ss, -40 °C.
    * - R17
      - The ``divider`` bench stops at slow and fast and tops at 5.5 GHz, below the ring's
        7.27 GHz at fast.
      - minor
      - Run the chain and prescaler at the ring's own fast-corner top, at every corner.
-     - Open: the bench still does not finish (see C1); the prescaler counts right at 7.5 GHz.
+     - Covered: ``divider`` starts from a supply power-on state and clocks the chain at the
+       ring's own top, measured in the same run (``top_ghz`` 6.04, 4.74 and 7.54 GHz at tt,
+       slow and fast), with 0 count errors and a P window margin of at least 518 ps at every
+       corner; ``prescaler`` takes its top the same way.
    * - R18
      - The loop bench kicked the ring with an ideal current source on a tap.
      - minor
@@ -189,16 +214,42 @@ the ``loop`` bench and the dividers; the others are not fixed yet and wait for t
      - ``pump_spur`` uses a fixed Kvco of 400 MHz/V and the preset level.
      - minor
      - Measure Kvco and the lock point in the same command bench.
-     - Open: not fixed yet (``pump_spur_kvco`` on the pending list).
+     - Covered: ``pump_spur`` searches the band nearest 3.0 GHz at vmid on the ring with its
+       bias and ``vwin``, finds the lock point, and prints the ``kvco_mhz_per_v`` it measured
+       there beside ``spur_dbc``.
    * - R20
      - ``bias_check`` reports a failed start at mismatch samples 1 and 3, and no row holds it.
      - serious
      - Make the bias start on every sample, corner, crossing and supply order, with
        ``startup_ok`` as a row.
-     - Open: not fixed yet.
+     - Covered: the bench had compared three dice in one deck, and the start-up's copy of the
+       gate driver did not match the driver. Each supply order is now its own deck, checked
+       against its own operating point, and the drivers are long and matched. The own row
+       ``startup_ok`` runs five samples at every corner.
    * - R21
      - The ring's gain is 457 to 548 MHz/V, not 400, so the loop crosses over near 1.7 to
        2.0 MHz.
      - minor
      - Set the pump current from the measured gain at each corner.
-     - Open: not fixed yet. The ``loop`` bench prints the gain it measured at its lock point.
+     - Covered in part: 65 µA from the open-loop arithmetic (``doc/notes/pump.md``). The
+       ``model`` bench and ``pump_spur`` print crossover and margin from the measured Kvco and
+       pump current (own row ``loop_margin``): 1.57 MHz at tt and 1.46 MHz at fast, but
+       1.12 to 1.29 MHz at slow, inside the filter's 1.0 to 2.3 MHz range with about 61°. A
+       current trim that holds 1.5 MHz at every corner is on the pending list.
+   * - L1
+     - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
+       frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles
+       count 0 and 2, and every window still counts 128.
+     - serious
+     - ``lock_detect`` also requires exactly one div_clk edge in every reference cycle of a
+       window.
+     - Covered: the ``logic`` case off_frequency raises loss of lock 263 cycles in (model).
+   * - L2
+     - The settling deck lost its filter preset when its operating point fell back to a
+       transient start, and a behavioural divider with no word latency counted 26 false errors
+       against the chain's one cycle of ``modreg`` retiming.
+     - serious
+     - ``bias_en`` is tied to vdd and the bench fails on a transient start; ``beh_divchain``
+       adds the retiming latency.
+     - Covered: ``settle`` at every corner; the patch ``tests/faults/updn_swap.patch`` (pfd's up
+       and down swapped at the pump) gives ``locked = 0`` there (tt, run by hand).

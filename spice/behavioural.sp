@@ -14,7 +14,7 @@ bn outn vss v = v(vcc, vss) - {swing}/2 - {swing}/2 * tanh(2 * sin(2 * pi * ({f0
 * P is retimed on the rising edge of div_clk and sets the length of the cycle that
 * edge starts. A 5-bit counter loads 15 - P after state 30 and counts up, and its
 * MSB is div_clk, which rises at the 15 to 16 step.
-.subckt beh_divider ckp ckn d0 d1 d2 d3 div_clk vdd vss vhigh=1.2
+.subckt beh_divider ckp ckn d0 d1 d2 d3 div_clk vdd vss vhigh=1.2 delay=10p
 .model beh_divider_in adc_bridge in_low={vhigh/2} in_high={vhigh/2} rise_delay=5p fall_delay=5p
 .model beh_divider_clock adc_bridge in_low=0 in_high=0 rise_delay=5p fall_delay=5p
 .model beh_divider_ff d_dff clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p ic=0
@@ -22,6 +22,7 @@ bn outn vss v = v(vcc, vss) - {swing}/2 - {swing}/2 * tanh(2 * sin(2 * pi * ({f0
 .model beh_divider_or d_or rise_delay=2p fall_delay=2p
 .model beh_divider_xor d_xor rise_delay=2p fall_delay=2p
 .model beh_divider_not d_inverter rise_delay=2p fall_delay=2p
+.model beh_divider_delay d_buffer rise_delay={delay} fall_delay={delay}
 .model beh_divider_out dac_bridge out_low=0 out_high={vhigh} out_undef={vhigh/2} t_rise=30p t_fall=30p
 
 * inputs
@@ -67,10 +68,27 @@ anext2 [l2 k2] n2 beh_divider_or
 anext3 [l3 k3] n3 beh_divider_or
 anext4 [tcb i4] n4 beh_divider_and
 
-* output through a kit resistor, as from a CMOS gate
-aout [s4] [drive] beh_divider_out
+* output after the chain's delay, through a kit resistor as from a CMOS gate
+adelay s4 late beh_divider_delay
+aout [late] [drive] beh_divider_out
 xrout drive div_clk vss rppd w=0.5u l=1u
 .ends beh_divider
+
+* modreg ahead of the divider chain: the word captured on one rising edge of
+* div_clk sets the length of the cycle that the next rising edge starts, as on
+* the transistors. beh_divider alone applies it one cycle sooner.
+.subckt beh_divchain ckp ckn d0 d1 d2 d3 div_clk vdd vss vhigh=1.2 delay=10p
+.model beh_divchain_in adc_bridge in_low={vhigh/2} in_high={vhigh/2} rise_delay=5p fall_delay=5p
+.model beh_divchain_ff d_dff clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p ic=0
+.model beh_divchain_out dac_bridge out_low=0 out_high={vhigh} out_undef={vhigh/2} t_rise=30p t_fall=30p
+adata [d0 d1 d2 d3 div_clk] [w0 w1 w2 w3 ck] beh_divchain_in
+ar0 w0 ck null null r0 rb0 beh_divchain_ff
+ar1 w1 ck null null r1 rb1 beh_divchain_ff
+ar2 w2 ck null null r2 rb2 beh_divchain_ff
+ar3 w3 ck null null r3 rb3 beh_divchain_ff
+aword [r0 r1 r2 r3] [e0 e1 e2 e3] beh_divchain_out
+xdiv ckp ckn e0 e1 e2 e3 div_clk vdd vss beh_divider vhigh={vhigh} delay={delay}
+.ends beh_divchain
 
 * Phase-frequency detector: two flops with an AND reset, delayed 200 ps so that
 * both pump halves turn fully on at zero phase error

@@ -10,17 +10,19 @@ xmp2 sp2 g vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41
 xmc2 y gc sp2 vcc sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * one unit against eight, dVbe = VT ln 8
-* Self-heating is off on every npn here. None dissipates 10 uW, and above
-* about 90 C the kit's thermal node turns NaN in the transient op.
-xq1 x x vss vss npn13G2 Nx=1 selft=0
-xq2a y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2b y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2c y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2d y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2e y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2f y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2g y2 y2 vss vss npn13G2 Nx=1 selft=0
-xq2h y2 y2 vss vss npn13G2 Nx=1 selft=0
+* Every npn here carries a thousandth of the kit's thermal resistance (none
+* dissipates 10 uW). With the full value the thermal node turns NaN above
+* about 90 C in the transient op, and with none the operating point search
+* at -40 C hits a singular matrix and lands on a wrong state.
+xq1 x x vss vss npn13G2 Nx=1 selft=0.001
+xq2a y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2b y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2c y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2d y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2e y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2f y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2g y2 y2 vss vss npn13G2 Nx=1 selft=0.001
+xq2h y2 y2 vss vss npn13G2 Nx=1 selft=0.001
 xr1 y y2 vss rppd w=1u l=24.3u  $ 6.4 kOhm, PTAT share about 35 %
 xr2a x vss vss rppd w=1u l=172u  $ 45 kOhm, Vbe/R2 cancels the PTAT slope
 xr2b y vss vss rppd w=1u l=172u
@@ -28,15 +30,15 @@ xwx x vss cparasitic c=5f
 xwy y vss cparasitic c=5f
 
 * error amplifier, pmos pair because its inputs sit at Vbe
-xmt tail g vcc vcc sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  $ 10 uA
+xmt tail g vcc vcc sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ 20 uA: amp comes down from the kick in time at slow
 xma1 da x tail vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xma2 amp y tail vcc sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmn1 da da vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2 amp da vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcc amp vss cap_cmim w=18u l=18u  $ 0.5 pF, dominant pole; 1 pF took 250 ns to settle at slow
+xcc amp vss cap_cmim w=10u l=10u  $ 0.15 pF, with 0.5 pF of driver gates the dominant pole
 
 * gate driver; the diode keeps g referred to vcc
-xmd g amp vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmd g amp vss vss sg13_hv_nmos w=12u l=3u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ long: its copy xmdr must match it
 xmg g g vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xwg g vss cparasitic c=10f
 
@@ -61,7 +63,7 @@ xwgc gc vcc cparasitic c=60f
 * While x carries no current, su holds g and gc low and pushes amp up, so the
 * loop starts from above its point instead of creeping out of the region
 * where both npn branches are off.
-xqsu su x vss vss npn13G2 Nx=2 selft=0  $ twice Q1, off threshold near a tenth of the current
+xqsu su x vss vss npn13G2 Nx=2 selft=0.001  $ twice Q1, off threshold near a tenth of the current
 xmpu su dis vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 1 uA
 xmsd su dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsu g su vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ short and strong: the kick lasts 20 to 40 ns
@@ -76,21 +78,25 @@ xme3 enh dis vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xme4 enh dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * filter bypass
-* A copy of the gate driver at twice the current drives go through xmfb while
-* sfb is low, so go follows g instead of waiting on 50 kOhm and 7 pF. sfb is
-* held low by su (and by dis while disabled) and then ramps up on 1 uA.
+* A copy of the gate driver at three times the current drives go through xmfb
+* while sfb is low, so go follows g instead of waiting on 50 kOhm and 7 pF. sfb
+* is held low by su (and by dis while disabled) and then ramps up on 1 uA.
+* The outputs carry the copy's mismatch against xmd and xmg until the filter
+* catches up, which takes a few hundred ns after sfb latches, so the drivers
+* are long. The latch trips near 1.4 V, after xmfb is already off, so its
+* channel charge goes back to gr and not onto go.
 * Its inverter latches it at vcc: go gains about 0.2 %/V of supply gain per fF
 * to a node that does not follow vcc, so the switch gate must.
-xmgr gr gr vcc vcc sg13_hv_pmos w=80u l=1u ng=8 as=19.2p ad=15.2p ps=120.8u pd=83.04u
-xmdr gr amp vss vss sg13_hv_nmos w=8u l=1u ng=2 as=1.84p ad=1.36p ps=14.52u pd=9.36u
+xmgr gr gr vcc vcc sg13_hv_pmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u  $ three times xmg: go settles in time at ss, -40 C
+xmdr gr amp vss vss sg13_hv_nmos w=36u l=3u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u  $ at 1 um it left the outputs up to 3 % off
 xwgr gr vss cparasitic c=10f
-xmfb gr sfb go gr sg13_hv_pmos w=12u l=0.5u ng=2 as=2.68p ad=2.04p ps=20.24u pd=12.68u  $ own well on gr: at ss, -40 C the body effect kept it off
+xmfb gr sfb go gr sg13_hv_pmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u  $ own well on gr: at ss, -40 C the body effect kept it off
 xmfp sfb dis vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ about 1 uA
 xmfs sfb su vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfd sfb dis vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcfb sfb vss cap_cmim w=16u l=16u  $ 0.4 pF, latches 0.25 to 0.7 us after power-on
-xmip sfn sfb vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmin sfn sfb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcfb sfb vss cap_cmim w=16u l=16u  $ 0.4 pF, latches 0.4 to 1 us after power-on
+xmip sfn sfb vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ strong pull-up, weak pull-down: trips near 1.4 V
+xmin sfn sfb vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfl sfb sfn vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * off switches

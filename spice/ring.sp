@@ -79,7 +79,18 @@ xrp ep vss vss rppd w=0.5u l=13.5u
 xrn en vss vss rppd w=0.5u l=13.5u
 .ends ring_dummy
 
-.subckt ring vtune b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd vss
+* code driver: two inverters on the quiet rail vq
+.subckt ring_code d q vq vss
+xpa a d vq vq sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xna a d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* sized for the b4 line, eight 9.6 um gates: a few ns a step
+xpb q a vq vq sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb q a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gate line along the eight nodes, about 130 um
+xwq q vss cparasitic c=20f
+.ends ring_code
+
+.subckt ring vtune vref b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd vss
 * stages; the crossed feedback is the one inversion. Stage 4 drives a
 * dummy tap so every stage sees the same load.
 x1 n4 p4 p1 n1 ibias nbc vcc vss ring_stage
@@ -88,14 +99,31 @@ x3 p2 n2 p3 n3 ibias nbc vcc vss ring_stage
 x4 p3 n3 p4 n4 ibias nbc vcc vss ring_stage
 xdummy p4 n4 vcc vss ring_dummy
 
-xl1p p1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl1n n1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl2p p2 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl2n n2 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl3p p3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl3n n3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl4p p4 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
-xl4n n4 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss ring_node
+xl1p p1 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl1n n1 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl2p p2 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl2n n2 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl3p p3 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl3n n3 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl4p p4 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+xl4n n4 qb0 qb1 qb2 qb3 qb4 qf0 qf1 qf2 qf3 qf4 vb vss ring_node
+
+* Code drivers. The switch gates take their high level from vq, an RC copy
+* of vdd at 0.16 MHz, because their gate drive alone pushed the ring by
+* about -177 MHz/V of vdd. The codes are static between drift steps, so
+* vq carries only leakage; a step draws up to 0.15 pF of gate charge from it.
+xrq vdd vq vss rppd w=0.5u l=386u
+xcq vq vss cap_cmim w=58u l=58u
+xqb0 b0 qb0 vq vss ring_code
+xqb1 b1 qb1 vq vss ring_code
+xqb2 b2 qb2 vq vss ring_code
+xqb3 b3 qb3 vq vss ring_code
+xqb4 b4 qb4 vq vss ring_code
+xqf0 f0 qf0 vq vss ring_code
+xqf1 f1 qf1 vq vss ring_code
+xqf2 f2 qf2 vq vss ring_code
+xqf3 f3 qf3 vq vss ring_code
+xqf4 f4 qf4 vq vss ring_code
 
 * reference: ibias into a diode; the cascode gate comes from a diode stack
 * on a pmos mirror, so it is referred to ground and not to vcc
@@ -138,7 +166,4 @@ xrbl vb vss vss rppd w=1u l=95u
 xmpi vb pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * n-well of the eight varactors to substrate, about 250 um2 and 70 um of edge
 xwell vb vss cparasitic c=80f
-* vref about 0.575 V at vdd 1.2 V, the lpf's preset level
-xrv1 vdd vref vss rppd w=0.5u l=48u
-xrv2 vref vss vss rppd w=0.5u l=44u
 .ends ring

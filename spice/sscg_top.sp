@@ -12,7 +12,7 @@ xlpf vctrl vtune preset vmid vdd vss lpf
 xwin vtune hi lo vmid i_win vdd vss vwin
 
 * oscillator and its three loads
-xring vtune b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 ring_en tap1p tap1n tap2p tap2n tap3p tap3n i_ring vcc vdd vss ring
+xring vtune vmid b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 ring_en tap1p tap1n tap2p tap2n tap3p tap3n i_ring vcc vdd vss ring
 xbuf tap1p tap1n clk_outp clk_outn i_buf vcc vss outbuf
 xdiv tap2p tap2n mp0 mn0 mp1 mn1 mp2 mn2 mp3 mn3 divp divn i_div vcc vss divchain
 xpsc tap3p tap3n pscp pscn i_psc vcc vss prescaler

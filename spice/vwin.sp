@@ -6,7 +6,7 @@ xn1 d1 inp t vss sg13_lv_nmos w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u l=0.
 xn2 o1 inn t vss sg13_lv_nmos w=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u l=0.5u
 xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
 xp2 o1 d1 vdd vdd sg13_lv_pmos w=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u l=0.5u
-* 10 uA tail, a fifth of the reference device
+* 10 uA tail, a copy of the reference
 xn3 t bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
 * gain stage, twice the load diode against a 10 uA sink
 xp3 o2 o1 vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
@@ -36,27 +36,32 @@ xco2 o2 vss cparasitic c=2f
 
 .subckt vwin vtune hi lo vmid ibias vdd vss
 
-* ladder, 80 uA, taps at 0.375, 0.479 and 0.583 of vdd
-* 3.75 kOhm at vmid presets the filter in about 4 us; lengths include the 35 Ohm of the heads
-xr1 vss vl vss rppd w=2u l=43.13u b=0
-xr2 vl vmid vss rppd w=2u l=11.79u b=0
-xr3 vmid vh vss rppd w=2u l=11.79u b=0
-xr4 vh vdd vss rppd w=2u l=47.95u b=0
+* Ladder: the bias block's 50 uA HBT reference straight into rppd to vss, so
+* the levels follow neither vdd nor the rppd spread (the reference is set by
+* rppd too). vmid drives the ring's vref and the filter preset.
+* vl 0.45 V, vmid 0.575 V, vh 0.70 V; lengths include the 35 Ohm of the heads
+xr1 vss vl vss rppd w=2u l=69.2u b=0
+xr2 vl vmid vss rppd w=2u l=19.03u b=0
+xr3 vmid ibias vss rppd w=2u l=19.03u b=0
+* 5 pF against coupling into vmid's 11.5 kOhm, a 28 MHz pole
+xcm vmid vss cap_cmim w=58u l=58u
 
-* bias: 50 uA reference, 10 uA mirrors
-* 2 um length keeps the pin above 0.4 V at the fast corner
-xn0 ibias ibias vss vss sg13_lv_nmos w=10u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u l=2u
-xn1 bp ibias vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
+* Comparator bias, 10 uA from vdd through rppd. Its spread and supply
+* dependence move only the comparators' speed.
+xrb vdd bn vss rppd w=0.5u l=135u
+xn0 bn bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
+xn1 bp bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
 xp1 bp bp vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
 
 * hi above 0.70 V, nmos pair for the upper threshold
-xhi vtune vh hi ibias vdd vss vwin_compn
+xhi vtune ibias hi bn vdd vss vwin_compn
 * lo below 0.45 V, pmos pair for the lower threshold
-xlo vl vtune lo ibias bp vdd vss vwin_compp
+xlo vl vtune lo bn bp vdd vss vwin_compp
 
 * wire loads
 xcvl vl vss cparasitic c=5f
-xcvh vh vss cparasitic c=5f
+xcvm vmid vss cparasitic c=10f
 xcvt vtune vss cparasitic c=5f
 xcib ibias vss cparasitic c=10f
+xcbn bn vss cparasitic c=5f
 .ends vwin

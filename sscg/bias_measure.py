@@ -55,3 +55,35 @@ def settle_time(time, current, final, tolerance=0.02):
     if last == time.size - 1:
         return math.inf
     return float(time[last + 1])
+
+
+def dc_slope_pct_per_v(volts, currents):
+    """Change of a current between two supply levels, in % of their mean per volt (signed)."""
+    volts = _finite_array("volts", volts)
+    currents = _finite_array("currents", currents)
+    if volts.size != 2 or currents.size != 2:
+        raise ValueError("expected two supply levels and two currents")
+    if volts[1] == volts[0]:
+        raise ValueError("the two supply levels are equal")
+    for current in currents:
+        _current("current", current)
+    mean = float(np.mean(currents))
+    return 100.0 * float(currents[1] - currents[0]) / float(volts[1] - volts[0]) / mean
+
+
+def startup_passed(cases, off_volts):
+    """True when every case settled within its limit and left its start-up node below off_volts.
+
+    Each case is (start-up time, start-up node at the end, limit); a time of inf never settled.
+    """
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no start-up cases")
+    passed = True
+    for elapsed, gate, limit in cases:
+        elapsed, gate, limit = float(elapsed), float(gate), float(limit)
+        if math.isnan(elapsed) or not math.isfinite(gate) or not math.isfinite(limit) or limit <= 0:
+            raise ValueError(f"garbled start-up case {(elapsed, gate, limit)!r}")
+        if not (elapsed <= limit and gate < off_volts):
+            passed = False
+    return passed

@@ -150,3 +150,16 @@ def dominant(gains):
     if not gains:
         raise ValueError("no sources")
     return max(gains, key=lambda name: abs(gains[name]))
+
+
+def pushing_from_deviation(deviation_pp, ripple_frequency, f0):
+    """Peak frequency swing in Hz that gives `deviation_pp` seconds of pk-pk excess phase.
+
+    A frequency swing df sin(2 pi fm t) moves the edges by df / (f0 2 pi fm)
+    either way. Only the magnitude is known from a deviation.
+    """
+    if not np.isfinite(deviation_pp) or deviation_pp < 0:
+        raise ValueError(f"deviation {deviation_pp!r} is not a peak-to-peak time")
+    if not ripple_frequency > 0 or not f0 > 0:
+        raise ValueError("ripple and oscillator frequencies must be positive")
+    return float(deviation_pp * f0 * np.pi * ripple_frequency)

@@ -137,22 +137,7 @@ def tone_amplitude(time, signal, frequency, cycles):
     the ramp is removed first. Its slope comes from the means of the first
     and last cycles, which a periodic signal leaves equal.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise SimulationOutputError("ripple record is missing or garbled")
-    span = cycles / frequency
-    if span > time[-1] - time[0]:
-        raise SimulationOutputError(f"the run is shorter than {cycles} cycles")
-    points = 64 * cycles
-    grid = time[-1] - span + np.arange(points) * span / points
-    values = np.interp(grid, time, signal)
-    if cycles < 2:
-        raise ValueError("at least two cycles are needed to remove the ramp")
-    slope = (values[-64:].mean() - values[:64].mean()) / (span - span / cycles)
-    values = values - slope * (grid - grid[0])
-    spectrum = np.fft.rfft(values)
-    return float(2 * np.abs(spectrum[cycles]) / points)
+    return abs(tone_phasor(time, signal, frequency, cycles))
 
 
 def settle_time(time, signal, target, tolerance, start):
@@ -168,3 +153,115 @@ def settle_time(time, signal, target, tolerance, start):
     if last + 1 >= time.size:
         raise SimulationOutputError("the signal has not settled by the end of the run")
     return float(time[last + 1] - start)
+
+
+def recovery_time(time, dump, control, quiet, start, stop, tolerance):
+    """Time after `start` from which dump - control stays within `tolerance` of its quiet value up to `stop`.
+
+    The buffer holds the dump at a small offset from the control node, so the
+    reference is the mean difference over the window `quiet` = (begin, end)
+    before the disturbance, not zero. `stop` ends the judged span before
+    the next disturbance.
+    """
+    time = np.asarray(time, dtype=float)
+    dump = np.asarray(dump, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if time.shape != dump.shape or time.shape != control.shape or time.size < 2:
+        raise SimulationOutputError("dump record is missing or garbled")
+    difference = dump - control
+    if not np.all(np.isfinite(difference)):
+        raise SimulationOutputError("dump record is missing or garbled")
+    inside = (time >= quiet[0]) & (time < quiet[1])
+    if not np.any(inside):
+        raise SimulationOutputError("no samples in the quiet window before the pulse")
+    if quiet[1] > start or stop <= start:
+        raise ValueError("the quiet window must end before the recovery starts, and the recovery before stop")
+    if stop > time[-1]:
+        raise SimulationOutputError("the record ends before the recovery's stop")
+    kept = time <= stop
+    return settle_time(time[kept], difference[kept], float(difference[inside].mean()), tolerance, start)
+
+
+def settled_charges(charges, tolerance):
+    """Mean of zero-error charges per cycle, once the last of them agree within `tolerance`.
+
+    A pump that is still recovering from its start gives charges that drift
+    from cycle to cycle, and a probe taken then measures the drift, so that
+    case raises.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise SimulationOutputError("too few zero-error cycles to tell whether the pump has settled")
+    spread = float(charges.max() - charges.min())
+    if spread > tolerance:
+        raise SimulationOutputError(f"zero-error charge still moves by {spread * 1e15:.2f} fC a cycle")
+    return float(charges.mean())
+
+
+def filter_impedance(frequency, c1, r1, c2, r3, c3):
+    """Transimpedance from pump current to vtune of the third-order passive filter."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    shunt = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return 1 / shunt / (1 + s * r3 * c3)
+
+
+def open_loop(frequency, pump_current, kvco_hz_per_v, divide, filter_values):
+    """Open-loop gain Icp/(2 pi) Z(s) 2 pi Kvco / (s N) of the loop at `frequency`."""
+    frequency = np.asarray(frequency, dtype=float)
+    return pump_current * kvco_hz_per_v * filter_impedance(frequency, *filter_values) / (
+        2j * np.pi * frequency * divide)
+
+
+def crossover(pump_current, kvco_hz_per_v, divide, filter_values, low=1e4, high=1e9):
+    """Unity-gain frequency and phase margin (degrees) of the open loop."""
+    if pump_current <= 0 or kvco_hz_per_v <= 0 or divide <= 0:
+        raise ValueError("pump current, Kvco and divide ratio must be positive")
+    frequencies = np.geomspace(low, high, 4001)
+    magnitude = np.abs(open_loop(frequencies, pump_current, kvco_hz_per_v, divide, filter_values))
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the open loop does not cross unity inside the search range")
+    index = below[0]
+    lower, upper = np.log(frequencies[index - 1]), np.log(frequencies[index])
+    # bisect on the log scale; 60 halvings of a 0.5 % step is far below any need
+    for _ in range(60):
+        middle = (lower + upper) / 2
+        if abs(open_loop(np.exp(middle), pump_current, kvco_hz_per_v, divide, filter_values)) >= 1:
+            lower = middle
+        else:
+            upper = middle
+    unity = float(np.exp((lower + upper) / 2))
+    phase = np.degrees(np.angle(open_loop(unity, pump_current, kvco_hz_per_v, divide, filter_values)))
+    return unity, float(180 + phase)
+
+
+def current_for_crossover(target_hz, kvco_hz_per_v, divide, filter_values):
+    """Pump current that puts the crossover at `target_hz`: |L| is linear in Icp."""
+    if target_hz <= 0:
+        raise ValueError("target crossover must be positive")
+    gain = np.abs(open_loop(target_hz, 1.0, kvco_hz_per_v, divide, filter_values))
+    return float(1 / gain)
+
+
+def tone_phasor(time, signal, frequency, cycles):
+    """Complex amplitude of `signal` at `frequency` over the last whole `cycles`, ramp removed.
+
+    The same window and ramp removal as tone_amplitude, whose result is its
+    magnitude. Two runs on the same time base can be subtracted phasor by
+    phasor to isolate what one source adds.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise SimulationOutputError("ripple record is missing or garbled")
+    if cycles < 2:
+        raise ValueError("at least two cycles are needed to remove the ramp")
+    span = cycles / frequency
+    if span > time[-1] - time[0]:
+        raise SimulationOutputError(f"the run is shorter than {cycles} cycles")
+    points = 64 * cycles
+    grid = time[-1] - span + np.arange(points) * span / points
+    values = np.interp(grid, time, signal)
+    slope = (values[-64:].mean() - values[:64].mean()) / (span - span / cycles)
+    values = values - slope * (grid - grid[0])
+    return complex(2 * np.fft.rfft(values)[cycles] / points)

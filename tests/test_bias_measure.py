@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from sscg.bias_measure import compliance_pct, psr_pct_per_v, settle_time
+from sscg.bias_measure import (compliance_pct, dc_slope_pct_per_v, psr_pct_per_v, settle_time,
+                               startup_passed)
 
 
 def test_psr_of_a_known_ripple():
@@ -64,3 +65,45 @@ def test_settle_time_rejects_bad_input():
         settle_time(time[::-1], np.zeros(11), 50e-6)
     with pytest.raises(ValueError, match="positive"):
         settle_time(time, np.zeros(11), -1.0)
+
+
+def test_dc_slope_of_a_known_change():
+    # 50 to 50.5 uA over 2.375 to 2.625 V: 0.5 uA / 0.25 V on 50.25 uA is 3.98 %/V
+    assert dc_slope_pct_per_v([2.375, 2.625], [50e-6, 50.5e-6]) == pytest.approx(3.980, abs=1e-3)
+
+
+def test_dc_slope_keeps_its_sign_in_either_order():
+    rising = dc_slope_pct_per_v([2.375, 2.625], [50e-6, 50.5e-6])
+    assert dc_slope_pct_per_v([2.625, 2.375], [50.5e-6, 50e-6]) == pytest.approx(rising)
+    assert dc_slope_pct_per_v([2.375, 2.625], [50.5e-6, 50e-6]) == pytest.approx(-rising)
+
+
+def test_dc_slope_rejects_bad_input():
+    with pytest.raises(ValueError):
+        dc_slope_pct_per_v([2.5, 2.5], [50e-6, 51e-6])
+    with pytest.raises(ValueError, match="positive"):
+        dc_slope_pct_per_v([2.375, 2.625], [50e-6, -50e-6])
+    with pytest.raises(ValueError):
+        dc_slope_pct_per_v([2.375], [50e-6])
+    with pytest.raises(ValueError):
+        dc_slope_pct_per_v([2.375, float("nan")], [50e-6, 51e-6])
+
+
+def test_startup_passes_only_when_every_case_does():
+    good = (120e-9, 0.01, 150e-9)
+    slow = (160e-9, 0.01, 150e-9)
+    stuck = (120e-9, 1.5, 150e-9)
+    never = (math.inf, 0.01, 150e-9)
+    assert startup_passed([good, good], 0.2)
+    for bad in (slow, stuck, never):
+        assert not startup_passed([good, bad], 0.2)
+        assert not startup_passed([bad, good], 0.2)
+
+
+def test_startup_rejects_missing_or_garbled_cases():
+    with pytest.raises(ValueError):
+        startup_passed([], 0.2)
+    with pytest.raises(ValueError):
+        startup_passed([(float("nan"), 0.01, 150e-9)], 0.2)
+    with pytest.raises(ValueError):
+        startup_passed([(120e-9, float("nan"), 150e-9)], 0.2)

@@ -1,7 +1,19 @@
 import numpy as np
 import pytest
 
-from sscg.clocks import centred_counts, divider_counts, duty, modulus_errors, output_span, smallest, swing
+from sscg.clocks import (
+    centred_counts,
+    clock_frequency,
+    divider_counts,
+    duty,
+    held_state,
+    modulus_errors,
+    output_span,
+    ring_top,
+    smallest,
+    swing,
+    tap_levels,
+)
 from sscg.spiceio import SimulationOutputError, read_wrdata
 
 STEP = 1e-12
@@ -123,3 +135,70 @@ def test_missing_and_garbled_wrdata(tmp_path):
     garbled.write_text("0.0 2.4 0.0 2.1\n1e-12 2.4 1e-12 nope\n")
     with pytest.raises(SimulationOutputError, match="unparsed"):
         read_wrdata(garbled, ["clock", "output"])
+
+
+def test_clock_frequency_of_a_known_edge_run():
+    edges = 0.1e-9 + np.arange(41) / 7.25e9
+    assert clock_frequency(edges) == pytest.approx(7.25e9, rel=1e-9)
+    assert clock_frequency(edges[::2]) == pytest.approx(3.625e9, rel=1e-9)
+
+
+def test_clock_frequency_needs_enough_increasing_edges():
+    with pytest.raises(SimulationOutputError):
+        clock_frequency([1e-9], least=2)
+    with pytest.raises(SimulationOutputError):
+        clock_frequency(np.arange(10) * 1e-10, least=20)
+    with pytest.raises(SimulationOutputError):
+        clock_frequency([3e-10, 2e-10, 1e-10])
+
+
+def test_held_state_takes_the_last_point_of_node_voltages():
+    names = ["time", "v(a)", "v(q.x1.qnpn#collci)", "i(vcc)", "v(x1.t)"]
+    table = np.array([[0.0, 0.1, 0.2, 1e-3, 0.0], [1e-9, 2.4, 2.3, 2e-3, 4.0]])
+    assert held_state(names, table) == {"a": 2.4, "x1.t": 4.0}
+
+
+def test_held_state_fails_without_node_voltages():
+    with pytest.raises(SimulationOutputError):
+        held_state(["time", "i(vcc)"], np.array([[0.0, 1e-3]]))
+    with pytest.raises(SimulationOutputError):
+        held_state(["time", "v(a)"], np.array([[0.0, 1.0, 2.0]]))
+
+
+def test_ring_top_drives_the_chosen_tap():
+    lines = ring_top(2, lambda volts: f"{volts}")
+    ring = next(line for line in lines if line.startswith("xring "))
+    assert " tap1p tap1n ckp ckn tap3p tap3n i_ring " in ring
+    assert ring.split()[2] == "vmid"
+    assert not any("ckp" in line for line in lines if line.startswith("xqf"))
+    assert sum(line.startswith("xqf") for line in lines) == 4
+    fine = [line.split()[1] for line in lines if line.startswith("xrf")]
+    assert fine == ["0", "0", "0", "0", "logic"]
+    assert all(line.split()[1] == "0" for line in lines if line.startswith("xrb"))
+    assert "vtsrc vtsrc 0 0.8" in lines
+    ring = next(line for line in ring_top(3, str) if line.startswith("xring "))
+    assert " tap1p tap1n tap2p tap2n ckp ckn i_ring " in ring
+
+
+def test_ring_top_has_three_taps():
+    with pytest.raises(ValueError):
+        ring_top(4, str)
+
+
+def test_tap_levels_of_a_known_sine():
+    time = np.linspace(0.0, 4e-9, 40001)
+    positive = 2.3 + 0.15 * np.sin(2 * np.pi * 5e9 * time)
+    negative = 2.3 - 0.15 * np.sin(2 * np.pi * 5e9 * time)
+    frequency, high, low = tap_levels(time, positive, negative, start=1e-9)
+    assert frequency == pytest.approx(5e9, rel=1e-4)
+    assert high == pytest.approx(2.45, abs=1e-4)
+    assert low == pytest.approx(2.15, abs=1e-4)
+    # sides swapped: the same frequency and levels of the other side
+    frequency, high, low = tap_levels(time, negative, positive, start=1e-9)
+    assert frequency == pytest.approx(5e9, rel=1e-4) and high == pytest.approx(2.45, abs=1e-4)
+
+
+def test_tap_levels_need_a_running_tap():
+    time = np.linspace(0.0, 4e-9, 4001)
+    with pytest.raises(SimulationOutputError):
+        tap_levels(time, np.full(time.shape, 2.3), np.full(time.shape, 2.2), start=1e-9)

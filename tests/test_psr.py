@@ -88,6 +88,21 @@ def test_reference_removes_a_common_drift():
     assert np.corrcoef(psr.measure(reference - response, reference)["excess_phase"], response)[0, 1] < -0.9
 
 
+def test_pushing_from_a_known_deviation():
+    # 1 MHz of swing at 10 MHz on a 3 GHz clock: 2 * 1e6 / (3e9 * 2 pi 1e7) pk-pk
+    swing = 1e6
+    count = int(2 * F0 / 10e6)
+    ideal = PERIOD * np.arange(count)
+    edges = ideal + swing / (F0 * 2 * np.pi * 10e6) * np.cos(2 * np.pi * 10e6 * ideal)
+    deviation = psr.measure(edges)["deviation_pp"]
+    assert psr.pushing_from_deviation(deviation, 10e6, F0) == pytest.approx(swing, rel=0.02)
+    assert psr.pushing_from_deviation(2 * deviation, 10e6, F0) == pytest.approx(2 * swing, rel=0.02)
+    assert psr.pushing_from_deviation(deviation, 20e6, F0) == pytest.approx(2 * swing, rel=0.02)
+    for bad in ((-1e-12, 10e6, F0), (float("nan"), 10e6, F0), (1e-12, 0.0, F0), (1e-12, 10e6, -F0)):
+        with pytest.raises(ValueError):
+            psr.pushing_from_deviation(*bad)
+
+
 def test_shares_and_dominant_in_both_orders():
     gains = {"tail": 0.01, "load": -0.03, "varactor": 0.06}
     assert psr.shares(gains) == pytest.approx({"tail": 10.0, "load": 30.0, "varactor": 60.0})
@@ -180,3 +195,23 @@ def test_supply_split_by_source():
     assert "x1 n p p n vb vcc vss psr_load psr_varactor psr_follower demo_stage" in lines
     with pytest.raises(Exception, match="loads and varactor"):
         split_supply(RING.replace("xvar", "*xvar"))
+
+
+def test_ripple_rail_and_code_levels():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import ring_psr
+
+    bench = ring_psr.Bench(Path("."), "header.sp", "cells.sp", None)
+    with pytest.raises(ValueError, match="rail"):
+        ring_psr.ripple_edges(bench, 5, "bad", 0.01, 10e6, 2e-7, 1 / F0, 50, "vss")
+
+    # code 5 sets b0 and b2; fine at mid code sets f4; the ripple source drives the same vdd node
+    deck = bench.circuit(5, ring_psr.steady(["vcc"]), False, "vvdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+07)")
+    ring = next(line for line in deck if line.startswith("xring")).split()
+    assert ring[3:14] == ["vdd", "0", "vdd", "0", "0", "0", "0", "0", "0", "vdd", "vdd"]
+    assert "vvdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+07)" in deck
+    assert not any(line.startswith("vvdd vdd 0 {vdd}") for line in deck)
+    assert "xlpf vctrl vtune vdd vmid vdd 0 lpf" in deck

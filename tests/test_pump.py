@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from sscg.pump import (cycle_charges, dead_zone, follows, mismatch_pct, net_widths, settle_time, spur_dbc,
-                       threshold, tone_amplitude)
+from sscg.pump import (crossover, current_for_crossover, cycle_charges, dead_zone, follows, mismatch_pct,
+                       net_widths, open_loop, recovery_time, settle_time, settled_charges, spur_dbc, threshold,
+                       tone_amplitude, tone_phasor)
 from sscg.spiceio import SimulationOutputError
 
 
@@ -141,3 +142,93 @@ def test_settle_time_of_an_exponential():
     with pytest.raises(SimulationOutputError, match="not settled"):
         settle_time(time, signal, 0.575, 1e-6, start)
     assert settle_time(time, np.full_like(time, 0.575), 0.575, 1e-3, start) == 0.0
+
+
+# dump recovery
+def test_recovery_time_of_an_exponential_about_an_offset():
+    time = np.linspace(0, 40e-9, 40001)
+    start = 10e-9
+    control = 0.575 + 0.05 * (time > start)
+    for sign in (1, -1):
+        dump = control + 0.012 + np.where(time < start, 0.0, sign * 0.1 * np.exp(-(time - start) / 2e-9))
+        # 0.1 V decays to 5 mV after 2 ns * ln 20
+        recovery = recovery_time(time, dump, control, (5e-9, 9.9e-9), start, 39e-9, 5e-3)
+        assert recovery == pytest.approx(2e-9 * np.log(20), abs=5e-12)
+    slow = control + 0.012 + np.where(time < start, 0.0, 0.1 * np.exp(-(time - start) / 4e-9))
+    assert recovery_time(time, slow, control, (5e-9, 9.9e-9), start, 39e-9, 5e-3) == pytest.approx(
+        2 * 2e-9 * np.log(20), abs=5e-12)
+
+
+def test_recovery_time_fails_without_quiet_window_or_settling():
+    time = np.linspace(0, 20e-9, 2001)
+    dump = np.where(time > 10e-9, 0.7, 0.575)
+    control = np.full_like(time, 0.575)
+    with pytest.raises(SimulationOutputError, match="quiet"):
+        recovery_time(time, dump, control, (30e-9, 31e-9), 10e-9, 19e-9, 5e-3)
+    with pytest.raises(SimulationOutputError, match="not settled"):
+        recovery_time(time, dump, control, (5e-9, 9e-9), 10e-9, 19e-9, 5e-3)
+    with pytest.raises(SimulationOutputError):
+        recovery_time(time, dump[:-1], control, (5e-9, 9e-9), 10e-9, 19e-9, 5e-3)
+    with pytest.raises(SimulationOutputError, match="ends before"):
+        recovery_time(time, dump, control, (5e-9, 9e-9), 10e-9, 25e-9, 5e-3)
+
+
+def test_recovery_time_ignores_a_later_disturbance():
+    time = np.linspace(0, 40e-9, 40001)
+    dump = 0.575 + np.where((time > 10e-9) & (time < 12e-9), 0.1, 0.0) + np.where(time > 30e-9, 0.1, 0.0)
+    control = np.full_like(time, 0.575)
+    assert recovery_time(time, dump, control, (5e-9, 9e-9), 10e-9, 29e-9, 5e-3) == pytest.approx(2e-9, abs=2e-12)
+
+
+# zero-error charge before the probe
+def test_settled_charges_mean_and_drift():
+    assert settled_charges([1.0e-15, 1.2e-15, 1.1e-15, 1.3e-15], 0.5e-15) == pytest.approx(1.15e-15)
+    with pytest.raises(SimulationOutputError, match="still moves"):
+        settled_charges([12e-15, 8e-15, 5e-15, 4e-15], 0.5e-15)
+    with pytest.raises(SimulationOutputError, match="still moves"):
+        settled_charges([4e-15, 5e-15, 8e-15, 12e-15], 0.5e-15)
+    with pytest.raises(SimulationOutputError):
+        settled_charges([1e-15], 0.5e-15)
+    with pytest.raises(SimulationOutputError):
+        settled_charges([1e-15, np.nan], 0.5e-15)
+
+
+# loop gain
+FILTER = (80e-12, 6.3e3, 4e-12, 2.5e3, 1e-12)
+
+
+def test_open_loop_of_a_plain_capacitor():
+    # with R1 and C2, C3 negligible the loop is Icp Kvco / (N C1 (2 pi f)^2)
+    plain = (80e-12, 1e-3, 1e-21, 1e-3, 1e-21)
+    gain = open_loop(1e6, 100e-6, 400e6, 24, plain)
+    expected = 100e-6 * 400e6 / (24 * 80e-12 * (2 * np.pi * 1e6) ** 2)
+    assert abs(gain) == pytest.approx(expected, rel=1e-6)
+    assert np.degrees(np.angle(gain)) == pytest.approx(180, abs=1e-3) or \
+        np.degrees(np.angle(gain)) == pytest.approx(-180, abs=1e-3)
+
+
+def test_crossover_of_the_filter_and_its_scaling():
+    unity, margin = crossover(100e-6, 400e6, 24, FILTER)
+    assert unity == pytest.approx(1.541e6, rel=2e-3)
+    assert margin == pytest.approx(61.05, abs=0.1)
+    assert abs(open_loop(unity, 100e-6, 400e6, 24, FILTER)) == pytest.approx(1, rel=1e-6)
+    # a higher gain crosses later, in either argument
+    assert crossover(100e-6, 548e6, 24, FILTER)[0] > unity
+    assert crossover(137e-6, 400e6, 24, FILTER)[0] > unity
+    current = current_for_crossover(1.5e6, 548e6, 24, FILTER)
+    assert current == pytest.approx(70.83e-6, rel=2e-3)
+    assert crossover(current, 548e6, 24, FILTER)[0] == pytest.approx(1.5e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        crossover(-70e-6, 548e6, 24, FILTER)
+
+
+# phasors
+def test_tone_phasor_difference_isolates_one_source():
+    time = np.linspace(0, 100e-9, 40001)
+    base = 0.575 + 2e-3 * np.sin(2 * np.pi * 125e6 * time)
+    extra = 0.5e-3 * np.cos(2 * np.pi * 125e6 * time)
+    both = tone_phasor(time, base + extra, 125e6, 10)
+    alone = tone_phasor(time, base, 125e6, 10)
+    assert abs(both - alone) == pytest.approx(0.5e-3, rel=1e-3)
+    assert abs(both) == pytest.approx(np.hypot(2e-3, 0.5e-3), rel=1e-3)
+    assert tone_amplitude(time, base, 125e6, 10) == pytest.approx(abs(alone))

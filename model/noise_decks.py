@@ -1,0 +1,322 @@
+"""ngspice decks of the noise budget: the ring's kicks and bias points, pump, filter and varactor bias."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from sscg import timing
+from sscg.benchparts import bias_lines
+from sscg.spiceio import SimulationOutputError, read_wrdata
+
+BAND_BITS = 5
+FINE_MID = 16
+TAPS = ["p1", "n1", "p2", "n2", "p3", "n3"]
+# the last stage's outputs are inside the ring; ngspice reaches them by their flattened names
+INNER = ["xring.p4", "xring.n4"]
+# two ngspice at a time, one thread each
+PARALLEL = 2
+
+# kicks: golden-ratio phases spread evenly over the cycle whatever the exact period
+KICKS = 24
+KICK_SPACING = 3.5
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 8e-12
+START = 4e-9
+STEPS_PER_CYCLE = 200
+GOLDEN = (np.sqrt(5) - 1) / 2
+BIAS_POINTS = 10
+
+SWEEP = "dec 5 1e3 2e10"
+
+
+class Simulator:
+    """Runs decks in one folder and counts the CPU time of ngspice."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.folder.mkdir(parents=True, exist_ok=True)
+        spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not spiceinit.is_file():
+            raise SimulationOutputError(f"{spiceinit} is missing")
+        shutil.copy(spiceinit, self.folder / ".spiceinit")
+        text = Path(netlist).read_text()
+        self.ring_ports = subckt_ports(text, "ring")
+        for cell in ("cp", "lpf", "vwin", "bias"):
+            subckt_ports(text, cell)
+        match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.]+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise SimulationOutputError(f"{header} sets no vdd")
+        self.vdd = float(match.group(1))
+
+    def run(self, name, lines):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join([f"* noise budget: {name}", f".include {self.header}",
+                                   f".include {self.netlist}", *lines, ".end"]) + "\n")
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=environment)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"^\s*error|aborted", text, re.IGNORECASE | re.MULTILINE):
+            raise SimulationOutputError(f"ngspice failed on {deck.name}; see {log}")
+        return text
+
+    @staticmethod
+    def cpu_seconds():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise SimulationOutputError(f"the netlist holds no subcircuit {name}")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def read_noise(path):
+    """Frequency and density (per Hz) of a wrdata file of one noise spectrum."""
+    data = read_wrdata(path, ["density"])
+    frequency, density = data["time"], data["density"]
+    if np.any(frequency <= 0) or np.any(density < 0):
+        raise SimulationOutputError(f"{path}: garbled noise spectrum")
+    return frequency, density ** 2
+
+
+# circuit
+
+def supplies(band):
+    bits = [(band >> bit) & 1 for bit in range(BAND_BITS)]
+    fine = [(FINE_MID >> bit) & 1 for bit in range(BAND_BITS)]
+    return ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
+            *(f"vb{bit} b{bit} 0 {{{'vdd' if on else '0'}}}" for bit, on in enumerate(bits)),
+            *(f"vf{bit} f{bit} 0 {{{'vdd' if on else '0'}}}" for bit, on in enumerate(fine))]
+
+
+def ring_lines(ports, vtune="vtune", taps=None, followers=True):
+    """The ring, its reference from vwin's vmid, and one emitter follower a tap side as the next blocks' input."""
+    taps = taps or {}
+    names = {"vref": "vmid", "ibias": "i_ring", "vss": "0"}
+    unknown = [port for port in ports if port not in names and port not in
+               ["vtune", "en", "vcc", "vdd", *TAPS, *(f"b{b}" for b in range(BAND_BITS)),
+                *(f"f{b}" for b in range(BAND_BITS))]]
+    if unknown:
+        raise SimulationOutputError(f"ring has ports the budget does not know: {' '.join(unknown)}")
+    mapped = [vtune if port == "vtune" else taps.get(port, names.get(port, port)) for port in ports]
+    lines = [f"xring {' '.join(mapped)} ring"]
+    for tap in (1, 2, 3) if followers else ():
+        for side in "pn":
+            node = taps.get(f"{side}{tap}", f"{side}{tap}")
+            lines.append(f"xqf{side}{tap} vcc {node} ef{side}{tap} 0 npn13G2 Nx=1")
+            lines.append(f"xrf{side}{tap} ef{side}{tap} 0 0 rppd w=0.5u l=13.5u")
+    return lines
+
+
+def ring_circuit(ports, band):
+    """Ring with its bias, vwin for vmid, and the filter preset to vmid so vtune sits at the lock level."""
+    return [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
+            "xwin vtune hi lo vmid i_win vdd 0 vwin",
+            "vpreset preset 0 {vdd}",
+            "xlpf vctrl vtune preset vmid vdd 0 lpf",
+            *ring_lines(ports)]
+
+
+# impulse sensitivity
+
+def kick_times(period):
+    return np.array([START + (KICK_SPACING * k + (k * GOLDEN) % 1.0) * period for k in range(KICKS)])
+
+
+def kick_source(times):
+    points = ["0 0"]
+    rise = KICK_WIDTH / 2
+    peak = KICK_CHARGE / rise
+    for time in times:
+        points += [f"{time - rise:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + rise:.6e} 0"]
+    return "ikick2 0 p2 pwl(" + " ".join(points) + ")"
+
+
+def kick_run(simulator, band, period):
+    """One transient with small charge kicks into p2; returns kick times, crossings and the waveforms."""
+    times = kick_times(period)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    step = period / STEPS_PER_CYCLE
+    lines = [*ring_circuit(simulator.ring_ports, band),
+             "* start-up kick; the source carries no current after 120 ps",
+             "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
+             kick_source(times),
+             ".options method=trap",
+             ".control", "set num_threads=1",
+             f"tran {step:.4g} {stop:.6g} {START - 3 * period:.6g} {step:.4g}",
+             "wrdata kicks.txt " + " ".join(f"v({tap})" for tap in TAPS + INNER),
+             "print mean(v(vtune))",
+             ".endc"]
+    log = simulator.run("kicks", lines)
+    data = read_wrdata(simulator.folder / "kicks.txt", TAPS + INNER)
+    match = re.search(r"mean\(v\(vtune\)\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationOutputError("kicks: no vtune printed")
+    rising = timing.edges_in(data, "p2", "n2", START - 2.5 * period, "rising", least=KICKS, source="kicks")
+    falling = timing.edges_in(data, "p2", "n2", START - 2.5 * period, "falling", least=KICKS, source="kicks")
+    return times, rising, falling, data, float(match.group(1))
+
+
+def bias_points(data, rising, first_kick, count=BIAS_POINTS):
+    """Tap voltages at `count` evenly spaced phases of the last whole cycle before the first kick."""
+    before = rising[rising < first_kick]
+    if before.size < 2:
+        raise SimulationOutputError("no whole cycle before the first kick")
+    start, stop = before[-2], before[-1]
+    phases = np.arange(count) / count
+    instants = start + phases * (stop - start)
+    return phases, {tap: np.interp(instants, data["time"], data[tap]) for tap in TAPS + INNER}
+
+
+# node noise at the bias points
+
+def node_noise_run(simulator, band, voltages, h_p, h_n, name):
+    """Noise of h_p i_p + h_n i_n, the held currents into p2 and n2 weighted by their sensitivities.
+
+    Every tap is held by a source at the cycle's voltages at one phase, which
+    breaks the loop, so the operating point is the stage's at that phase.
+    The last stage's outputs are held too, and the taps' emitter followers
+    are left out: with either there, the operating point did not converge at
+    slow. The followers' base current noise is about a thousandth of the
+    stage's collector shot noise. The n side passes a high-pass at 300 MHz,
+    so at baseband the output is h_p i_p alone, whose flicker keeps the sign
+    of h_p, and from the carrier up it is the whole weighted sum.
+    """
+    holds = {tap: f"h{tap}" for tap in TAPS}
+    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
+             "xwin vtune hi lo vmid i_win vdd 0 vwin",
+             "vpreset preset 0 {vdd}",
+             "xlpf vctrl vtune preset vmid vdd 0 lpf",
+             *ring_lines(simulator.ring_ports, taps=holds, followers=False),
+             *(f"vh{tap} h{tap} 0 dc {voltages[tap]:.6f}" for tap in TAPS),
+             *(f"vh{node.split('.')[1]} {node} 0 dc {voltages[node]:.6f}" for node in INNER),
+             "* weighted current senses: these controlled sources add no noise",
+             f"hwp wp 0 vhp2 {h_p:.6e}", f"hwn wn 0 vhn2 {h_n:.6e}",
+             "chp wn wnh 530p", "rhp wnh 0 1 noisy=0",
+             "esum weighted wp wnh 0 1",
+             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+             ".control", "set num_threads=1",
+             f"noise v(weighted) vprobe {SWEEP}",
+             "setplot previous", f"wrdata {name}.txt onoise_spectrum",
+             ".endc"]
+    try:
+        simulator.run(name, lines)
+    except SimulationOutputError:
+        # 10 GOhm from every node to ground (noise six orders below a load's) brings
+        # some points through where the plain operating point fails, and fails others
+        control = lines.index(".control")
+        simulator.run(f"{name}_shunt", [*lines[:control], ".options rshunt=1e10", *lines[control:]])
+    return read_noise(simulator.folder / f"{name}.txt")
+
+
+# varactor bias path
+
+def varactor_run(simulator, band, vtune):
+    """Noise of the varactors' bias node referred to vtune, with vtune held at the lock level.
+
+    vtune is held by a source here because its own noise is the filter's,
+    which the budget takes from the filter's deck.
+    """
+    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
+             "xwin vtune_sense hi lo vmid i_win vdd 0 vwin",
+             "vsense vtune_sense 0 dc 0.575",
+             f"vvt vtune 0 dc {vtune:.6f} ac 1",
+             *ring_lines(simulator.ring_ports),
+             ".control", "set num_threads=1",
+             f"noise v(xring.vb) vvt {SWEEP}",
+             "setplot previous", "wrdata varactor.txt inoise_spectrum",
+             ".endc"]
+    simulator.run("varactor", lines)
+    return read_noise(simulator.folder / "varactor.txt")
+
+
+# pump and filter
+
+def pump_run(simulator, vtune):
+    vdd = simulator.vdd
+    """Current noise of the pump with both sides conducting into a held output, and its op currents."""
+    lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             *bias_lines({"i_cp": "i_cp"}),
+             "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
+             f"vout out 0 dc {vtune:.6f}",
+             "* current sense: adds no noise",
+             "hsense meas 0 vout 1",
+             "xcp up upb dn dnb en out i_cp vdd 0 cp",
+             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+             ".control", "set num_threads=1",
+             "alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op", "let cur = i(vout)", 'echo "pump_up = $&cur"',
+             f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+             "alter vup dc = 0", f"alter vupb dc = {vdd}", "op", "let cur = -i(vout)", 'echo "pump_down = $&cur"',
+             f"alter vup dc = {vdd}", "alter vupb dc = 0",
+             f"noise v(meas) vprobe {SWEEP}",
+             "setplot previous", "wrdata pump.txt onoise_spectrum",
+             ".endc"]
+    log = simulator.run("pump", lines)
+    currents = {}
+    for key in ("pump_up", "pump_down"):
+        match = re.search(rf"^{key} = ([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise SimulationOutputError(f"pump: {key} not printed")
+        currents[key] = abs(float(match.group(1)))
+    return read_noise(simulator.folder / "pump.txt"), currents
+
+
+def filter_run(simulator, vtune):
+    """Voltage noise on vtune from the filter, with the pump parked and the preset gate off.
+
+    A 1 GOhm resistor to vmid sets the floating filter's operating point; its
+    noise current is four orders below what R1 gives at 100 kHz.
+    """
+    lines = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "ven en 0 {vdd}",
+             *bias_lines({"i_cp": "i_cp", "i_win": "i_win"}),
+             "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "xcp up upb dn dnb en vctrl i_cp vdd 0 cp",
+             "vpreset preset 0 0",
+             "xlpf vctrl vtune preset vmid vdd 0 lpf",
+             "xwin vtune hi lo vmid i_win vdd 0 vwin",
+             f"vhold hold 0 dc {vtune:.6f}", "rhold hold vctrl 1g",
+             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+             ".control", "set num_threads=1",
+             f"noise v(vtune) vprobe {SWEEP}",
+             "setplot previous", "wrdata filter.txt onoise_spectrum",
+             ".endc"]
+    simulator.run("filter", lines)
+    return read_noise(simulator.folder / "filter.txt")
+
+
+def run_all(simulator, band, period, lock_volts, isf):
+    """Every deck of the budget, two ngspice at a time.
+
+    `isf(rising, falling, times)` turns the kick run's crossings into a
+    function of the cycle phase giving h_p, the sensitivity of p2.
+    """
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        kick_job = pool.submit(kick_run, simulator, band, period)
+        pump = pool.submit(pump_run, simulator, lock_volts).result()
+        filtered = pool.submit(filter_run, simulator, lock_volts).result()
+        varactor = pool.submit(varactor_run, simulator, band, lock_volts).result()
+        times, rising, falling, data, vtune = kick_job.result()
+        sensitivity = isf(rising, falling, times)
+        phases, points = bias_points(data, rising, times[0])
+        jobs, weights = [], []
+        for index, phase in enumerate(phases):
+            voltages = {tap: float(points[tap][index]) for tap in TAPS + INNER}
+            h_p, h_n = float(sensitivity(phase)), float(sensitivity(phase + 0.5))
+            weights.append((h_p, h_n))
+            jobs.append(pool.submit(node_noise_run, simulator, band, voltages, h_p, h_n, f"node{index}"))
+        nodes = [job.result() for job in jobs]
+    return {"kicks": (times, rising, falling), "vtune": vtune, "pump": pump, "filter": filtered,
+            "varactor": varactor, "bias_phases": phases, "nodes": nodes, "node_weights": weights}

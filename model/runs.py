@@ -1,0 +1,118 @@
+"""The model's runs with the logic: cold start, temperature ramp and the monitor."""
+
+import numpy as np
+
+from model.harness import CTRL, DEPTH, DRIFT, ENABLE, IRQ_EN, MON_CYCLES, SPREAD, Case
+from model.loop import count_slips
+
+TRIANGLE_CYCLES = 4000
+ENABLE_CYCLE = 2
+RUN_WORD = ENABLE | SPREAD | DRIFT | IRQ_EN
+
+# the ramp: lock at one end, settle with spread on, 165 C in 200 us each way, hold
+RAMP_LOW, RAMP_HIGH = -40.0, 125.0
+RAMP_CYCLES = 25000
+LOCK_CYCLES = 4000
+SETTLE_CYCLES = 2000
+HOLD_CYCLES = 1000
+MONITOR_AT = 6000
+
+
+def cold_lock_case(fit, cycles=6000):
+    return Case(fit=fit.to_json(), cycles=cycles, writes=[(ENABLE_CYCLE, CTRL, RUN_WORD)], stop_on_lock=True)
+
+
+def cold_lock_us(record, fit):
+    """Time from the ENABLE write to the first cycle with locked set."""
+    if "locked_cycle" not in record:
+        raise ValueError("the loop did not lock from cold start within the run")
+    return (record["locked_cycle"] - ENABLE_CYCLE) / fit.fref * 1e6
+
+
+def ramp_profile(fit):
+    """(cycle, temperature) points: locked at -40 C, up to 125 C in 200 us, and back."""
+    period = 1 / fit.fref
+    start = (LOCK_CYCLES + SETTLE_CYCLES) * period
+    up = start + RAMP_CYCLES * period
+    down = up + RAMP_CYCLES * period
+    return [(0.0, RAMP_LOW), (start, RAMP_LOW), (up, RAMP_HIGH), (down, RAMP_LOW)], start, down
+
+
+def ramp_case(fit):
+    profile, _, down = ramp_profile(fit)
+    cycles = int(round(down * fit.fref)) + HOLD_CYCLES
+    return Case(fit=fit.to_json(), cycles=cycles, writes=[(ENABLE_CYCLE, CTRL, RUN_WORD)], temperature=profile,
+                record_every=16)
+
+
+def ramp_figures(record, fit):
+    """Loss-of-lock events over the ramps: from the phase error (2 pi slips) and from the logic's flag."""
+    profile, start, down = ramp_profile(fit)
+    period = 1 / fit.fref
+    locked = np.array(record["locked"])
+    times = np.array(record["time"])
+    if not np.any(locked[times < start] == 1):
+        raise ValueError("the loop was not locked when the ramp began")
+    edges = np.array(record["div_edges"])
+    window = edges[(edges >= start) & (edges <= down + HOLD_CYCLES * period)]
+    first = int(round(window[0] / period))
+    slips = count_slips(window, period, first=first)
+    # LOCK_LOST is counted and cleared as it rises; the ramp's are those from its start
+    flags = sum(1 for cycle in record["lost_events"] if cycle >= start * fit.fref - 0.5)
+    fine = np.array(record["fine"])
+    vtune = np.array(record["vtune"])
+    ramp = times >= start
+    steps = int(np.count_nonzero(np.diff(fine[ramp])))
+    return {"slips": slips, "flags": flags, "fine_steps": steps,
+            "fine_range": (int(fine[ramp].min()), int(fine[ramp].max())),
+            "vtune_range": (float(vtune[ramp].min()), float(vtune[ramp].max()))}
+
+
+def monitor_case(fit, mon_phase=0.0):
+    cycles = MONITOR_AT + MON_CYCLES + 3 * TRIANGLE_CYCLES + 2000
+    return Case(fit=fit.to_json(), cycles=cycles, writes=[(ENABLE_CYCLE, CTRL, RUN_WORD)], monitor_at=MONITOR_AT,
+                mon_phase=mon_phase, record_every=4)
+
+
+def triangle_fit(freq, every, period_cycles=TRIANGLE_CYCLES):
+    """Mean and depth of a triangular down-spread in samples taken every `every` cycles.
+
+    Least squares of f = a + b g, g the unit triangle (+1 at its top, -1 at
+    its bottom), over every phase of g; the best phase gives the top a + b and
+    the bottom a - b, and depth = 2b / (a + b). The mean is that of the samples.
+    """
+    freq = np.asarray(freq, dtype=float)
+    per = period_cycles // every
+    if freq.size < per or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ValueError("frequency record is shorter than one triangle period, or garbled")
+    whole = freq[: (freq.size // per) * per]
+    # g is periodic, so the fit over whole periods is the fit to the record folded onto one period
+    folded = whole.reshape(-1, per).mean(axis=0)
+    phase = np.arange(per) / per
+    shapes = np.array([1 - 4 * np.abs(((phase + shift / per) % 1.0) - 0.5) for shift in range(per)])
+    shapes -= shapes.mean(axis=1, keepdims=True)
+    slopes = (shapes @ (folded - folded.mean())) / np.einsum("ij,ij->i", shapes, shapes)
+    b = float(slopes.max())
+    a = float(whole.mean())
+    return float(a), float(2 * b / (a + b))
+
+
+def monitor_figures(record, fit):
+    """Monitor readings against the model's true mean and depth over the same 64 periods."""
+    if record.get("mon_timeout") or "mon_count" not in record:
+        raise ValueError("the monitor did not finish within the run")
+    count, corr = record["mon_count"], record["mon_corr"]
+    if count <= 0:
+        raise ValueError("the monitor counted no mon_clk cycles")
+    monitor_hz = count * 32 * fit.fref / MON_CYCLES
+    monitor_depth = 6 * corr / (1000 * count)
+    times = np.array(record["time"])
+    freq = np.array(record["freq"])
+    done = record["mon_done_cycle"] / fit.fref
+    inside = (times >= done - MON_CYCLES / fit.fref) & (times < done)
+    true_hz, true_depth = triangle_fit(freq[inside], every=4)
+    return {
+        "monitor_hz": monitor_hz, "monitor_depth": monitor_depth, "true_hz": true_hz, "true_depth": true_depth,
+        "freq_error_pct": 100 * (monitor_hz - true_hz) / true_hz,
+        "depth_error_pp": 100 * (monitor_depth - true_depth),
+    }

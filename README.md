@@ -13,46 +13,55 @@ A 3.0 GHz spread-spectrum clock generator for IHP SG13G2. A 125 MHz reference is
                                 bias (HBT reference) feeds every 2.5 V block and the pump
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with estimated wire loads and junction areas. `spice/sscg_top.sp` wires them together. The modulator is synthesisable SystemVerilog in `rtl/` and runs inside ngspice through d_cosim and Icarus in the loop run. The rest of the logic, the phase-domain model and the ring layout are not built yet (see `signoff/pending`).
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with estimated wire loads and junction areas. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring layout is not built yet (see `signoff/pending`).
 
 ## Results
 
-Every figure below comes from a schematic simulation on the kit's models: no layout is extracted yet, and no figure comes from a model. The column "Run" names the run that printed it:
+Figures come from the schematic on the kit's models, except where the Bench column names the model: no layout is extracted yet. The column "Run" names the run that printed each figure:
 
-- **CI**: `signoff run signoff/sscg.toml` (and `signoff/ring.toml` for the ring's own configuration) in a fresh clone on 2026-12-21, on the blocks as they are committed now. The CI log prints every figure of each later run.
-- **loop**: `make loop CORNER=tt`, that is `signoff sim signoff/sscg.toml loop --corner tt`, on 2026-12-21, on the blocks and bench as committed now.
-- **sim**: `signoff sim signoff/sscg.toml BENCH` on 2026-12-21 at every corner (`bias_check` and `pump_check` have no row, so `signoff run` does not run them).
+- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21, one run a corner (with `--samples 5` for the mismatch lines), on the blocks as committed now.
+- **script**: the `ring_psr` bench's own functions driven by a short script on 2026-12-21, on the blocks as committed now; no whole `ring_psr` run of this revision had finished when the table was written.
+- **logic**: `make logic` (the `logic` bench) on 2026-12-21.
 
 `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.755 | 2.663 | `ring_bands` | CI |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.906 | 3.907 | 6.102 | `ring_bands` | CI |
-| Band overlap (%) | ≥ 3.0 | 4.31 | 3.65 | 4.85 | `ring_bands` | CI |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 456 | +1, 457 | +1, 455 | `ring_bands` | CI |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.35 | 5.01 | 3.59 | `ring_psr` | CI |
-| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.13 to 2.30 | | | `ring_psr` | CI |
-| Time-domain prediction of that deviation (ps pk-pk) | | 1.59 | 5.05 | 3.79 | `ring_psr` | CI |
-| Deviation with ripple at f0, measured and predicted (ps pk-pk) | | 0.19, 0.005 | 0.16, 0.001 | 0.19, 0.004 | `ring_psr` | CI |
-| Varactor bias path's share of the supply gain (%) | | 47.3 | 51.9 | 44.6 | `ring_psr` | CI |
-| Reference spur with Kvco 400 MHz/V (dBc) | ≤ −32 | −88.7 | −85.6 | −92.0 | `pump_spur` | CI |
-| The same, mismatch samples 1 and 2 at tt (dBc; samples 3 to 5 stop) | ≤ −32 | −87.2, −75.5 | | | `pump_spur` | CI |
-| Pump up/down mismatch over 0.35 to 0.80 V (%) | < 3 | 0.71 | 1.13 | 0.83 | `pump_check` | sim |
-| Parked pump's output current (nA) | | 0.006 | 0.9 | 21,300 | `pump_check` | sim |
-| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 403 | 398 | 413 | `outbuf` | CI |
-| Prescaler count errors at 3.0, 3.2 and 7.5 GHz | 0 | 0 | 0 | 0 | `prescaler` | CI |
-| Divider count errors, modulus sequence through modreg | 0 | 2 at 3.0 GHz, then stops | stops | stops | `divider` | CI |
-| Bias start-up after a 2 ns ramp of both supplies (ns) | ≤ 150 | 130 | 136 | 115 | `bias_check` | sim |
-| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.70 | 0.73 | 0.74 | `bias_check` | sim |
-| Whole loop locked (1 = settled and every count right) | = 1 | 1 | | | `loop` | loop |
-| Power of both rails, locked window (mW) | ≤ 70 | 42.97 | | | `loop` | loop |
-| Settling time of the phase error from closure (µs) | | 0.168 | | | `loop` | loop |
-| Static phase error over the last window (ps) | | 41.1 | | | `loop` | loop |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.749 | 2.675 | `ring_bands` | sim |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.905 | 3.893 | 6.124 | `ring_bands` | sim |
+| Band overlap (%) | ≥ 3.0 | 4.32 | 3.86 | 4.66 | `ring_bands` | sim |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 456 | +1, 468 | +1, 445 | `ring_bands` | sim |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.42 | 4.75 | 3.64 | `ring_psr` | script |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.35 | `ring_psr` | script |
+| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | sim |
+| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | sim |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −87.4, −93.2, −91.1, −86.9, −94.2 | | | `pump_spur` | sim |
+| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −72.4 | −74.5 | −72.7 | `pump_spur` | sim |
+| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.57, 60.9 | 1.12, 61.5 | 1.46, 61.3 | `pump_spur` | sim |
+| Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
+| Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
+| Parked pump's output current (nA) | | 0.020 | 1.78 | 0.043 | `pump_check` | sim |
+| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | sim |
+| Ring top measured in the divider and prescaler benches (GHz) | | 6.04 | 4.74 | 7.54 | `divider` | sim |
+| Divider count errors, modulus sequence through modreg, 3.0, 3.2 GHz and top | 0 | 0 | 0 | 0 | `divider` | sim |
+| Smallest P window margin (ps) | ≥ 0 | 720 | 935 | 518 | `divider` | sim |
+| Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
+| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | 1 | 1 | `bias_check` | sim |
+| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.76 | 0.75 | 0.81 | `bias_check` | sim |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 6.98 | 8.30 | 5.71 | `model` (model) | sim |
+| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5016 | 0.5013 | `model` (model) | sim |
+| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | sim |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0009 | 0.00009, 0.0015 | 0.00009, 0.0007 | `model` (model) | sim |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 14.63 | `model` (model) | sim |
+| Crossover (MHz) and phase margin (°) from the fitted Kvco and pump gain | | 1.49, 60.8 | 1.29, 61.1 | 1.58, 60.6 | `model` (model) | sim |
+| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | sim |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 8.99 | 8.57 | 11.05 | `settle` | sim |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | logic |
+| Failed checks of the logic bench around the model | 0 | 2 of 101 | | | `logic` | logic |
 
-The time-domain prediction tracks the transient within 1 to 18 %, and both show the null at f0, where the cycle-to-cycle jitter falls to about 2 fs against 0.4 to 0.8 ps at f0/2 (`ring_psr` prints both). The reference spur is computed with a fixed Kvco of 400 MHz/V, not with the ring's gain measured in the same run as the specification asks; the loop measures 586 MHz/V on the loaded ring at its lock point. The divider bench counts 22 for 23 and 26 for 27 in its 3.0 GHz sequence at tt, stops in its 3.2 GHz sequence, and stops at its first operating point at slow and fast, while the loop, driving the same chain from the ring, counts every modulus from 20 to 27 right. The parked pump's 21 µA at fast is an open fault of the pump (`doc/notes/pump.md`). `doc/supply_rejection.md` explains the supply-rejection method and the split by source.
+The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The two logic misses are loss-of-lock events in the model after a fine step in the band-edge and low-Kvco ramp cases, listed in `signoff/pending`. The ten-cycle transistor run (`benches/cycles.py`) is built but not yet a bench of `signoff/sscg.toml`: on the previous revision of the blocks it gave a correction of the right sign at every corner and counted every modulus right at tt and slow, but one short on every odd modulus at fast (`doc/notes/settle.md`).
 
-The review's findings R1, R2 and R8 are covered by these runs: the sign of the ring's gain by `ring_bands` (`kvco_sign` +1 over every band at every corner) and by the `loop` run's gain probe on the loaded ring; the varactor bias path's share of the supply deviation by `ring_psr` (`varactor_share_pct` above); and the loop's CPU time by the `loop` run below. `doc/design_review.rst` holds every finding with its coverage.
+The review's findings and how each is covered are in `doc/design_review.rst`.
 
 ## The whole loop on transistors
 
@@ -72,7 +81,7 @@ The bench took 54 minutes of wall time on an otherwise idle machine; its `minute
 
 ## Tools
 
-The project needs these on the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13, Yosys, Python 3.11, and `signoff`, the project's sign-off tool. `signoff run` judges every configuration in `signoff/` against the locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these on the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), Python 3.11 with the packages of `requirements.txt` (cocotb and numba among them), and `signoff`, the project's sign-off tool. `signoff run` judges every configuration in `signoff/` against the locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Getting started
 
@@ -81,25 +90,31 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
     python3 -m pip install -r requirements.txt && make loop CORNER=tt
     python3 -m pip install -r requirements.txt && make test
 
-`make loop` prints every figure of the bench and judges its rows; it exits non-zero while `step_agreement_typical` has no figure (the phase-domain model that gives `step_error_pct` is not built yet, see `signoff/pending`).
+`make loop` prints every figure of the bench, with `step_error_pct` against the model fitted in the same run, and judges its rows.
 
-`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator, runs the tests and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
+`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator's images, checks that Yosys synthesises the logic, runs the tests and the logic's reset test and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
 | `make loop CORNER=tt` | whole transistor loop, prints lock, static phase error and power (`CORNER` is tt, slow or fast) |
 | `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring for a sinusoid on vcc, with the time-domain prediction beside it |
 | `make ring-bands` | band table of the ring at `CORNER` |
-| `make test` | unit tests of the measurement code and the modulator's testbench |
+| `make model-fit CORNER=fast` | fits the phase-domain model to the block benches at `CORNER` and prints its parameters |
+| `make budget` | random-jitter estimate (model) at the slow corner, each source's share, and `doc/phase_noise.png` |
+| `make temp-ramp` | the model with the logic over 165 °C up and down in 200 µs each, spread on, loss-of-lock events counted |
+| `make bist` | the logic's monitor against the model's true mean frequency and depth over several prescaler phases |
+| `make logic` | the logic's reset test in Icarus and its cocotb bench around the model, under Verilator |
+| `make test` | unit tests of the measurement code, the modulator's testbench and the logic's reset test |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, `divchain.sp` and `sscg_top.sp` above them, `logic_drivers.sp` and `behavioural.sp` for benches |
-| `rtl/` | the modulator and its testbench |
+| `rtl/` | the control logic, its modulator, testbenches and co-simulation wrappers |
+| `model/` | the phase-domain model, its fit, its cocotb harness and the noise budget |
 | `benches/` | command benches, one script each, run by `signoff` |
 | `sscg/` | measurement code of the benches and the supply-rejection tool |
-| `tests/` | unit tests, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
-| `doc/` | design notes, the design review table and the supply-rejection note |
+| `tests/` | unit tests, the logic bench's cases in `tests/logic/`, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | design notes, the design review table, the register map, the supply-rejection note and plots |
 | `signoff/` | the two configurations, their locked limits and the pending list |

@@ -1,6 +1,6 @@
 # Supply rejection of the ring
 
-The ring runs from vcc, and a ripple on vcc moves its period. We design and check the ring for this by the time-domain method of *Analysis of Timing Jitter in Ring Oscillators Due to Power Supply Noise* (T. Pialis and K. Phang, Sections 1 and 3). Each of the 2N transitions of a period (N = 4 stages) is delayed by the supply's deviation of the stage's differential output at its crossing divided by the output slope there, so the period sensitivity is
+The ring runs from vcc, and a ripple on vcc moves its period. A ripple on vdd reaches it only through its reference `vref` and the drive of its bank switches, and both are kept quiet (see the last section). We design and check the ring for this by the time-domain method of *Analysis of Timing Jitter in Ring Oscillators Due to Power Supply Noise* (T. Pialis and K. Phang, Sections 1 and 3). Each of the 2N transitions of a period (N = 4 stages) is delayed by the supply's deviation of the stage's differential output at its crossing divided by the output slope there, so the period sensitivity is
 
     dT/dV = 2N (dVo/dV) / S
 
@@ -8,13 +8,14 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 
 ## The testbench
 
-`benches/ring_psr.py` simulates the ring, the bias and the loop filter, schematic, with the taps loaded by one npn13G2 emitter follower per side (the input stage of the outbuf, divider and prescaler). The filter's preset gate ties vctrl to a kit-resistor divider on vdd, so vtune (0.574 V at tt) is held through the filter's own impedance. The coarse band is chosen by a short binary search for the code nearest 3.0 GHz, and the fine bank sits at mid code. The ring is started by a 100 ps current kick into p1, after which that source carries no current.
+`benches/ring_psr.py` simulates the ring, the bias, the window block and the loop filter, schematic, with the taps loaded by one npn13G2 emitter follower per side (the input stage of the outbuf, divider and prescaler). As in the top, `vmid` of the window block feeds both the ring's `vref` and the filter's preset gate, which ties vctrl to it, so vtune (0.574 V at tt) is held through the filter's own impedance. The code bits, the enable and the preset are tied to the vdd node itself, as the logic would drive them. The coarse band is chosen by a short binary search for the code nearest 3.0 GHz, and the fine bank sits at mid code. The ring is started by a 100 ps current kick into p1, after which that source carries no current.
 
-The run has three parts:
+The run has four parts:
 
 1. **Supply gain.** A 10 mV vcc step with a 10 ps edge is applied so that it ends one transition (T0/2N) before a rising crossing of p1−n1, and it is then held for 10 ns. The same step is repeated on each group of vcc connections alone (see below). A run without the step, with the same time limit and span, is the reference.
 2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the circuit is still settling slowly from the ring's start, which alone moves the edges by 1.5 to 1.7 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. The same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter).
-3. **Prediction.** The tool builds dT_k for each run's ripple from the measured dT/dV, on the run's own edge times, and prints the predicted deviation and cycle-to-cycle jitter beside the measured ones. `phase_correlation` is the correlation of the measured and predicted excess phase, which is near +1 only when the sign is right.
+3. **Ripple on vdd.** The same sinusoid on vdd alone, with vcc steady, is paired with the same run without ripple and printed as `vdd_deviation_pp_ps`. The swing in frequency that gives this deviation is printed as `vdd_pushing_mhz_per_v`, in magnitude.
+4. **Prediction.** The tool builds dT_k for each run's ripple from the measured dT/dV, on the run's own edge times, and prints the predicted deviation and cycle-to-cycle jitter beside the measured ones. `phase_correlation` is the correlation of the measured and predicted excess phase, which is near +1 only when the sign is right.
 
 Edges are found by a cubic through the four samples around each crossing, because 50 time steps a cycle leave a linear interpolation error of about 0.05 ps on the period. The ripple runs at fm use 50 steps a cycle, and those at f0 and f0/2 use 100. The trapezoidal rule's small frequency error (0.2 % at 50 steps a cycle) is a constant offset, which the ideal clock at the mean frequency removes.
 
@@ -49,7 +50,7 @@ The varactor bias now follows vcc by 0.92 rather than 1 (a 24.5 kΩ rppd from V_
 | slow | -27.3 | +23.7 | -4.49 | -75.1 | 5.01 |
 | fast | -20.5 | +24.0 | +3.76 | -31.8 | 3.59 |
 
-The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI.
+The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI. These figures were taken before `vref` moved off vdd. On the ring as it stands the vcc ripple gives 1.42 ps at tt, 4.75 ps at slow and 3.64 ps at fast (ring_psr's reference and ripple runs, schematic, table below).
 
 The tables below come from the previous revision of the ring, with full tracking, where the prediction was compared with the transient at several ripple frequencies.
 
@@ -89,8 +90,20 @@ At f0 the predicted cycle-to-cycle jitter vanishes, and the transient's falls to
 
 ![Predicted and measured deviation and jitter against ripple frequency](ring_psr.png)
 
+## Ripple on vdd
+
+The ring's stages, loads and varactor bias run from vcc, and vdd reaches the ring only through `vref` and through the gates of the bank switches. Before the change, `vref` was a divider of vdd inside the ring and the gates were driven at vdd, and 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak at tt. `vref` is now the window block's `vmid`, made by the bias block's HBT reference current in an rppd ladder, and the switches' gates are driven from an RC copy of vdd inside the ring (`doc/notes/ring.md`). With the code bits, the enable and the preset tied to the rippled vdd node, the ring as it stands gives, for 10 mV at 10 MHz (ring_psr's reference and ripple runs, schematic):
+
+| Corner | Band code | vdd deviation (ps) | Pushing (MHz/V) | vcc deviation (ps) |
+|---|---|---|---|---|
+| tt | 16 | 0.39 | 3.7 | 1.42 |
+| slow | 8 | 0.46 | 4.3 | 4.75 |
+| fast | 27 | 0.35 | 3.3 | 3.64 |
+
+That is about 70 times less than before, and well under the vcc figure at every corner. The project's own row `vdd_deviation` holds the vdd figure to 6 ps at every corner, the same limit as on vcc. The pushing is the magnitude of the frequency swing that gives the deviation at 10 MHz.
+
 ## Limits of the method
 
 The drift and delay are read over 10 ns after the step. Settling slower than that is not in the step response, and the prediction at 10 MHz is 1 % high at tt, 13 % high at fast and 6 % low at slow. The step's first transitions are folded into the delay term, so near f0/2 the predicted cycle-to-cycle jitter is within 25 % of the transient's, while the predicted peak-to-peak deviation there is up to 40 % low. An earlier ring with a large net sensitivity showed the same method predicting 9.98 ps against 9.96 ps measured at tt.
 
-The testbench takes 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices).
+The testbench took 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow before the ripple on vdd was added, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices). The vdd ripple is a third such run, beside them. On the ring as it stands, with the window block and the code drivers added, that run took 448 s of CPU at tt, and the band search with the reference and vdd runs took 1152 s at slow.

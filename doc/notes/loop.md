@@ -15,11 +15,17 @@ The modulator is held in reset (modulus 23) until the first reference edge and s
 
 Band and fine codes are picked as band search would pick them. The `start` run measures the preset band at vmid (the window ladder's level), `neighbour` the next band towards the target, and the nearer of the two is kept. A second level of vtune in the kept band gives the ring's gain, and the lock point is where the line through the two points reaches 23.94 × 125 MHz. The closed run prints its own frequency before closure from the divider period at the reset modulus of 23.
 
+The same chain, shortened, serves the `cycles` bench (doc/notes/settle.md): it keeps the preset band when its lock point lies inside the window, and its closed run takes the divider period from the target, so it needs one divider edge before the reference is placed, and stops after ten reference cycles.
+
+After the closed run the bench fits the model at the corner from its block benches (`model.measure`) and runs `model.step_response` from the same band, fine code, N and phase step. `step_error_pct` is the largest difference of the two phase errors, each about its mean over the last 32 cycles, in percent of the run's step. The model runs once with the step and once without, and the difference is its response with the modulator's pattern taken out, as the run's error is. The fit's CPU time is printed apart from the loop's runs.
+
 `locked` is 1 when the phase error, with the modulator's own pattern removed, stays within 50 ps of its final mean over the last 32 reference cycles, the means of that window's two halves differ by at most 25 ps (a drift that would leave the band within one more window), and every divider cycle in the window counted its commanded modulus. Power is printed only from a locked run, averaged over that window, from the IP's two rails. The post-divider load on clk_out, the logic's drivers and its static levels each have their own source.
 
 ## Result
 
 `make loop CORNER=tt` on 2026-12-21 (schematic): band 17 kept (2.9959 GHz at vmid against 2.9257 GHz in band 18), 586 MHz/V between 0.505 and 0.575 V, preset 0.5692 V, 2.9928 GHz before closure; settled within 50 ps in 0.168 µs (21 reference cycles), static phase error 41.1 ps, no count error and no window flag over the last 32 cycles, 42.97 mW from both rails; 3280 s of CPU and 91,647 time points, of which the closed run took 2844 s and 81,553 points for 538 ns.
+
+That run predates the model, so it printed no `step_error_pct`, and the bench has not been run again since the comparison was added.
 
 ## Design failures
 

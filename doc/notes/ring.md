@@ -54,3 +54,23 @@ The tuning curve barely moves (ring_bands, schematic, the same bench run on the 
 | slow, after | 1.755 to 3.907 | 3.65 | 3.15 | 457 | 10.47 |
 | fast, before | 2.664 to 6.105 | 4.83 | 2.14 | 454 | 14.35 |
 | fast, after | 2.663 to 6.102 | 4.85 | 2.14 | 455 | 14.55 |
+
+## Supply ripple through vdd
+
+The ring runs from vcc, but two of its inputs came from vdd. The V-to-I compared vtune with `vref`, a bare rppd divider of vdd inside the ring (0.478 vdd), and the bank switches' gates were driven at vdd from outside. Measured at tt in band 16, 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak, against 1.35 ps for the same ripple on vcc: −266 MHz/V through vref and about −177 MHz/V through the switches' gate drive. No bench rippled vdd.
+
+`vref` is now a port, fed from `vmid` of the window block, whose ladder carries the bias block's 50 µA HBT reference straight into rppd to vss (see below). The filter preset and the window thresholds come from the same ladder, so the lock point stays centred. Inside the ring, every code bit passes two inverters that run from `vq`, an RC copy of vdd (200 kΩ rppd and 5 pF MIM, 0.16 MHz), so the switches' gate drive sees vdd only below the loop's bandwidth. The codes are static between drift steps, so `vq` carries only leakage. A code step takes up to about 0.15 pF of gate charge from it, a dip of some 35 mV that recovers in about 1 µs and moves the ring by about 0.2 %, which the loop tracks.
+
+The window ladder went through two versions first. A pmos mirror that tripled the reference into a 150 µA ladder kept `vmid`'s source resistance at 3.8 kΩ, but its diode followed vdd by only 0.965 (the nmos copy's output conductance), so 0.15 of a vdd ripple reached `vmid`. Filtering the mirror gate to vdd cut that to 0.017 at 10 MHz, but `vmid` then took over a microsecond to settle after the bias started. A cascoded copy settled fast and still passed 0.023 at 10 MHz through the mirror's gate-drain overlap and output conductance. The reference current straight into the ladder has no path from vdd at all: an AC analysis of bias and window gives 0.0014 V/V from vdd to `vmid` at 10 MHz (−57 dB) and 0.0011 V/V from vcc (−59 dB) at tt.
+
+The ladder's levels are the reference current times rppd, and the reference is itself set by rppd in the bias block, so the resistor spread cancels to first order. An operating point of bias and window block (kit corner models) gives:
+
+| Corner | Reference current (µA) | vl (V) | vmid (V) | vh (V) |
+|---|---|---|---|---|
+| tt | 50.0 | 0.449 | 0.574 | 0.699 |
+| slow | 45.6 | 0.459 | 0.586 | 0.713 |
+| fast | 55.2 | 0.442 | 0.565 | 0.688 |
+
+`vmid` now has 11.5 kΩ of source resistance instead of 3.75 kΩ, which would have slowed the filter preset from 4 µs to about 7 µs. A second transmission gate in the filter shorts R1 while `preset` is high, so C1 charges through the gate alone. A transient of bias, window block and filter from 0 V gives 5.2 µs at tt, 6.6 µs at slow and 4.0 µs at fast to reach 1 % of `vmid`, against 4.0 µs and 5.2 µs at tt and slow before.
+
+With both changes, 10 mV at 10 MHz on vdd moves the edges by 0.39 ps at tt, 0.46 ps at slow and 0.35 ps at fast (ring_psr's reference and vdd ripple runs, schematic), against 27.1 ps before. The band plan did not move beyond the shift of `vref` itself, which no longer follows vdd between corners (ring_bands, schematic): 2.160 to 4.905 GHz with 4.32 % overlap at tt, 1.749 to 3.893 GHz with 3.86 % at slow and 2.675 to 6.124 GHz with 4.66 % at fast, Kvco 456, 468 and 445 MHz/V.

@@ -38,11 +38,12 @@ BANDS = 32
 # it ended in, at 50 steps a VCO cycle, and there the ring starts within 2 ns.
 # A run's frequency is its mean over the last MEASURED_CYCLES.
 POWER_ON_NS = 800.0
-# With the supplies ramped in 2 ns the power-on stopped at 22 to 36 ns on a
-# timestep too small while the bias's start-up drove its outputs, at 250 ps and
-# at 50 ps steps; a 20 ns ramp runs through.
-POWER_ON_STEP_NS = 0.05
-RAMP_NS = 20.0
+# With the supplies ramped in 2 or 20 ns the power-on stopped at 22 to 36 ns on
+# a timestep too small while the bias's start-up drove its outputs. A 200 ns
+# ramp runs through at 250 ps steps; at 50 ps steps the ring begins to start
+# in the power-on and the run stops at 165 ns.
+POWER_ON_STEP_NS = 0.25
+RAMP_NS = 200.0
 START_NS = 20.0
 PROBE_NS = 12.0
 MEASURE_NS = 8.0

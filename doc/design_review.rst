@@ -49,8 +49,8 @@ test or run covers the case today, and which part it waits for when it is not co
      - Fine unit of two minimum MIMs in series with a minimum switch, about 0.65 % a step.
      - The fine bank is in the schematic ring. ``drift_track`` steps one LSB towards the centre
        and waits 512 cycles; ``drift_lock`` (``model``, 165 °C ramps both ways) and the ``logic``
-       ramp cases hold it, and the patch ``tests/faults/drift_direction.patch`` makes the ramp
-       cases miss.
+       ramp cases hold it. The patch ``tests/faults/drift_direction.patch``, a fault of
+       ``signoff/sscg.toml``, makes 8 checks of the ``logic`` bench fail on a copy.
    * - R5
      - Quarter-period windows read 0.75 % for a 0.50 % spread, and window counts repeat their
        quantization every two periods.
@@ -252,4 +252,5 @@ test or run that covers it; where a case is covered only in part, the row says w
      - ``bias_en`` is tied to vdd and the bench fails on a transient start; ``beh_divchain``
        adds the retiming latency.
      - Covered: ``settle`` at every corner; the patch ``tests/faults/updn_swap.patch`` (pfd's up
-       and down swapped at the pump) gives ``locked = 0`` there (tt, run by hand).
+       and down swapped at the pump), a fault of ``signoff/sscg.toml``, gives ``locked = 0``
+       there (tt, run by hand).

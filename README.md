@@ -19,47 +19,48 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 Figures come from the schematic on the kit's models, except where the Bench column names the model: no layout is extracted yet. The column "Run" names the run that printed each figure:
 
+- **CI**: `signoff run signoff/sscg.toml` in a fresh clone of commit d15900b on 2026-12-21, on the blocks as committed now. That run did not pass: its `loop` stopped at the power-on (see below), and the figures quoted are those of the benches that had finished.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21, one run a corner (with `--samples 5` for the mismatch lines), on the blocks as committed now.
-- **script**: the `ring_psr` bench's own functions driven by a short script on 2026-12-21, on the blocks as committed now; no whole `ring_psr` run of this revision had finished when the table was written.
-- **logic**: `make logic` (the `logic` bench) on 2026-12-21.
 
 `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.160 | 1.749 | 2.675 | `ring_bands` | sim |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.905 | 3.893 | 6.124 | `ring_bands` | sim |
-| Band overlap (%) | ≥ 3.0 | 4.32 | 3.86 | 4.66 | `ring_bands` | sim |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 456 | +1, 468 | +1, 445 | `ring_bands` | sim |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.42 | 4.75 | 3.64 | `ring_psr` | script |
-| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.35 | `ring_psr` | script |
-| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | sim |
-| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | sim |
-| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −87.4, −93.2, −91.1, −86.9, −94.2 | | | `pump_spur` | sim |
-| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −72.4 | −74.5 | −72.7 | `pump_spur` | sim |
-| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.57, 60.9 | 1.12, 61.5 | 1.46, 61.3 | `pump_spur` | sim |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.161 | 1.750 | 2.675 | `ring_bands` | CI |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.909 | 3.897 | 6.124 | `ring_bands` | CI |
+| Band overlap (%) | ≥ 3.0 | 4.33 | 3.90 | 4.66 | `ring_bands` | CI |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 459 | +1, 472 | +1, 445 | `ring_bands` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.41 | 4.73 | 3.64 | `ring_psr` | CI |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.29 to 2.31 | | | `ring_psr` | CI |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.36 | `ring_psr` | CI |
+| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | CI |
+| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | CI |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −87.4, −98.8, −91.1, −85.3, −94.2 | | | `pump_spur` | CI |
+| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −72.4 | −74.5 | −72.7 | `pump_spur` | CI |
+| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.57, 60.9 | 1.12, 61.5 | 1.46, 61.3 | `pump_spur` | CI |
 | Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
 | Parked pump's output current (nA) | | 0.020 | 1.78 | 0.043 | `pump_check` | sim |
-| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | sim |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
+| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI (fast: sim) |
 | Ring top measured in the divider and prescaler benches (GHz) | | 6.04 | 4.74 | 7.54 | `divider` | sim |
 | Divider count errors, modulus sequence through modreg, 3.0, 3.2 GHz and top | 0 | 0 | 0 | 0 | `divider` | sim |
 | Smallest P window margin (ps) | ≥ 0 | 720 | 935 | 518 | `divider` | sim |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
 | Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | 1 | 1 | `bias_check` | sim |
 | Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.76 | 0.75 | 0.81 | `bias_check` | sim |
-| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 6.98 | 8.30 | 5.71 | `model` (model) | sim |
-| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5016 | 0.5013 | `model` (model) | sim |
-| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | sim |
-| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0009 | 0.00009, 0.0015 | 0.00009, 0.0007 | `model` (model) | sim |
-| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 14.63 | `model` (model) | sim |
-| Crossover (MHz) and phase margin (°) from the fitted Kvco and pump gain | | 1.49, 60.8 | 1.29, 61.1 | 1.58, 60.6 | `model` (model) | sim |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 6.98 | 8.30 | 5.71 | `model` (model) | CI |
+| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5015 | 0.5013 | `model` (model) | CI (fast: sim) |
+| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | CI (fast: sim) |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0009 | 0.00009, 0.0015 | 0.00009, 0.0007 | `model` (model) | CI (fast: sim) |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 15.66 | 14.63 | `model` (model) | CI (fast: sim) |
+| Crossover (MHz) and phase margin (°) from the fitted Kvco and pump gain | | 1.49, 60.8 | 1.29, 61.1 | 1.61, 60.4 | `model` (model) | CI |
 | Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | sim |
 | Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 8.99 | 8.57 | 11.05 | `settle` | sim |
-| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | logic |
-| Failed checks of the logic bench around the model | 0 | 2 of 101 | | | `logic` | logic |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
+| Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 
-The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The two logic misses are loss-of-lock events in the model after a fine step in the band-edge and low-Kvco ramp cases, listed in `signoff/pending`. The ten-cycle transistor run (`benches/cycles.py`) is built but not yet a bench of `signoff/sscg.toml`: on the previous revision of the blocks it gave a correction of the right sign at every corner and counted every modulus right at tt and slow, but one short on every odd modulus at fast (`doc/notes/settle.md`).
+The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The ten-cycle transistor run (`benches/cycles.py`) is built but not yet a bench of `signoff/sscg.toml`: on the previous revision of the blocks it gave a correction of the right sign at every corner and counted every modulus right at tt and slow, but one short on every odd modulus at fast (`doc/notes/settle.md`).
 
 The review's findings and how each is covered are in `doc/design_review.rst`.
 

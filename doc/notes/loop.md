@@ -56,3 +56,7 @@ With pure trap at 50 steps a cycle, one closed run stopped at 6.5 ns and one sta
 ### Earlier attempts
 
 Before the restarts, the bench ran from the supply ramp alone. At 20 steps a VCO cycle it stopped at 89 ns (above), and at 50 steps a cycle it passed the ring's start and the reference alignment but took about 33 CPU minutes for 190 ns on a loaded machine. It also kicked the balanced ring with an ideal current source on a tap, which the ring now does without, and preset vtune from the unloaded ring's figures (0.517 V), which left the loaded ring 1.2 % fast.
+
+### Power-on with the mended bias start-up
+
+After the bias's start-up was mended for its mismatch samples (a faster amplifier, long matched drivers and a three-times copy, `doc/notes/bias.md`), the power-on stopped twice. First its operating point at zero supply failed in every stepping method, with the filter held at vmid by `.ic` while every rail was at zero; the filter is now preset only in the later runs, and the search converges at once. Then the transient stopped between 22 and 36 ns with "timestep too small" on a ring or prescaler npn, as the bias's start-up drove its outputs, with 250 ps and 50 ps steps and with supply ramps of 2 and 20 ns (tt, and the ten-cycle bench's power-on at slow). The whole top with the previous bias ran through the same deck. At 50 ps steps with a 200 ns ramp it stopped at 165 ns on a ring npn, because gear at such steps no longer holds the enabled ring at its balanced point. The supplies now ramp in 200 ns at 250 ps steps, which runs through the power-on at tt in 115 s of CPU and is also nearer a real supply. The bank gates' quiet rail `vq` (200 kΩ into 5 pF, about 1 µs) starts at vdd by `.ic`, because the power-on is shorter than its settling.

@@ -129,7 +129,9 @@ Review of the first loop as built
 The landed first loop was read once more, case by case from its netlists and printed figures, and
 three of the findings were then diagnosed by simulation. Every row below now has its fix and the
 test or run that covers it; where a case is covered only in part, the row says what is left and
-``signoff/pending`` lists it.
+``signoff/pending`` lists it. The ``loop`` figures in rows R12, R13, R15 and R18 come from the run on
+commit 8149c62, before these repairs; the loop has not run through on the repaired blocks yet
+(``loop_power_on`` on the pending list).
 
 .. list-table::
    :header-rows: 1

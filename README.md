@@ -42,21 +42,21 @@ Figures come from the schematic on the kit's models, except where the Bench colu
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
 | Parked pump's output current (nA) | | 0.020 | 1.78 | 0.043 | `pump_check` | sim |
 | Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
-| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI (fast: sim) |
-| Ring top measured in the divider and prescaler benches (GHz) | | 6.04 | 4.74 | 7.54 | `divider` | sim |
-| Divider count errors, modulus sequence through modreg, 3.0, 3.2 GHz and top | 0 | 0 | 0 | 0 | `divider` | sim |
-| Smallest P window margin (ps) | ≥ 0 | 720 | 935 | 518 | `divider` | sim |
+| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI |
+| Ring top measured in the divider and prescaler benches (GHz) | | 6.04 | 4.74 | 7.54 | `divider` | CI |
+| Divider count errors, modulus sequence through modreg, 3.0, 3.2 GHz and top | 0 | 0 | 0 | 0 | `divider` | CI |
+| Smallest P window margin (ps) | ≥ 0 | 720 | 935 | 518 | `divider` | CI |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
-| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | 1 | 1 | `bias_check` | sim |
+| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | 1 | 1 | `bias_check` | CI at tt, sim at slow and fast |
 | Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.76 | 0.75 | 0.81 | `bias_check` | sim |
 | Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 6.98 | 8.30 | 5.71 | `model` (model) | CI |
-| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5015 | 0.5013 | `model` (model) | CI (fast: sim) |
-| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | CI (fast: sim) |
+| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5015 | 0.5012 | `model` (model) | CI |
+| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | CI |
 | Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0009 | 0.00009, 0.0015 | 0.00009, 0.0007 | `model` (model) | CI (fast: sim) |
-| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 15.66 | 14.63 | `model` (model) | CI (fast: sim) |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 15.66 | 14.63 | `model` (model) | CI |
 | Crossover (MHz) and phase margin (°) from the fitted Kvco and pump gain | | 1.49, 60.8 | 1.29, 61.1 | 1.61, 60.4 | `model` (model) | CI |
-| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | sim |
-| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 8.99 | 8.57 | 11.05 | `settle` | sim |
+| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 8.99 | 8.57 | 11.05 | `settle` | CI |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 
@@ -68,9 +68,11 @@ The review's findings and how each is covered are in `doc/design_review.rst`.
 
 The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). Both supplies ramp from zero with the ring enabled, the ring starts in the first restart, the bench measures the loaded ring in the preset band and its neighbour and presets the filter at the lock point of the nearer band, then closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus.
 
-The run of 2026-12-21 (`loop`, schematic, tt) locks. The loaded ring ran at 2.9959 GHz in band 17 at vmid and at 2.9257 GHz in band 18, so band 17 was kept; a level 70 mV lower gave 586 MHz/V, and the filter was preset at 0.5692 V, where the ring ran at 2.9928 GHz before closure, 0.011 % from 23.94 × 125 MHz. From 641 ps at the first reference edge (the edge is placed for 250 ps on average over the modulator's pattern), the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps, every divider cycle counted its modulus, vtune stood at 0.5693 V and neither window flag was set. Both rails drew 42.97 mW in that window.
+No whole loop has run through on the blocks as committed now. In the CI run of commit d15900b the bench's power-on stopped at 35.7 ns with "timestep too small" on a ring npn, as the mended bias start-up drove its outputs, so `lock_typical`, `power` and `step_agreement_typical` gave no figure and that CI run failed. The power-on now ramps the supplies in 200 ns at 250 ps steps and presets the filter only in the later runs; that power-on deck ran through at tt in 115 s of CPU by hand (`doc/notes/loop.md`), and the rest of the chain has not run on this revision yet.
 
-| Run of the chain | Time points | Elapsed in ngspice (s) |
+The last whole run that locked was on the previous revision of the blocks (commit 8149c62: 100 µA pump, vref from a vdd divider, the earlier bias start-up), `make loop CORNER=tt` on 2026-12-21, schematic. The loaded ring ran at 2.9959 GHz in band 17 at vmid and at 2.9257 GHz in band 18, so band 17 was kept; a level 70 mV lower gave 586 MHz/V, and the filter was preset at 0.5692 V, where the ring ran at 2.9928 GHz before closure, 0.011 % from 23.94 × 125 MHz. From 641 ps at the first reference edge, the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps, every divider cycle counted its modulus, vtune stood at 0.5693 V and neither window flag was set. Both rails drew 42.97 mW in that window.
+
+| Run of the chain (commit 8149c62) | Time points | Elapsed in ngspice (s) |
 |---|---|---|
 | `power_on`, 800 ns, gear at most 250 ps | 3,394 | 99 |
 | `start`, 20 ns, 50 steps a VCO cycle | 3,040 | 195 |
@@ -78,7 +80,7 @@ The run of 2026-12-21 (`loop`, schematic, tt) locks. The loaded ring ran at 2.99
 | `closed`, 538 ns | 81,553 | 2,844 |
 | whole bench (`timepoints`, and `cpu_s` as CPU time) | 91,647 | 3,280 CPU |
 
-The bench took 54 minutes of wall time on an otherwise idle machine; its `minutes` is 90 for a loaded one. In CI it starts only when the benches of the earlier rows free a core.
+That bench took 54 minutes of wall time on an otherwise idle machine; its `minutes` is 90 for a loaded one. In the CI run of d15900b the loop began 43 minutes into `signoff/sscg.toml`, after `ring_psr` (which now also ripples vdd) and the pump's benches, so a whole loop and the faults would take that configuration past CI's 120 minutes (see `signoff/pending`).
 
 ## Tools
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sscg import crossing  # noqa: E402
 from sscg.bias_measure import (compliance_pct, dc_slope_pct_per_v, psr_pct_per_v,  # noqa: E402
                                settle_time, startup_passed)
 from sscg.spiceio import SimulationOutputError, read_values, read_wrdata  # noqa: E402
@@ -31,10 +32,6 @@ SLOW = {"ramp": 1e-6, "stop": 8e-6, "step": "1n", "ceiling": "2n", "limit": 5e-6
 # fast corner 13 ns after vcc came up behind en.
 FAST = {"ramp": 2e-9, "stop": 2e-6, "step": "0.2n", "ceiling": "0.5n", "limit": 150e-9}
 
-# Crossings of the corners' extremes, run by hand with BIAS_CROSSING set and
-# the corner of the same process: (process, temperature, vcc).
-CROSSINGS = {"ss_cold": ("ss", -40.0, 2.375), "ff_hot": ("ff", 125.0, 2.375)}
-
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
@@ -53,32 +50,6 @@ def vcc_volts(header):
         if len(words) == 3 and words[:2] == [".param", "vcc"]:
             return float(words[2])
     raise SimulationOutputError(f"{header}: no vcc parameter")
-
-
-def crossing_header(header, folder, name):
-    """A copy of the corner's header moved to the crossing's temperature and vcc."""
-    if name not in CROSSINGS:
-        raise SimulationOutputError(f"unknown crossing {name!r}; known: {', '.join(CROSSINGS)}")
-    process, temp, vcc = CROSSINGS[name]
-    if os.environ.get("SIGNOFF_PROCESS") != process:
-        raise SimulationOutputError(f"crossing {name} needs a {process} corner, "
-                                    f"not {os.environ.get('SIGNOFF_PROCESS')!r}")
-    lines = []
-    replaced = set()
-    for line in Path(header).read_text().splitlines():
-        words = line.lower().replace("=", " ").split()
-        if words[:1] == [".temp"]:
-            line = f".temp {temp:g}"
-            replaced.add("temp")
-        elif words[:2] == [".param", "vcc"]:
-            line = f".param vcc={vcc:g}"
-            replaced.add("vcc")
-        lines.append(line)
-    if replaced != {"temp", "vcc"}:
-        raise SimulationOutputError(f"{header}: no .temp or vcc line to move to {name}")
-    path = folder / f"header_{name}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return str(path), vcc
 
 
 def loads():
@@ -218,14 +189,12 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    header = env["SIGNOFF_HEADER"]
+
+    # BIAS_CROSSING is the older name of SSCG_CROSSING for this bench
+    crossing.enter(os.environ.get("BIAS_CROSSING") or None)
+    header = os.environ["SIGNOFF_HEADER"]
     netlist = env["SIGNOFF_NETLIST"]
-    crossing = os.environ.get("BIAS_CROSSING", "")
-    if crossing:
-        header, vcc = crossing_header(header, folder, crossing)
-        print(f"# crossing {crossing}: {header}")
-    else:
-        vcc = vcc_volts(header)
+    vcc = vcc_volts(header)
 
     names = ["i_dc", "i_win_dc", "power_w", "ripple_10mhz", "ripple_max", "win_ripple_10mhz",
              "win_ripple_max", "win_low", "win_high", "swept_min", "swept_max"]

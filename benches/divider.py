@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(os.environ.get("ROOT", os.getcwd())).resolve()
 sys.path.insert(0, str(ROOT))
 
+from sscg import crossing  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.clocks import centred_counts, clock_frequency, held_state, ring_top_clock  # noqa: E402
 from sscg.counting import count_errors, crossings, expected_counts, high_intervals, window_margin  # noqa: E402
@@ -36,6 +37,13 @@ POWER_ON_NS = 300.0
 RAMPS_NS = (10, 25)
 POWER_ON_STEP = 0.25e-9
 STEPS_PER_CYCLE = 50
+
+# Outside the three corners (ss at -40 C and ff at 125 C, both supplies low) a
+# VBIC thermal node went NaN at these steps: during the bias start-up in the
+# power-on, and at the first clock edges at 50 steps a period. Finer steps run
+# through, so a failed run is tried once more at these steps before giving up.
+POWER_ON_FINE_STEP = 0.05e-9
+FINE_STEPS_PER_CYCLE = 100
 # Gear in the chain's runs: with trap (xmu=0.49) the 3.2 GHz sequence at tt
 # stopped at 73 ns after a NaN on a VBIC thermal node. The clock's timing comes
 # from the source, so gear's damping costs the counts nothing. The ring's own
@@ -163,28 +171,44 @@ def power_on(workdir, vdd):
 
     A supply ramp of 2 ns stopped once at fast ("timestep too small" at 1.1 ns
     on a converter follower) and ran through at 10 ns, so the ramps are 10 ns,
-    and a failed power-on is tried once more with 25 ns.
+    and a failed power-on is tried once more with 25 ns, then with 10 ns at finer steps.
     """
     words = word_sources(vdd, [], INITIAL)
-    control = [
-        ".options method=gear",
-        ".control",
-        "set filetype=binary",
-        f"tran {POWER_ON_STEP:.4g} {POWER_ON_NS * 1e-9:.4g} {POWER_ON_NS * 1e-9 - 1e-9:.4g} {POWER_ON_STEP:.4g}",
-        "write state.raw all",
-        ".endc",
-    ]
-    try:
-        folder = simulate(workdir, "power_on", netlist(None, vdd, RAMPS_NS[0], words, {}), control)
-    except SimulationOutputError:
-        folder = simulate(workdir, "power_on_slow", netlist(None, vdd, RAMPS_NS[1], words, {}), control)
+    attempts = [("power_on", RAMPS_NS[0], POWER_ON_STEP), ("power_on_slow", RAMPS_NS[1], POWER_ON_STEP),
+                ("power_on_fine", RAMPS_NS[0], POWER_ON_FINE_STEP)]
+    for index, (name, ramp, step) in enumerate(attempts):
+        control = [
+            ".options method=gear",
+            ".control",
+            "set filetype=binary",
+            f"tran {step:.4g} {POWER_ON_NS * 1e-9:.4g} {POWER_ON_NS * 1e-9 - 1e-9:.4g} {step:.4g}",
+            "write state.raw all",
+            ".endc",
+        ]
+        if step != POWER_ON_STEP:
+            print(f"# {name}: once more at {step * 1e12:.0f} ps steps", flush=True)
+        try:
+            folder = simulate(workdir, name, netlist(None, vdd, ramp, words, {}), control)
+            break
+        except SimulationOutputError:
+            if index == len(attempts) - 1:
+                raise
     # nodes on a bench source take no .ic: KLU has no matrix element for them
     return {node: value for node, value in held_state(*read_raw(folder / "state.raw")).items()
             if node not in SOURCE_NODES}
 
 
 def transient(workdir, name, clock, vdd, words, state, stop, waves):
-    step = 1 / (STEPS_PER_CYCLE * clock[0])
+    try:
+        return run_transient(workdir, name, clock, vdd, words, state, stop, waves, STEPS_PER_CYCLE)
+    except SimulationOutputError:
+        print(f"# {name}: once more at {FINE_STEPS_PER_CYCLE} steps a period", flush=True)
+        return run_transient(workdir, f"{name}_fine", clock, vdd, words, state, stop, waves,
+                             FINE_STEPS_PER_CYCLE)
+
+
+def run_transient(workdir, name, clock, vdd, words, state, stop, waves, steps):
+    step = 1 / (steps * clock[0])
     lines = netlist(clock, vdd, False, words, state)
     control = [
         FINE_OPTIONS,
@@ -285,6 +309,7 @@ def run_case(workdir, tag, clock, vdd, state):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    crossing.enter()
     init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(init, workdir / ".spiceinit")
     with open(workdir / ".spiceinit", "a") as handle:

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from sscg import lockcheck, phase, power  # noqa: E402
 from sscg.ringfreq import frequency, lock_point  # noqa: E402
-from sscg.spiceio import SimulationOutputError, read_raw, read_values, read_wrdata  # noqa: E402
+from sscg.spiceio import (SimulationOutputError, analysis_seconds, read_raw, read_values,  # noqa: E402
+                          read_wrdata, run_ngspice)
 
 FREF = 125e6
 N_INT, FRACTION = 23, 0.94
@@ -37,7 +38,11 @@ BANDS = 32
 # at such steps. Every later run restarts from the state that the run before
 # it ended in, at 50 steps a VCO cycle, and there the ring starts within 2 ns.
 # A run's frequency is its mean over the last MEASURED_CYCLES.
-POWER_ON_NS = 800.0
+# The bias's output mirrors settle through their gate filter, about 0.7 us after
+# the ramp. After an 800 ns power-on, vmid and the varactor bias still moved by
+# 3 and 7 mV, and the ring drifted 10 MHz over a closed run, which the loop
+# followed 550 ps late and never settled. By 2.5 us they are within 0.2 mV.
+POWER_ON_NS = 2500.0
 # With the supplies ramped in 2 or 20 ns the power-on stopped at 22 to 36 ns on
 # a timestep too small while the bias's start-up drove its outputs. A 200 ns
 # ramp runs through at 250 ps steps; at 50 ps steps the ring begins to start
@@ -195,7 +200,8 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash
         # The filter is preset by every later run, not here: held at vmid with the
         # supplies at zero, it left the power-on with no operating point at tt.
         # The bank gates' quiet rail charges through 200 kOhm into 5 pF, about 1 us,
-        # longer than the power-on, so it starts at its settled level.
+        # longer than the power-on, so it starts at its settled level (and the start
+        # run sets it there again, after the ramp has pulled it down).
         lines += ["* start state", f".ic v(xtop.xring.vq)={vdd}"]
     else:
         lines += ["* start state and filter preset",
@@ -238,20 +244,8 @@ def bank_nodes(old_band, new_band):
 
 
 def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / f"{name}.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                stdout=output, stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    failed = ("timestep too small" in log.lower() or "simulation(s) aborted" in log
-              or re.search(r"^\s*meas \w+ \w+ .* failed!", log, re.M))
-    if result.returncode != 0 or failed:
-        raise SimulationOutputError(f"ngspice run {name} failed; see {folder / (name + '.log')}")
-    cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    if not cpu:
-        raise SimulationOutputError(f"{name}.log lacks the analysis time")
-    return log, float(cpu[-1])
+    log = run_ngspice(folder, name, deck)
+    return log, analysis_seconds(log, name)
 
 
 def tap_frequency(raw):
@@ -340,7 +334,13 @@ class Loop:
 
     def start(self, band, vtune, power_on):
         """The ring started from the power-on state; its frequency once running."""
-        raw = self.stored_run("start", band, state_of(power_on), vtune, START_NS, MEASURE_NS + 0.5)
+        held, guessed = state_of(power_on)
+        # The bank gates' quiet rail lags the supply ramp by its RC of about 1 us, and left
+        # there it moved the ring 10 MHz over a closed run. The sequencer's bias and
+        # preset waits and band search give it several us, so the ring starts with it
+        # settled (1.1998 V by the operating point of ring_bands at tt).
+        held["v(xtop.xring.vq)"] = self.vdd
+        raw = self.stored_run("start", band, (held, guessed), vtune, START_NS, MEASURE_NS + 0.5)
         return raw, tap_frequency(raw)
 
     def probe(self, name, band, vtune, start_raw, start_band):
@@ -459,6 +459,11 @@ def lock_search(loop, preset, vmid, start_raw, f_preset, neighbours=True):
     return band, bands, v_lock, gain, (vmid + step, f_step)
 
 
+def fit_model(environment):
+    import model
+    return model.measure(environment)
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -480,6 +485,12 @@ def main():
 
         start_raw, f_preset = loop.start(BAND, vmid, raw)
         band, bands, v_lock, gain, (v_step, f_step) = lock_search(loop, BAND, vmid, start_raw, f_preset)
+
+        # the model's fit needs nothing from this run, so it goes beside the closed run
+        fit_folder = run / "fit"
+        fit_folder.mkdir(exist_ok=True)
+        fit_pool = ThreadPoolExecutor(1)
+        fit_job = fit_pool.submit(fit_model, dict(os.environ, SIGNOFF_DIR=str(fit_folder)))
 
         offset = pattern_offset(vvp_sequence(run))
         folder, log = loop.closed(band, v_lock, start_raw, BAND, offset)
@@ -512,15 +523,15 @@ def main():
     print(f"phase_step_ps = {step * 1e12:.1f}")
     try:
         # the model fitted at the corner from its block benches, started as this run
-        import model
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        fit = model.measure(os.environ)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        fit = fit_job.result()
         response = lockcheck.model_step(fit, band, FINE, step, figures["cycles"], MODULUS)
         print(f"step_error_pct = {lockcheck.step_error_pct(figures['corrected'], response, WINDOW):.2f}")
-        print(f"# model fit: {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU")
     except (SimulationOutputError, ImportError, KeyError, OSError, ValueError) as error:
         print(f"loop: no step_error_pct: {error}", file=sys.stderr)
+    finally:
+        fit_pool.shutdown()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# CPU of every child process, the model's fit included: {usage.ru_utime + usage.ru_stime:.0f} s")
     print(f"count_errors = {figures['count_errors']}")
     print(f"reference_cycles = {figures['cycles']}")
     print(f"band = {band}")

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sscg import crossing  # noqa: E402
 from sscg.clocks import duty, output_span, smallest, swing  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
@@ -101,6 +102,7 @@ def measure(frequency, header, netlist, folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    crossing.enter()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sscg import crossing  # noqa: E402
 from sscg.clocks import centred_counts, modulus_errors, output_span, ring_top_clock  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
@@ -140,6 +141,7 @@ def measure(frequency, header, netlist, folder, levels=NOMINAL_LEVELS, edge=EDGE
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    crossing.enter()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"

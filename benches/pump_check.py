@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from sscg import crossing  # noqa: E402
 from sscg.power import mean_power_mw  # noqa: E402
 from sscg.pump import (cycle_charges, dead_zone, mismatch_pct, net_widths,  # noqa: E402
                        recovery_time, settle_time, threshold)
@@ -256,6 +257,7 @@ def measure_preset(folder, header, netlist, vdd):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    crossing.enter()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")

@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sscg.benchparts import bias_lines  # noqa: E402
+from sscg import crossing  # noqa: E402
+from sscg.benchparts import bias_lines, tap_followers  # noqa: E402
 from sscg.ringfreq import band_figures, read_frequency  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
@@ -69,10 +70,7 @@ def deck(runs, header, netlist, vdd):
         "",
         "* next blocks' inputs: one emitter follower per side on every tap, 200 uA",
     ]
-    for tap in (1, 2, 3):
-        for side in "pn":
-            lines.append(f"xqf{side}{tap} vccf {side}{tap} ef{side}{tap} 0 npn13G2 Nx=1")
-            lines.append(f"xrf{side}{tap} ef{side}{tap} 0 0 rppd w=0.5u l=13.5u")
+    lines += tap_followers()
     lines += [
         "",
         "* start-up kick, idle after 50 ps",
@@ -118,6 +116,7 @@ def simulate(folder, name, text):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    crossing.enter()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sscg import psr, timing  # noqa: E402
+from sscg.benchparts import tap_followers  # noqa: E402
 from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
 TARGET = 3.0e9
@@ -28,6 +29,9 @@ STEP = 10e-3
 STEP_EDGE = 10e-12
 EXTRA_FREQUENCY = 50e6
 F0_PERIODS = 30
+# One period of the row's ripple. The least-squares line through the edges reads
+# a sinusoidal deviation about 11 % high over one period from 5 ns, and 8 % over two.
+RIPPLE_PERIODS = 1
 # ngspice processes of one bench run at a time, one thread each
 PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "3"))
 GROUPS = ["tail", "load", "varactor", "follower"]
@@ -231,10 +235,7 @@ class Bench:
             "",
             "* next blocks' inputs: one emitter follower per side on every tap",
         ]
-        for tap in (1, 2, 3):
-            for side in "pn":
-                lines.append(f"xqf{side}{tap} {follower} {side}{tap} ef{side}{tap} 0 npn13G2 Nx=1")
-                lines.append(f"xrf{side}{tap} ef{side}{tap} 0 0 rppd w=0.5u l=13.5u")
+        lines += tap_followers(follower)
         lines += [
             "",
             "* start-up kick; the source carries no current after 120 ps",
@@ -410,10 +411,11 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         gains_job = None if seed else pool.submit(supply_gains, bench, code, period)
-        reference_job = pool.submit(reference_run, bench, code, 2 / frequency, period)
-        fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, 2 / frequency, period, 50)
+        span = RIPPLE_PERIODS / frequency
+        reference_job = pool.submit(reference_run, bench, code, span, period)
+        fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, span, period, 50)
         vdd_job = None if seed else pool.submit(ripple_edges, bench, code, "ripple_vdd", amplitude, frequency,
-                                                2 / frequency, period, 50, "vdd")
+                                                span, period, 50, "vdd")
         reference, fm_edges = reference_job.result(), fm_job.result()
         vdd_edges = vdd_job.result() if vdd_job else None
         gains_result = gains_job.result() if gains_job else None
@@ -478,6 +480,10 @@ def main():
     print(f"vdd_pushing_mhz_per_v = {vdd_pushing / 1e6:.2f}")
 
     # ripple at f0, where cycle-to-cycle jitter has its null, at f0/2, where it peaks, and at 50 MHz
+    if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":
+        print("# the ripple at f0, f0/2 and 50 MHz runs at tt only")
+        print_usage(bench)
+        return
     extras = (("f0", f0, F0_PERIODS / f0, 100, None),
               ("half_f0", f0 / 2, F0_PERIODS / f0, 100, None),
               (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY, 2 / EXTRA_FREQUENCY, 50, reference))

@@ -130,8 +130,9 @@ The landed first loop was read once more, case by case from its netlists and pri
 three of the findings were then diagnosed by simulation. Every row below now has its fix and the
 test or run that covers it; where a case is covered only in part, the row says what is left and
 ``signoff/pending`` lists it. The ``loop`` figures in rows R12, R13, R15 and R18 come from the run on
-commit 8149c62, before these repairs; the loop has not run through on the repaired blocks yet
-(``loop_power_on`` on the pending list).
+commit 8149c62, before these repairs. On the repaired blocks the loop has run through at tt twice
+without locking, and a third run with the mended power-on stopped in its closed run (row L3 and
+the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +187,9 @@ commit 8149c62, before these repairs; the loop has not run through on the repair
      - A 30 mV built-in offset at the divider chain's and the prescaler's inputs, a chain of short
        runs that restart from saved states, 50 steps a VCO cycle with KLU, and a run sized to
        settle plus one window (``doc/notes/loop.md``).
-     - Covered: ``loop`` at tt runs through in CI and prints ``cpu_s`` and ``timepoints``; the
-       README records them with the wall time of each configuration.
+     - Covered in part: ``loop`` at tt prints ``cpu_s`` and ``timepoints`` (2680 s and 91,712 in a
+       run of 2026-12-21 that ran through), and the README records them. The run with the 2.5 µs
+       power-on of row L3 stopped at 317 ns of its closed run with "timestep too small".
    * - R16
      - The bias starts in 182 ns at ss, -40 °C and 2.375 V, and finds no operating point at ff,
        125 °C and 2.375 V; neither crossing is a row.
@@ -196,7 +198,10 @@ commit 8149c62, before these repairs; the loop has not run through on the repair
      - Covered outside CI: ``bias_check`` with ``BIAS_CROSSING=ss_cold`` or ``ff_hot`` runs
        both crossings, nominal and on five mismatch samples; the start-up takes 82 to 91 ns
        and 92 to 97 ns there (``doc/notes/bias.md``). The thermal node now carries a
-       thousandth of the kit's resistance, which found the operating point at ss, -40 °C.
+       thousandth of the kit's resistance, which found the operating point at ss, -40 °C. Run
+       again with the passives of the other corner (``doc/notes/crossings.md``), the start-up
+       takes 157 to 167 ns at ff with slow passives and -40 °C, over the 150 ns of
+       ``startup_ok``, which the pending list holds.
    * - R17
      - The ``divider`` bench stops at slow and fast and tops at 5.5 GHz, below the ring's
        7.27 GHz at fast.
@@ -205,7 +210,9 @@ commit 8149c62, before these repairs; the loop has not run through on the repair
      - Covered: ``divider`` starts from a supply power-on state and clocks the chain at the
        ring's own top, measured in the same run (``top_ghz`` 6.04, 4.74 and 7.54 GHz at tt,
        slow and fast), with 0 count errors and a P window margin of at least 518 ps at every
-       corner; ``prescaler`` takes its top the same way.
+       corner; ``prescaler`` takes its top the same way. Outside the corners
+       (``doc/notes/crossings.md``) the chain miscounts at the ring's top at ss with -40 °C and at
+       ss with fast passives, while it counts right at 3.0 and 3.2 GHz; the pending list holds it.
    * - R18
      - The loop bench kicked the ring with an ideal current source on a tap.
      - minor
@@ -256,3 +263,12 @@ commit 8149c62, before these repairs; the loop has not run through on the repair
      - Covered: ``settle`` at every corner; the patch ``tests/faults/updn_swap.patch`` (pfd's up
        and down swapped at the pump), a fault of ``signoff/sscg.toml``, gives ``locked = 0``
        there (tt, run by hand).
+   * - L3
+     - The loop on the repaired blocks did not settle in its 64 cycles: at a given vtune the ring
+       slowed by 10 MHz over the closed run, and the loop followed 550 ps behind.
+     - serious
+     - The bias's output mirrors settle with a time constant of about 0.7 µs, so the power-on
+       runs 2.5 µs instead of 800 ns; the start run sets ``vq`` at its settled level.
+     - Open: the run with the 2.5 µs power-on stopped at 317 ns of its closed run with
+       "timestep too small" (``doc/notes/loop.md``); ``lock_typical`` and the rows with it are on
+       the pending list.

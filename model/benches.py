@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from model.fit import BANDS, FINE_MID, FREF, Fit
-from sscg.benchparts import bias_lines
+from sscg.benchparts import bias_lines, tap_followers
 from sscg.pump import cycle_charges, pulses
 from sscg.ringfreq import read_frequency
 from sscg.spiceio import SimulationOutputError, read_values, read_wrdata
@@ -110,10 +110,7 @@ def ring_deck(runs, header, netlist, vdd):
         instance,
         "* next blocks' inputs: one emitter follower per side on every tap",
     ]
-    for tap in (1, 2, 3):
-        for side in "pn":
-            lines.append(f"xqf{side}{tap} vccf {side}{tap} ef{side}{tap} 0 npn13G2 Nx=1")
-            lines.append(f"xrf{side}{tap} ef{side}{tap} 0 0 rppd w=0.5u l=13.5u")
+    lines += tap_followers()
     lines += [
         "* start-up kick, idle after 50 ps",
         "ikick p1 0 pulse(0 300u 10p 10p 10p 20p 1)",

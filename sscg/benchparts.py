@@ -18,3 +18,13 @@ def bias_lines(used, supply="vcc", width="4u", area="1.36p", perimeter="8.68u"):
               f"ad={area} as={area} pd={perimeter} ps={perimeter}"
               for pin in BIAS_PINS if pin not in used]
     return lines
+
+
+def tap_followers(supply="vccf"):
+    """The next blocks' inputs on the ring: one npn13G2 emitter follower per side on taps 1 to 3."""
+    lines = []
+    for tap in (1, 2, 3):
+        for side in "pn":
+            lines.append(f"xqf{side}{tap} {supply} {side}{tap} ef{side}{tap} 0 npn13G2 Nx=1")
+            lines.append(f"xrf{side}{tap} ef{side}{tap} 0 0 rppd w=0.5u l=13.5u")
+    return lines

@@ -1,7 +1,6 @@
 """Settling run: ring and divider chain as behavioural models fitted at the corner, the rest on transistors."""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from sscg import lockcheck, phase
-from sscg.spiceio import SimulationOutputError, read_values, read_wrdata
+from sscg.spiceio import SimulationOutputError, read_values, read_wrdata, run_ngspice
 from sscg.timing import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,16 +221,7 @@ def deck(header, cells, vdd, vcc, ring, modulus=MODULUS, phase_error=PHASE_ERROR
 
 
 def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / f"{name}.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                stdout=output, stderr=subprocess.STDOUT)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    failed = ("timestep too small" in log.lower() or "simulation(s) aborted" in log
-              or re.search(r"^\s*meas \w+ \w+ .* failed!", log, re.M))
-    if result.returncode != 0 or failed:
-        raise SimulationOutputError(f"ngspice run {name} failed; see {folder / (name + '.log')}")
+    log = run_ngspice(folder, name, text)
     if "Transient op started" in log:
         raise SimulationOutputError(f"{name}: the operating point needed a transient start, which drops the preset")
     return log

@@ -1,6 +1,8 @@
 """Reading ngspice output: wrdata tables and printed name = value lines."""
 
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -99,3 +101,35 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise SimulationOutputError(f"{path}: non-finite values")
     return names, table
+
+
+_FAILED_MEASURE = re.compile(r"^\s*meas \w+ \w+ .* failed!", re.M)
+_ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
+
+
+def run_ngspice(folder, name, deck):
+    """Writes NAME.sp in folder, runs it in batch mode and returns the log text.
+
+    A run fails on a non-zero exit, on "timestep too small", on an aborted
+    simulation and on any failed measure, because a failed .meas keeps its old value.
+    """
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                stdout=output, stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    failed = ("timestep too small" in log.lower() or "simulation(s) aborted" in log
+              or _FAILED_MEASURE.search(log))
+    if result.returncode != 0 or failed:
+        raise SimulationOutputError(f"ngspice run {name} failed; see {folder / (name + '.log')}")
+    return log
+
+
+def analysis_seconds(log, name="run"):
+    """CPU seconds of the last analysis that an ngspice log reports."""
+    found = _ANALYSIS_TIME.findall(log)
+    if not found:
+        raise SimulationOutputError(f"{name}.log lacks the analysis time")
+    return float(found[-1])

@@ -1,6 +1,6 @@
 import pytest
 
-from sscg.benchparts import BIAS_PINS, bias_lines
+from sscg.benchparts import BIAS_PINS, bias_lines, tap_followers
 
 
 def test_used_output_is_renamed_and_others_loaded():
@@ -21,3 +21,12 @@ def test_supply_and_size():
 def test_unknown_output_fails():
     with pytest.raises(ValueError, match="i_nothing"):
         bias_lines({"i_nothing": "x"})
+
+
+def test_tap_followers_load_each_side_of_taps_one_to_three():
+    lines = tap_followers("vcc_follower")
+    assert len(lines) == 12
+    followers = [line for line in lines if line.startswith("xqf")]
+    assert followers[0] == "xqfp1 vcc_follower p1 efp1 0 npn13G2 Nx=1"
+    assert followers[-1] == "xqfn3 vcc_follower n3 efn3 0 npn13G2 Nx=1"
+    assert all(" p4 " not in line and " n4 " not in line for line in lines)

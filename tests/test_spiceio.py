@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sscg.spiceio import SimulationOutputError, read_raw
+from sscg.spiceio import SimulationOutputError, analysis_seconds, read_raw, read_values, run_ngspice
 
 
 def write_raw(path, names, table, points=None):
@@ -47,3 +47,41 @@ def test_non_finite_values_fail(tmp_path):
     write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 1.0], [1e-9, np.nan]])
     with pytest.raises(SimulationOutputError, match="non-finite"):
         read_raw(tmp_path / "a.raw")
+
+
+def test_analysis_seconds_takes_the_last_analysis():
+    log = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 42.25\n"
+    assert analysis_seconds(log) == 42.25
+
+
+def test_analysis_seconds_missing_fails():
+    with pytest.raises(SimulationOutputError):
+        analysis_seconds("no timing here\n", "deck")
+
+
+DIVIDER = """* divider
+v1 in 0 2
+r1 in mid 1k
+r2 mid 0 3k
+.control
+op
+let half = v(mid)
+echo "mid = $&half"
+tran 1n 10n
+meas tran top max v(mid)
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_ngspice_returns_the_log(tmp_path):
+    log = run_ngspice(tmp_path, "divider", DIVIDER.format(extra=""))
+    assert read_values(log, ["mid"])["mid"] == pytest.approx(1.5)
+    assert (tmp_path / "divider.sp").is_file()
+
+
+def test_run_ngspice_failed_measure_fails(tmp_path):
+    deck = DIVIDER.format(extra="meas tran never when v(mid)=5")
+    with pytest.raises(SimulationOutputError):
+        run_ngspice(tmp_path, "divider", deck)

@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 Figures come from the schematic on the kit's models, except where the Bench column names the model: no layout is extracted yet. The column "Run" names the run that printed each figure:
 
 - **CI**: `signoff run signoff/sscg.toml` in a fresh clone of commit d15900b on 2026-12-21, on the blocks as committed now. That run did not pass: its `loop` stopped at the power-on (see below), and the figures quoted are those of the benches that had finished.
-- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21, one run a corner (with `--samples 5` for the mismatch lines), on the blocks as committed now.
+- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21, one run a corner (with `--samples 5` for the mismatch lines), on the blocks as committed now. The `ring_psr` lines marked sim are from the bench as committed now, which spans one ripple period (`doc/supply_rejection.md`).
 
 `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
@@ -30,9 +30,11 @@ Figures come from the schematic on the kit's models, except where the Bench colu
 | Highest band frequency (GHz) | ≥ 3.2 | 4.909 | 3.897 | 6.124 | `ring_bands` | CI |
 | Band overlap (%) | ≥ 3.0 | 4.33 | 3.90 | 4.66 | `ring_bands` | CI |
 | Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 459 | +1, 472 | +1, 445 | `ring_bands` | CI |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.41 | 4.73 | 3.64 | `ring_psr` | CI |
-| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.29 to 2.31 | | | `ring_psr` | CI |
-| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.36 | `ring_psr` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc, over one ripple period (ps pk-pk) | ≤ 6 | 1.43 | 4.95 | | `ring_psr` | sim |
+| The same over two ripple periods, as the bench measured before (ps pk-pk) | ≤ 6 | 1.41 | 4.73 | 3.64 | `ring_psr` | CI |
+| The same, five mismatch samples at tt, two ripple periods (ps pk-pk) | ≤ 6 | 1.29 to 2.31 | | | `ring_psr` | CI |
+| The same on vdd alone, code bits on vdd, one ripple period (ps pk-pk) | ≤ 6 | 0.33 | 0.38 | | `ring_psr` | sim |
+| The same over two ripple periods (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.36 | `ring_psr` | CI |
 | Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | CI |
 | Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | CI |
 | The spur at tt, five mismatch samples (dBc) | ≤ −32 | −87.4, −98.8, −91.1, −85.3, −94.2 | | | `pump_spur` | CI |
@@ -60,7 +62,9 @@ Figures come from the schematic on the kit's models, except where the Bench colu
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 
-The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The ten-cycle transistor run (`benches/cycles.py`) is built but not yet a bench of `signoff/sscg.toml`: on the previous revision of the blocks it gave a correction of the right sign at every corner and counted every modulus right at tt and slow, but one short on every odd modulus at fast (`doc/notes/settle.md`).
+The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The ten-cycle transistor run (`benches/cycles.py`) is now the `cycles` bench of `signoff/sscg.toml`. On the 800 ns power-on it counted every modulus right and gave a correction of the right sign at tt (`signoff sim`, 2026-12-21, schematic: count_errors 0, correction_ok 1, 822 s of CPU), while at slow and fast its power-on stopped with "timestep too small" as the bias's start-up drove its outputs, so `lock_count` and `lock_correction` stay on the pending list.
+
+Each block's shortest bench was run once outside CI at four crossings of the corners (ss at −40 °C, ff at 125 °C with low supplies, and each process with the other corner's passives), on the schematic, in `doc/notes/crossings.md`. Every row held there except two, which the pending list holds: the divider chain miscounts at the ring's top (5.5 to 6.0 GHz) at ss with −40 °C and at ss with fast passives, though it counts right at 3.0 and 3.2 GHz, and the bias starts in 157 to 167 ns, over its 150 ns, at ff with slow passives and −40 °C.
 
 The review's findings and how each is covered are in `doc/design_review.rst`.
 
@@ -68,9 +72,17 @@ The review's findings and how each is covered are in `doc/design_review.rst`.
 
 The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). Both supplies ramp from zero with the ring enabled, the ring starts in the first restart, the bench measures the loaded ring in the preset band and its neighbour and presets the filter at the lock point of the nearer band, then closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus.
 
-No whole loop has run through on the blocks as committed now. In the CI run of commit d15900b the bench's power-on stopped at 35.7 ns with "timestep too small" on a ring npn, as the mended bias start-up drove its outputs, so `lock_typical`, `power` and `step_agreement_typical` gave no figure and that CI run failed. The power-on now ramps the supplies in 200 ns at 250 ps steps and presets the filter only in the later runs; that power-on deck ran through at tt in 115 s of CPU by hand (`doc/notes/loop.md`), and the rest of the chain has not run on this revision yet.
+The loop has not locked on the blocks as committed now. Three runs of `signoff sim signoff/sscg.toml loop --corner tt` were made on 2026-12-21 (schematic, `doc/notes/loop.md`):
 
-The last whole run that locked was on the previous revision of the blocks (commit 8149c62: 100 µA pump, vref from a vdd divider, the earlier bias start-up), `make loop CORNER=tt` on 2026-12-21, schematic. The loaded ring ran at 2.9959 GHz in band 17 at vmid and at 2.9257 GHz in band 18, so band 17 was kept; a level 70 mV lower gave 586 MHz/V, and the filter was preset at 0.5692 V, where the ring ran at 2.9928 GHz before closure, 0.011 % from 23.94 × 125 MHz. From 641 ps at the first reference edge, the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps, every divider cycle counted its modulus, vtune stood at 0.5693 V and neither window flag was set. Both rails drew 42.97 mW in that window.
+| Run | Power-on | Result |
+|---|---|---|
+| 1 | 800 ns | ran through; `locked` 0, `step_error_pct` 21.81, phase error from 642 ps to about 1.19 ns and still creeping, 3085 s of CPU and 91,708 time points |
+| 2 | 800 ns, `vq` set to vdd when the ring starts | ran through; `locked` 0, `step_error_pct` 22.16, the same course, 2680 s of CPU and 91,712 time points |
+| 3 | 2.5 µs | the closed run stopped at 317 ns with "timestep too small", named on an npn of the bench's post-divider load |
+
+In runs 1 and 2 the ring, at a given vtune, slowed by 10 MHz over the 500 ns of the closed run, and the loop followed that ramp about 550 ps behind. A 3 µs power-on that wrote the bias's nodes showed the cause: the bias's output mirrors settle through their gate filter with a time constant of about 0.7 µs, so after 800 ns the ring's reference `vmid` and its varactor bias were still moving. The bench now powers on for 2.5 µs, which settles them, and its closed run then met the numerical stop of run 3. Both runs that ran through placed the band, gain and preset as intended: band 17 kept (3.019 GHz at vmid against 2.948 GHz in band 18), about 608 MHz/V, and 2.993 GHz before closure, 0.016 % from 23.94 × 125 MHz. `lock_typical`, `power` and `step_agreement_typical` are on the pending list.
+
+The last whole run that locked was on the previous revision of the blocks (commit 8149c62: 100 µA pump, vref from a vdd divider, the earlier bias start-up), `make loop CORNER=tt` on 2026-12-21, schematic. From 641 ps at the first reference edge, the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps with every divider cycle counted right. Both rails drew 42.97 mW in that window.
 
 | Run of the chain (commit 8149c62) | Time points | Elapsed in ngspice (s) |
 |---|---|---|
@@ -80,7 +92,7 @@ The last whole run that locked was on the previous revision of the blocks (commi
 | `closed`, 538 ns | 81,553 | 2,844 |
 | whole bench (`timepoints`, and `cpu_s` as CPU time) | 91,647 | 3,280 CPU |
 
-That bench took 54 minutes of wall time on an otherwise idle machine; its `minutes` is 90 for a loaded one. In the CI run of d15900b the loop began 43 minutes into `signoff/sscg.toml`, after `ring_psr` (which now also ripples vdd) and the pump's benches, so a whole loop and the faults would take that configuration past CI's 120 minutes (see `signoff/pending`).
+The model's fit now runs beside the closed run instead of after it, and `ring_psr` now spans one ripple period and makes its runs at f0, f0/2 and 50 MHz at tt only (794 s of CPU at tt and 716 s at slow, against 2232 s and 2259 s before), so the loop starts earlier in CI and ends sooner.
 
 ## Tools
 

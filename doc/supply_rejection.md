@@ -13,7 +13,7 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 The run has four parts:
 
 1. **Supply gain.** A 10 mV vcc step with a 10 ps edge is applied so that it ends one transition (T0/2N) before a rising crossing of p1−n1, and it is then held for 10 ns. The same step is repeated on each group of vcc connections alone (see below). A run without the step, with the same time limit and span, is the reference.
-2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over two ripple periods are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the circuit is still settling slowly from the ring's start, which alone moves the edges by 1.5 to 1.7 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. The same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter).
+2. **Ripple.** vcc carries A sin(2π fm t) from t = 0 (RIPPLE and FM, default 10 mV and 10 MHz). After 5 ns of start-up, the rising zero crossings of p1−n1 over one ripple period are paired with those of a run without ripple, and the peak-to-peak of their difference, against a straight line, is `deviation_pp_ps`. The run without ripple is needed because the circuit is still settling slowly from the ring's start, which alone moves the edges by 1.5 to 1.7 ps over the window. Both runs see that drift equally, so it drops out. The edges of the ripple run alone against an ideal clock at their mean frequency are printed as `deviation_pp_ps_raw`, and those of the reference run as `reference_pp_ps`. At tt the same is done at 50 MHz over two ripple periods, and with the ripple at f0 and at f0/2 over 30 periods (unpaired, for the cycle-to-cycle jitter). The straight line through one period of a settled sinusoid's excess phase, starting 5 ns in, reads its peak-to-peak about 11 % high, and over two periods 8 % high, so one period errs on the safe side by about 3 % more. At slow it gave 4.95 ps where two periods had given 4.73 ps.
 3. **Ripple on vdd.** The same sinusoid on vdd alone, with vcc steady, is paired with the same run without ripple and printed as `vdd_deviation_pp_ps`. The swing in frequency that gives this deviation is printed as `vdd_pushing_mhz_per_v`, in magnitude.
 4. **Prediction.** The tool builds dT_k for each run's ripple from the measured dT/dV, on the run's own edge times, and prints the predicted deviation and cycle-to-cycle jitter beside the measured ones. `phase_correlation` is the correlation of the measured and predicted excess phase, which is near +1 only when the sign is right.
 
@@ -50,9 +50,22 @@ The varactor bias now follows vcc by 0.92 rather than 1 (a 24.5 kΩ rppd from V_
 | slow | -27.3 | +23.7 | -4.49 | -75.1 | 5.01 |
 | fast | -20.5 | +24.0 | +3.76 | -31.8 | 3.59 |
 
-The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI. These figures were taken before `vref` moved off vdd. On the ring as it stands the vcc ripple gives 1.42 ps at tt, 4.75 ps at slow and 3.64 ps at fast (ring_psr's reference and ripple runs, schematic, table below).
+The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI. These figures were taken before `vref` moved off vdd. On the ring as it stands the vcc ripple gives 1.43 ps at tt (predicted 1.77 ps, correlation 0.998) and 4.95 ps at slow (predicted 4.82 ps), over one ripple period (`signoff sim signoff/sscg.toml ring_psr` on 2026-12-21, schematic). Over two periods, on the same ring, the CI run of commit d15900b had given 1.41, 4.73 and 3.64 ps at tt, slow and fast.
 
-The tables below come from the previous revision of the ring, with full tracking, where the prediction was compared with the transient at several ripple frequencies.
+On the ring as it stands, at tt, the prediction against the transient at the other ripple frequencies is (same run):
+
+| Ripple | Deviation measured / predicted (ps) | Cycle-to-cycle measured / predicted (fs) |
+|---|---|---|
+| 10 MHz | 1.43 / 1.77 | 0.75 / 0.24 |
+| 50 MHz | 0.96 / 1.10 | 3.61 / 3.91 |
+| f0/2 (1.511 GHz) | 0.50 / 0.58 | 660 / 1042 |
+| f0 (3.022 GHz) | 0.19 / 0.004 | 1.67 / 0.04 |
+
+Figure `ring_psr.png` shows the prediction against ripple frequency with the transient's points, from that run, made by `python3 doc/plot_ring_psr.py doc/ring_psr.png LOG`, where LOG holds the bench's printed figures.
+
+![Predicted and measured deviation and jitter against ripple frequency](ring_psr.png)
+
+The tables below come from the previous revision of the ring, with full tracking, where the prediction was compared with the transient at several ripple frequencies over two ripple periods.
 
 ### Previous revision
 
@@ -86,18 +99,16 @@ The load and varactor paths each move the period by over 20 ps/V, in opposite di
 | f0/2 (1.495 GHz) | fast | 0.57 / 0.34 | 795 / 631 |
 | f0 (2.990 GHz) | fast | 0.20 / 0.002 | 1.90 / 0.020 |
 
-At f0 the predicted cycle-to-cycle jitter vanishes, and the transient's falls to a few femtoseconds, over 300 times below its value at f0/2. Figure `ring_psr.png` (ring_psr at tt, schematic) shows the prediction against ripple frequency with the transient's points, made by `python3 doc/plot_ring_psr.py doc/ring_psr.png LOG`, where LOG holds the bench's printed figures.
-
-![Predicted and measured deviation and jitter against ripple frequency](ring_psr.png)
+At f0 the predicted cycle-to-cycle jitter vanishes, and the transient's falls to a few femtoseconds, over 300 times below its value at f0/2.
 
 ## Ripple on vdd
 
-The ring's stages, loads and varactor bias run from vcc, and vdd reaches the ring only through `vref` and through the gates of the bank switches. Before the change, `vref` was a divider of vdd inside the ring and the gates were driven at vdd, and 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak at tt. `vref` is now the window block's `vmid`, made by the bias block's HBT reference current in an rppd ladder, and the switches' gates are driven from an RC copy of vdd inside the ring (`doc/notes/ring.md`). With the code bits, the enable and the preset tied to the rippled vdd node, the ring as it stands gives, for 10 mV at 10 MHz (ring_psr's reference and ripple runs, schematic):
+The ring's stages, loads and varactor bias run from vcc, and vdd reaches the ring only through `vref` and through the gates of the bank switches. Before the change, `vref` was a divider of vdd inside the ring and the gates were driven at vdd, and 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak at tt. `vref` is now the window block's `vmid`, made by the bias block's HBT reference current in an rppd ladder, and the switches' gates are driven from an RC copy of vdd inside the ring (`doc/notes/ring.md`). With the code bits, the enable and the preset tied to the rippled vdd node, the ring as it stands gives, for 10 mV at 10 MHz (ring_psr's reference and ripple runs, schematic; tt and slow over one ripple period from the runs of 2026-12-21 above, fast over two from the CI run of d15900b):
 
 | Corner | Band code | vdd deviation (ps) | Pushing (MHz/V) | vcc deviation (ps) |
 |---|---|---|---|---|
-| tt | 16 | 0.39 | 3.7 | 1.42 |
-| slow | 8 | 0.46 | 4.3 | 4.75 |
+| tt | 16 | 0.33 | 3.2 | 1.43 |
+| slow | 8 | 0.38 | 3.5 | 4.95 |
 | fast | 27 | 0.35 | 3.3 | 3.64 |
 
 That is about 70 times less than before, and well under the vcc figure at every corner. The project's own row `vdd_deviation` holds the vdd figure to 6 ps at every corner, the same limit as on vcc. The pushing is the magnitude of the frequency swing that gives the deviation at 10 MHz.
@@ -106,4 +117,4 @@ That is about 70 times less than before, and well under the vcc figure at every 
 
 The drift and delay are read over 10 ns after the step. Settling slower than that is not in the step response, and the prediction at 10 MHz is 1 % high at tt, 13 % high at fast and 6 % low at slow. The step's first transitions are folded into the delay term, so near f0/2 the predicted cycle-to-cycle jitter is within 25 % of the transient's, while the predicted peak-to-peak deviation there is up to 40 % low. An earlier ring with a large net sensitivity showed the same method predicting 9.98 ps against 9.96 ps measured at tt.
 
-The testbench took 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow before the ripple on vdd was added, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices). The vdd ripple is a third such run, beside them. On the ring as it stands, with the window block and the code drivers added, that run took 448 s of CPU at tt, and the band search with the reference and vdd runs took 1152 s at slow.
+The testbench took 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow before the ripple on vdd was added, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices). The vdd ripple is a third such run, beside them. With the window block and the code drivers added, the vdd run took 448 s of CPU at tt, and the whole bench took 2232 s at tt and 1164 s on a mismatch sample (CI run of d15900b). The ripple runs now span one ripple period, and the runs at f0, f0/2 and 50 MHz are made at tt only, so the bench took 794 s of CPU at tt and 716 s at slow in the runs of 2026-12-21.

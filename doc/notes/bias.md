@@ -50,7 +50,7 @@ Sample 1 at fast is the tightest case. Its driver copy leaves the outputs about 
 
 ### Crossings
 
-The crossings ss, -40 °C and ff, 125 °C, both at vcc = 2.375 V, are cases of the same bench that CI does not run. `BIAS_CROSSING=ss_cold` with `--corner slow`, or `BIAS_CROSSING=ff_hot` with `--corner fast`, makes the bench move the corner's temperature and vcc to the crossing (it refuses a corner of the wrong process).
+The crossings ss, -40 °C and ff, 125 °C, both at vcc = 2.375 V, are cases of the same bench that CI does not run. `BIAS_CROSSING=ss_cold` with `--corner slow`, or `BIAS_CROSSING=ff_hot` with `--corner fast`, makes the bench move the corner's temperature and supplies to the crossing (it refuses a corner of the wrong process). The bench now takes these crossings from `sscg/crossing.py`, which also sets vdd to 1.14 V at ff, 125 °C. The table below was taken with vdd still at 1.26 V there, and a run at 1.14 V (`crossings.md`) agrees within 1 ns.
 
 | Figure | ss, -40 °C | ff, 125 °C |
 |---|---|---|

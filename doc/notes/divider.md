@@ -43,7 +43,7 @@ The chain divides the ring's fast top of 7.54 GHz with every modulus of the sequ
 
 The 14.9 mW at tt is over the 14.5 mW that the chain (13 mW), `modreg` (0.5 mW) and one `c2cmos` (1 mW) were given. Cell 1 at 300 uA a latch and cell 4 at 50 uA would bring it under, but that has not been run against the fast corner's top.
 
-The bench takes 17 to 20 CPU minutes a corner, well over the few minutes aimed at. Nearly all of it is the three sequences at 50 steps an input period. Coarser steps are not an option: a fortieth of the 3 GHz period (8.3 ps) stopped an earlier form of this bench at a clock edge, with the input follower at the edge of quasi-saturation, and 8.4 ps stopped the whole top (see `loop.md`).
+The bench takes 17 to 20 CPU minutes a corner, well over the few minutes aimed at. Nearly all of it is the three sequences at 50 steps an input period. Coarser steps are not an option: a fortieth of the 3 GHz period (8.3 ps) stopped an earlier form of this bench at a clock edge, with the input follower at the edge of quasi-saturation, and 8.4 ps stopped the whole top (see `loop.md`). A power-on or clocked run that stops is tried once more at finer steps (50 ps, or 100 steps a period), which only the crossings in `crossings.md` have needed.
 
 ## Design failures
 

@@ -17,7 +17,7 @@ Band and fine codes are picked as band search would pick them. The `start` run m
 
 The same chain, shortened, serves the `cycles` bench (doc/notes/settle.md): it keeps the preset band when its lock point lies inside the window, and its closed run takes the divider period from the target, so it needs one divider edge before the reference is placed, and stops after ten reference cycles.
 
-After the closed run the bench fits the model at the corner from its block benches (`model.measure`) and runs `model.step_response` from the same band, fine code, N and phase step. `step_error_pct` is the largest difference of the two phase errors, each about its mean over the last 32 cycles, in percent of the run's step. The model runs once with the step and once without, and the difference is its response with the modulator's pattern taken out, as the run's error is. The fit's CPU time is printed apart from the loop's runs.
+The bench fits the model at the corner from its block benches (`model.measure`) and, after the closed run, runs `model.step_response` from the same band, fine code, N and phase step. `step_error_pct` is the largest difference of the two phase errors, each about its mean over the last 32 cycles, in percent of the run's step. The model runs once with the step and once without, and the difference is its response with the modulator's pattern taken out, as the run's error is. The fit needs nothing from the loop's runs, so it runs beside the closed run, in its own folder `fit/`, and is off the bench's critical path. `cpu_s` counts the loop's ngspice runs, and a comment line gives the CPU of every child process, the fit's included.
 
 `locked` is 1 when the phase error, with the modulator's own pattern removed, stays within 50 ps of its final mean over the last 32 reference cycles, the means of that window's two halves differ by at most 25 ps (a drift that would leave the band within one more window), and every divider cycle in the window counted its commanded modulus. Power is printed only from a locked run, averaged over that window, from the IP's two rails. The post-divider load on clk_out, the logic's drivers and its static levels each have their own source.
 
@@ -60,3 +60,13 @@ Before the restarts, the bench ran from the supply ramp alone. At 20 steps a VCO
 ### Power-on with the mended bias start-up
 
 After the bias's start-up was mended for its mismatch samples (a faster amplifier, long matched drivers and a three-times copy, `doc/notes/bias.md`), the power-on stopped twice. First its operating point at zero supply failed in every stepping method, with the filter held at vmid by `.ic` while every rail was at zero; the filter is now preset only in the later runs, and the search converges at once. Then the transient stopped between 22 and 36 ns with "timestep too small" on a ring or prescaler npn, as the bias's start-up drove its outputs, with 250 ps and 50 ps steps and with supply ramps of 2 and 20 ns (tt, and the ten-cycle bench's power-on at slow). The whole top with the previous bias ran through the same deck. At 50 ps steps with a 200 ns ramp it stopped at 165 ns on a ring npn, because gear at such steps no longer holds the enabled ring at its balanced point. The supplies now ramp in 200 ns at 250 ps steps, which runs through the power-on at tt in 115 s of CPU and is also nearer a real supply. The bank gates' quiet rail `vq` (200 kΩ into 5 pF, about 1 µs) starts at vdd by `.ic`, because the power-on is shorter than its settling.
+
+### Drift after an 800 ns power-on
+
+With the 200 ns ramp the whole chain ran through at tt, but the loop did not lock (`signoff sim signoff/sscg.toml loop --corner tt`, schematic, 2026-12-21). The phase error, with the modulator's pattern removed, went from 642 ps to about 1.19 ns over the 64 cycles and was still creeping in the last window, so `locked` was 0 and `step_error_pct` 21.8 %. Reading the ring's frequency against vtune over the closed run showed why. At a given vtune the ring slowed steadily, by 10 MHz in 500 ns, and the loop followed that ramp some 550 ps behind.
+
+The bank gates' quiet rail `vq` was the first suspect. The power-on's `.ic` had set it to vdd, but the supply ramp then pulled it down to 1.096 V, and it was recharging through its 1 µs RC during the closed run. The start run now sets it to vdd again, where the operating point of `ring_bands` puts it (1.1998 V at tt). A second run with that change drifted the same way, so `vq` was not the cause.
+
+A 3 µs power-on that wrote the bias's and the ring's reference nodes found it. The bias's output mirrors settle through their 50 kΩ gate filter with a time constant of about 0.7 µs, so after 800 ns `vmid` (the ring's `vref`) still rose by 3.1 mV and the varactor bias fell by 7 mV over the next 2 µs. The blocks' own benches start from their operating point, and the sequencer waits over a microsecond before band search, so neither sees this. The power-on now runs 2.5 µs, after which both nodes move by less than 0.2 mV, for about 100 s more of CPU.
+
+The first run with the 2.5 µs power-on placed the band, gain and preset as before, and its closed run then stopped at 317 ns with "timestep too small", named on an npn of the bench's post-divider load, a bystander as in the earlier stops. That run gave no figure. The loop's rows stay on the pending list until a closed run from the settled power-on runs through.

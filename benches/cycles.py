@@ -128,11 +128,12 @@ def report(figures, loop):
     print(f"net_charge_fc = {figures['net_charge_fc']:.2f}")
     print(f"timepoints = {loop.timepoints}")
     print(f"cpu_s = {loop.cpu:.0f}")
+    print(f"retries = {loop.retries}")
     print(f"# moduli counted   {' '.join(str(value) for value in figures['counts'])}")
     print(f"# moduli commanded {' '.join(str(value) for value in figures['commanded'])}")
     print(f"# phase errors (ps) {' '.join(f'{value * 1e12:.0f}' for value in figures['errors'])}")
-    for name, (cpu, points) in loop.runs.items():
-        print(f"# run {name}: {cpu:.0f} s of CPU, {points} time points")
+    for line in loop.account():
+        print(line)
 
 
 def main():

@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from sscg import lockcheck, phase, power  # noqa: E402
 from sscg.ringfreq import frequency, lock_point  # noqa: E402
-from sscg.spiceio import (SimulationOutputError, analysis_seconds, read_raw, read_values,  # noqa: E402
-                          read_wrdata, run_ngspice)
+from sscg.spiceio import (SimulationOutputError, analysis_seconds, attempt_name, read_raw,  # noqa: E402
+                          read_values, read_wrdata, run_ngspice, with_retries)
 
 FREF = 125e6
 N_INT, FRACTION = 23, 0.94
@@ -243,11 +243,6 @@ def bank_nodes(old_band, new_band):
     return [f"c{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
 
 
-def ngspice(folder, name, deck):
-    log = run_ngspice(folder, name, deck)
-    return log, analysis_seconds(log, name)
-
-
 def tap_frequency(raw):
     """The ring's frequency at tap 2 over the cycles that a run stored."""
     names, table = read_raw(raw)
@@ -284,7 +279,9 @@ class Loop:
         self.target = modulus * FREF
         self.image = image
         self.cpu = 0.0
+        self.lost = []
         self.timepoints = 0
+        self.retries = 0
         self.runs = {}
         self.step = 1 / (STEPS_PER_CYCLE * self.target)
         self.lock = threading.Lock()
@@ -296,16 +293,48 @@ class Loop:
         shutil.copy(self.run / self.image, path / self.image)
         return path
 
-    def simulate(self, name, lines, control):
-        folder = self.folder(name)
-        deck = "\n".join([*lines, "", *control, ".end"]) + "\n"
-        log, cpu = ngspice(folder, name, deck)
+    def simulate(self, name, lines, control, step):
+        """Runs one deck in its folder NAME; `control(step)` gives its control lines.
+
+        A run that stops on a step failure is run again from the same state at a
+        shorter step, in its own folder NAME_retry1 and so on, and the folder and
+        log returned are those of the attempt that finished.
+        """
+        def attempt(step, number):
+            label = attempt_name(name, number)
+            folder = self.folder(label)
+            deck = "\n".join([*lines, "", *control(step), ".end"]) + "\n"
+            return folder, run_ngspice(folder, label, deck)
+
+        (folder, log), retries = with_retries(attempt, step, name, lost=self.failed)
+        cpu = analysis_seconds(log, name)
         points = sum(int(count) for count in re.findall(r"Transient timepoints\s*=\s*(\d+)", log))
         with self.lock:
             self.cpu += cpu
             self.timepoints += points
-            self.runs[name] = (cpu, points)
+            self.retries += retries
+            self.runs[attempt_name(name, retries)] = (cpu, points)
         return folder, log
+
+    def failed(self, failure):
+        """An attempt that stopped: its CPU counts in cpu_s, its time points nowhere."""
+        try:
+            cpu = analysis_seconds(failure.log)
+        except SimulationOutputError:
+            cpu = None
+        with self.lock:
+            self.lost.append(cpu)
+            self.cpu += cpu or 0.0
+
+    def account(self):
+        """Comment lines on every finished run and on the attempts that stopped."""
+        lines = [f"# run {name}: {cpu:.0f} s of CPU, {points} time points" for name, (cpu, points) in self.runs.items()]
+        if self.lost:
+            known = [cpu for cpu in self.lost if cpu is not None]
+            unknown = len(self.lost) - len(known)
+            lines.append(f"# {len(self.lost)} stopped attempts took {sum(known):.0f} s of CPU, counted in cpu_s"
+                         + (f"; {unknown} of them logged no analysis time" if unknown else ""))
+        return lines
 
     def stored_run(self, name, band, state, vtune, stop_ns, store_ns, power_on=False):
         """One run that stores every node over its last `store_ns` and writes them to state.raw.
@@ -316,17 +345,20 @@ class Loop:
         lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune, self.image)
         step = POWER_ON_STEP_NS * 1e-9 if power_on else self.step
         options = ".options method=gear" if power_on else FINE_OPTIONS
-        control = [
-            options,
-            ".control",
-            "set num_threads=1",
-            "set filetype=binary",
-            f"tran 1p {stop_ns}n {stop_ns - store_ns}n {step:.4g}",
-            "write state.raw all",
-            "rusage all",
-            ".endc",
-        ]
-        folder, _ = self.simulate(name, lines, control)
+
+        def control(step):
+            return [
+                options,
+                ".control",
+                "set num_threads=1",
+                "set filetype=binary",
+                f"tran 1p {stop_ns}n {stop_ns - store_ns}n {step:.4g}",
+                "write state.raw all",
+                "rusage all",
+                ".endc",
+            ]
+
+        folder, _ = self.simulate(name, lines, control, step)
         return folder / "state.raw"
 
     def power_on(self, band, vtune):
@@ -383,7 +415,7 @@ class Loop:
         ending = [f"let ref_end = ref_first + {(cycles - 0.4) * period:.6g}", "stop when time > $&ref_end"]
         if not short:
             ending = []
-        control = [
+        head = [
             FINE_OPTIONS,
             ".control",
             "set num_threads=1",
@@ -391,7 +423,8 @@ class Loop:
             "save v(ref) v(div_clk) v(xtop.tap2p) v(xtop.tap2n) v(d0) v(d1) v(d2) v(d3) v(xtop.vtune)",
             "+ v(hi) v(lo) i(vvcc) i(vvdd)" + "".join(f" {probe}" for probe in probes),
             f"stop when time > {align:.6g}",
-            f"tran 1p {tstop:.6g} 0 {self.step:.4g}",
+        ]
+        tail = [
             "",
             *alignment,
             f"let placed = {phase_error + offset:.6g}",
@@ -416,8 +449,8 @@ class Loop:
             "rusage all",
             ".endc",
         ]
-        folder, log = self.simulate("closed", lines, control)
-        return folder, log
+        return self.simulate("closed", lines, lambda step: [*head, f"tran 1p {tstop:.6g} 0 {step:.4g}", *tail],
+                             self.step)
 
 
 def lock_search(loop, preset, vmid, start_raw, f_preset, neighbours=True):
@@ -543,6 +576,9 @@ def main():
     print(f"window_flags = {window_flags}")
     print(f"timepoints = {loop.timepoints}")
     print(f"cpu_s = {loop.cpu:.0f}")
+    print(f"retries = {loop.retries}")
+    for line in loop.account():
+        print(line)
     for code, measured in sorted(bands.items()):
         print(f"# band {code} at vmid ({vmid:.4f} V): {measured / 1e9:.5f} GHz")
     print(f"# band {band} at {v_step:.4f} V: {f_step / 1e9:.5f} GHz")

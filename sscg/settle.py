@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from sscg import lockcheck, phase
-from sscg.spiceio import SimulationOutputError, read_values, read_wrdata, run_ngspice
+from sscg.spiceio import (SimulationOutputError, attempt_name, read_values, read_wrdata, run_ngspice,
+                          with_retries)
 from sscg.timing import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,12 +132,13 @@ def core_subckt(top_text, blocks=CORE_BLOCKS, ports=CORE_PORTS):
     return lines
 
 
-def deck(header, cells, vdd, vcc, ring, modulus=MODULUS, phase_error=PHASE_ERROR_S, offset=0.0, cycles=CYCLES):
+def deck(header, cells, vdd, vcc, ring, modulus=MODULUS, phase_error=PHASE_ERROR_S, offset=0.0, cycles=CYCLES,
+         step=None):
     """The settling deck: bias, pfd, cp, lpf and vwin on transistors, beh_ring and beh_divider fitted."""
     period = 1 / FREF
     target = modulus * FREF
     vtune = ring.lock_point(target)
-    step = 1 / (STEPS_PER_CYCLE * target)
+    step = step or 1 / (STEPS_PER_CYCLE * target)
     stop = ALIGN_S + 9.5e-9 + cycles * period
     lines = [
         "* settle: behavioural ring and divider, the rest on transistors",
@@ -229,8 +231,7 @@ def ngspice(folder, name, text):
 
 def run(environment, fit, folder=None):
     """The settling run at the environment's corner from `fit`; returns its figures."""
-    folder = Path(folder or environment["SIGNOFF_DIR"]) / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
+    base = Path(folder or environment["SIGNOFF_DIR"])
     header, cells = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd, vcc = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VCC"])
     image = ROOT / "build" / "rtl" / "mash_cosim.vvp"
@@ -238,12 +239,25 @@ def run(environment, fit, folder=None):
     for built in (image, sequence):
         if not built.is_file():
             raise SimulationOutputError(f"{built} is missing; run make build first")
-    shutil.copy(image, folder / image.name)
-    shutil.copy(Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    spiceinit = Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+    def prepared(name):
+        where = base / name
+        where.mkdir(parents=True, exist_ok=True)
+        shutil.copy(image, where / image.name)
+        shutil.copy(spiceinit, where / ".spiceinit")
+        return where
 
     ring = from_fit(fit)
-    offset = pattern_offset(sequence, folder)
-    log = ngspice(folder, "settle", deck(header, cells, vdd, vcc, ring, offset=offset))
+    offset = pattern_offset(sequence, prepared("settle"))
+
+    # a step failure is run again from the same preset at a shorter step, in its own folder
+    def attempt(step, number):
+        name = attempt_name("settle", number)
+        where = prepared(name)
+        return where, ngspice(where, name, deck(header, cells, vdd, vcc, ring, offset=offset, step=step))
+
+    (folder, log), retries = with_retries(attempt, 1 / (STEPS_PER_CYCLE * MODULUS * FREF), "settle")
     printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
     waves = read_wrdata(folder / "waves.txt", WAVES)
     preset = ring.lock_point(MODULUS * FREF)
@@ -253,7 +267,8 @@ def run(environment, fit, folder=None):
     waves = {name: values[closed] for name, values in waves.items()}
     drift = runaway(waves, vdd)
     if drift is not None:
-        return {"locked": 0, "largest_error_ns": drift * 1e9, "cpu_s": lockcheck.cpu_seconds(log)}
+        return {"locked": 0, "largest_error_ns": drift * 1e9, "cpu_s": lockcheck.cpu_seconds(log),
+                "retries": retries}
     figures = phase.analyse(waves, MODULUS, vdd, tolerance=TOLERANCE_S, window=WINDOW, latency=WORD_LATENCY)
     window = read_wrdata(folder / "window.txt", ("hi", "lo"))
     start = figures["times"][-WINDOW - 1]
@@ -279,6 +294,7 @@ def run(environment, fit, folder=None):
         "divider_delay_ps": ring.divider_delay_s * 1e12,
         "reference_cycles": figures["cycles"],
         "cpu_s": lockcheck.cpu_seconds(log),
+        "retries": retries,
         "run": corrected,
         "model": model,
     }
@@ -309,6 +325,7 @@ def pattern_offset(sequence, folder, cycles=CYCLES):
 def report(figures):
     """Prints the figures as the bench's name = value lines; a run that ran away has no step figure."""
     print(f"locked = {figures['locked']}")
+    print(f"retries = {figures['retries']}")
     if "largest_error_ns" in figures:
         print(f"settle_largest_error_ns = {figures['largest_error_ns']:.3f}")
         print(f"settle_cpu_s = {figures['cpu_s']:.0f}")

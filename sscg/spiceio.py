@@ -12,6 +12,15 @@ class SimulationOutputError(RuntimeError):
     pass
 
 
+class StepFailure(SimulationOutputError):
+    """ngspice stopped on "timestep too small"; `time_s` is where, when its log says so."""
+
+    def __init__(self, message, time_s=None, log=""):
+        super().__init__(message)
+        self.time_s = time_s
+        self.log = log
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice `wrdata` file, as {name: array}, with "time" first.
 
@@ -105,13 +114,22 @@ def read_raw(path):
 
 _FAILED_MEASURE = re.compile(r"^\s*meas \w+ \w+ .* failed!", re.M)
 _ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
+_STEP_STOP = re.compile(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", re.I)
+
+# A chained run that stops on a step failure is run again from the same saved
+# state at a step this much shorter, at most RETRIES times. Such stops deep in
+# a long run are accidents of the step sequence: the typical closed loop
+# stopped at 316.95 ns at 6.683 ps and ran through at 6.5 ps.
+RETRIES = 2
+RETRY_SHRINK = 0.97
 
 
 def run_ngspice(folder, name, deck):
     """Writes NAME.sp in folder, runs it in batch mode and returns the log text.
 
-    A run fails on a non-zero exit, on "timestep too small", on an aborted
-    simulation and on any failed measure, because a failed .meas keeps its old value.
+    A run fails on a non-zero exit, on "timestep too small" (StepFailure), on
+    an aborted simulation and on any failed measure, because a failed .meas
+    keeps its old value.
     """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
@@ -120,11 +138,49 @@ def run_ngspice(folder, name, deck):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                                 stdout=output, stderr=subprocess.STDOUT)
     log = (folder / f"{name}.log").read_text(errors="replace")
+    where = folder / f"{name}.log"
+    # Only a stop at a time inside the run is a step failure. A failed operating
+    # point ends in "timestep too small" too, at the initial time point.
+    stop = _STEP_STOP.search(log)
+    if stop:
+        time_s = float(stop.group(1))
+        raise StepFailure(f"ngspice run {name} stopped on timestep too small at {time_s * 1e9:.2f} ns; see {where}",
+                          time_s, log)
     failed = ("timestep too small" in log.lower() or "simulation(s) aborted" in log
               or _FAILED_MEASURE.search(log))
     if result.returncode != 0 or failed:
-        raise SimulationOutputError(f"ngspice run {name} failed; see {folder / (name + '.log')}")
+        raise SimulationOutputError(f"ngspice run {name} failed; see {where}")
     return log
+
+
+def with_retries(run, step, name="run", retries=RETRIES, shrink=RETRY_SHRINK, lost=None):
+    """run(step, attempt) and, on a StepFailure, again at a step `shrink` times shorter.
+
+    `run` must start every attempt from the same saved state and write each
+    attempt apart, so that figures come from the attempt that finished. After
+    `retries` retries the last StepFailure is raised. Every retry prints a
+    line. `lost`, when given, is called with each failure before the retry.
+    Returns (result, number of retries).
+    """
+    if not 0 < shrink < 1:
+        raise ValueError(f"shrink = {shrink!r} must lie between 0 and 1")
+    for attempt in range(retries + 1):
+        try:
+            return run(step, attempt), attempt
+        except StepFailure as failure:
+            if lost is not None:
+                lost(failure)
+            if attempt == retries:
+                raise
+            step *= shrink
+            where = f" at {failure.time_s * 1e9:.2f} ns" if failure.time_s is not None else ""
+            print(f"# {name}: timestep too small{where}; retry {attempt + 1} of {retries} from the same "
+                  f"saved state at a maximum step of {step * 1e12:.4g} ps", flush=True)
+
+
+def attempt_name(name, attempt):
+    """The folder or deck name of a run's attempt: the name itself, then NAME_retry1, NAME_retry2."""
+    return name if attempt == 0 else f"{name}_retry{attempt}"
 
 
 def analysis_seconds(log, name="run"):

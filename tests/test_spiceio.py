@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sscg.spiceio import SimulationOutputError, analysis_seconds, read_raw, read_values, run_ngspice
+from sscg.spiceio import (SimulationOutputError, StepFailure, analysis_seconds, attempt_name, read_raw, read_values,
+                          run_ngspice, with_retries)
 
 
 def write_raw(path, names, table, points=None):
@@ -85,3 +86,93 @@ def test_run_ngspice_failed_measure_fails(tmp_path):
     deck = DIVIDER.format(extra="meas tran never when v(mid)=5")
     with pytest.raises(SimulationOutputError):
         run_ngspice(tmp_path, "divider", deck)
+
+
+# a comparator with no hysteresis feeding back on its own input: no step is small enough
+CHATTER = """* chatter
+b1 c 0 v = v(b) < 0.5 ? 1 : 0
+r1 c b 1
+c1 b 0 1f ic=0.2
+.control
+tran 1p 5n 0 1p uic
+rusage all
+.endc
+.end
+"""
+
+
+def test_run_ngspice_step_failure_says_where(tmp_path):
+    with pytest.raises(StepFailure) as failure:
+        run_ngspice(tmp_path, "chatter", CHATTER)
+    assert failure.value.time_s is not None and 0 <= failure.value.time_s < 5e-9
+    assert analysis_seconds(failure.value.log) >= 0
+
+
+def test_failed_operating_point_is_no_step_failure(tmp_path):
+    deck = CHATTER.replace(" ic=0.2", "").replace(" uic", "")
+    with pytest.raises(SimulationOutputError) as failure:
+        run_ngspice(tmp_path, "chatter", deck)
+    assert not isinstance(failure.value, StepFailure)
+
+
+class FlakyRun:
+    """Stands in for one chained run: stops on a step failure `failures` times, then finishes."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        self.calls = []
+
+    def __call__(self, step, attempt):
+        self.calls.append((step, attempt))
+        if len(self.calls) <= self.failures:
+            raise StepFailure(f"attempt {attempt} stopped", 316.95e-9, "Total analysis time (seconds) = 450\n")
+        return f"result of attempt {attempt} at {step:.4g}"
+
+
+def test_one_failure_gives_one_retry_and_the_second_result(capsys):
+    run = FlakyRun(1)
+    result, retries = with_retries(run, 6.683e-12, "closed")
+    assert retries == 1
+    assert result == f"result of attempt 1 at {run.calls[1][0]:.4g}"
+    assert [attempt for _, attempt in run.calls] == [0, 1]
+    assert run.calls[1][0] < run.calls[0][0]
+    printed = capsys.readouterr().out
+    assert "closed" in printed and "retry 1 of 2" in printed and "316.95 ns" in printed
+
+
+def test_no_failure_runs_once_and_prints_nothing(capsys):
+    run = FlakyRun(0)
+    result, retries = with_retries(run, 6.683e-12, "closed")
+    assert (retries, len(run.calls)) == (0, 1)
+    assert run.calls[0][0] == 6.683e-12
+    assert capsys.readouterr().out == ""
+
+
+def test_step_shrinks_by_a_few_percent_each_time():
+    run = FlakyRun(2)
+    _, retries = with_retries(run, 6.683e-12, "closed")
+    steps = [step for step, _ in run.calls]
+    assert retries == 2
+    assert steps[0] > steps[1] > steps[2]
+    for longer, shorter in zip(steps, steps[1:]):
+        assert 0.9 < shorter / longer < 0.99
+
+
+def test_always_failing_raises_after_two_retries():
+    run = FlakyRun(10)
+    lost = []
+    with pytest.raises(StepFailure, match="attempt 2 stopped"):
+        with_retries(run, 6.683e-12, "closed", lost=lost.append)
+    assert len(run.calls) == 3
+    assert len(lost) == 3
+
+
+def test_other_failures_are_not_retried():
+    def broken(step, attempt):
+        raise SimulationOutputError("meas failed")
+    with pytest.raises(SimulationOutputError, match="meas failed"):
+        with_retries(broken, 1e-12)
+
+
+def test_attempt_names():
+    assert [attempt_name("closed", number) for number in range(3)] == ["closed", "closed_retry1", "closed_retry2"]

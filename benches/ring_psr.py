@@ -32,8 +32,11 @@ F0_PERIODS = 30
 # One period of the row's ripple. The least-squares line through the edges reads
 # a sinusoidal deviation about 11 % high over one period from 5 ns, and 8 % over two.
 RIPPLE_PERIODS = 1
-# ngspice processes of one bench run at a time, one thread each
-PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "3"))
+# ngspice processes of one bench run at a time. In CI signoff already keeps one
+# run a core busy (.ci/run), and the eight runs of this bench follow each other in
+# the row order, so runs side by side here only load the cores further. A run by
+# hand on an idle machine may set PARALLEL_RUNS=3.
+PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "1"))
 GROUPS = ["tail", "load", "varactor", "follower"]
 SPLIT_PORTS = {"load": "psr_load", "varactor": "psr_varactor", "follower": "psr_follower"}
 
@@ -409,8 +412,11 @@ def main():
     # supply-gain steps, the run without ripple and the run at the row's ripple.
     # The run without ripple takes out the slow start-up drift of the bias.
     seed = os.environ.get("SIGNOFF_SEED", "")
+    # SAMPLE_PREDICTION=1 adds the supply-gain steps and the prediction to a mismatch
+    # sample; CI does not set it
+    sample_prediction = seed and os.environ.get("SAMPLE_PREDICTION", "") == "1"
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        gains_job = None if seed else pool.submit(supply_gains, bench, code, period)
+        gains_job = None if seed and not sample_prediction else pool.submit(supply_gains, bench, code, period)
         span = RIPPLE_PERIODS / frequency
         reference_job = pool.submit(reference_run, bench, code, span, period)
         fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, span, period, 50)
@@ -420,7 +426,7 @@ def main():
         vdd_edges = vdd_job.result() if vdd_job else None
         gains_result = gains_job.result() if gains_job else None
 
-    if seed:
+    if seed and not sample_prediction:
         # a mismatch sample is judged on the deviation alone; the supply-gain steps,
         # the prediction and the other ripple frequencies run at the corners
         print(f"# mismatch sample {seed}: deviation at the row's ripple on vcc only; no supply-gain steps, "
@@ -470,6 +476,12 @@ def main():
     print(f"c2c_predicted_ps = {predicted['cycle_to_cycle'] * 1e12:.4e}")
     print(f"phase_correlation = {agreement:.3f}")
     print(f"varactor_share_pct = {shares['varactor']:.1f}")
+
+    if seed:
+        print(f"# mismatch sample {seed}: supply-gain steps and prediction at the row's ripple on vcc; "
+              "no vdd ripple, no other ripple frequency")
+        print_usage(bench)
+        return
 
     # the same ripple on vdd alone, against the same reference run
     vdd_measured = psr.measure(vdd_edges, reference)

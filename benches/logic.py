@@ -1,5 +1,7 @@
 """Logic bench: the Icarus reset test and the cocotb cases of sscg_ctrl around the model.
 
+The cases close their loops around the fit measured at tt in tests/cases/logic_fit_tt.json.
+
 Prints unknown_outputs (output bits ever unknown after reset) and failures
 (missed checks of the cocotb cases, and cases that stopped without a verdict).
 """
@@ -85,9 +87,24 @@ def read_results(checks, results):
     return len(records), len(misses) + len(stopped)
 
 
+def fixture():
+    """The measured fit the cases close their loops around; a missing or garbled one stops the bench."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from tests.logic.fixture import FixtureError, describe, load_fit
+    try:
+        fit = load_fit()
+    except FixtureError as error:
+        raise SystemExit(f"logic bench: {error}") from None
+    print(f"# fit: {describe()}")
+    print(f"# fit: {fit.icp * 1e6:.1f} uA, {fit.kvco() / 1e6:.0f} MHz/V in band {fit.nearest_band()}, "
+          f"{fit.temp_coeff[0] * 1e6:.0f} ppm/K")
+
+
 def main():
     folder = work_folder()
     start = time.process_time()
+    fixture()
     unknown = reset_test(folder)
     testcase = sys.argv[1:] or None
     checked, failures = cocotb_cases(folder, testcase)

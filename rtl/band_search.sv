@@ -4,6 +4,8 @@
 // result c and its slower neighbour c + 1 are then counted again over 256 cycles,
 // the nearer of the two is kept, and fail is raised when that count still misses
 // 256 by more than MISS_LIMIT (4 counts, 1.56 %, about half a 3 % band).
+// The search is held in reset while run is low (the sequencer outside PRESET and
+// SEARCH), so a restart always begins a fresh search.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +17,7 @@ module band_search #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       run,
     input  logic       start,
     input  logic [9:0] div_count,
     output logic       done,
@@ -60,6 +63,17 @@ module band_search #(
             final_count <= '0;
             done        <= 1'b0;
             fail        <= 1'b0;
+        end else if (!run) begin
+            // A search cut short leaves the reset result, not a partial code.
+            state <= IDLE;
+            timer <= '0;
+            pass  <= '0;
+            done  <= 1'b0;
+            fail  <= 1'b0;
+            if (state != IDLE) begin
+                band        <= 5'd16;
+                final_count <= '0;
+            end
         end else begin
             done <= 1'b0;
             case (state)

@@ -3,6 +3,8 @@
 // increment c is summed together with c × g over 64 whole triangle periods from the
 // first period start after start. The mean frequency comes from the first sum, and
 // the depth is 6 × corr / (1000 × count), which does not depend on the prescaler's phase.
+// When run falls (ENABLE cleared) a measurement that is running or waiting for its
+// first period is abandoned without done, and count and corr keep the last result.
 
 `timescale 1ns / 1ps
 
@@ -11,6 +13,7 @@ module freq_monitor #(
 ) (
     input  logic               clk,
     input  logic               rst_n,
+    input  logic               run,
     input  logic               mon_clk,
     input  logic               start,
     input  logic               period_start,
@@ -22,7 +25,7 @@ module freq_monitor #(
 );
 
     logic [9:0]         mon_count, mon_last, increment;
-    logic               armed;
+    logic               armed, run_last;
     logic [6:0]         periods;
     logic [31:0]        count_sum;
     logic signed [31:0] corr_sum;
@@ -40,6 +43,7 @@ module freq_monitor #(
         if (!rst_n) begin
             mon_last  <= '0;
             armed     <= 1'b0;
+            run_last  <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b0;
             periods   <= '0;
@@ -49,12 +53,18 @@ module freq_monitor #(
             corr      <= '0;
         end else begin
             mon_last <= mon_count;
+            run_last <= run;
             done     <= 1'b0;
 
             if (start && !busy)
                 armed <= 1'b1;
 
-            if (armed && period_start) begin
+            // A start written while the profile is stopped still waits for its first period.
+            if (!run) begin
+                busy <= 1'b0;
+                if (run_last)
+                    armed <= 1'b0;
+            end else if (armed && period_start) begin
                 armed     <= 1'b0;
                 busy      <= 1'b1;
                 periods   <= '0;

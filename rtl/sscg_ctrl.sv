@@ -30,7 +30,7 @@ module sscg_ctrl (
     logic [23:0]        frac;
     logic [11:0]        step;
 
-    logic               modulator_run, search_start, codes_load, lock_enable;
+    logic               modulator_run, search_start, search_run, codes_load, lock_enable;
     logic               spread, drift;
     logic [3:0]         state_code;
 
@@ -70,7 +70,7 @@ module sscg_ctrl (
         .spread_enable(spread_enable), .drift_enable(drift_enable),
         .search_done(search_done), .search_fail(search_fail), .locked(locked),
         .bias_en(bias_en), .ring_en(ring_en), .cp_en(cp_en), .preset(preset),
-        .modulator_run(modulator_run), .search_start(search_start),
+        .modulator_run(modulator_run), .search_start(search_start), .search_run(search_run),
         .codes_load(codes_load), .lock_enable(lock_enable),
         .spread(spread), .drift(drift), .cal_fail(cal_fail), .state_code(state_code)
     );
@@ -81,7 +81,7 @@ module sscg_ctrl (
     );
 
     band_search search (
-        .clk(clk), .rst_n(rst_n), .start(search_start), .div_count(div_count),
+        .clk(clk), .rst_n(rst_n), .run(search_run), .start(search_start), .div_count(div_count),
         .done(search_done), .fail(search_fail),
         .band(search_band), .final_count(search_count)
     );
@@ -113,7 +113,7 @@ module sscg_ctrl (
     );
 
     freq_monitor monitor (
-        .clk(clk), .rst_n(rst_n), .mon_clk(mon_clk),
+        .clk(clk), .rst_n(rst_n), .run(modulator_run), .mon_clk(mon_clk),
         .start(monitor_start), .period_start(period_start), .g(g),
         .busy(monitor_busy), .done(monitor_done),
         .count(monitor_count), .corr(monitor_corr)

@@ -26,6 +26,7 @@ module startup_seq #(
     output logic       preset,
     output logic       modulator_run,
     output logic       search_start,
+    output logic       search_run,
     output logic       codes_load,
     output logic       lock_enable,
     output logic       spread,
@@ -140,6 +141,7 @@ module startup_seq #(
 
     always_comb begin
         modulator_run = (state != IDLE) && (state != BIAS);
+        search_run    = (state == PRESET) || (state == SEARCH);
         lock_enable   = (state == LOCK_WAIT) || (state == RUN);
         spread        = (state == RUN) && spread_enable;
         drift         = (state == RUN) && drift_enable;

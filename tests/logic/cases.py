@@ -196,18 +196,51 @@ async def monitor(dut):
     checks.close()
 
 
+@cocotb.test()
+async def monitor_restart(dut):
+    # a measurement cut by clearing ENABLE ten periods in must end without MON_DONE,
+    # and the next one must read the stream alone
+    checks = Checks("monitor_restart", dut._log)
+    apb = await reset(dut)
+    await apb.write(CTRL, ENABLE | MANUAL)
+    await RisingEdge(dut.profile.period_start)
+    start_ps = int(cocotb.utils.get_sim_time(unit="ps"))
+    theta = streams.vco_cycles(24.0, 0.0, 12 * 4000) * 3.1 / 3.0
+    times, levels = streams.mon_edges(theta, FREF, 0.2, start_s=start_ps * 1e-12)
+    driver = cocotb.start_soon(drive_edges(dut, times, levels, start_ps))
+    await ClockCycles(dut.clk, 100)
+    await apb.write(CTRL, ENABLE | MANUAL | MON_START)
+    await ClockCycles(dut.clk, 10 * 4000)
+    before, _ = await apb.read(STATUS)
+    await apb.write(CTRL, MANUAL)
+    await apb.write(CTRL, ENABLE | MANUAL)
+    await ClockCycles(dut.clk, 300)
+    after, _ = await apb.read(STATUS)
+    driver.cancel()
+    checks.check("restart_busy_before", before & MON_BUSY and not before & MON_DONE,
+                 f"STATUS {before:#x} ten periods in")
+    checks.check("restart_abandoned", not after & (MON_BUSY | MON_DONE),
+                 f"STATUS {after:#x} 300 cycles after the restart")
+    await monitor_run(dut, apb, checks, "after_restart", 24.0, 0.005, 0.6)
+    checks.close()
+
+
 # around the phase-domain model
 
 RUN_WORD = ENABLE | SPREAD | DRIFT | IRQ_EN
 START_CYCLE = 2
 WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
 PUMP_LOW, PUMP_HIGH = 0.35, 0.80
+SEARCH_STATE = 3
+# five steps of 32 + 128 cycles and two of 32 + 256
+SEARCH_CYCLES = 1376
 
 
-def fit_typical(**changes):
+def fit_measured(**changes):
+    """The fit measured at tt (tests/cases/logic_fit_tt.json), with changes."""
     import dataclasses
-    from model.fit import typical
-    return dataclasses.replace(typical(), **changes)
+    from tests.logic.fixture import load_fit
+    return dataclasses.replace(load_fit(), **changes)
 
 
 async def closed_loop(dut, fit, cycles, word=RUN_WORD, **options):
@@ -263,7 +296,9 @@ def lock_checks(checks, harness, name, expect_band=None, limit_cycles=4000):
     lock = first_lock(record)
     checks.check(f"{name}_locks", lock is not None and lock < limit_cycles,
                  f"locked at cycle {lock}" + (f" ({(lock - START_CYCLE) * 8e-3:.2f} us)" if lock else ""))
-    checks.check(f"{name}_no_cal_fail", not any(record["cal_fail"]), "cal_fail stayed low")
+    fail = np.flatnonzero(record["cal_fail"])
+    checks.check(f"{name}_no_cal_fail", fail.size == 0,
+                 f"cal_fail from cycle {fail[0]}" if fail.size else "cal_fail stayed low")
     if lock is None:
         return None
     vtune = float(window_means(record["vtune"], lock)[0])
@@ -281,7 +316,7 @@ def lock_checks(checks, harness, name, expect_band=None, limit_cycles=4000):
 @cocotb.test()
 async def normal_start(dut):
     checks = Checks("normal_start", dut._log)
-    fit = fit_typical()
+    fit = fit_measured()
     harness, _ = await closed_loop(dut, fit, 6000)
     target = np.abs(np.asarray(fit.band_hz) - 24 * FREF)
     best = set(np.flatnonzero(target <= np.sort(target)[1]).tolist())
@@ -297,13 +332,72 @@ async def normal_start(dut):
     checks.close()
 
 
+async def state_trace(dut, trace):
+    """(sequencer state, ENABLE) at every rising edge of clk."""
+    while True:
+        await RisingEdge(dut.clk)
+        trace.append((int(dut.state_code.value), int(dut.enable.value)))
+
+
+def stretches(trace, state):
+    """(first cycle, length) of every run of `state` in the trace."""
+    found = []
+    for index, (value, _) in enumerate(trace):
+        if value == state and (index == 0 or trace[index - 1][0] != state):
+            found.append([index, 0])
+        if value == state:
+            found[-1][1] += 1
+    return [tuple(item) for item in found]
+
+
+@cocotb.test()
+async def restart_in_search(dut):
+    # ENABLE cleared 300 cycles into band search and set again two cycles later
+    from model.harness import Case, Harness
+    checks = Checks("restart_in_search", dut._log)
+    fit = fit_measured()
+    cycles = 6000
+    harness = Harness(dut, fit, Case(fit=fit.to_json(), cycles=cycles))
+    await harness.start()
+    trace = []
+    tracer = cocotb.start_soon(state_trace(dut, trace))
+    while harness.cycle_index < START_CYCLE:
+        await harness.cycle()
+    await harness.write(CTRL, RUN_WORD)
+    for _ in range(1000):
+        if int(dut.state_code.value) == SEARCH_STATE:
+            break
+        await harness.cycle()
+    entered = harness.cycle_index
+    while harness.cycle_index < entered + 300:
+        await harness.cycle()
+    await harness.write(CTRL, RUN_WORD & ~ENABLE)
+    await harness.write(CTRL, RUN_WORD)
+    await harness.run(cycles)
+    tracer.cancel()
+
+    searches = stretches(trace, SEARCH_STATE)
+    low = [index for index, (_, enable) in enumerate(trace) if not enable]
+    low_after = [index for index in low if index > searches[0][0]] if searches else []
+    checks.check("restart_stimulus", len(searches) >= 2 and 299 <= searches[0][1] <= 303
+                 and len(low_after) == 2 and low_after[1] == low_after[0] + 1,
+                 f"SEARCH stretches {searches}, ENABLE low {len(low_after)} cycles after the first")
+    checks.check("restart_full_search", len(searches) >= 2 and searches[1][1] >= SEARCH_CYCLES,
+                 f"second search {searches[1][1] if len(searches) >= 2 else None} cycles, "
+                 f"a whole search {SEARCH_CYCLES}")
+    target = np.abs(np.asarray(fit.band_hz) - 24 * FREF)
+    best = set(np.flatnonzero(target <= np.sort(target)[1]).tolist())
+    lock_checks(checks, harness, "restart", expect_band=best)
+    checks.close()
+
+
 @cocotb.test()
 async def band_edge(dut):
     # bands 3 % apart with a 6 % tuning range (exactly 3 % overlap), 3.0 GHz halfway between 15 and 16
     checks = Checks("band_edge", dut._log)
     bands = [24 * FREF * 1.03 ** (15.5 - code) for code in range(32)]
     gains = [0.06 * f / (PUMP_HIGH - PUMP_LOW) for f in bands]
-    fit = fit_typical(band_hz=bands, gain_hz_per_v=gains)
+    fit = fit_measured(band_hz=bands, gain_hz_per_v=gains)
     harness, _ = await closed_loop(dut, fit, 6000)
     lock_checks(checks, harness, "edge", expect_band={15, 16})
     checks.close()
@@ -312,8 +406,8 @@ async def band_edge(dut):
 @cocotb.test()
 async def kvco_high(dut):
     checks = Checks("kvco_high", dut._log)
-    base = fit_typical()
-    fit = fit_typical(gain_hz_per_v=[1.3 * gain for gain in base.gain_hz_per_v])
+    base = fit_measured()
+    fit = fit_measured(gain_hz_per_v=[1.3 * gain for gain in base.gain_hz_per_v])
     harness, _ = await closed_loop(dut, fit, 6000)
     lock_checks(checks, harness, "kvco_high")
     checks.close()
@@ -321,8 +415,8 @@ async def kvco_high(dut):
 
 async def no_band(dut, name, scale):
     checks = Checks(name, dut._log)
-    base = fit_typical()
-    fit = fit_typical(band_hz=[scale * f for f in base.band_hz],
+    base = fit_measured()
+    fit = fit_measured(band_hz=[scale * f for f in base.band_hz],
                       gain_hz_per_v=[scale * g for g in base.gain_hz_per_v])
     harness, _ = await closed_loop(dut, fit, 4000)
     record = harness.record
@@ -338,13 +432,13 @@ async def no_band(dut, name, scale):
 @cocotb.test()
 async def no_band_slow(dut):
     # the fastest band at 2.7 GHz
-    await no_band(dut, "no_band_slow", 2.7e9 / fit_typical().band_hz[0])
+    await no_band(dut, "no_band_slow", 2.7e9 / fit_measured().band_hz[0])
 
 
 @cocotb.test()
 async def no_band_fast(dut):
     # the slowest band at 3.3 GHz
-    await no_band(dut, "no_band_fast", 3.3e9 / fit_typical().band_hz[-1])
+    await no_band(dut, "no_band_fast", 3.3e9 / fit_measured().band_hz[-1])
 
 
 def step_directions(record, begin):
@@ -361,8 +455,8 @@ def step_directions(record, begin):
 async def ramp(dut, name, first, last, gain_scale=1.0, expect_steps=False):
     """165 C in 200 us after lock, with spread and drift tracking on."""
     checks = Checks(name, dut._log)
-    base = fit_typical()
-    fit = fit_typical(gain_hz_per_v=[gain_scale * gain for gain in base.gain_hz_per_v])
+    base = fit_measured()
+    fit = fit_measured(gain_hz_per_v=[gain_scale * gain for gain in base.gain_hz_per_v])
     start_s, end_s = 28e-6, 228e-6
     cycles = int(round(end_s * FREF)) + 500
     harness, _ = await closed_loop(dut, fit, cycles,
@@ -409,7 +503,7 @@ async def ramp_down_low_kvco(dut):
 async def slip(dut):
     checks = Checks("slip", dut._log)
     at = 4000
-    harness, _ = await closed_loop(dut, fit_typical(), at + 2000, slips=[at])
+    harness, _ = await closed_loop(dut, fit_measured(), at + 2000, slips=[at])
     record = harness.record
     lock = first_lock(record)
     checks.check("slip_locked_before", lock is not None and lock < at, f"locked at {lock}")
@@ -432,7 +526,7 @@ async def off_frequency(dut):
     checks = Checks("off_frequency", dut._log)
     at = 4000
     # spread off: a moving N would take up part of the offset
-    harness, _ = await closed_loop(dut, fit_typical(), at + 1600, word=ENABLE | DRIFT | IRQ_EN,
+    harness, _ = await closed_loop(dut, fit_measured(), at + 1600, word=ENABLE | DRIFT | IRQ_EN,
                                    hold_off=[(at, at + 1023, 0.003)])
     record = harness.record
     lock = first_lock(record)

@@ -8,7 +8,7 @@ A write is checked before it is taken. A write that would put an illegal value i
 
 | Address | Register | Field | Bits | Reset | Access | Meaning | Legal values |
 |---|---|---|---|---|---|---|---|
-| 0x00 | `CTRL` | `ENABLE` | 0 | 0 | RW | 1 starts the start-up sequence, 0 stops it and parks the PLL (bias, ring and pump off) | 0, 1 |
+| 0x00 | `CTRL` | `ENABLE` | 0 | 0 | RW | 1 starts the start-up sequence, 0 stops it, parks the PLL (bias, ring and pump off) and abandons a band search or monitor measurement in progress | 0, 1 |
 | | | `SPREAD` | 1 | 1 | RW | down-spread on once the loop has locked | 0, 1 |
 | | | `DRIFT` | 2 | 1 | RW | drift tracking on once the loop has locked | 0, 1 |
 | | | `MANUAL` | 3 | 0 | RW | skip band search and take the codes in `CODES` | 0, 1 |
@@ -31,8 +31,8 @@ A write is checked before it is taken. A write that would put an illegal value i
 | | | `MON_BUSY` | 5 | 0 | RO | a monitor measurement is running | |
 | | | `STATE` | 11:8 | 0 | RO | sequencer state (table below) | |
 | | | reserved | 31:12, 7:6 | 0 | | | 0 |
-| 0x14 | `SEARCH` | `COUNT` | 9:0 | 0 | RO | div_clk count of the chosen band over 256 reference cycles (256 on target) | |
-| | | `CODE` | 20:16 | 16 | RO | band chosen by the search | |
+| 0x14 | `SEARCH` | `COUNT` | 9:0 | 0 | RO | div_clk count of the chosen band over 256 reference cycles (256 on target), from the last search that finished | |
+| | | `CODE` | 20:16 | 16 | RO | band chosen by the last search that finished | |
 | 0x18 | `MON_COUNT` | | 31:0 | 0 | RO | mon_clk cycles over 64 triangle periods (256000 reference cycles); f_vco = MON_COUNT × 15.625 kHz | |
 | 0x1C | `MON_CORR` | | 31:0 | 0 | RO | Σ c_k G_k over the same cycles, two's complement, with G_k = 1000 × g_k | |
 
@@ -48,6 +48,8 @@ depth = 6 × MON_CORR / (1000 × MON_COUNT)
 
 where g_k = G_k / 1000 is the triangle that the profile holds, +1 at the top of the spread (N itself) and −1 at its bottom, with zero mean over a period. For the example above a locked loop reads MON_COUNT ≈ 191520 (2.9925 GHz) and MON_CORR ≈ 160000, a depth of 0.0050.
 
+A measurement needs the triangle running, which it does from PRESET on. Clearing `ENABLE` abandons a measurement that is running or waiting for its first period: `MON_BUSY` falls, `MON_DONE` stays low, and `MON_COUNT` and `MON_CORR` keep the last finished result. A `MON_START` written while `ENABLE` is 0 waits for the first period of the next start-up, which begins in PRESET while band search is still stepping the ring, so software should start a measurement once `LOCKED` reads 1.
+
 ## Sequencer states
 
 | STATE | Name | Outputs |
@@ -60,6 +62,8 @@ where g_k = G_k / 1000 is the triangle that the profile holds, +1 at the top of 
 | 5 | `LOCK_WAIT` | wait for `LOCKED`, at most 8192 cycles |
 | 6 | `RUN` | spread and drift tracking as set in `CTRL` |
 | 7 | `FAIL` | `cal_fail`, pump off, vtune held at vmid |
+
+Clearing `ENABLE` sends the sequencer to IDLE from any state, and setting it again starts the whole sequence afresh. Band search is held in reset whenever the sequencer is outside PRESET and SEARCH, so a restart during calibration (for example `ENABLE` cleared 300 cycles into SEARCH and set again two cycles later) runs a whole new search of 1376 cycles. A search cut short this way leaves `SEARCH` at its reset values until the new one finishes.
 
 ## Band search, lock and drift tracking
 

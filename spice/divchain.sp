@@ -7,20 +7,26 @@ xmbias ibias ibias vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u p
 xcbias ibias vss cparasitic c=20f
 
 * input followers, the ring tap's only load (one Nx=1 base per side, as the ring's dummy)
-* 400 uA each, to slew the 60 fF of cell-1 clock bases within a 5.5 GHz half period.
+* 400 uA each, to slew the limiter's inputs (an estimated 40 fF with its Miller
+* capacitance) at the sine's steepest slope of the fast corner's 7.5 GHz top.
 * The followers carry a thousandth of the kit's thermal resistance (selft=0.001).
 * With the full value the operating point search of chain, converter and register
 * together runs away to NaN, and with selft=0 the transient's operating point is
 * singular. Each follower dissipates about 0.35 mW and would warm by about 4 K.
-xqinp vcc ckp ck1p vss npn13G2 Nx=1 selft=0.001
+xqinp vcc ckp lip vss npn13G2 Nx=1 selft=0.001
 xqinn vcc ckn e1n vss npn13G2 Nx=1 selft=0.001
-* Built-in offset: 75 ohm at 400 uA puts ck1n 30 mV under ck1p, so with the
-* ring stopped the chain holds a state instead of sitting balanced
-xroff e1n ck1n vss rppd w=4u l=0.9u
-xminp ck1p ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xminn ck1n ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcck1p ck1p vss cparasitic c=15f
-xcck1n ck1n vss cparasitic c=15f
+* Built-in offset: 75 ohm at 400 uA puts lin 30 mV under lip, so with the
+* ring stopped the limiter, and with it the chain, holds a state instead of
+* sitting balanced
+xroff e1n lin vss rppd w=4u l=0.9u
+xminp lip ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xminn lin ibias vss vss sg13_hv_nmos w=10u l=0.5u m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xclip lip vss cparasitic c=5f
+xclin lin vss cparasitic c=5f
+
+* Limiter: the tap is a near sine, and its slow crossing let cell 1's l3 open
+* while l4 still had to hold the swallow bit (odd moduli one short at fast)
+xlim lip lin ck1p ck1n ibias vcc vss limiter
 
 * cells, currents tapered with the clock rate (400, 200, 100, 100 uA a latch)
 x1 ck1p ck1n outn outp p0p p0n ck2p ck2n mo1p mo1n ibias vcc vss div23 tail=8 load=3.5u follow=3

@@ -73,7 +73,7 @@ def test_garbled_fit_is_refused(tmp_path):
     with pytest.raises(FixtureError, match="does not read"):
         load_fit(write(tmp_path, short))
     unknown = record()
-    unknown["fit"]["ring_curve"] = "x"
+    unknown["fit"]["no_such_field"] = "x"
     with pytest.raises(FixtureError, match="does not read"):
         load_fit(write(tmp_path, unknown))
     negative = record()

@@ -20,7 +20,7 @@ The present file comes from the run of 2026-12-22 at 4b960a1:
 | fine step | −0.615 % | −0.65 % |
 | crossover, phase margin | 1.49 MHz, 60.8° | |
 
-On this fit all 14 cases pass (`python3 benches/logic.py`, 2026-12-22, model around the RTL): 115 checks, `failures` 0, `unknown_outputs` 0, 150 s of CPU with the Verilator build. Cold lock takes 1959 cycles (15.66 µs). The −40 to 125 °C ramp in 200 µs takes 12 fine steps, all along the drift, with vtune's 128-cycle means between 0.579 and 0.702 V.
+On this fit all 14 cases pass (`signoff sim signoff/sscg.toml logic`, 2026-12-22, model around the RTL): 115 checks, `failures` 0, `unknown_outputs` 0, 139 s of CPU with the Verilator build. Cold lock takes 1959 cycles (15.66 µs). The −40 to 125 °C ramp in 200 µs takes 12 fine steps, all along the drift, with vtune's 128-cycle means between 0.579 and 0.702 V. With `tests/faults/drift_direction.patch` applied to a copy, the same bench gives `failures` 15: every fine step of the three ramps goes away from the window's centre, and vtune's means run out to 1.06 V and down to 0.14 V.
 
 ## Design failures
 

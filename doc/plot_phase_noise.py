@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-LABELS = {"pump": "charge pump", "filter": "loop filter", "varactor": "varactor bias and vref",
+LABELS = {"pump": "charge pump", "filter": "loop filter", "bias": "shared bias (tails and varactors)",
           "ring": "ring devices", "modulator": "MASH 1-1-1 quantization", "total": "total"}
 
 

@@ -1,4 +1,4 @@
-"""Random-jitter budget of the loop: pump, filter, varactor bias, ring and modulator noise.
+"""Random-jitter budget of the loop: pump, filter, shared bias, ring and modulator noise.
 
 Every figure is an estimate from simulated sensitivities and device noise:
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -28,7 +28,12 @@ BASEBAND = 10e6
 FLICKER_AT = 10e3
 HARMONICS = 5
 KICK_SETTLE = 1.0
-SOURCES = ["pump", "filter", "varactor", "ring", "modulator"]
+# Gaps between kick phases, in units of 1 / kicks. Golden-ratio phases give 0.5 to 1.8
+# when placed exactly; the kicks' own phase shifts move them by up to 0.02 of a cycle
+# (0.29 to 1.60 at tt). 3.5 cycles plus a golden fraction gave 0.14, clusters of three.
+KICK_GAPS = (0.2, 2.5)
+SOURCES = ["pump", "filter", "bias", "ring", "modulator"]
+PATHS = {"tail": "shared_tail", "varactor": "shared_varactor"}
 
 
 @dataclass
@@ -66,11 +71,21 @@ def pump_noise(frequency, spectrum, duty):
     return noise_spectra.pump_average_noise(np.full_like(on, white), excess, duty)
 
 
+def kick_isf(rising, falling, times):
+    """Phases, phase shifts per coulomb and period of the kick run; fails on kicks that bunch."""
+    phases, shifts, period = noise_spectra.kick_sensitivity(rising, falling, times, noise_decks.KICK_CHARGE,
+                                                            settle=KICK_SETTLE)
+    narrowest, widest = (gap * phases.size for gap in noise_spectra.phase_gaps(phases))
+    if not KICK_GAPS[0] <= narrowest <= widest <= KICK_GAPS[1]:
+        raise noise_spectra.NoiseInputError(f"the kick phases are not spread over the cycle: gaps of "
+                                            f"{narrowest:.2f} to {widest:.2f} times 1 / {phases.size}")
+    return phases, shifts, period, narrowest, widest
+
+
 def ring_noise(frequency, carrier, kicks, nodes, node_weights):
     """Free-running phase noise of the ring and its sensitivity figures."""
     times, rising, falling = kicks
-    phases, shifts, period = noise_spectra.kick_sensitivity(rising, falling, times, noise_decks.KICK_CHARGE,
-                                                            settle=KICK_SETTLE)
+    phases, shifts, period, narrowest, widest = kick_isf(rising, falling, times)
     weights = noise_spectra.harmonic_weights(phases, shifts, HARMONICS)
     levels = np.empty((len(nodes), weights.size))
     flicker = np.empty(len(nodes))
@@ -85,6 +100,9 @@ def ring_noise(frequency, carrier, kicks, nodes, node_weights):
                    phases, shifts, np.arange(256) / 256))) * 1e-15,
                "isf_first_harmonic_pct": 100 * float(weights[1]),
                "ring_kick_period_ps": period * 1e12,
+               "kick_count": len(phases),
+               "kick_gap_narrowest": narrowest,
+               "kick_gap_widest": widest,
                "ring_flicker_corner_khz": coherent / white / 1e3 if white > 0 else 0.0,
                "ring_white_l_1mhz_dbc": float(10 * np.log10(STAGES * white / (2 * np.pi * 1e6) ** 2 / 2))}
     return density, figures
@@ -101,11 +119,13 @@ def estimate(environment, fit):
     band = fit.nearest_band()
 
     def isf(rising, falling, times):
-        phases, shifts, _ = noise_spectra.kick_sensitivity(rising, falling, times, noise_decks.KICK_CHARGE,
-                                                           settle=KICK_SETTLE)
+        phases, shifts, *_ = kick_isf(rising, falling, times)
         return lambda phase: noise_spectra.periodic_interpolation(phases, shifts, phase)
 
-    runs = noise_decks.run_all(simulator, band, 1 / fit.band_hz[band], fit.vmid, isf)
+    def partials(windows):
+        return noise_spectra.bias_gains(windows, noise_decks.SHARED)["gain"]
+
+    runs = noise_decks.run_all(simulator, band, 1 / fit.band_hz[band], fit.vmid, isf, partials)
     result = combine(fit, band, runs)
     result.figures["cpu_s"] = simulator.cpu_seconds() - cpu_before + time.process_time() - start
     report(result)
@@ -113,9 +133,24 @@ def estimate(environment, fit):
     return result
 
 
+def lock_kvco(fit, band):
+    """The ring's gain for the filter's noise."""
+    return fit.kvco(band)
+
+
+def shared_noise(frequency, shared, gain):
+    """Closed-loop phase noise of the shared bias, and each path's alone with their correlation."""
+    alone = {path: noise_spectra.frequency_to_phase(frequency, interpolate(*shared[name], frequency))
+             for path, name in PATHS.items()}
+    together = noise_spectra.frequency_to_phase(frequency, interpolate(*shared["shared"], frequency))
+    correlation = noise_spectra.path_correlation(together, alone["tail"], alone["varactor"])
+    shaping = noise_spectra.high_pass(gain)
+    return together * shaping, {path: density * shaping for path, density in alone.items()}, correlation
+
+
 def combine(fit, band, runs):
     """Each source's closed-loop phase noise and jitter from the decks' results."""
-    kvco = fit.kvco(band)
+    kvco = lock_kvco(fit, band)
     carrier = DIVIDE * fit.fref
     duty = fit.reset_s * fit.fref
     frequency = GRID
@@ -123,24 +158,39 @@ def combine(fit, band, runs):
     pump_spectrum, pump_currents = runs["pump"]
 
     free_ring, ring_figures = ring_noise(frequency, carrier, runs["kicks"], runs["nodes"], runs["node_weights"])
+    bias, paths, correlation = shared_noise(frequency, runs["shared"], gain)
     spectra = {
         "pump": noise_spectra.pump_to_output(frequency, pump_noise(frequency, pump_spectrum, duty),
                                              fit.icp, DIVIDE, gain),
         "filter": noise_spectra.tune_to_output(frequency, interpolate(*runs["filter"], frequency), kvco, gain),
-        "varactor": noise_spectra.tune_to_output(frequency, interpolate(*runs["varactor"], frequency), kvco, gain),
+        "bias": bias,
         "ring": free_ring * noise_spectra.high_pass(gain),
         "modulator": noise_spectra.mash_phase_noise(frequency, fit.fref) * noise_spectra.low_pass(gain),
     }
     spectra["total"] = sum(spectra[name] for name in SOURCES)
-    source_ps = {name: 1e12 * noise_spectra.integrated_jitter(frequency, spectra[name], carrier, LOW, HIGH)
-                 for name in SOURCES}
+
+    def jitter(density):
+        return 1e12 * noise_spectra.integrated_jitter(frequency, density, carrier, LOW, HIGH)
+
+    source_ps = {name: jitter(spectra[name]) for name in SOURCES}
     rj = float(np.sqrt(sum(value ** 2 for value in source_ps.values())))
 
+    steps = noise_spectra.bias_gains(runs["steps"], noise_decks.SHARED)
     bandwidth, margin = crossover(fit, band, DIVIDE)
     figures = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "icp_ua": fit.icp * 1e6,
                "pump_up_ua": pump_currents["pump_up"] * 1e6, "pump_down_ua": pump_currents["pump_down"] * 1e6,
                "pump_duty_pct": 100 * duty, "bandwidth_mhz": bandwidth / 1e6, "phase_margin_deg": margin,
-               "vtune_kicks_v": runs["vtune"], **ring_figures}
+               "vtune_kicks_v": runs["vtune"], "ring_step_ghz": steps["frequency"] / 1e9,
+               "ring_drift_mhz_per_ns": steps["drift"] / 1e6 / 1e9, **ring_figures}
+    for node, value in steps["gain"].items():
+        figures[f"gain_{node}_mhz_per_v"] = value / 1e6
+    for path, density in paths.items():
+        figures[f"bias_{path}_alone_ps"] = jitter(density)
+    figures["bias_paths_in_power_ps"] = float(np.hypot(figures["bias_tail_alone_ps"],
+                                                       figures["bias_varactor_alone_ps"]))
+    for offset, name in ((10e3, "10khz"), (1e6, "1mhz")):
+        index = int(np.argmin(np.abs(frequency - offset)))
+        figures[f"bias_correlation_{name}"] = float(correlation[index])
     return Result(rj, fit.corner, source_ps, frequency, spectra, figures)
 
 
@@ -152,24 +202,32 @@ def rj_ps(fit, environment):
 def report(result):
     figures = result.figures
     print(f"# noise budget at {result.corner}: an estimate from simulated sensitivities and device noise "
-          f"(.noise at operating points, impulse sensitivity from charge kicks), {LOW / 1e3:g} kHz to "
-          f"{HIGH / 1e6:g} MHz, spread off")
+          f"(.noise at operating points, impulse sensitivity from charge kicks, frequency steps of the "
+          f"shared bias), {LOW / 1e3:g} kHz to {HIGH / 1e6:g} MHz, spread off")
     print(f"# loop: band {figures['band']}, Kvco {figures['kvco_mhz_per_v']:.1f} MHz/V, Icp {figures['icp_ua']:.2f} uA "
           f"(held-output op: up {figures['pump_up_ua']:.2f}, down {figures['pump_down_ua']:.2f}), "
           f"bandwidth {figures['bandwidth_mhz']:.3f} MHz, margin {figures['phase_margin_deg']:.1f} deg")
+    print("# bias: the shared bias devices (bias block, ring mirror and cascode gate, varactor bias) as one "
+          "source through the tails and the varactors together; ring: each stage's own devices, "
+          "stages in power")
     shares = result.shares()
     for name in SOURCES:
         print(f"rj_{name}_ps = {result.source_ps[name]:.4f}")
         print(f"rj_{name}_share_pct = {shares[name]:.2f}")
-    for name in ("isf_rms_rad_per_fc", "isf_dc_rad_per_fc", "isf_first_harmonic_pct", "ring_kick_period_ps",
-                 "ring_flicker_corner_khz", "ring_white_l_1mhz_dbc", "pump_duty_pct", "vtune_kicks_v"):
+    for name in ("gain_nb_mhz_per_v", "gain_nbc_mhz_per_v", "gain_vb_mhz_per_v", "bias_tail_alone_ps",
+                 "bias_varactor_alone_ps", "bias_paths_in_power_ps", "bias_correlation_10khz",
+                 "bias_correlation_1mhz", "ring_step_ghz", "ring_drift_mhz_per_ns", "kick_count",
+                 "kick_gap_narrowest", "kick_gap_widest", "isf_rms_rad_per_fc", "isf_dc_rad_per_fc", "isf_first_harmonic_pct",
+                 "ring_kick_period_ps", "ring_flicker_corner_khz", "ring_white_l_1mhz_dbc", "pump_duty_pct",
+                 "vtune_kicks_v"):
         print(f"budget_{name} = {figures[name]:.5g}")
     for offset, name in ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz")):
         index = int(np.argmin(np.abs(result.frequency - offset)))
         level = 10 * np.log10(result.spectra["total"][index] / 2)
         print(f"budget_l_{name}_dbc = {level:.2f}")
     print(f"budget_cpu_s = {figures['cpu_s']:.0f}")
-    print(f"# random jitter estimate (model): {result.rj_ps:.3f} ps rms")
+    print(f"# random jitter estimate (model, from simulated sensitivities and device noise): "
+          f"{result.rj_ps:.3f} ps rms")
 
 
 def write_spectra(result, path):

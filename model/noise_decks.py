@@ -1,4 +1,4 @@
-"""ngspice decks of the noise budget: the ring's kicks and bias points, pump, filter and varactor bias."""
+"""ngspice decks of the noise budget: the ring's kicks, steps and bias points, the shared bias, pump and filter."""
 
 import os
 import re
@@ -22,17 +22,35 @@ INNER = ["xring.p4", "xring.n4"]
 # two ngspice at a time, one thread each
 PARALLEL = 2
 
-# kicks: golden-ratio phases spread evenly over the cycle whatever the exact period
-KICKS = 24
-KICK_SPACING = 3.5
+# nodes that every stage shares: the tails' mirror gate, their cascode gate
+# and the varactors' bias
+SHARED = {"nb": "i_ring", "nbc": "xring.nbc", "vb": "xring.vb"}
+
+# stepped run: a few percent of the node's own current, one node at a time, both signs
+INJECT = {"nb": 1e-6, "nbc": 2e-6, "vb": 5e-6}
+STEP_PLAN = [(None, 0), ("nb", 1), ("nb", -1), ("nbc", 1), ("nbc", -1), ("vb", 1), ("vb", -1), (None, 0)]
+STEP_START = 6e-9
+# The ring's self-heating (about 5 ns) follows a step of the tail current: with 4 ns
+# windows the tails' gain came out a fifth higher, so each window settles for 10 ns.
+STEP_WINDOW = 16e-9
+STEP_SETTLE = 10e-9
+STEP_RAMP = 100e-12
+STEP_STEPS_PER_CYCLE = 50
+
+# kicks: a whole number of measured cycles apart plus a golden-ratio fraction,
+# so their phases spread evenly over the cycle
+KICKS = 32
+KICK_CYCLES = 4
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 8e-12
 START = 4e-9
+PERIOD_FROM = 1.5e-9
 STEPS_PER_CYCLE = 200
 GOLDEN = (np.sqrt(5) - 1) / 2
 BIAS_POINTS = 10
 
 SWEEP = "dec 5 1e3 2e10"
+SHARED_SWEEP = "dec 10 1e3 1e9"
 
 
 class Simulator:
@@ -132,8 +150,8 @@ def ring_circuit(ports, band):
 
 # impulse sensitivity
 
-def kick_times(period):
-    return np.array([START + (KICK_SPACING * k + (k * GOLDEN) % 1.0) * period for k in range(KICKS)])
+def kick_times(period, start=START):
+    return np.array([start + (KICK_CYCLES * k + (k * GOLDEN) % 1.0) * period for k in range(KICKS)])
 
 
 def kick_source(times):
@@ -145,11 +163,39 @@ def kick_source(times):
     return "ikick2 0 p2 pwl(" + " ".join(points) + ")"
 
 
-def kick_run(simulator, band, period):
-    """One transient with small charge kicks into p2; returns kick times, crossings and the waveforms."""
-    times = kick_times(period)
-    stop = times[-1] + (KICK_SPACING + 1) * period
+def period_run(simulator, band, period):
+    """The ring's own period at the kick run's time step, from its first cycles before the kicks.
+
+    The stepped run's coarser step gives a period about 0.2 % long, and
+    four cycles between kicks turn that into a phase step of 0.627 of a
+    cycle, close enough to 5/8 to gather the kicks in eight clusters.
+    """
     step = period / STEPS_PER_CYCLE
+    stop = START - period
+    lines = [*ring_circuit(simulator.ring_ports, band),
+             "* start-up kick; the source carries no current after 120 ps",
+             "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
+             ".options method=trap",
+             ".control", "set num_threads=1",
+             f"tran {step:.4g} {stop:.6g} {PERIOD_FROM:.6g} {step:.4g}",
+             "wrdata period.txt v(p2) v(n2)",
+             ".endc"]
+    simulator.run("period", lines)
+    data = read_wrdata(simulator.folder / "period.txt", ["p2", "n2"])
+    rising = timing.edges_in(data, "p2", "n2", PERIOD_FROM, "rising", least=4, source="period")
+    return float(np.polyfit(np.arange(rising.size), rising, 1)[0])
+
+
+def kick_run(simulator, band, period):
+    """One transient with small charge kicks into p2; returns kick times, crossings and the waveforms.
+
+    `period` is the ring's own, measured by `period_run` on the same
+    circuit, so that the kicks land at the phases they are placed at.
+    """
+    times = kick_times(period)
+    stop = times[-1] + (KICK_CYCLES + 1) * period
+    step = period / STEPS_PER_CYCLE
+    saved = TAPS + INNER + list(SHARED.values())
     lines = [*ring_circuit(simulator.ring_ports, band),
              "* start-up kick; the source carries no current after 120 ps",
              "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
@@ -157,11 +203,11 @@ def kick_run(simulator, band, period):
              ".options method=trap",
              ".control", "set num_threads=1",
              f"tran {step:.4g} {stop:.6g} {START - 3 * period:.6g} {step:.4g}",
-             "wrdata kicks.txt " + " ".join(f"v({tap})" for tap in TAPS + INNER),
+             "wrdata kicks.txt " + " ".join(f"v({node})" for node in saved),
              "print mean(v(vtune))",
              ".endc"]
     log = simulator.run("kicks", lines)
-    data = read_wrdata(simulator.folder / "kicks.txt", TAPS + INNER)
+    data = read_wrdata(simulator.folder / "kicks.txt", saved)
     match = re.search(r"mean\(v\(vtune\)\)\s*=\s*([-+0-9.eE]+)", log)
     if not match:
         raise SimulationOutputError("kicks: no vtune printed")
@@ -171,14 +217,15 @@ def kick_run(simulator, band, period):
 
 
 def bias_points(data, rising, first_kick, count=BIAS_POINTS):
-    """Tap voltages at `count` evenly spaced phases of the last whole cycle before the first kick."""
+    """Tap and bias voltages at `count` evenly spaced phases of the last whole cycle before the first kick."""
     before = rising[rising < first_kick]
     if before.size < 2:
         raise SimulationOutputError("no whole cycle before the first kick")
     start, stop = before[-2], before[-1]
     phases = np.arange(count) / count
     instants = start + phases * (stop - start)
-    return phases, {tap: np.interp(instants, data["time"], data[tap]) for tap in TAPS + INNER}
+    nodes = TAPS + INNER + list(SHARED.values())
+    return phases, {node: np.interp(instants, data["time"], data[node]) for node in nodes}
 
 
 # node noise at the bias points
@@ -194,6 +241,14 @@ def node_noise_run(simulator, band, voltages, h_p, h_n, name):
     stage's collector shot noise. The n side passes a high-pass at 300 MHz,
     so at baseband the output is h_p i_p alone, whose flicker keeps the sign
     of h_p, and from the carrier up it is the whole weighted sum.
+
+    The shared bias nodes are held as well, so the output carries the
+    stage's own devices alone: the shared devices reach every stage at once
+    and are the shared deck's source. A shared node meets the four tails (or
+    the eight varactors) at phases an eighth of a cycle apart, so its noise
+    converts only at baseband, which the shared deck takes, and near
+    multiples of 8 f0: at 10 GHz each shared node's noise is already 27 dB
+    or more below its level at 10 MHz (tt).
     """
     holds = {tap: f"h{tap}" for tap in TAPS}
     lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
@@ -203,6 +258,7 @@ def node_noise_run(simulator, band, voltages, h_p, h_n, name):
              *ring_lines(simulator.ring_ports, taps=holds, followers=False),
              *(f"vh{tap} h{tap} 0 dc {voltages[tap]:.6f}" for tap in TAPS),
              *(f"vh{node.split('.')[1]} {node} 0 dc {voltages[node]:.6f}" for node in INNER),
+             *(f"vhold{name} {node} 0 dc {voltages[node]:.6f}" for name, node in SHARED.items()),
              "* weighted current senses: these controlled sources add no noise",
              f"hwp wp 0 vhp2 {h_p:.6e}", f"hwn wn 0 vhn2 {h_n:.6e}",
              "chp wn wnh 530p", "rhp wnh 0 1 noisy=0",
@@ -222,25 +278,115 @@ def node_noise_run(simulator, band, voltages, h_p, h_n, name):
     return read_noise(simulator.folder / f"{name}.txt")
 
 
-# varactor bias path
+# shared bias path
 
-def varactor_run(simulator, band, vtune):
-    """Noise of the varactors' bias node referred to vtune, with vtune held at the lock level.
+def step_source(name, node, size, plan=STEP_PLAN):
+    """A current into `node` that is on, with either sign, in its own windows of the plan."""
+    points = ["0 0"]
+    for index, (stepped, sign) in enumerate(plan):
+        level = size * sign if stepped == name else 0.0
+        begin = STEP_START + index * STEP_WINDOW
+        points += [f"{begin:.6e} {points[-1].split()[1]}", f"{begin + STEP_RAMP:.6e} {level:.4e}"]
+    return f"iinj{name} 0 {node} pwl(" + " ".join(points) + ")"
 
-    vtune is held by a source here because its own noise is the filter's,
-    which the budget takes from the filter's deck.
+
+def window_figures(data, start, stop, nodes, source="steps"):
+    """Frequency of p2 - n2 and each node's mean over the whole cycles between start and stop."""
+    rising = timing.edges_in(data, "p2", "n2", start, "rising", least=3, source=source)
+    rising = rising[rising <= stop]
+    if rising.size < 3:
+        raise SimulationOutputError(f"{source}: fewer than three rising edges in {start:.3g} to {stop:.3g} s")
+    first, last = rising[0], rising[-1]
+    grid = np.linspace(first, last, 2001)
+    volts = {node: float(np.mean(np.interp(grid, data["time"], data[node]))) for node in nodes}
+    return (rising.size - 1) / (last - first), volts, (first + last) / 2
+
+
+def step_run(simulator, band, period):
+    """The free ring with small currents stepped into each shared node in turn.
+
+    Returns the windows for `noise_spectra.bias_gains` and the taps' and
+    vtune's means without injection. A current source
+    carries no noise and adds nothing at zero current, so the windows
+    without injection are the kick run's own circuit.
     """
-    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
-             "xwin vtune_sense hi lo vmid i_win vdd 0 vwin",
-             "vsense vtune_sense 0 dc 0.575",
-             f"vvt vtune 0 dc {vtune:.6f} ac 1",
-             *ring_lines(simulator.ring_ports),
+    stop = STEP_START + len(STEP_PLAN) * STEP_WINDOW
+    step = period / STEP_STEPS_PER_CYCLE
+    nodes = list(SHARED.values())
+    saved = TAPS + INNER + nodes + ["vtune"]
+    lines = [*ring_circuit(simulator.ring_ports, band),
+             "* start-up kick; the source carries no current after 120 ps",
+             "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
+             *(step_source(name, node, INJECT[name]) for name, node in SHARED.items()),
+             ".options method=trap",
              ".control", "set num_threads=1",
-             f"noise v(xring.vb) vvt {SWEEP}",
-             "setplot previous", "wrdata varactor.txt inoise_spectrum",
+             f"tran {step:.4g} {stop:.6g} {STEP_START - STEP_WINDOW:.6g} {step:.4g}",
+             "wrdata steps.txt " + " ".join(f"v({node})" for node in saved),
              ".endc"]
-    simulator.run("varactor", lines)
-    return read_noise(simulator.folder / "varactor.txt")
+    simulator.run("steps", lines)
+    data = read_wrdata(simulator.folder / "steps.txt", saved)
+    windows, means = [], []
+    for index, (name, sign) in enumerate(STEP_PLAN):
+        begin = STEP_START + index * STEP_WINDOW
+        frequency, volts, middle = window_figures(data, begin + STEP_SETTLE, begin + STEP_WINDOW,
+                                                  nodes + TAPS + INNER + ["vtune"])
+        windows.append({"node": name, "sign": sign, "time": middle, "frequency": frequency,
+                        "volts": {key: volts[node] for key, node in SHARED.items()}})
+        if name is None:
+            means.append(volts)
+    rest = {node: float(np.mean([mean[node] for mean in means])) for node in TAPS + INNER + ["vtune"]}
+    return windows, rest
+
+
+def weighted_sum(output, terms, label):
+    """Controlled sources whose output is the sum of gain times node voltage; they add no noise."""
+    lines = []
+    previous = "0"
+    for index, (node, gain) in enumerate(terms):
+        target = output if index == len(terms) - 1 else f"{label}{index}"
+        lines.append(f"e{label}{index} {target} {previous} {node} 0 {gain:.6e}")
+        previous = target
+    return lines
+
+
+def shared_run(simulator, band, gains, rest):
+    """Frequency noise of the shared bias: one deck whose output is the ring's frequency change.
+
+    The output is the sum of df/dV times the voltage of each shared node (in
+    MHz), with the partials measured in the stepped run. Taps and vtune are
+    held at their means in that run: vtune's noise is the filter's, and the
+    taps' noise is the stages' own. Besides the sum, the tails' part (nb and
+    nbc) and the varactors' part (vb) are written alone, to show how the two
+    paths correlate.
+    """
+    holds = {tap: f"h{tap}" for tap in TAPS}
+    mhz = {name: gain / 1e6 for name, gain in gains.items()}
+    tail = [(SHARED["nb"], mhz["nb"]), (SHARED["nbc"], mhz["nbc"])]
+    varactor = [(SHARED["vb"], mhz["vb"])]
+    outputs = {"shared": "fsum", "shared_tail": "ftail", "shared_varactor": "fvar"}
+    analyses = []
+    for name, node in outputs.items():
+        analyses += [f"noise v({node}) vprobe {SHARED_SWEEP}", "setplot previous",
+                     f"wrdata {name}.txt onoise_spectrum"]
+    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
+             f"vvt vtune 0 dc {rest['vtune']:.6f}",
+             "xwin vtune hi lo vmid i_win vdd 0 vwin",
+             *ring_lines(simulator.ring_ports, taps=holds, followers=False),
+             *(f"vh{tap} h{tap} 0 dc {rest[tap]:.6f}" for tap in TAPS),
+             *(f"vh{node.split('.')[1]} {node} 0 dc {rest[node]:.6f}" for node in INNER),
+             "* frequency change in MHz: these controlled sources add no noise",
+             *weighted_sum("ftail", tail, "tail"),
+             *weighted_sum("fvar", varactor, "var"),
+             "esum fsum ftail fvar 0 1",
+             "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k",
+             ".control", "set num_threads=1", *analyses, ".endc"]
+    simulator.run("shared", lines)
+    return {name: scaled(read_noise(simulator.folder / f"{name}.txt"), 1e12) for name in outputs}
+
+
+def scaled(spectrum, factor):
+    frequency, density = spectrum
+    return frequency, density * factor
 
 
 # pump and filter
@@ -297,26 +443,34 @@ def filter_run(simulator, vtune):
     return read_noise(simulator.folder / "filter.txt")
 
 
-def run_all(simulator, band, period, lock_volts, isf):
-    """Every deck of the budget, two ngspice at a time.
+def run_all(simulator, band, period, lock_volts, isf, partials):
+    """Every deck of the budget, PARALLEL ngspice at a time.
 
-    `isf(rising, falling, times)` turns the kick run's crossings into a
-    function of the cycle phase giving h_p, the sensitivity of p2.
+    `period` is a first estimate, which sets the time steps; the kicks are
+    placed by the period that `period_run` measures. `partials(windows)` turns the stepped run's windows into the
+    partial sensitivities {node: Hz/V}, and `isf(rising, falling, times)`
+    turns the kick run's crossings into a function of the cycle phase giving
+    h_p, the sensitivity of p2.
     """
     with ThreadPoolExecutor(PARALLEL) as pool:
+        step_job = pool.submit(step_run, simulator, band, period)
+        period = pool.submit(period_run, simulator, band, period).result()
         kick_job = pool.submit(kick_run, simulator, band, period)
         pump = pool.submit(pump_run, simulator, lock_volts).result()
         filtered = pool.submit(filter_run, simulator, lock_volts).result()
-        varactor = pool.submit(varactor_run, simulator, band, lock_volts).result()
+        windows, rest = step_job.result()
+        gains = partials(windows)
+        shared = pool.submit(shared_run, simulator, band, gains, rest).result()
         times, rising, falling, data, vtune = kick_job.result()
         sensitivity = isf(rising, falling, times)
         phases, points = bias_points(data, rising, times[0])
         jobs, weights = [], []
         for index, phase in enumerate(phases):
-            voltages = {tap: float(points[tap][index]) for tap in TAPS + INNER}
+            voltages = {node: float(points[node][index]) for node in points}
             h_p, h_n = float(sensitivity(phase)), float(sensitivity(phase + 0.5))
             weights.append((h_p, h_n))
             jobs.append(pool.submit(node_noise_run, simulator, band, voltages, h_p, h_n, f"node{index}"))
         nodes = [job.result() for job in jobs]
     return {"kicks": (times, rising, falling), "vtune": vtune, "pump": pump, "filter": filtered,
-            "varactor": varactor, "bias_phases": phases, "nodes": nodes, "node_weights": weights}
+            "shared": shared, "steps": windows, "gains": gains, "period": period,
+            "bias_phases": phases, "nodes": nodes, "node_weights": weights}

@@ -67,6 +67,105 @@ def tune_to_output(frequency, voltage_noise, kvco, gain):
     return voltage_noise * (kvco / frequency) ** 2 * high_pass(gain)
 
 
+def frequency_to_phase(frequency, frequency_noise):
+    """One-sided phase noise (rad^2/Hz) of a frequency noise (Hz^2/Hz)."""
+    frequency = _finite("frequency", frequency, positive=True)
+    frequency_noise = _finite("frequency noise", frequency_noise)
+    if np.any(frequency_noise < 0):
+        raise NoiseInputError("frequency noise: negative density")
+    return frequency_noise / frequency ** 2
+
+
+# correlated sources
+
+def correlated_sum(amplitudes, correlation):
+    """Power of a sum of signed noise amplitudes with the given correlation matrix.
+
+    `amplitudes` holds one row a source (a scalar or a spectrum each), with
+    the sign of its gain to the output. Fully correlated sources add in
+    amplitude and independent ones in power.
+    """
+    amplitudes = np.atleast_1d(_finite("amplitudes", amplitudes))
+    correlation = np.atleast_2d(_finite("correlation", correlation))
+    count = amplitudes.shape[0]
+    if correlation.shape != (count, count):
+        raise NoiseInputError(f"a correlation matrix of {count} sources must be {count} by {count}")
+    if not np.allclose(correlation, correlation.T) or not np.allclose(np.diag(correlation), 1.0):
+        raise NoiseInputError("a correlation matrix must be symmetric with a unit diagonal")
+    if np.any(np.abs(correlation) > 1 + 1e-12):
+        raise NoiseInputError("a correlation coefficient lies outside [-1, 1]")
+    return np.einsum("i...,ij,j...->...", amplitudes, correlation, amplitudes)
+
+
+def path_correlation(total, first, second, tolerance=0.02):
+    """Correlation of two paths' contributions from the densities of each and of their sum."""
+    total = _finite("sum density", total)
+    first = _finite("first path density", first)
+    second = _finite("second path density", second)
+    if not total.shape == first.shape == second.shape:
+        raise NoiseInputError("path densities differ in length")
+    if np.any(total < 0) or np.any(first <= 0) or np.any(second <= 0):
+        raise NoiseInputError("path densities must be positive")
+    correlation = (total - first - second) / (2 * np.sqrt(first * second))
+    if np.any(np.abs(correlation) > 1 + tolerance):
+        raise NoiseInputError("the paths' densities are inconsistent with their sum")
+    return np.clip(correlation, -1.0, 1.0)
+
+
+def bias_gains(windows, nodes):
+    """Partial sensitivities df/dV (Hz/V) of the ring's frequency to the shared bias nodes.
+
+    Each window of a stepped run is a dict with `node` (the node whose
+    injected current is stepped, or None for a window without injection),
+    `sign` (+1 or -1), `time` (its middle), `frequency` and `volts` (the mean
+    of every node in `nodes`). A current injected into one node moves the
+    others too, so the partials come from solving the voltage steps of all
+    the injections against their frequency steps. A linear drift taken
+    through the windows without injection is removed first.
+    """
+    nodes = list(nodes)
+    if not nodes:
+        raise NoiseInputError("no bias nodes")
+    base = [window for window in windows if window["node"] is None]
+    if len(base) < 2:
+        raise NoiseInputError("a stepped run needs two windows without injection")
+
+    def values(window):
+        row = [window["frequency"], *(window["volts"][node] for node in nodes)]
+        return _finite("window", [window["time"], *row])
+
+    base_rows = np.array([values(window) for window in base])
+    if np.ptp(base_rows[:, 0]) <= 0:
+        raise NoiseInputError("the windows without injection share one time")
+    drift, offset = np.polyfit(base_rows[:, 0], base_rows[:, 1:], 1)
+
+    def corrected(window):
+        row = values(window)
+        return row[1:] - (drift * row[0] + offset)
+
+    steps, frequency_steps = [], []
+    for node in nodes:
+        found = {}
+        for window in windows:
+            if window["node"] == node:
+                if window["sign"] not in (1, -1) or window["sign"] in found:
+                    raise NoiseInputError(f"{node}: the injection needs one window of each sign")
+                found[window["sign"]] = corrected(window)
+        if set(found) != {1, -1}:
+            raise NoiseInputError(f"{node}: the injection needs one window of each sign")
+        change = (found[1] - found[-1]) / 2
+        frequency_steps.append(change[0])
+        steps.append(change[1:])
+    steps = np.array(steps)
+    scaled = steps / np.abs(steps).max(axis=1, keepdims=True)
+    if not np.all(np.isfinite(scaled)) or np.linalg.cond(scaled) > 1e4:
+        raise NoiseInputError("the injections do not move the bias nodes independently")
+    partial = np.linalg.solve(steps, np.array(frequency_steps))
+    base_frequency = float(np.mean(base_rows[:, 1]))
+    return {"gain": dict(zip(nodes, partial)), "response": dict(zip(nodes, frequency_steps)),
+            "steps": steps, "frequency": base_frequency, "drift": float(drift[0])}
+
+
 # modulator
 
 def mash_phase_noise(frequency, reference, order=3):
@@ -166,6 +265,15 @@ def kick_sensitivity(rising, falling, kick_times, charge, settle=2.0, guard=0.3)
     return np.array(phases), np.array(shifts), period
 
 
+def phase_gaps(phases):
+    """Narrowest and widest gap between neighbouring samples of the cycle, in cycles, wrapping at the ends."""
+    phases = np.sort(_finite("phases", phases) % 1.0)
+    if phases.size < 2:
+        raise NoiseInputError("fewer than two phases")
+    gaps = np.diff(np.append(phases, phases[0] + 1.0))
+    return float(np.min(gaps)), float(np.max(gaps))
+
+
 def periodic_interpolation(phases, values, at):
     """Linear interpolation of samples over one cycle, wrapping at its ends."""
     phases = _finite("phases", phases) % 1.0
@@ -206,7 +314,8 @@ def ring_phase_noise(frequency, weights, white_levels, flicker, stages):
     Flicker converts through the cycle mean of the effective amplitude. The
     n side gives the same mean by symmetry, and the two are taken as fully
     correlated (as a tail source is), which bounds the flicker term from
-    above. The stages add as independent sources.
+    above. The levels hold each stage's own devices alone (the shared bias
+    is a source of its own), so the stages add in power.
     """
     frequency = _finite("frequency", frequency, positive=True)
     weights = _finite("harmonic weights", weights)
@@ -219,4 +328,5 @@ def ring_phase_noise(frequency, weights, white_levels, flicker, stages):
     white = float(np.mean(white_levels[:, : weights.size] @ weights))
     coherent = (2 * float(np.mean(flicker))) ** 2
     omega = 2 * np.pi * frequency
-    return stages * (white + coherent / frequency) / omega ** 2, white, coherent
+    independent = float(correlated_sum(np.ones(stages), np.eye(stages)))
+    return independent * (white + coherent / frequency) / omega ** 2, white, coherent

@@ -301,3 +301,230 @@ def test_ring_with_an_unknown_port_fails():
         noise_decks.ring_lines(["vtune", "vref", "trim", "vcc", "vdd", "vss"])
     lines = noise_decks.ring_lines(["vtune", "vref", "p1", "ibias", "vcc", "vdd", "vss"], followers=False)
     assert lines == ["xring vtune vmid p1 i_ring vcc vdd 0 ring"]
+
+
+# correlated sources
+
+def test_equal_sources_of_opposite_sign_cancel():
+    power = ns.correlated_sum(np.array([1.0, -1.0]), np.ones((2, 2)))
+    assert power == pytest.approx(0.0, abs=1e-15)
+
+
+def test_four_coherent_stages_give_sixteen_times_one_stage():
+    one = np.array([2e-9, 5e-9])
+    stages = np.tile(one, (4, 1))
+    coherent = ns.correlated_sum(stages, np.ones((4, 4)))
+    independent = ns.correlated_sum(stages, np.eye(4))
+    np.testing.assert_allclose(coherent, 16 * one ** 2)
+    np.testing.assert_allclose(independent, 4 * one ** 2)
+
+
+def test_partly_correlated_sum():
+    # 1 + 4 + 2 * 0.5 * 1 * 2 in either order
+    correlation = np.array([[1.0, 0.5], [0.5, 1.0]])
+    assert ns.correlated_sum(np.array([1.0, 2.0]), correlation) == pytest.approx(7.0)
+    assert ns.correlated_sum(np.array([2.0, 1.0]), correlation) == pytest.approx(7.0)
+    assert ns.correlated_sum(np.array([1.0, -2.0]), correlation) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("amplitudes, correlation", [
+    (np.array([1.0, 1.0]), np.array([[1.0, 0.5], [0.2, 1.0]])),   # not symmetric
+    (np.array([1.0, 1.0]), np.array([[1.0, 1.5], [1.5, 1.0]])),   # outside [-1, 1]
+    (np.array([1.0, 1.0]), np.array([[2.0, 0.0], [0.0, 2.0]])),   # no unit diagonal
+    (np.array([1.0, np.nan]), np.eye(2)),                          # garbled
+    (np.array([1.0, 1.0, 1.0]), np.eye(2)),                        # sizes differ
+])
+def test_bad_correlation_fails(amplitudes, correlation):
+    with pytest.raises(ns.NoiseInputError):
+        ns.correlated_sum(amplitudes, correlation)
+
+
+def test_path_correlation_from_the_sum():
+    first, second = np.array([4.0, 1.0]), np.array([1.0, 9.0])
+    rho = np.array([-0.9, 0.3])
+    total = first + second + 2 * rho * np.sqrt(first * second)
+    np.testing.assert_allclose(ns.path_correlation(total, first, second), rho)
+    np.testing.assert_allclose(ns.path_correlation(total, second, first), rho)
+
+
+def test_inconsistent_path_densities_fail():
+    with pytest.raises(ns.NoiseInputError):
+        ns.path_correlation(np.array([20.0]), np.array([1.0]), np.array([1.0]))
+    with pytest.raises(ns.NoiseInputError):
+        ns.path_correlation(np.array([1.0]), np.array([0.0]), np.array([1.0]))
+    with pytest.raises(ns.NoiseInputError):
+        ns.path_correlation(np.array([1.0, 2.0]), np.array([1.0]), np.array([1.0]))
+
+
+def test_frequency_noise_to_phase_noise():
+    np.testing.assert_allclose(ns.frequency_to_phase(np.array([1e3, 1e6]), np.array([1e6, 1e6])), [1.0, 1e-6])
+    with pytest.raises(ns.NoiseInputError):
+        ns.frequency_to_phase(np.array([1e3]), np.array([-1.0]))
+
+
+# partial sensitivities from the stepped run
+
+NODES = ["nb", "nbc", "vb"]
+PARTIALS = np.array([3e9, 1e8, -2e9])
+# injection into each node (rows) moves every node (columns)
+MOVES = np.array([[4e-3, 1e-3, 2e-3], [0.5e-3, 6e-3, 0.4e-3], [0.0, 0.0, 9e-3]])
+
+
+def stepped_windows(partials=PARTIALS, moves=MOVES, drift=1e14):
+    rest = np.array([0.7, 1.1, 1.8])
+    plan = [(None, 0), ("nb", 1), ("nb", -1), ("nbc", 1), ("nbc", -1), ("vb", 1), ("vb", -1), (None, 0)]
+    windows = []
+    for index, (node, sign) in enumerate(plan):
+        time = 8e-9 + 4e-9 * index
+        volts = rest + (sign * moves[NODES.index(node)] if node else 0.0) + 1e5 * time
+        frequency = 3e9 + drift * time + partials @ (volts - rest)
+        windows.append({"node": node, "sign": sign, "time": time, "frequency": frequency,
+                        "volts": dict(zip(NODES, volts))})
+    return windows
+
+
+def test_partials_from_stepped_windows():
+    result = ns.bias_gains(stepped_windows(), NODES)
+    np.testing.assert_allclose([result["gain"][node] for node in NODES], PARTIALS, rtol=1e-6)
+    assert result["drift"] == pytest.approx(1e14 + PARTIALS.sum() * 1e5, rel=1e-6)
+    assert result["response"]["vb"] == pytest.approx(PARTIALS @ MOVES[2], rel=1e-6)
+
+
+def test_partials_do_not_depend_on_the_window_order():
+    windows = stepped_windows()
+    forward = ns.bias_gains(windows, NODES)["gain"]
+    backward = ns.bias_gains(windows[::-1], NODES)["gain"]
+    for node in NODES:
+        assert backward[node] == pytest.approx(forward[node], rel=1e-9)
+
+
+def test_partials_keep_their_signs():
+    flipped = ns.bias_gains(stepped_windows(partials=-PARTIALS), NODES)["gain"]
+    np.testing.assert_allclose([flipped[node] for node in NODES], -PARTIALS, rtol=1e-6)
+
+
+def test_bad_stepped_windows_fail():
+    windows = stepped_windows()
+    with pytest.raises(ns.NoiseInputError):
+        ns.bias_gains([window for window in windows if window["node"] is not None or window["time"] < 1e-8],
+                      NODES)
+    with pytest.raises(ns.NoiseInputError):
+        ns.bias_gains([window for window in windows if not (window["node"] == "vb" and window["sign"] < 0)],
+                      NODES)
+    garbled = stepped_windows()
+    garbled[3]["frequency"] = float("nan")
+    with pytest.raises(ns.NoiseInputError):
+        ns.bias_gains(garbled, NODES)
+    same = MOVES.copy()
+    same[1] = 2 * same[0]
+    with pytest.raises(ns.NoiseInputError):
+        ns.bias_gains(stepped_windows(moves=same), NODES)
+
+
+def test_stepped_source_is_on_in_its_own_windows():
+    line = noise_decks.step_source("nbc", "xring.nbc", 2e-6)
+    assert line.startswith("iinjnbc 0 xring.nbc pwl(")
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
+    middles = noise_decks.STEP_START + (np.arange(len(noise_decks.STEP_PLAN)) + 0.5) * noise_decks.STEP_WINDOW
+    expected = [2e-6 * sign if node == "nbc" else 0.0 for node, sign in noise_decks.STEP_PLAN]
+    np.testing.assert_allclose(np.interp(middles, times, levels), expected)
+
+
+def test_window_frequency_and_means():
+    time = np.linspace(0, 4e-9, 40001)
+    data = {"time": time, "p2": np.sin(2 * np.pi * 3.1e9 * time), "n2": np.zeros_like(time),
+            "vb": 1.8 + 0.01 * np.sin(2 * np.pi * 6.2e9 * time)}
+    frequency, volts, middle = noise_decks.window_figures(data, 0.5e-9, 3.9e-9, ["vb"])
+    assert frequency == pytest.approx(3.1e9, rel=1e-6)
+    assert volts["vb"] == pytest.approx(1.8, abs=1e-5)
+    assert 0.5e-9 < middle < 3.9e-9
+    with pytest.raises(SimulationOutputError):
+        noise_decks.window_figures(data, 3.5e-9, 3.9e-9, ["vb"])
+
+
+# kick phases
+
+def test_kicks_spread_by_the_golden_ratio():
+    period = 1 / 3e9
+    phases = ((noise_decks.kick_times(period, start=0.0) / period) % 1.0)
+    golden = (np.arange(noise_decks.KICKS) * (np.sqrt(5) - 1) / 2) % 1.0
+    np.testing.assert_allclose(phases, golden, atol=1e-9)
+    assert 20 <= noise_decks.KICKS <= 50
+    narrowest, widest = ns.phase_gaps(phases)
+    low, high = budget.KICK_GAPS
+    assert low < narrowest * noise_decks.KICKS and widest * noise_decks.KICKS < high
+
+
+def test_phase_gaps():
+    assert ns.phase_gaps(np.array([0.0, 0.25, 0.5, 0.75])) == pytest.approx((0.25, 0.25))
+    assert ns.phase_gaps(np.array([0.2, 0.1])) == pytest.approx((0.1, 0.9))
+    assert ns.phase_gaps(np.array([0.1, 0.2])) == pytest.approx((0.1, 0.9))
+    # a step of 0.118 a kick, as 3.5 cycles plus a golden fraction gave, clusters in threes
+    narrowest, _ = ns.phase_gaps((np.arange(24) * 0.118) % 1.0)
+    assert narrowest * 24 < budget.KICK_GAPS[0]
+    with pytest.raises(ns.NoiseInputError):
+        ns.phase_gaps(np.array([0.5]))
+    with pytest.raises(ns.NoiseInputError):
+        ns.phase_gaps(np.array([0.1, np.nan]))
+
+
+# one .noise of a weighted sum
+
+SUM_DECK = """* weighted sum of correlated nodes
+vin in 0 dc 0 ac 1
+r1 in a 1k
+r2 a 0 1k
+* a noiseless copy of a
+ecopy b 0 a 0 1
+{sum}
+.control
+noise v(out) vin dec 1 1e3 1e6
+setplot previous
+wrdata out.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def weighted_noise(tmp_path, terms):
+    from sscg.spiceio import run_ngspice
+    run_ngspice(tmp_path, "sum", SUM_DECK.format(sum="\n".join(noise_decks.weighted_sum("out", terms, "w"))))
+    return noise_decks.read_noise(tmp_path / "out.txt")[1]
+
+
+def test_one_noise_run_cancels_equal_paths_of_opposite_sign(tmp_path):
+    one = weighted_noise(tmp_path, [("a", 2.0)])
+    cancelled = weighted_noise(tmp_path, [("a", 2.0), ("b", -2.0)])
+    together = weighted_noise(tmp_path, [("a", 2.0), ("b", 2.0)])
+    # two 1 kOhm in parallel at 300 K, through a gain of 2
+    np.testing.assert_allclose(one, 4 * 1.380649e-23 * 300.15 * 500 * 4, rtol=0.01)
+    assert np.all(cancelled < 1e-9 * one)
+    np.testing.assert_allclose(together, 4 * one, rtol=1e-6)
+
+
+def test_four_coherent_terms_in_one_noise_run(tmp_path):
+    one = weighted_noise(tmp_path, [("a", 1.0)])
+    four = weighted_noise(tmp_path, [("a", 1.0), ("b", 1.0), ("a", 1.0), ("b", 1.0)])
+    np.testing.assert_allclose(four, 16 * one, rtol=1e-6)
+
+
+def test_shared_bias_paths_of_opposite_sign_combine_in_amplitude():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    tail, varactor = 3e4 / np.sqrt(frequency) + 10.0, 2e4 / np.sqrt(frequency) + 5.0
+    shared = {"shared": (frequency, (tail - varactor) ** 2), "shared_tail": (frequency, tail ** 2),
+              "shared_varactor": (frequency, varactor ** 2)}
+    gain = loop_gain(budget.GRID)
+    together, paths, correlation = budget.shared_noise(budget.GRID, shared, gain)
+    at = np.interp(np.log(budget.GRID), np.log(frequency), tail - varactor)
+    np.testing.assert_allclose(together, at ** 2 / budget.GRID ** 2 * ns.high_pass(gain), rtol=1e-2)
+    np.testing.assert_allclose(correlation, -1.0, atol=1e-3)
+    assert np.all(paths["tail"] > together) and np.all(paths["varactor"] > together)
+
+
+def test_shared_bias_that_misses_the_band_fails():
+    frequency = np.geomspace(1e5, 1e9, 41)
+    shared = {name: (frequency, np.ones_like(frequency)) for name in ("shared", "shared_tail", "shared_varactor")}
+    with pytest.raises(ns.NoiseInputError):
+        budget.shared_noise(budget.GRID, shared, loop_gain(budget.GRID))

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Divider bench: divchain, modreg and c2cmos counting a modulus sequence, up to the ring's own top."""
+"""Divider bench: the ring on transistors clocks divchain, modreg and c2cmos through a modulus sequence."""
 
+import math
 import os
+import re
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,9 +17,10 @@ sys.path.insert(0, str(ROOT))
 
 from sscg import crossing  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
-from sscg.clocks import centred_counts, clock_frequency, held_state, ring_top_clock  # noqa: E402
+from sscg.clocks import TOP_VTUNE, centred_counts, clock_frequency, held_state, ring_top  # noqa: E402
 from sscg.counting import count_errors, crossings, expected_counts, high_intervals, window_margin  # noqa: E402
-from sscg.spiceio import SimulationOutputError, read_raw, read_wrdata  # noqa: E402
+from sscg.spiceio import (SimulationOutputError, attempt_name, read_raw, read_wrdata,  # noqa: E402
+                          run_ngspice, with_retries)
 
 # Moduli loaded one a reference cycle after two cycles at the initial modulus.
 # 24 -> 23 and 23 -> 24 flip every P bit.
@@ -29,41 +31,63 @@ WORDS = [23, 24, 20, 27, 28, 16, 31]
 # the next rising edge of div_clk and sampled by the cells before the one after.
 LATENCY = 2
 
-# Power-on at coarse steps with gear, then every run restarts from its state.
-# The operating point of chain, register and bias together has no reliable
-# solution from zero (NaN on a VBIC thermal node at slow and fast, and at tt
-# with some P levels); from zero supply it needs none.
-POWER_ON_NS = 300.0
-RAMPS_NS = (10, 25)
-POWER_ON_STEP = 0.25e-9
-STEPS_PER_CYCLE = 50
+# Clock cases. The ring runs on transistors with its bias and window block,
+# tap 2 into the chain and followers on taps 1 and 3. For 3.0 and 3.2 GHz the
+# coarse code starts from this table (frequency at vtune 0.575 V nearest the
+# target, measured with this bench) with the fine bank at mid code, as band
+# search leaves it, and vtune is moved until the ring runs within TOLERANCE of
+# the target. The top is every coarse and fine bit off at 0.80 V, the fastest
+# that the codes and the pump can drive the ring.
+TARGETS = {"3g0": 3.0e9, "3g2": 3.2e9}
+BANDS = {
+    "tt": {"3g0": 17, "3g2": 14},
+    "slow": {"3g0": 11, "3g2": 9},
+    "fast": {"3g0": 28, "3g2": 24},
+}
+FINE = 16
+TOP = (0, 0, TOP_VTUNE)
+# the top's expected frequency sets its first run's step
+TOP_GUESS = {"tt": 5.9e9, "slow": 4.7e9, "fast": 6.9e9}
+TOP_STEP_TOLERANCE = 0.05
+VTUNE_START = 0.575
+VTUNE_RANGE = (0.35, 0.80)
+TOLERANCE = 0.01
+GAIN_GUESS = 500e6
+BAND_STEP = 0.027
+SEARCH_RUNS = 4
 
-# Outside the three corners (ss at -40 C and ff at 125 C, both supplies low) a
-# VBIC thermal node went NaN at these steps: during the bias start-up in the
-# power-on, and at the first clock edges at 50 steps a period. Finer steps run
-# through, so a failed run is tried once more at these steps before giving up.
-POWER_ON_FINE_STEP = 0.05e-9
-FINE_STEPS_PER_CYCLE = 100
-# Gear in the chain's runs: with trap (xmu=0.49) the 3.2 GHz sequence at tt
-# stopped at 73 ns after a NaN on a VBIC thermal node. The clock's timing comes
-# from the source, so gear's damping costs the counts nothing. The ring's own
-# run keeps trap, which holds its frequency.
-FINE_OPTIONS = ".options method=gear klu"
-RING_OPTIONS = ".options method=trap xmu=0.49 klu"
-
-# Source clock: CML edges of the ring's tap swing through the tap's own load
-# resistance, starting after a short settle
-CLOCK_DELAY = 0.2e-9
-EDGE = 40e-12
-NOMINAL_LEVELS = ("{vcc-0.05}", "{vcc-0.45}")
-
-# The first counted cycle starts on the first output rise this many input
-# periods after the clock starts. The chain leaves its power-on state within
-# its first output cycle, and a wrong first count would show as an error.
+# Power-on from zero supply at coarse steps with gear, long enough for the
+# bias's output mirrors (about 0.7 us) and the code drivers' RC supply vq
+# (about 1 us) to settle, as in the loop. The ring stays at its balanced point
+# at these steps. Every later run restarts from this state with a kick on tap 1.
+# A ramp of 200 ns stopped at fast at 161 ns ("timestep too small" on a
+# converter follower) with the limiter in the chain; 100 ns ran through.
+POWER_ON_NS = 2500.0
+POWER_ON_ATTEMPTS = (("power_on", 100.0, 0.25e-9), ("power_on_slow", 200.0, 0.25e-9),
+                     ("power_on_fine", 100.0, 0.1e-9))
+RING_KICK = 0.1
+# The kicked ring reaches its full swing within 4 ns, and the chain's first
+# counted cycle starts on the first output rise SETTLE_PERIODS later.
+RING_START = 4e-9
 SETTLE_PERIODS = 8
 
-# nodes driven by bench sources, which take no .ic
-SOURCE_NODES = {"vcc", "vdd", "vbias", "vload", "sp", "sn", "ds0", "ds1", "ds2", "ds3"}
+# Trap with a touch of damping at 50 steps a ring period, as in the loop: it
+# holds the ring's frequency, where gear at 50 steps reads it 0.85 % low.
+STEPS_PER_CYCLE = 50
+OPTIONS = ".options method=trap xmu=0.49 klu"
+
+# nodes driven by bench sources, which take no .ic: KLU has no matrix element for them
+SOURCE_NODES = {"vcc", "vdd", "vccd", "vddd", "vccf", "vload", "logic", "vtsrc", "ds0", "ds1", "ds2", "ds3"}
+
+# Nets that a run at other codes or vtune solves anew at its operating point
+# rather than taking from the power-on: vtune and what follows it (the window
+# comparators and the ring's varactor bias), and the codes.
+RESOLVED = re.compile(
+    r"^(vtune|hi|lo|en|[bf][0-4]"
+    r"|xwin\..*"
+    r"|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4])"
+    r"|xring\.x(rb|cb|rbl|well|rsa|rsb|mpi|q[bf][0-4])\..*"
+    r"|x(rvt|ren|rb[0-4]|rf[0-4])\..*)$")
 
 WAVES = ["vin", "cml", "div_clk", "ck1", "ck2", "ck3", "ck4", "mo1", "mo2", "mo3", "mo4",
          "pb0", "pb1", "pb2", "pb3", "power"]
@@ -71,19 +95,6 @@ WAVES = ["vin", "cml", "div_clk", "ck1", "ck2", "ck3", "ck4", "mo1", "mo2", "mo3
 
 def supply(volts, ramp):
     return f"pwl(0 0 {ramp:g}n {volts})" if ramp else f"{volts}"
-
-
-def source_clock(clock, ramp):
-    """The chain's clock: (frequency, high, low, edge) as a trapezoid through the tap's load."""
-    lines = ["xrsp sp ckp 0 rppd w=1u l=1.8u", "xrsn sn ckn 0 rppd w=1u l=1.8u"]
-    if ramp:
-        high, low = NOMINAL_LEVELS
-        return [f"vsrcp sp 0 {supply(high, ramp)}", f"vsrcn sn 0 {supply(low, ramp)}", *lines]
-    frequency, high, low, edge = clock
-    period = 1 / frequency
-    width = period / 2 - edge
-    timing = f"{CLOCK_DELAY:.4g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g}"
-    return [f"vsrcp sp 0 pulse({high} {low} {timing})", f"vsrcn sn 0 pulse({low} {high} {timing})", *lines]
 
 
 def word_sources(vdd, changes, initial):
@@ -102,8 +113,12 @@ def word_sources(vdd, changes, initial):
     return sources
 
 
-def netlist(clock, vdd, ramp, words, state):
-    """The chain, register and converter clocked by `clock` (see source_clock)."""
+def netlist(setting, vdd, ramp, words, state):
+    """Ring at setting = (coarse code, fine code, vtune) clocking the chain, register and converter.
+
+    With `ramp` the supplies rise from zero; `state` holds (held, guessed) node voltages.
+    """
+    band, fine, vtune = setting
     header = os.environ["SIGNOFF_HEADER"]
     cells = os.environ["SIGNOFF_NETLIST"]
     lines = [
@@ -112,23 +127,24 @@ def netlist(clock, vdd, ramp, words, state):
         f".include {cells}",
         f".include {ROOT / 'spice' / 'divchain.sp'}",
         "",
-        "* supplies; the bias and the loads have their own",
+        "* supplies: ring, bias and window; chain, register and converter; tap and pfd loads",
         f"vcc vcc 0 {supply('{vcc}', ramp)}",
         f"vdd vdd 0 {supply('{vdd}', ramp)}",
-        f"vbias vbias 0 {supply('{vcc}', ramp)}",
+        f"vccd vccd 0 {supply('{vcc}', ramp)}",
+        f"vddd vddd 0 {supply('{vdd}', ramp)}",
+        f"vccf vccf 0 {supply('{vcc}', ramp)}",
         f"vload vload 0 {supply('{vdd}', ramp)}",
         "",
         "* bias block, its spare outputs into diode loads",
-        *bias_lines({"i_div": "ib_div", "i_mod": "ib_mod", "i_cnvd": "ib_cnv"}, supply="vbias",
-                    width="10u", area="3.4p", perimeter="20.68u"),
+        *bias_lines({"i_ring": "i_ring", "i_win": "i_win", "i_div": "ib_div", "i_mod": "ib_mod",
+                     "i_cnvd": "ib_cnv"}, width="10u", area="3.4p", perimeter="20.68u"),
         "",
-        *source_clock(clock, ramp),
-        "xcwp ckp 0 cparasitic c=10f",
-        "xcwn ckn 0 cparasitic c=10f",
+        "* ring, its tap 2 into the chain, followers on taps 1 and 3",
+        *ring_top(2, lambda volts: supply(volts, ramp), band=band, vtune=vtune, fine=fine),
         "",
-        "xdiv ckp ckn p0p p0n p1p p1n p2p p2n p3p p3n outp outn ib_div vcc 0 divchain",
-        "xcnv outp outn div_clk ib_cnv vcc vdd 0 c2cmos",
-        "xmod dd0 dd1 dd2 dd3 div_clk p0p p0n p1p p1n p2p p2n p3p p3n ib_mod vdd vcc 0 modreg",
+        "xdiv ckp ckn p0p p0n p1p p1n p2p p2n p3p p3n outp outn ib_div vccd 0 divchain",
+        "xcnv outp outn div_clk ib_cnv vccd vddd 0 c2cmos",
+        "xmod dd0 dd1 dd2 dd3 div_clk p0p p0n p1p p1n p2p p2n p3p p3n ib_mod vddd vccd 0 modreg",
         "",
         "* pfd clock input and 20 fF of wire on div_clk",
         "xlpn lq div_clk 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
@@ -145,8 +161,10 @@ def netlist(clock, vdd, ramp, words, state):
             lines.append(f"vd{bit} ds{bit} 0 pwl({pwl})")
         lines.append(f"xrd{bit} ds{bit} dd{bit} 0 rppd w=1u l=3.8u")
     if state:
+        held, guessed = state
         lines += ["", "* start state"]
-        lines += [f".ic v({node})={value:.9g}" for node, value in sorted(state.items())]
+        lines += [f".ic v({node})={value:.9g}" for node, value in sorted(held.items())]
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(guessed.items())]
     return lines
 
 
@@ -155,115 +173,194 @@ def simulate(workdir, name, lines, control):
     folder = workdir / name
     folder.mkdir(exist_ok=True)
     shutil.copy(workdir / ".spiceinit", folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text("\n".join([*lines, "", *control, ".end", ""]))
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                         text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if (run.returncode != 0 or "simulation(s) aborted" in log or "timestep too small" in log.lower()
-            or "could not be simulated" in log):
-        raise SimulationOutputError(f"{name}: ngspice failed, see {name}/{name}.log")
+    run_ngspice(folder, name, "\n".join([*lines, "", *control, ".end", ""]))
     return folder
 
 
-def power_on(workdir, vdd):
-    """Supplies from zero with the clock held, to a state that every later run starts from.
+def power_on(workdir, vdd, setting):
+    """Supplies from zero with the ring at `setting`; returns the node voltages at the end.
 
-    A supply ramp of 2 ns stopped once at fast ("timestep too small" at 1.1 ns
-    on a converter follower) and ran through at 10 ns, so the ramps are 10 ns,
-    and a failed power-on is tried once more with 25 ns, then with 10 ns at finer steps.
+    A power-on that stops is tried again with a slower ramp, then at finer steps.
     """
     words = word_sources(vdd, [], INITIAL)
-    attempts = [("power_on", RAMPS_NS[0], POWER_ON_STEP), ("power_on_slow", RAMPS_NS[1], POWER_ON_STEP),
-                ("power_on_fine", RAMPS_NS[0], POWER_ON_FINE_STEP)]
-    for index, (name, ramp, step) in enumerate(attempts):
+    for index, (name, ramp, step) in enumerate(POWER_ON_ATTEMPTS):
+        stop = POWER_ON_NS * 1e-9
         control = [
             ".options method=gear",
             ".control",
             "set filetype=binary",
-            f"tran {step:.4g} {POWER_ON_NS * 1e-9:.4g} {POWER_ON_NS * 1e-9 - 1e-9:.4g} {step:.4g}",
+            f"tran {step:.4g} {stop:.4g} {stop - 1e-9:.4g} {step:.4g}",
             "write state.raw all",
             ".endc",
         ]
-        if step != POWER_ON_STEP:
-            print(f"# {name}: once more at {step * 1e12:.0f} ps steps", flush=True)
         try:
-            folder = simulate(workdir, name, netlist(None, vdd, ramp, words, {}), control)
+            folder = simulate(workdir, name, netlist(setting, vdd, ramp, words, None), control)
             break
-        except SimulationOutputError:
-            if index == len(attempts) - 1:
+        except SimulationOutputError as error:
+            if index == len(POWER_ON_ATTEMPTS) - 1:
                 raise
-    # nodes on a bench source take no .ic: KLU has no matrix element for them
+            following = POWER_ON_ATTEMPTS[index + 1]
+            print(f"# {name} failed ({error}); once more with a {following[1]:g} ns ramp at "
+                  f"{following[2] * 1e12:.0f} ps steps", flush=True)
     return {node: value for node, value in held_state(*read_raw(folder / "state.raw")).items()
             if node not in SOURCE_NODES}
 
 
-def transient(workdir, name, clock, vdd, words, state, stop, waves):
-    try:
-        return run_transient(workdir, name, clock, vdd, words, state, stop, waves, STEPS_PER_CYCLE)
-    except SimulationOutputError:
-        print(f"# {name}: once more at {FINE_STEPS_PER_CYCLE} steps a period", flush=True)
-        return run_transient(workdir, f"{name}_fine", clock, vdd, words, state, stop, waves,
-                             FINE_STEPS_PER_CYCLE)
+def start_state(powered, powered_codes, codes):
+    """(held, guessed) for a run at codes = (coarse, fine) from the power-on state at `powered_codes`.
+
+    The nets in RESOLVED and the bank nodes of the bits that differ are only
+    guessed. Tap 1 is kicked, because the ring sits at its balanced point
+    after the power-on.
+    """
+    changed = [f"c{bit}" for bit in range(5) if ((codes[0] ^ powered_codes[0]) >> bit) & 1]
+    changed += [f"{node}{bit}" for bit in range(5) if ((codes[1] ^ powered_codes[1]) >> bit) & 1
+                for node in "dm"]
+    banks = re.compile(r"^xring\.xl\d[pn]\.(" + "|".join(changed) + r")$")
+    held, guessed = {}, {}
+    for node, value in powered.items():
+        if RESOLVED.match(node) or (changed and banks.match(node)):
+            guessed[node] = value
+        else:
+            held[node] = value
+    for side, sign in (("tap1p", 1), ("tap1n", -1)):
+        if side not in held:
+            raise SimulationOutputError(f"the power-on state lacks {side}")
+        held[side] += sign * RING_KICK / 2
+    return held, guessed
 
 
-def run_transient(workdir, name, clock, vdd, words, state, stop, waves, steps):
-    step = 1 / (steps * clock[0])
-    lines = netlist(clock, vdd, False, words, state)
-    control = [
-        FINE_OPTIONS,
-        ".control",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        "let vin = v(ckp) - v(ckn)",
-        "let div_clk = v(div_clk)",
-        "let cml = v(outp) - v(outn)",
-    ]
-    for k in range(1, 5):
-        control.append(f"let ck{k} = v(xdiv.ck{k}p) - v(xdiv.ck{k}n)")
-    control += [
-        "let mo1 = v(xdiv.mo1p) - v(xdiv.mo1n)",
-        "let mo2 = v(outn) - v(outp)",
-        "let mo3 = v(xdiv.mo3p) - v(xdiv.mo3n)",
-        "let mo4 = v(xdiv.mo4p) - v(xdiv.mo4n)",
-    ]
-    control += [f"let pb{k} = v(p{k}p) - v(p{k}n)" for k in range(4)]
-    control += [
-        "let power = -i(vcc) * v(vcc) - i(vdd) * v(vdd)",
-        f"wrdata waves.dat {' '.join(waves)}",
-        ".endc",
-    ]
-    folder = simulate(workdir, name, lines, control)
-    return read_wrdata(folder / "waves.dat", waves)
+def next_setting(target, tried, gain=GAIN_GUESS, band_step=BAND_STEP, vtune_range=VTUNE_RANGE):
+    """Coarse code and vtune for the next run towards `target`, from the runs so far.
+
+    `tried` holds (coarse code, vtune, frequency) of each run. vtune moves along the
+    line through the last two runs at the same code (or along `gain` after
+    one). Where that leaves the vtune range, the code moves by the number of
+    steps of relative size `band_step` that the miss at mid range spans, a
+    higher code being slower, and vtune goes back to mid range.
+    """
+    band, vtune, frequency = tried[-1]
+    same = [(volts, hertz) for code, volts, hertz in tried if code == band]
+    slope = gain
+    if len(same) >= 2 and same[-1][0] != same[-2][0]:
+        measured = (same[-1][1] - same[-2][1]) / (same[-1][0] - same[-2][0])
+        if measured > 0:
+            slope = measured
+    wanted = vtune + (target - frequency) / slope
+    low, high = vtune_range
+    if low <= wanted <= high:
+        return band, round(wanted, 4)
+    middle = (low + high) / 2
+    at_middle = frequency + slope * (middle - vtune)
+    steps = round(math.log(at_middle / target) / math.log(1 + band_step))
+    if steps == 0:
+        steps = 1 if at_middle > target else -1
+    new_band = min(31, max(0, band + steps))
+    if new_band == band:
+        raise SimulationOutputError(f"the ring cannot reach {target / 1e9:.3f} GHz: "
+                                    f"{frequency / 1e9:.4f} GHz at code {band} and {vtune:.3f} V")
+    return new_band, round(middle, 4)
 
 
-def run_case(workdir, tag, clock, vdd, state):
-    """The modulus sequence at one clock."""
+def first_stop(frequency):
+    return RING_START + (SETTLE_PERIODS + INITIAL + 4) / frequency
 
-    # first pass at the initial modulus finds where the cycles start
-    period = 1 / clock[0]
-    first_stop = CLOCK_DELAY + (SETTLE_PERIODS + INITIAL + 4) * period
-    data = transient(workdir, f"start_{tag}", clock, vdd, word_sources(vdd, [], INITIAL),
-                     state, first_stop, ["vin", "div_clk"])
+
+def transient(workdir, name, setting, vdd, words, state, stop, waves, step):
+    """One clocked run, retried from the same state at a shorter step if it stops; returns (data, step)."""
+    control_waves = {
+        "vin": "v(ckp) - v(ckn)",
+        "div_clk": "v(div_clk)",
+        "cml": "v(outp) - v(outn)",
+        **{f"ck{k}": f"v(xdiv.ck{k}p) - v(xdiv.ck{k}n)" for k in range(1, 5)},
+        "mo1": "v(xdiv.mo1p) - v(xdiv.mo1n)",
+        "mo2": "v(outn) - v(outp)",
+        "mo3": "v(xdiv.mo3p) - v(xdiv.mo3n)",
+        "mo4": "v(xdiv.mo4p) - v(xdiv.mo4n)",
+        **{f"pb{k}": f"v(p{k}p) - v(p{k}n)" for k in range(4)},
+        "power": "-i(vccd) * v(vccd) - i(vddd) * v(vddd)",
+    }
+    lines = netlist(setting, vdd, False, words, state)
+
+    def attempt(length, number):
+        control = [OPTIONS, ".control", f"tran {length:.4g} {stop:.6g} 0 {length:.4g}"]
+        control += [f"let {wave} = {control_waves[wave]}" for wave in waves]
+        control += [f"wrdata waves.dat {' '.join(waves)}", ".endc"]
+        folder = simulate(workdir, attempt_name(name, number), lines, control)
+        return read_wrdata(folder / "waves.dat", waves), length
+
+    (data, length), _ = with_retries(attempt, step, name)
+    return data, length
+
+
+def start_run(workdir, tag, setting, vdd, powered, powered_codes, expected):
+    """The ring at `setting` from the power-on: its frequency and the first counted output rise."""
+    state = start_state(powered, powered_codes, setting[:2])
+    data, step = transient(workdir, f"start_{tag}", setting, vdd, word_sources(vdd, [], INITIAL), state,
+                           first_stop(expected), ["vin", "div_clk"], 1 / (STEPS_PER_CYCLE * expected))
+    edges = crossings(data["time"], data["vin"], 0.0, "rise")
+    frequency = clock_frequency(edges[edges > RING_START], least=SETTLE_PERIODS)
     rises = crossings(data["time"], data["div_clk"], vdd / 2, "rise")
-    rises = rises[rises > CLOCK_DELAY + SETTLE_PERIODS * period]
-    if rises.size < 1:
-        raise SimulationOutputError(f"{tag}: div_clk did not start")
-    start = rises[0]
+    rises = rises[rises > RING_START + SETTLE_PERIODS / frequency]
+    return {"setting": setting, "state": state, "frequency": frequency, "step": step,
+            "start": rises[0] if rises.size else None}
 
-    # words change on the reference's falling edge, mid-cycle
+
+def find_clock(workdir, tag, vdd, powered, powered_codes, corner):
+    """The start run at the case's frequency: a search on vtune (and the code) for 3.0 and 3.2 GHz."""
+    if tag == "top":
+        expected = TOP_GUESS.get(corner, TOP_GUESS["tt"])
+        run = start_run(workdir, tag, TOP, vdd, powered, powered_codes, expected)
+        if abs(run["frequency"] / expected - 1) > TOP_STEP_TOLERANCE:
+            print(f"# top: {run['frequency'] / 1e9:.4f} GHz against the {expected / 1e9:.2f} GHz that set "
+                  "the step; once more at 50 steps of it", flush=True)
+            run = start_run(workdir, f"{tag}_again", TOP, vdd, powered, powered_codes, run["frequency"])
+        return run
+    target = TARGETS[tag]
+    band, vtune = BANDS.get(corner, BANDS["tt"])[tag], VTUNE_START
+    tried = []
+    for attempt in range(SEARCH_RUNS):
+        run = start_run(workdir, f"{tag}_{attempt}", (band, FINE, vtune), vdd, powered, powered_codes, target)
+        tried.append((band, vtune, run["frequency"]))
+        print(f"# {tag}: code {band}, vtune {vtune:.4f} V: {run['frequency'] / 1e9:.4f} GHz", flush=True)
+        if abs(run["frequency"] / target - 1) <= TOLERANCE:
+            return run
+        band, vtune = next_setting(target, tried)
+    raise SimulationOutputError(f"{tag}: the ring missed {target / 1e9:.2f} GHz by more than "
+                                f"{TOLERANCE:.0%} in {SEARCH_RUNS} runs")
+
+
+def miscounts(counts, expected):
+    """Output cycles counted wrong or missing, in all and among odd moduli."""
+    counts = np.asarray(counts, dtype=int)
+    expected = np.asarray(expected, dtype=int)
+    checked = min(counts.size, expected.size)
+    errors, wrong = count_errors(counts[:checked], expected[:checked])
+    missing = expected[checked:]
+    odd = int(np.count_nonzero(expected[wrong] % 2)) + int(np.count_nonzero(missing % 2))
+    return errors + missing.size, odd
+
+
+def run_case(workdir, tag, vdd, found):
+    """The modulus sequence on the ring's own clock, from the start run that `find_clock` found."""
+    if found["start"] is None:
+        raise SimulationOutputError(f"{tag}: div_clk did not start")
+    period = 1 / found["frequency"]
+    start = found["start"]
+
+    # words change mid-cycle, as the reference's falling edge would
     expected = expected_counts(INITIAL, WORDS, LATENCY, LATENCY + len(WORDS))
     edges = start + np.concatenate([[0.0], np.cumsum(expected)]) * period
     changes = [(edges[j] + expected[j] * period / 2, word) for j, word in enumerate(WORDS)]
     stop = edges[-1] + 1.5e-9
-    data = transient(workdir, f"seq_{tag}", clock, vdd, word_sources(vdd, changes, INITIAL),
-                     state, stop, WAVES)
+    data, _ = transient(workdir, f"seq_{tag}", found["setting"], vdd, word_sources(vdd, changes, INITIAL),
+                        found["state"], stop, WAVES, found["step"])
     time = data["time"]
 
     # from 1.5 periods before the start, so that a clock edge precedes the first output edge
     counts = centred_counts(time, data["vin"], data["div_clk"] - vdd / 2, start=start - 1.5 * period)
     checked = min(counts.size, expected.size)
-    errors, _ = count_errors(counts[:checked], expected[:checked])
-    errors += expected.size - checked
+    errors, odd_errors = miscounts(counts, expected)
     edges = crossings(time, data["vin"], 0.0, "rise")
     frequency = clock_frequency(edges[edges > start], least=INITIAL)
 
@@ -290,10 +387,13 @@ def run_case(workdir, tag, clock, vdd, state):
     rise_time = max(b - a for a, b in zip(rise_10, rise_90) if b > a)
     fall_time = max(b - a for a, b in zip(fall_90, fall_10) if b > a)
 
+    # power, tap swing and cell 1's clock swing over the counted cycles
     span = (time >= output[0]) & (time <= output[min(checked, output.size - 1)])
     power = np.trapezoid(data["power"][span], time[span]) / np.ptp(time[span])
     return {
+        "setting": found["setting"],
         "errors": errors,
+        "odd_errors": odd_errors,
         "checked": checked,
         "counts": counts[:checked],
         "expected": expected,
@@ -303,6 +403,8 @@ def run_case(workdir, tag, clock, vdd, state):
         "delay": np.mean(delays),
         "rise": rise_time,
         "fall": fall_time,
+        "tap_swing": float(np.ptp(data["vin"][span])),
+        "ck1_swing": float(np.ptp(data["ck1"][span])),
     }
 
 
@@ -315,32 +417,32 @@ def main():
     with open(workdir / ".spiceinit", "a") as handle:
         handle.write("\nset num_threads=1\n")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    powered_codes = (BANDS.get(corner, BANDS["tt"])["3g0"], FINE)
 
-    # two simulations at a time
+    powered = power_on(workdir, vdd, (*powered_codes, VTUNE_START))
+    # two simulations at a time, every search queued ahead of the sequences
     with ThreadPoolExecutor(max_workers=2) as pool:
-        top = pool.submit(ring_top_clock, lambda name, lines, control: simulate(workdir, name, lines, control),
-                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], RING_OPTIONS)
-        state = pool.submit(power_on, workdir, vdd).result()
-        high, low = NOMINAL_LEVELS
-        clocks = {"3g0": (3.0e9, high, low, EDGE), "3g2": (3.2e9, high, low, EDGE)}
-        runs = {tag: pool.submit(run_case, workdir, tag, clock, vdd, state) for tag, clock in clocks.items()}
-        frequency, high, low = top.result()
-        # the tap is close to a sine at the top: 10-90 % in about 0.3 of a period
-        clocks["top"] = (frequency, f"{high:.4f}", f"{low:.4f}", min(EDGE, 0.3 / frequency))
-        runs["top"] = pool.submit(run_case, workdir, "top", clocks["top"], vdd, state)
-        results = {tag: runs[tag].result() for tag in ("3g0", "3g2", "top")}
+        searches = {tag: pool.submit(find_clock, workdir, tag, vdd, powered, powered_codes, corner)
+                    for tag in ("3g0", "3g2", "top")}
+        runs = {tag: pool.submit(run_case, workdir, tag, vdd, search.result()) for tag, search in searches.items()}
+        results = {tag: run.result() for tag, run in runs.items()}
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"# ring top: {clocks['top'][0] / 1e9:.4f} GHz, tap 2 from {clocks['top'][2]} to {clocks['top'][1]} V, "
-          f"edges {clocks['top'][3] * 1e12:.0f} ps")
     for tag, result in results.items():
-        print(f"# {tag} at {result['frequency'] / 1e9:.4f} GHz: counts {[int(c) for c in result['counts']]} "
-              f"commanded {[int(c) for c in result['expected']]}")
+        band, fine, vtune = result["setting"]
+        print(f"# {tag} at {result['frequency'] / 1e9:.4f} GHz (codes {band} and {fine}, vtune {vtune:.4f} V): "
+              f"counts {[int(c) for c in result['counts']]} commanded {[int(c) for c in result['expected']]}")
+        print(f"# {tag}: tap 2 {result['tap_swing']:.3f} V and cell 1's clock {result['ck1_swing']:.3f} V "
+              "peak to peak, differential")
     for tag, result in results.items():
+        print(f"clock_ghz_{tag} = {result['frequency'] / 1e9:.4f}")
         print(f"count_errors_{tag} = {result['errors']}")
+        print(f"odd_count_errors_{tag} = {result['odd_errors']}")
         print(f"p_margin_ps_{tag} = {result['margin'] * 1e12:.1f}")
-    print(f"top_ghz = {clocks['top'][0] / 1e9:.4f}")
+    print(f"top_ghz = {results['top']['frequency'] / 1e9:.4f}")
     print(f"count_errors = {sum(r['errors'] for r in results.values())}")
+    print(f"odd_count_errors = {sum(r['odd_errors'] for r in results.values())}")
     print(f"cycles_checked = {sum(r['checked'] for r in results.values())}")
     print(f"p_margin_ps = {min(r['margin'] for r in results.values()) * 1e12:.1f}")
     print(f"power_mw = {results['3g0']['power'] * 1e3:.3f}")

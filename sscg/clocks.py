@@ -124,25 +124,28 @@ TOP_VTUNE = 0.80
 TAPS = (1, 2, 3)
 
 
-def ring_top(tap, supply):
-    """Deck lines for the ring at its top, its clock on nets ckp and ckn from `tap`.
+def ring_top(tap, supply, band=0, vtune=TOP_VTUNE, fine=TOP_FINE):
+    """Deck lines for the ring, its clock on nets ckp and ckn from `tap`; by default at its top.
 
     The bias's i_ring and i_win outputs, vcc, vdd and a follower supply vccf
-    come from the bench. vtune, the codes and the enable come from sources
-    named vtsrc and logic through kit resistors, as the filter and the logic
-    would drive them, and `supply(volts)` gives their source text. The other
-    two taps carry one follower per side, the input of the block each drives.
+    come from the bench. vtune, the coarse code `band`, the `fine` code and the
+    enable come from sources named vtsrc and logic through kit resistors, as
+    the filter and the logic would drive them, and `supply(volts)` gives their
+    source text. The other two taps carry one follower per side, the input of
+    the block each drives.
     """
     if tap not in TAPS:
         raise ValueError(f"the ring has no tap {tap}")
+    if not (0 <= band < 32 and 0 <= fine < 32):
+        raise ValueError(f"codes {band} and {fine} must lie in 0 to 31")
     nets = {other: (f"tap{other}p", f"tap{other}n") for other in TAPS}
     nets[tap] = ("ckp", "ckn")
     lines = [
         f"vlogic logic 0 {supply('{vdd}')}",
-        f"vtsrc vtsrc 0 {supply(TOP_VTUNE)}",
+        f"vtsrc vtsrc 0 {supply(vtune)}",
         "xrvt vtsrc vtune 0 rppd w=0.5u l=2u",
-        *(f"xrb{bit} 0 b{bit} 0 rppd w=0.5u l=2u" for bit in range(5)),
-        *(f"xrf{bit} {'logic' if (TOP_FINE >> bit) & 1 else '0'} f{bit} 0 rppd w=0.5u l=2u" for bit in range(5)),
+        *(f"xrb{bit} {'logic' if (band >> bit) & 1 else '0'} b{bit} 0 rppd w=0.5u l=2u" for bit in range(5)),
+        *(f"xrf{bit} {'logic' if (fine >> bit) & 1 else '0'} f{bit} 0 rppd w=0.5u l=2u" for bit in range(5)),
         "xren logic en 0 rppd w=0.5u l=2u",
         "xwin vtune hi lo vmid i_win vdd 0 vwin",
         "xchi hi 0 cparasitic c=5f",

@@ -202,3 +202,14 @@ def test_tap_levels_need_a_running_tap():
     time = np.linspace(0.0, 4e-9, 4001)
     with pytest.raises(SimulationOutputError):
         tap_levels(time, np.full(time.shape, 2.3), np.full(time.shape, 2.2), start=1e-9)
+
+
+def test_ring_top_takes_other_codes_and_vtune():
+    lines = ring_top(2, str, band=0b00110, vtune=0.6, fine=0)
+    coarse = [line.split()[1] for line in lines if line.startswith("xrb")]
+    fine = [line.split()[1] for line in lines if line.startswith("xrf")]
+    assert coarse == ["0", "logic", "logic", "0", "0"]
+    assert fine == ["0"] * 5
+    assert "vtsrc vtsrc 0 0.6" in lines
+    with pytest.raises(ValueError):
+        ring_top(2, str, band=32)

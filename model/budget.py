@@ -125,7 +125,8 @@ def estimate(environment, fit):
     def partials(windows):
         return noise_spectra.bias_gains(windows, noise_decks.SHARED)["gain"]
 
-    runs = noise_decks.run_all(simulator, band, 1 / fit.band_hz[band], fit.vmid, isf, partials)
+    vtune, _ = lock(fit, band)
+    runs = noise_decks.run_all(simulator, band, 1 / fit.band_hz[band], vtune, isf, partials)
     result = combine(fit, band, runs)
     result.figures["cpu_s"] = simulator.cpu_seconds() - cpu_before + time.process_time() - start
     report(result)
@@ -133,9 +134,9 @@ def estimate(environment, fit):
     return result
 
 
-def lock_kvco(fit, band):
-    """The ring's gain for the filter's noise."""
-    return fit.kvco(band)
+def lock(fit, band):
+    """vtune at which every ring deck runs, and the ring's gain there."""
+    return fit.vmid, fit.kvco(band)
 
 
 def shared_noise(frequency, shared, gain):
@@ -150,7 +151,7 @@ def shared_noise(frequency, shared, gain):
 
 def combine(fit, band, runs):
     """Each source's closed-loop phase noise and jitter from the decks' results."""
-    kvco = lock_kvco(fit, band)
+    _, kvco = lock(fit, band)
     carrier = DIVIDE * fit.fref
     duty = fit.reset_s * fit.fref
     frequency = GRID
@@ -180,7 +181,7 @@ def combine(fit, band, runs):
     figures = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "icp_ua": fit.icp * 1e6,
                "pump_up_ua": pump_currents["pump_up"] * 1e6, "pump_down_ua": pump_currents["pump_down"] * 1e6,
                "pump_duty_pct": 100 * duty, "bandwidth_mhz": bandwidth / 1e6, "phase_margin_deg": margin,
-               "vtune_kicks_v": runs["vtune"], "ring_step_ghz": steps["frequency"] / 1e9,
+               "vtune_v": runs["vtune"], "ring_step_ghz": steps["frequency"] / 1e9,
                "ring_drift_mhz_per_ns": steps["drift"] / 1e6 / 1e9, **ring_figures}
     for node, value in steps["gain"].items():
         figures[f"gain_{node}_mhz_per_v"] = value / 1e6
@@ -219,7 +220,7 @@ def report(result):
                  "bias_correlation_1mhz", "ring_step_ghz", "ring_drift_mhz_per_ns", "kick_count",
                  "kick_gap_narrowest", "kick_gap_widest", "isf_rms_rad_per_fc", "isf_dc_rad_per_fc", "isf_first_harmonic_pct",
                  "ring_kick_period_ps", "ring_flicker_corner_khz", "ring_white_l_1mhz_dbc", "pump_duty_pct",
-                 "vtune_kicks_v"):
+                 "vtune_v"):
         print(f"budget_{name} = {figures[name]:.5g}")
     for offset, name in ((100e3, "100khz"), (1e6, "1mhz"), (10e6, "10mhz")):
         index = int(np.argmin(np.abs(result.frequency - offset)))

@@ -139,13 +139,16 @@ def ring_lines(ports, vtune="vtune", taps=None, followers=True):
     return lines
 
 
-def ring_circuit(ports, band):
-    """Ring with its bias, vwin for vmid, and the filter preset to vmid so vtune sits at the lock level."""
+def ring_circuit(ports, band, vtune, taps=None, followers=True):
+    """Ring with its bias and vwin for vmid, vtune held at the lock level.
+
+    vtune is held by a source because its noise is the filter's, which the
+    budget takes from the filter's deck.
+    """
     return [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
+            f"vvt vtune 0 dc {vtune:.6f}",
             "xwin vtune hi lo vmid i_win vdd 0 vwin",
-            "vpreset preset 0 {vdd}",
-            "xlpf vctrl vtune preset vmid vdd 0 lpf",
-            *ring_lines(ports)]
+            *ring_lines(ports, taps=taps, followers=followers)]
 
 
 # impulse sensitivity
@@ -163,7 +166,7 @@ def kick_source(times):
     return "ikick2 0 p2 pwl(" + " ".join(points) + ")"
 
 
-def period_run(simulator, band, period):
+def period_run(simulator, band, period, vtune):
     """The ring's own period at the kick run's time step, from its first cycles before the kicks.
 
     The stepped run's coarser step gives a period about 0.2 % long, and
@@ -172,7 +175,7 @@ def period_run(simulator, band, period):
     """
     step = period / STEPS_PER_CYCLE
     stop = START - period
-    lines = [*ring_circuit(simulator.ring_ports, band),
+    lines = [*ring_circuit(simulator.ring_ports, band, vtune),
              "* start-up kick; the source carries no current after 120 ps",
              "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
              ".options method=trap",
@@ -186,7 +189,7 @@ def period_run(simulator, band, period):
     return float(np.polyfit(np.arange(rising.size), rising, 1)[0])
 
 
-def kick_run(simulator, band, period):
+def kick_run(simulator, band, period, vtune):
     """One transient with small charge kicks into p2; returns kick times, crossings and the waveforms.
 
     `period` is the ring's own, measured by `period_run` on the same
@@ -196,7 +199,7 @@ def kick_run(simulator, band, period):
     stop = times[-1] + (KICK_CYCLES + 1) * period
     step = period / STEPS_PER_CYCLE
     saved = TAPS + INNER + list(SHARED.values())
-    lines = [*ring_circuit(simulator.ring_ports, band),
+    lines = [*ring_circuit(simulator.ring_ports, band, vtune),
              "* start-up kick; the source carries no current after 120 ps",
              "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
              kick_source(times),
@@ -204,16 +207,12 @@ def kick_run(simulator, band, period):
              ".control", "set num_threads=1",
              f"tran {step:.4g} {stop:.6g} {START - 3 * period:.6g} {step:.4g}",
              "wrdata kicks.txt " + " ".join(f"v({node})" for node in saved),
-             "print mean(v(vtune))",
              ".endc"]
-    log = simulator.run("kicks", lines)
+    simulator.run("kicks", lines)
     data = read_wrdata(simulator.folder / "kicks.txt", saved)
-    match = re.search(r"mean\(v\(vtune\)\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise SimulationOutputError("kicks: no vtune printed")
     rising = timing.edges_in(data, "p2", "n2", START - 2.5 * period, "rising", least=KICKS, source="kicks")
     falling = timing.edges_in(data, "p2", "n2", START - 2.5 * period, "falling", least=KICKS, source="kicks")
-    return times, rising, falling, data, float(match.group(1))
+    return times, rising, falling, data
 
 
 def bias_points(data, rising, first_kick, count=BIAS_POINTS):
@@ -230,7 +229,7 @@ def bias_points(data, rising, first_kick, count=BIAS_POINTS):
 
 # node noise at the bias points
 
-def node_noise_run(simulator, band, voltages, h_p, h_n, name):
+def node_noise_run(simulator, band, vtune, voltages, h_p, h_n, name):
     """Noise of h_p i_p + h_n i_n, the held currents into p2 and n2 weighted by their sensitivities.
 
     Every tap is held by a source at the cycle's voltages at one phase, which
@@ -251,11 +250,7 @@ def node_noise_run(simulator, band, voltages, h_p, h_n, name):
     or more below its level at 10 MHz (tt).
     """
     holds = {tap: f"h{tap}" for tap in TAPS}
-    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
-             "xwin vtune hi lo vmid i_win vdd 0 vwin",
-             "vpreset preset 0 {vdd}",
-             "xlpf vctrl vtune preset vmid vdd 0 lpf",
-             *ring_lines(simulator.ring_ports, taps=holds, followers=False),
+    lines = [*ring_circuit(simulator.ring_ports, band, vtune, taps=holds, followers=False),
              *(f"vh{tap} h{tap} 0 dc {voltages[tap]:.6f}" for tap in TAPS),
              *(f"vh{node.split('.')[1]} {node} 0 dc {voltages[node]:.6f}" for node in INNER),
              *(f"vhold{name} {node} 0 dc {voltages[node]:.6f}" for name, node in SHARED.items()),
@@ -302,19 +297,19 @@ def window_figures(data, start, stop, nodes, source="steps"):
     return (rising.size - 1) / (last - first), volts, (first + last) / 2
 
 
-def step_run(simulator, band, period):
+def step_run(simulator, band, period, vtune):
     """The free ring with small currents stepped into each shared node in turn.
 
-    Returns the windows for `noise_spectra.bias_gains` and the taps' and
-    vtune's means without injection. A current source
+    Returns the windows for `noise_spectra.bias_gains` and the taps' means
+    without injection. A current source
     carries no noise and adds nothing at zero current, so the windows
     without injection are the kick run's own circuit.
     """
     stop = STEP_START + len(STEP_PLAN) * STEP_WINDOW
     step = period / STEP_STEPS_PER_CYCLE
     nodes = list(SHARED.values())
-    saved = TAPS + INNER + nodes + ["vtune"]
-    lines = [*ring_circuit(simulator.ring_ports, band),
+    saved = TAPS + INNER + nodes
+    lines = [*ring_circuit(simulator.ring_ports, band, vtune),
              "* start-up kick; the source carries no current after 120 ps",
              "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
              *(step_source(name, node, INJECT[name]) for name, node in SHARED.items()),
@@ -329,12 +324,12 @@ def step_run(simulator, band, period):
     for index, (name, sign) in enumerate(STEP_PLAN):
         begin = STEP_START + index * STEP_WINDOW
         frequency, volts, middle = window_figures(data, begin + STEP_SETTLE, begin + STEP_WINDOW,
-                                                  nodes + TAPS + INNER + ["vtune"])
+                                                  nodes + TAPS + INNER)
         windows.append({"node": name, "sign": sign, "time": middle, "frequency": frequency,
                         "volts": {key: volts[node] for key, node in SHARED.items()}})
         if name is None:
             means.append(volts)
-    rest = {node: float(np.mean([mean[node] for mean in means])) for node in TAPS + INNER + ["vtune"]}
+    rest = {node: float(np.mean([mean[node] for mean in means])) for node in TAPS + INNER}
     return windows, rest
 
 
@@ -349,13 +344,12 @@ def weighted_sum(output, terms, label):
     return lines
 
 
-def shared_run(simulator, band, gains, rest):
+def shared_run(simulator, band, vtune, gains, rest):
     """Frequency noise of the shared bias: one deck whose output is the ring's frequency change.
 
     The output is the sum of df/dV times the voltage of each shared node (in
-    MHz), with the partials measured in the stepped run. Taps and vtune are
-    held at their means in that run: vtune's noise is the filter's, and the
-    taps' noise is the stages' own. Besides the sum, the tails' part (nb and
+    MHz), with the partials measured in the stepped run. The taps are held
+    at their means in that run, because their noise is the stages' own. Besides the sum, the tails' part (nb and
     nbc) and the varactors' part (vb) are written alone, to show how the two
     paths correlate.
     """
@@ -368,10 +362,7 @@ def shared_run(simulator, band, gains, rest):
     for name, node in outputs.items():
         analyses += [f"noise v({node}) vprobe {SHARED_SWEEP}", "setplot previous",
                      f"wrdata {name}.txt onoise_spectrum"]
-    lines = [*supplies(band), *bias_lines({"i_ring": "i_ring", "i_win": "i_win"}),
-             f"vvt vtune 0 dc {rest['vtune']:.6f}",
-             "xwin vtune hi lo vmid i_win vdd 0 vwin",
-             *ring_lines(simulator.ring_ports, taps=holds, followers=False),
+    lines = [*ring_circuit(simulator.ring_ports, band, vtune, taps=holds, followers=False),
              *(f"vh{tap} h{tap} 0 dc {rest[tap]:.6f}" for tap in TAPS),
              *(f"vh{node.split('.')[1]} {node} 0 dc {rest[node]:.6f}" for node in INNER),
              "* frequency change in MHz: these controlled sources add no noise",
@@ -453,15 +444,15 @@ def run_all(simulator, band, period, lock_volts, isf, partials):
     h_p, the sensitivity of p2.
     """
     with ThreadPoolExecutor(PARALLEL) as pool:
-        step_job = pool.submit(step_run, simulator, band, period)
-        period = pool.submit(period_run, simulator, band, period).result()
-        kick_job = pool.submit(kick_run, simulator, band, period)
+        step_job = pool.submit(step_run, simulator, band, period, lock_volts)
+        period = pool.submit(period_run, simulator, band, period, lock_volts).result()
+        kick_job = pool.submit(kick_run, simulator, band, period, lock_volts)
         pump = pool.submit(pump_run, simulator, lock_volts).result()
         filtered = pool.submit(filter_run, simulator, lock_volts).result()
         windows, rest = step_job.result()
         gains = partials(windows)
-        shared = pool.submit(shared_run, simulator, band, gains, rest).result()
-        times, rising, falling, data, vtune = kick_job.result()
+        shared = pool.submit(shared_run, simulator, band, lock_volts, gains, rest).result()
+        times, rising, falling, data = kick_job.result()
         sensitivity = isf(rising, falling, times)
         phases, points = bias_points(data, rising, times[0])
         jobs, weights = [], []
@@ -469,8 +460,9 @@ def run_all(simulator, band, period, lock_volts, isf, partials):
             voltages = {node: float(points[node][index]) for node in points}
             h_p, h_n = float(sensitivity(phase)), float(sensitivity(phase + 0.5))
             weights.append((h_p, h_n))
-            jobs.append(pool.submit(node_noise_run, simulator, band, voltages, h_p, h_n, f"node{index}"))
+            jobs.append(pool.submit(node_noise_run, simulator, band, lock_volts, voltages, h_p, h_n,
+                                    f"node{index}"))
         nodes = [job.result() for job in jobs]
-    return {"kicks": (times, rising, falling), "vtune": vtune, "pump": pump, "filter": filtered,
+    return {"kicks": (times, rising, falling), "vtune": lock_volts, "pump": pump, "filter": filtered,
             "shared": shared, "steps": windows, "gains": gains, "period": period,
             "bias_phases": phases, "nodes": nodes, "node_weights": weights}

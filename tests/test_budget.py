@@ -528,3 +528,51 @@ def test_shared_bias_that_misses_the_band_fails():
     shared = {name: (frequency, np.ones_like(frequency)) for name in ("shared", "shared_tail", "shared_varactor")}
     with pytest.raises(ns.NoiseInputError):
         budget.shared_noise(budget.GRID, shared, loop_gain(budget.GRID))
+
+
+def synthetic_runs(shared_level=1e4):
+    """Decks' results with flat spectra, a sinusoidal ISF and the shared paths cancelling to `shared_level`."""
+    period = 1 / 3e9
+    kicks = noise_decks.kick_times(period, start=5 * period)
+    rising, falling = synthetic_run(lambda phase: 1e13 * np.sin(2 * np.pi * phase), kicks, 1e-15, period)
+    frequency = np.geomspace(1e3, 2e10, 104)
+    flat = np.ones_like(frequency)
+    shared = {"shared": (frequency, shared_level * flat), "shared_tail": (frequency, 4 * shared_level * flat),
+              "shared_varactor": (frequency, 2 * shared_level * flat)}
+    return {"kicks": (kicks, rising, falling), "vtune": 0.575,
+            "pump": ((frequency, 1e-24 * flat), {"pump_up": 64e-6, "pump_down": 63e-6}),
+            "filter": (frequency, 1e-17 * flat), "shared": shared, "steps": stepped_windows(),
+            "nodes": [(frequency, 1e-22 * flat)] * 10, "node_weights": [(1e12, -1e12)] * 10}
+
+
+def test_budget_prints_the_shared_bias_as_one_source(capsys):
+    fit = typical()
+    band = fit.nearest_band()
+    result = budget.combine(fit, band, synthetic_runs())
+    gain = open_loop(fit, budget.GRID, band, 24.0)
+    expected = 1e12 * ns.integrated_jitter(budget.GRID, 1e4 / budget.GRID ** 2 * ns.high_pass(gain), 3e9)
+    assert result.source_ps["bias"] == pytest.approx(expected, rel=1e-3)
+    assert result.figures["bias_tail_alone_ps"] == pytest.approx(2 * expected, rel=1e-3)
+    assert result.figures["bias_correlation_10khz"] == pytest.approx((1 - 4 - 2) / (2 * np.sqrt(8)), rel=1e-6)
+    assert result.figures["gain_vb_mhz_per_v"] == pytest.approx(PARTIALS[2] / 1e6, rel=1e-6)
+    quieter = budget.combine(fit, band, synthetic_runs(shared_level=2.5e3))
+    assert quieter.source_ps["bias"] == pytest.approx(expected / 2, rel=1e-3)
+    assert quieter.source_ps["ring"] == pytest.approx(result.source_ps["ring"], rel=1e-9)
+    result.figures["cpu_s"] = 0.0
+    budget.report(result)
+    printed = capsys.readouterr().out
+    assert f"rj_bias_ps = {result.source_ps['bias']:.4f}" in printed
+    assert "rj_bias_share_pct = " in printed and "rj_varactor" not in printed
+    assert "estimate from simulated sensitivities and device noise" in printed
+
+
+def test_budget_with_bunched_kicks_fails():
+    runs = synthetic_runs()
+    period = 1 / 3e9
+    # 3.5 cycles plus a golden fraction: the phase advances 0.118 a kick
+    kicks = 5 * period + np.array([3.5 * k + (k * 0.618034) % 1 for k in range(24)]) * period
+    rising, falling = synthetic_run(lambda phase: 1e13 * np.sin(2 * np.pi * phase), kicks, 1e-15, period)
+    runs["kicks"] = (kicks, rising, falling)
+    fit = typical()
+    with pytest.raises(ns.NoiseInputError):
+        budget.combine(fit, fit.nearest_band(), runs)

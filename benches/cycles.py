@@ -28,7 +28,7 @@ PHASE_ERROR_S = 250e-12
 
 # Coarse codes near 23.75 x 125 MHz at vmid, from the band tables of each corner.
 # The bench measures the loaded ring and walks from there.
-PRESET_BANDS = {"tt": 17, "slow": 9, "fast": 27}
+PRESET_BANDS = {"tt": 17, "slow": 8, "fast": 27}
 
 MODULATOR = """`timescale 1ns / 1ps
 
@@ -149,8 +149,9 @@ def main():
         images = build_modulator(run)
         loop = whole.Loop(run, header, cells, vdd, vcc, modulus=MODULUS, image=images["cycles_mash"].name)
 
-        # power-on, the ring started at vmid, and the lock point of the loaded ring
-        raw = loop.power_on(preset, 0.575)
+        # the bias's operating point and a wake run, the ring started at vmid, and
+        # the lock point of the loaded ring
+        raw = loop.quiet_start(preset, 0.575)
         names, table = read_raw(raw)
         vmid = float(table[-1, names.index("v(xtop.vmid)")])
         start_raw, f_preset = loop.start(preset, vmid, raw)

@@ -50,6 +50,23 @@ POWER_ON_NS = 2500.0
 POWER_ON_STEP_NS = 0.25
 RAMP_NS = 200.0
 START_NS = 20.0
+
+# Start state from the bias's operating point. The supplies ramp with the bias
+# disabled, so nothing starts, and the bias, the window ladder, the filter
+# preset and the ring take their operating point in a deck of their own. A wake
+# run then lets the other blocks take their currents. At slow and fast the
+# power-on with the bias enabled stopped on "timestep too small" as the
+# bias's start-up drove its outputs.
+# The wake run takes the fine steps: the ring starts in it, and with gear at
+# 250 ps it stopped at 12.35 ns at tt, at the same point for every maximum
+# step, since the ring's edges and not the maximum set the steps there. The
+# divider chain's bias mirror takes about 30 ns to charge.
+# The whole top has no operating point (doc/notes/loop.md), nor had the top
+# without the detector and pump at slow and fast, so the deck is kept to the
+# blocks that set the ring's frequency.
+QUIET_POWER_ON_NS = 250.0
+WAKE_NS = 30.0
+POINT_BLOCKS = ("bias", "vwin", "lpf", "ring")
 PROBE_NS = 12.0
 MEASURE_NS = 8.0
 MEASURED_CYCLES = 20
@@ -108,7 +125,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def controls(band, fine):
+def controls(band, fine, bias=True, preset=False, pump=True):
     """Static levels from the logic, each through a kit resistor."""
     lines = []
     for index, level in enumerate(bits(band)):
@@ -116,11 +133,12 @@ def controls(band, fine):
     for index, level in enumerate(bits(fine)):
         lines.append(f"xrf{index} {'logic' if level else '0'} f{index} 0 rppd w=0.5u l=2u")
     lines += [
-        "xrbe logic bias_en 0 rppd w=0.5u l=2u",
-        "xrpre 0 preset 0 rppd w=0.5u l=2u",
+        f"xrbe {'logic' if bias else '0'} bias_en 0 rppd w=0.5u l=2u",
+        f"xrpre {'logic' if preset else '0'} preset 0 rppd w=0.5u l=2u",
         "xren logic ring_en 0 rppd w=0.5u l=2u",
-        "xrcp cpsrc cp_en 0 rppd w=0.5u l=2u",
     ]
+    if pump:
+        lines.append("xrcp cpsrc cp_en 0 rppd w=0.5u l=2u")
     return lines
 
 
@@ -137,7 +155,7 @@ def output_load():
     ]
 
 
-def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash_cosim.vvp"):
+def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash_cosim.vvp", bias=True):
     """Everything but the analysis: the IP, its loads, the logic's levels and the modulator.
 
     The IP's rails (vcc, vdd) feed only the IP. The logic's drivers and levels
@@ -173,7 +191,7 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash
         "xcref ref 0 cparasitic c=10f",
         "",
         "* codes, enables and preset from the logic",
-        *controls(band, fine),
+        *controls(band, fine, bias),
         f"vcpsrc cpsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
         f"vrstsrc rstsrc 0 pulse(0 {vdd} 1 30p 30p 1 2)",
         "",
@@ -238,6 +256,90 @@ def state_of(raw, changed_bits=()):
     return held, guessed
 
 
+def point_top(top_text, blocks=POINT_BLOCKS):
+    """The top as subcircuit point_top with only `blocks`; returns (lines, loaded nets).
+
+    A bias output that only a left-out block took goes into a diode-connected
+    sg13_hv_nmos, as that block would load it.
+    """
+    statements, inside = [], False
+    for line in top_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            if inside:
+                statements[-1] += " " + line.strip().lstrip("+")
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == "sscg_top":
+            inside = True
+            statements.append(line.strip())
+        elif fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            statements.append(line.strip())
+    if not statements:
+        raise SimulationOutputError("the top netlist has no subcircuit sscg_top")
+
+    kept, dropped, used, bias = [statements[0].replace("sscg_top", "point_top", 1)], [], set(), []
+    for statement in statements[1:]:
+        names = [field.lower() for field in statement.split() if "=" not in field]
+        if names[-1] not in blocks:
+            dropped.append(names)
+            continue
+        kept.append(statement)
+        if names[-1] == "bias":
+            bias = names[1:-1]
+        else:
+            used.update(names[1:-1])
+    missing = set(blocks) - {statement.split()[-1].lower() for statement in kept[1:]}
+    if missing:
+        raise SimulationOutputError(f"the top lacks {', '.join(sorted(missing))}")
+    loads = [net for names in dropped for net in names[1:-1] if net in bias and net not in used]
+    kept += [f"xload_{net} {net} {net} vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
+             for net in loads]
+    return [*kept, ".ends point_top"], loads
+
+
+def point_deck(header, cells, vdd, vcc, band, fine, top):
+    """Operating point of the bias, window ladder, filter and ring, wired as in the top (`top` from point_top).
+
+    The filter is preset to vmid as band search leaves it. The top's ports
+    that no kept block uses go to ground through a kit resistor.
+    """
+    unused = ("ref", "div_clk", "mon_clk", "d0", "d1", "d2", "d3", "cp_en", "clk_outp", "clk_outn")
+    return [
+        "* loop: operating point of the bias, the window ladder, the filter and the ring",
+        f".include {header}",
+        f".include {cells}",
+        *top,
+        "",
+        f"vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 {vdd}",
+        f"vlogic logic 0 {vdd}",
+        *controls(band, fine, preset=True, pump=False),
+        *(f"xr{net} 0 {net} 0 rppd w=0.5u l=2u" for net in unused),
+        "xtop ref div_clk mon_clk d0 d1 d2 d3 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4",
+        "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 point_top",
+        "xchi hi 0 cparasitic c=5f",
+        "xclo lo 0 cparasitic c=5f",
+    ]
+
+
+def point_state(raw, loads):
+    """Node voltages of the top's nets from the operating point deck, without its stand-in loads."""
+    names, table = read_raw(raw)
+    stand_ins = {f"v(xtop.{net})" for net in loads}
+    point = {}
+    for name, value in zip(names, table[-1]):
+        if not name.startswith("v(xtop.") or "#" in name or "xload_" in name or name in stand_ins:
+            continue
+        point[name] = float(value)
+    if "v(xtop.vmid)" not in point:
+        raise SimulationOutputError(f"{raw}: lacks vmid")
+    return point
+
+
 def bank_nodes(old_band, new_band):
     """Bank nodes whose switch changes between two coarse codes (fine code unchanged)."""
     return [f"c{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
@@ -284,6 +386,7 @@ class Loop:
         self.retries = 0
         self.runs = {}
         self.step = 1 / (STEPS_PER_CYCLE * self.target)
+        self.vmid = None
         self.lock = threading.Lock()
 
     def folder(self, name):
@@ -336,13 +439,14 @@ class Loop:
                          + (f"; {unknown} of them logged no analysis time" if unknown else ""))
         return lines
 
-    def stored_run(self, name, band, state, vtune, stop_ns, store_ns, power_on=False):
+    def stored_run(self, name, band, state, vtune, stop_ns, store_ns, power_on=False, bias=True):
         """One run that stores every node over its last `store_ns` and writes them to state.raw.
 
         The power-on ramps the supplies from zero at coarse steps, and its operating
         point at zero supply needs the default solver.
         """
-        lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune, self.image)
+        lines = netlist(self.header, self.cells, self.vdd, self.vcc, band, FINE, power_on, state, vtune, self.image,
+                        bias)
         step = POWER_ON_STEP_NS * 1e-9 if power_on else self.step
         options = ".options method=gear" if power_on else FINE_OPTIONS
 
@@ -363,6 +467,40 @@ class Loop:
 
     def power_on(self, band, vtune):
         return self.stored_run("power_on", band, ({}, {}), vtune, POWER_ON_NS, 0.5, power_on=True)
+
+    def quiet_start(self, band, vtune):
+        """Start state from the bias's operating point, for the start run; returns the wake run's state.
+
+        The supplies ramp with the bias disabled. The operating point of the
+        bias, window ladder, preset filter and ring then overrides their nodes,
+        and the wake run enables the bias and lets the other blocks settle.
+        """
+        raw = self.stored_run("power_on", band, ({}, {}), vtune, QUIET_POWER_ON_NS, 0.5, power_on=True, bias=False)
+        held, guessed = state_of(raw)
+        for node, value in self.operating_point(band).items():
+            if node in held:
+                held[node] = value
+            elif node in guessed:
+                guessed[node] = value
+        held["v(xtop.xring.vq)"] = self.vdd
+        return self.stored_run("wake", band, (held, guessed), self.vmid, WAKE_NS, 0.5)
+
+    def operating_point(self, band):
+        """Node voltages of the bias, window ladder, preset filter and ring at their operating point."""
+        top, loads = point_top((ROOT / "spice" / "sscg_top.sp").read_text())
+        lines = point_deck(self.header, self.cells, self.vdd, self.vcc, band, FINE, top)
+        control = [".control", "set num_threads=1", "set filetype=binary", "op", "write point.raw all",
+                   "rusage all", ".endc"]
+        folder = self.folder("point")
+        log = run_ngspice(folder, "point", "\n".join([*lines, "", *control, ".end"]) + "\n")
+        if "could not be simulated" in log:
+            raise SimulationOutputError(f"the operating point failed; see {folder / 'point.log'}")
+        point = point_state(folder / "point.raw", loads)
+        self.vmid = point["v(xtop.vmid)"]
+        # The bias has a second, dead operating point; the ladder's level shows that it carries current.
+        if not WINDOW_LOW < self.vmid < WINDOW_HIGH:
+            raise SimulationOutputError(f"vmid at {self.vmid:.4f} V in the operating point: the bias is off")
+        return point
 
     def start(self, band, vtune, power_on):
         """The ring started from the power-on state; its frequency once running."""

@@ -4,12 +4,14 @@ The `loop` bench runs every analog block on transistors from `spice/sscg_top.sp`
 
 | Run | What it does | Steps |
 |---|---|---|
-| `power_on` | both supplies ramp from zero in 2 ns with the codes preset and the ring enabled, 800 ns | gear, at most 250 ps |
+| `power_on` | both supplies ramp from zero in 200 ns with the codes preset and the ring enabled, 2.5 µs | gear, at most 250 ps |
 | `start` | the ring starts and runs 20 ns at vmid; its frequency over the last 20 cycles | trap with xmu = 0.49, 50 a VCO cycle |
 | `neighbour`, `gain` | the neighbouring band at vmid, and the preset band 70 mV towards the target, side by side | as above |
 | `closed` | the chosen band at the lock point, the first reference edge placed for a 250 ps phase error, then the loop closed for 64 reference cycles | as above |
 
 The power-on needs no resolution of the ring, and gear at 250 ps damps the ring's growing mode, so the ring stays at its balanced point while the bias starts. Restarted at 50 steps a cycle, the same state starts the ring within 2 ns, with its tail currents already settled, so its frequency is steady to 0.02 % within 15 ns. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the bank nodes of a changed code bit are solved again from their saved voltages as guesses (`.nodeset`).
+
+Every run of the chain that stops on "timestep too small" at a time inside the run is run again from the same saved state with its maximum step 3 % shorter, at most twice (`with_retries` in `sscg/spiceio.py`). Each attempt has its own folder (`closed`, then `closed_retry1`, `closed_retry2`), the bench prints a comment line for each retry, and every figure comes from the attempt that finished. The bench prints `retries`, the count over the whole chain, and `cpu_s` includes the CPU of the attempts that stopped. A failed operating point, a failed measure or any other error is not retried. The `settle` and `cycles` benches use the same function.
 
 The modulator is held in reset (modulus 23) until the first reference edge and starts from zero accumulators, so its own phase pattern has a mean of about −0.9 ns over the run, and placing the reference a fixed time after a divider edge left the loop a step of 1.4 ns to settle. The bench therefore runs the modulator RTL alone in Icarus (`rtl/mash_sequence.sv`), whose words match the counts of the transistor run cycle for cycle, and places the first reference edge so that the divider leads it by 250 ps on average over the run.
 

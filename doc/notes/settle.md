@@ -23,7 +23,7 @@ Because the behavioural divider sees the ring only at time points, each divider 
 
 ## Ten cycles on transistors
 
-`benches/cycles.py` reuses the chain of the `loop` bench (`benches/loop.py`): the power-on, the ring started at vmid in the preset band of the corner, and one more level of vtune for the gain, which gives the lock point. The neighbouring band is not measured unless the lock point falls within 20 mV of a window threshold. The closed run then places the first reference edge so that the divider leads by 250 ps on average, and stops 9.6 reference periods later.
+`benches/cycles.py` reuses the chain of the `loop` bench (`benches/loop.py`) with a start state of its own. The supplies ramp in 200 ns with the bias disabled and the run ends at 250 ns, so no block starts. The bias, the window ladder, the filter (preset to vmid) and the ring, wired as in the top, then take their operating point in a deck of their own (`point`), with a diode load on every bias output that a left-out block takes. Their node voltages replace those of the power-on, and a 30 ns wake run at the fine steps enables the bias and lets the dividers, prescaler, output buffer and converters take their currents while the ring starts. From there the chain is the loop bench's: the ring started at vmid in the preset band of the corner, and one more level of vtune for the gain, which gives the lock point. The neighbouring band is not measured unless the lock point falls within 20 mV of a window threshold. The closed run then places the first reference edge so that the divider leads by 250 ps on average, and stops 9.6 reference periods later.
 
 The modulator runs at N = 23.75, compiled from `rtl/mash111.sv` into the run's folder. After its three reset words (23), its modulus changes every cycle (26, 21, 26, 22, 25, 23, 24), and the words 5 to 10 flip every bit of P. At N = 24.00 the modulus would stay at 24 for hundreds of cycles.
 

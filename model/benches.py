@@ -40,7 +40,8 @@ EDGE = 50e-12
 # divider: the chain at 3.0 GHz with a fixed word, modulus 24
 DIVIDER_HZ = 3.0e9
 DIVIDER_WORD = 8
-DIVIDER_NS = 24.0
+# the limiter puts the first div_clk edge near 5.7 ns at tt, and four edges are needed
+DIVIDER_NS = 40.0
 DIVIDER_STEP = 4e-12
 
 _cpu_lock = threading.Lock()

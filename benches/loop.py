@@ -693,10 +693,19 @@ def main():
     step = figures["corrected"][0] - np.mean(figures["corrected"][-WINDOW:])
     print(f"phase_step_ps = {step * 1e12:.1f}")
     try:
-        # the model fitted at the corner from its block benches, started as this run
+        # The model fitted at the corner from its block benches, started from this run's
+        # measured state: its moduli and first error, the pump enabled 1 ns after the first
+        # reference edge (cp_on), the ring's frequency before closure, the loaded ring's two
+        # points in the kept band, on which the fit's curve is anchored, and its settled error.
+        from model.analysis import Closure, closure_response
         fit = fit_job.result()
-        response = lockcheck.model_step(fit, band, FINE, step, figures["cycles"], MODULUS)
+        start = Closure(band=band, fine=FINE, modulus=MODULUS, moduli=vvp_sequence(run, figures["cycles"]),
+                        first_error_s=figures["errors"][0], pump_delay_s=1e-9, pre_closure_hz=pre_closure,
+                        vmid_hz=bands[band], probe_v=v_step, probe_hz=f_step,
+                        settled_error_s=float(np.mean(figures["errors"][-WINDOW:])))
+        response, leak = closure_response(fit, start, WINDOW)
         print(f"step_error_pct = {lockcheck.step_error_pct(figures['corrected'], response, WINDOW):.2f}")
+        print(f"model_leak_na = {leak * 1e9:.1f}")
     except (SimulationOutputError, ImportError, KeyError, OSError, ValueError) as error:
         print(f"loop: no step_error_pct: {error}", file=sys.stderr)
     finally:

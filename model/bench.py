@@ -7,10 +7,12 @@ from pathlib import Path
 
 from model import runs
 from model.analysis import crossover
-from model.benches import cpu_seconds, measure_fit
+from model.benches import JOBS, cpu_seconds, measure_fit
 from model.harness import ROOT, build, logic_sources, run
 
 LOGIC = ROOT / "rtl" / "sscg_ctrl.sv"
+# the hot end of the range: drift tracking needs most of the fine bank from a hot start here
+HOT_START_CORNERS = ("slow",)
 
 
 def fit_stage(environment=None):
@@ -27,7 +29,13 @@ def fit_stage(environment=None):
 
 
 def print_budget(fit, environment):
-    """rj_ps from the noise budget, when model/budget.py provides rj_ps(fit, environment)."""
+    """rj_ps from the noise budget, when model/budget.py provides rj_ps(fit, environment).
+
+    A pump that charges against the phase error gives no loop to estimate, so no figure.
+    """
+    if fit.icp <= 0:
+        print(f"# rj_ps: no estimate, the pump's gain is {fit.icp * 1e6:.2f} uA (it charges against the phase error)")
+        return
     try:
         from model import budget
     except ImportError:
@@ -48,20 +56,45 @@ def _logic(folder):
 
 
 def _run_cases(build_dir, cases):
-    """Cases side by side, two at a time, each in its own simulator."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    """Cases side by side, two at a time (MODEL_JOBS), each in its own simulator."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {name: pool.submit(run, case, build_dir, name=name, rebuild=False) for name, case in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
-def print_ramp(record, fit):
-    ramp = runs.ramp_figures(record, fit)
-    print(f"ramp_unlocks = {max(ramp['slips'], ramp['flags'])}")
-    print(f"ramp_slips = {ramp['slips']}")
-    print(f"ramp_lock_flags = {ramp['flags']}")
-    print(f"ramp_fine_steps = {ramp['fine_steps']}")
-    print(f"# ramp: fine codes {ramp['fine_range'][0]} to {ramp['fine_range'][1]}, "
-          f"vtune {ramp['vtune_range'][0]:.3f} to {ramp['vtune_range'][1]:.3f} V")
+def print_ramp(ramp, prefix="ramp"):
+    """One ramp's figures; `ramp` comes from runs.ramp_figures."""
+    print(f"{prefix}_slips = {ramp['slips']}")
+    print(f"{prefix}_lock_flags = {ramp['flags']}")
+    print(f"{prefix}_window_exits = {ramp['window_exits']}")
+    print(f"{prefix}_locked_at_start = {ramp['locked_at_start']}")
+    print(f"{prefix}_fine_steps = {ramp['fine_steps']}")
+    print(f"{prefix}_fine_low = {ramp['fine_range'][0]}")
+    print(f"{prefix}_fine_high = {ramp['fine_range'][1]}")
+    print(f"{prefix}_vtune_low_v = {ramp['vtune_range'][0]:.4f}")
+    print(f"{prefix}_vtune_high_v = {ramp['vtune_range'][1]:.4f}")
+
+
+def print_ramps(records, fit):
+    """Both ramps' figures; ramp_unlocks takes the worse of the cold-start and the hot-start ramp."""
+    ramps = {"ramp": runs.ramp_figures(records["ramp"], fit)}
+    if "hot_ramp" in records:
+        ramps["hot_ramp"] = runs.ramp_figures(records["hot_ramp"], fit, runs.RAMP_HIGH, runs.RAMP_LOW, back=False)
+    for prefix, ramp in ramps.items():
+        print(f"{prefix}_{'cold_start_' if prefix == 'ramp' else ''}unlocks = {ramp['unlocks']}")
+        print_ramp(ramp, prefix)
+    if "hot_ramp" not in ramps:
+        print(f"# the hot-start ramp runs at {', '.join(HOT_START_CORNERS)} only")
+    print(f"ramp_unlocks = {max(ramp['unlocks'] for ramp in ramps.values())}")
+
+
+def print_cold_lock(record, fit):
+    if "locked_cycle" not in record:
+        print("cold_locked = 0")
+        print(f"# no cold_lock_us: the loop did not lock within {len(record['locked'])} cycles of the run")
+        return
+    print("cold_locked = 1")
+    print(f"cold_lock_us = {runs.cold_lock_us(record, fit):.2f}")
 
 
 def print_monitor(record, fit, suffix=""):
@@ -80,17 +113,25 @@ def model_stage(fit, folder, mon_phase=0.0):
     build_dir = _logic(folder)
     cases = {"cold": runs.cold_lock_case(fit), "ramp": runs.ramp_case(fit),
              "monitor": runs.monitor_case(fit, mon_phase)}
+    if fit.corner in HOT_START_CORNERS:
+        cases["hot_ramp"] = runs.hot_ramp_case(fit)
     records = _run_cases(build_dir, cases)
-    print(f"cold_lock_us = {runs.cold_lock_us(records['cold'], fit):.2f}")
-    print_ramp(records["ramp"], fit)
-    print_monitor(records["monitor"], fit)
+    print_cold_lock(records["cold"], fit)
+    print_ramps(records, fit)
+    try:
+        print_monitor(records["monitor"], fit)
+    except ValueError as error:
+        # a loop that never settles can leave the monitor without a reading; its rows then lack figures
+        print(f"# no monitor figures: {error}")
     print(f"# model runs: {time.time() - started:.0f} s wall")
     return records
 
 
 def ramp_stage(fit, folder):
-    records = _run_cases(_logic(folder), {"ramp": runs.ramp_case(fit)})
-    print_ramp(records["ramp"], fit)
+    cases = {"ramp": runs.ramp_case(fit)}
+    if fit.corner in HOT_START_CORNERS:
+        cases["hot_ramp"] = runs.hot_ramp_case(fit)
+    print_ramps(_run_cases(_logic(folder), cases), fit)
 
 
 def bist_stage(fit, folder, phases):

@@ -1,5 +1,6 @@
 """Short block benches at the run's corner that give the model's parameters."""
 
+import dataclasses
 import os
 import re
 import resource
@@ -11,24 +12,37 @@ from pathlib import Path
 
 import numpy as np
 
-from model.fit import BANDS, FINE_MID, FREF, Fit
+from model.fit import BANDS, FINE_MID, FREF, TARGET_HZ, Fit
 from sscg.benchparts import bias_lines, tap_followers
+from sscg.lockcheck import filter_capacitors
 from sscg.pump import cycle_charges, pulses
 from sscg.ringfreq import read_frequency
-from sscg.spiceio import SimulationOutputError, read_values, read_wrdata
+from sscg.settle import core_subckt
+from sscg.spiceio import SimulationOutputError, read_wrdata
 from sscg.timing import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_HZ = 24 * FREF
 
-# ring: every code at vmid, the gain from a second level in the codes nearest the target
-GAIN_STEP_V = -0.1
-GAIN_CODES = 4
+# ring: every code at vmid, then the tuning curve at these levels of vtune and at vmid
+# in each band that band search keeps at -40 C, the corner's temperature and 125 C. On a
+# sweep of band 16 at tt 25 mV apart, a spline through these levels gave 617.1 MHz/V at
+# the lock point, one through every level of the sweep 618.1, and pump_spur 617.8.
+CURVE_LEVELS = (0.35, 0.40, 0.45, 0.50, 0.65, 0.70, 0.75, 0.80)
+# a level this close to vmid gives way to it, so that no two points crowd the spline
+LEVEL_GAP_V = 0.025
+# A curve run reads its frequency over its last 8 of 12 periods: over 3 periods the
+# cycle-to-cycle scatter of about 0.5 MHz left some 30 MHz/V of noise in the local gain.
+CURVE_CYCLES = 12.0
+CURVE_MEASURED = 8
+# measured vtune of one level may differ between bands by no more than this
+LEVEL_SPREAD_V = 1e-3
 FINE_OTHER = 20
 TEMPERATURES = (-40.0, 27.0, 125.0)
 STEPS_PER_CYCLE = 50
 CYCLES = 7.0
-# the kicked ring is within 0.01 % of its frequency from its third cycle on
+# The kicked ring is within 0.01 % of its frequency from its third cycle on. Trap at 50
+# steps a cycle reads the frequency about 0.2 % lower than at 150, so every run that a
+# curve or a ratio compares takes its step from a period within a few percent of its own.
 MEASURED = 3
 FIRST_STEP = 1 / 9e9
 FIRST_STOP = 1 / 3e9
@@ -43,6 +57,9 @@ DIVIDER_WORD = 8
 # the limiter puts the first div_clk edge near 5.7 ns at tt, and four edges are needed
 DIVIDER_NS = 40.0
 DIVIDER_STEP = 4e-12
+
+# ngspice runs side by side; MODEL_JOBS=1 runs them one after the other
+JOBS = int(os.environ.get("MODEL_JOBS", "2"))
 
 _cpu_lock = threading.Lock()
 _cpu = {"seconds": 0.0}
@@ -88,8 +105,14 @@ def _bits(value, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(5)}
 
 
-def ring_deck(runs, header, netlist, vdd):
-    """Ring, bias and window block; runs is a list of (name, coarse, fine, vtune offset from vmid, temperature)."""
+def ring_deck(runs, header, netlist, vdd, period=None, cycles=CYCLES, measured=MEASURED):
+    """Ring, bias and window block; runs is a list of (name, coarse, fine, vtune offset from vmid, temperature).
+
+    Every run lasts `cycles` periods and takes its step from the period of
+    the run before it, over its last `measured` periods. The first takes it
+    from `period` when the ring's period is known, else from a guess of
+    9 GHz with the stop at 3 GHz.
+    """
     ports = _ring_ports(netlist)
     nodes = {"vtune": "vtune", "vref": "vmid", "en": "en", "ibias": "ibias", "vcc": "vcc", "vdd": "vdd", "vss": "0"}
     instance = "xring " + " ".join(nodes.get(port, port) for port in ports) + " ring"
@@ -120,8 +143,8 @@ def ring_deck(runs, header, netlist, vdd):
         ".options method=trap",
         ".control",
         "set num_threads=1",
-        f"set step = {FIRST_STEP / STEPS_PER_CYCLE:.4g}",
-        f"set stop = {CYCLES * FIRST_STOP:.4g}",
+        f"set step = {(period or FIRST_STEP) / STEPS_PER_CYCLE:.4g}",
+        f"set stop = {cycles * (period or FIRST_STOP):.4g}",
     ]
     temperature = None
     for name, coarse, fine, offset, temp in runs:
@@ -135,9 +158,9 @@ def ring_deck(runs, header, netlist, vdd):
             "tran $step $stop 0 $step",
             f"wrdata {name}.txt v(p1) v(n1) v(vtune) v(vmid)",
             "meas tran early when v(p1)=v(n1) rise=2",
-            f"meas tran late when v(p1)=v(n1) rise={2 + MEASURED}",
-            f"let next_step = (late - early) / {MEASURED} / {STEPS_PER_CYCLE}",
-            f"let next_stop = (late - early) / {MEASURED} * {CYCLES}",
+            f"meas tran late when v(p1)=v(n1) rise={2 + measured}",
+            f"let next_step = (late - early) / {measured} / {STEPS_PER_CYCLE}",
+            f"let next_stop = (late - early) / {measured} * {cycles}",
             "set step = $&next_step",
             "set stop = $&next_stop",
         ]
@@ -145,14 +168,14 @@ def ring_deck(runs, header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def _ring_run(folder, header, netlist, vdd, name, runs):
+def _ring_run(folder, header, netlist, vdd, name, runs, period=None, cycles=CYCLES, measured=MEASURED):
     for run_name, *_ in runs:
         (folder / f"{run_name}.txt").unlink(missing_ok=True)
-    _simulate(folder, name, ring_deck(runs, header, netlist, vdd))
+    _simulate(folder, name, ring_deck(runs, header, netlist, vdd, period, cycles, measured))
     result = {}
     for run_name, *_ in runs:
         data = read_wrdata(folder / f"{run_name}.txt", ["p1", "n1", "vtune", "vmid"])
-        result[run_name] = (read_frequency(folder / f"{run_name}.txt", ("p1", "n1", "vtune", "vmid"), MEASURED),
+        result[run_name] = (read_frequency(folder / f"{run_name}.txt", ("p1", "n1", "vtune", "vmid"), measured),
                             float(data["vtune"][-1]), float(data["vmid"][-1]))
     return result
 
@@ -166,42 +189,62 @@ def _pwl(name, node, edges, period, volts):
     return f"{name} {node} 0 pwl(\n{body} )"
 
 
-def pump_deck(header, netlist, vdd, ref_edges, fb_edges, stop):
+def pump_deck(header, netlist, vdd, ref_edges, fb_edges, stop, top_text, capacitors):
+    """The top's own bias, pfd, cp, lpf and vwin, as wired there; the filter's charge from its capacitors."""
     period = 1 / FREF
+    probes = [f"@c.xcore.xlpf.{name}.c1[i]" for name in capacitors]
     lines = [
-        "* model fit: detector and pump charge against phase offset",
+        "* model fit: detector and pump charge against phase offset, on the top's own instances",
         f".include {header}",
         f".include {netlist}",
         *_includes(netlist, ("bias", "vwin", "lpf", "pfd", "cp")),
         "vdd vdd 0 {vdd}",
-        "vddb vddb 0 {vdd}",
         "vcc vcc 0 {vcc}",
-        "ven en 0 {vdd}",
-        *bias_lines({"i_cp": "i_cp", "i_win": "i_win"}),
+        *core_subckt(top_text),
         "* clocks with 50 ps edges through 1 kOhm",
         _pwl("vrs", "rs", ref_edges, period, vdd),
         _pwl("vfs", "fs", fb_edges, period, vdd),
         "xrr rs ref 0 rppd w=1u l=3.6u",
         "xrf fs fb 0 rppd w=1u l=3.6u",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb en pump i_cp vdd 0 cp",
-        "* ammeter between pump and filter",
-        "vamm pump vctrl 0",
-        "xlpf vctrl vtune 0 vmid vdd 0 lpf",
-        "xwin vtune hi lo vmid i_win vdd 0 vwin",
-        ".ic v(vctrl)=0.575 v(xlpf.z)=0.575 v(vtune)=0.575",
+        "* enables from vdd and the preset off, each through a kit resistor",
+        "xrbe vdd bias_en 0 rppd w=0.5u l=2u",
+        "xrcp vdd cp_en 0 rppd w=0.5u l=2u",
+        "xrpre 0 preset 0 rppd w=0.5u l=2u",
+        "xcore ref fb bias_en cp_en preset hi lo vtune vcc vdd 0 settle_core",
+        "xchi hi 0 cparasitic c=5f",
+        "xclo lo 0 cparasitic c=5f",
+        ".ic v(xcore.vctrl)=0.575 v(xcore.xlpf.z)=0.575 v(vtune)=0.575",
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        f"save v(xcore.up) v(xcore.dn) v(xcore.vmid) {' '.join(probes)}",
         f"tran {period / 800:.3e} {stop:.6e} 0 {period / 800:.3e}",
-        "wrdata pump.txt i(vamm) v(up) v(dn) v(vmid)",
+        f"wrdata pump.txt v(xcore.up) v(xcore.dn) v(xcore.vmid) {' '.join(probes)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def measure_pump(folder, header, netlist, vdd):
+def pump_gains(charges, errors, probe_error=PROBE_ERROR):
+    """Up and down gain (A) from the charge of the late and early probe cycles against their neighbours.
+
+    A late divider edge must add charge and an early one remove it, so a pump
+    wired the wrong way round gives two negative gains.
+    """
+    charges = np.asarray(charges, dtype=float)
+    errors = list(errors)
+    if charges.size != len(errors) or not np.all(np.isfinite(charges)):
+        raise SimulationOutputError("one finite charge a cycle is needed")
+    late, early = errors.index(probe_error), errors.index(-probe_error)
+    if not (0 < late < len(errors) - 1 and 0 < early < len(errors) - 1):
+        raise SimulationOutputError("each probe cycle needs a zero-error cycle on either side")
+    zero_late = (charges[late - 1] + charges[late + 1]) / 2
+    zero_early = (charges[early - 1] + charges[early + 1]) / 2
+    return (charges[late] - zero_late) / probe_error, (zero_early - charges[early]) / probe_error
+
+
+def measure_pump(folder, header, netlist, vdd, top_text=None):
     """Up and down gain (A) from the charge of a late and an early edge, and the reset pulse width."""
     period = 1 / FREF
     start = 2e-9
@@ -209,15 +252,16 @@ def measure_pump(folder, header, netlist, vdd):
     ref_edges = [start + k * period for k in range(len(errors))]
     fb_edges = [edge + error for edge, error in zip(ref_edges, errors)]
     stop = ref_edges[-1] + period
-    _simulate(folder, "fit_pump", pump_deck(header, netlist, vdd, ref_edges, fb_edges, stop))
-    data = read_wrdata(folder / "pump.txt", ["current", "up", "dn", "vmid"])
+    top_text = (ROOT / "spice" / "sscg_top.sp").read_text() if top_text is None else top_text
+    capacitors = filter_capacitors(_lpf_text(netlist))
+    probes = [f"c{index}" for index in range(len(capacitors))]
+    _simulate(folder, "fit_pump", pump_deck(header, netlist, vdd, ref_edges, fb_edges, stop, top_text, capacitors))
+    data = read_wrdata(folder / "pump.txt", ["up", "dn", "vmid", *probes])
+    current = np.sum([data[name] for name in probes], axis=0)
     windows = [edge - period / 4 for edge in ref_edges]
-    charges = cycle_charges(data["time"], data["current"], windows, period)
-    late, early = errors.index(PROBE_ERROR), errors.index(-PROBE_ERROR)
-    zero_late = (charges[late - 1] + charges[late + 1]) / 2
-    zero_early = (charges[early - 1] + charges[early + 1]) / 2
-    icp_up = (charges[late] - zero_late) / PROBE_ERROR
-    icp_down = (zero_early - charges[early]) / PROBE_ERROR
+    charges = cycle_charges(data["time"], current, windows, period)
+    icp_up, icp_down = pump_gains(charges, errors)
+    late = errors.index(PROBE_ERROR)
     # reset pulse: the detector's up and down pulses in the zero-error cycles before the probe
     widths = []
     for signal in ("up", "dn"):
@@ -227,6 +271,14 @@ def measure_pump(folder, header, netlist, vdd):
     if len(widths) < 4:
         raise SimulationOutputError(f"{len(widths)} detector pulses at zero error; expected 8")
     return icp_up, icp_down, float(np.median(widths)), float(data["vmid"][-1])
+
+
+def _lpf_text(netlist):
+    """The netlist that holds the filter: the run's own, else spice/lpf.sp."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+lpf\s", text, re.MULTILINE | re.IGNORECASE):
+        return text
+    return (ROOT / "spice" / "lpf.sp").read_text()
 
 
 def divider_deck(header, netlist, vdd, vcc):
@@ -307,6 +359,67 @@ def _temperature_fit(temps, freqs, temp_c):
     return float(a1), float(a2)
 
 
+def tuning_curves(levels, vmid):
+    """Common vtune levels and each band's frequencies from the curve runs.
+
+    `levels` maps band to {offset from vmid: (frequency, measured vtune)},
+    one of them 0 (vmid). The measured vtune of one offset
+    must agree between bands within LEVEL_SPREAD_V.
+    """
+    if not levels:
+        raise SimulationOutputError("no tuning curve was measured")
+    offsets = sorted({offset for runs in levels.values() for offset in runs})
+    tune_v, tune_hz = [], {}
+    for offset in offsets:
+        measured = [runs[offset][1] for runs in levels.values() if offset in runs]
+        if len(measured) != len(levels):
+            raise SimulationOutputError(f"offset {offset:+.3f} V is missing in a band")
+        if max(measured) - min(measured) > LEVEL_SPREAD_V:
+            raise SimulationOutputError(f"vtune at offset {offset:+.3f} V spreads by "
+                                        f"{(max(measured) - min(measured)) * 1e3:.2f} mV between bands")
+        tune_v.append(float(np.mean(measured)))
+    for band, runs in levels.items():
+        tune_hz[str(band)] = [float(runs[offset][0]) for offset in offsets]
+    if not tune_v[0] < vmid < tune_v[-1]:
+        raise SimulationOutputError(f"the curve's levels {tune_v[0]:.3f} to {tune_v[-1]:.3f} V miss vmid {vmid:.3f} V")
+    return tune_v, tune_hz
+
+
+def band_gains(band_hz, fit):
+    """Gain at vmid in every band: the curve's slope where measured, else the nearest curve's scaled as f^2.
+
+    The bands differ by capacitance, and df/dC goes as f^2.
+    """
+    gains = []
+    for band in range(BANDS):
+        source = fit.shape_band(band)
+        gains.append(fit.curve_slope(source) * (band_hz[band] / band_hz[source]) ** 2)
+    return gains
+
+
+def bands_used(band_hz, temp_coeff, temp_c, temps, target_hz=TARGET_HZ):
+    """The band nearest the target at vmid at each temperature, as band search keeps it there."""
+    band_hz = np.asarray(band_hz, dtype=float)
+    a1, a2 = temp_coeff
+    used = set()
+    for temp in temps:
+        delta = temp - temp_c
+        used.add(int(np.argmin(np.abs(band_hz * (1 + a1 * delta + a2 * delta * delta) - target_hz))))
+    return sorted(used)
+
+
+def curve_offsets(vmid, levels=CURVE_LEVELS):
+    """Offsets from vmid of the curve's runs: every level, and vmid in place of a level next to it."""
+    if not levels[0] < vmid < levels[-1]:
+        raise SimulationOutputError(f"vmid {vmid:.4f} V lies outside the curve's levels")
+    return sorted([round(level - vmid, 6) for level in levels if abs(level - vmid) >= LEVEL_GAP_V] + [0.0])
+
+
+def _curve_runs(band, temp_c, vmid):
+    return [(f"v{band:02d}_{index}", band, FINE_MID, offset, temp_c)
+            for index, offset in enumerate(curve_offsets(vmid))]
+
+
 def measure_fit(environment):
     """Every measurement at the corner of `environment` (the sign-off variables); returns a Fit."""
     folder = Path(environment["SIGNOFF_DIR"])
@@ -321,13 +434,27 @@ def measure_fit(environment):
     with open(spiceinit, "a") as handle:
         handle.write("\nset num_threads=1\n")
 
-    def ring(name, runs):
-        return _ring_run(folder, header, netlist, vdd, name, runs)
+    def ring(name, runs, period=None, cycles=CYCLES, measured=MEASURED):
+        return _ring_run(folder, header, netlist, vdd, name, runs, period, cycles, measured)
+
+    def curves(pool, bands):
+        """Each band's curve runs, split in two decks so that two ngspice can share them."""
+        jobs = []
+        for band in bands:
+            runs = _curve_runs(band, temp_c, vmid)
+            half = len(runs) // 2
+            period = 1 / band_hz[band]
+            jobs += [pool.submit(ring, f"fit_curve_{band:02d}{part}", chunk, period, CURVE_CYCLES, CURVE_MEASURED)
+                     for part, chunk in (("a", runs[:half]), ("b", runs[half:]))]
+        found = {}
+        for job in jobs:
+            found.update(job.result())
+        return {band: {offset: found[name][:2] for name, _, _, offset, _ in _curve_runs(band, temp_c, vmid)}
+                for band in bands}
 
     halves = [[(f"m{code:02d}", code, FINE_MID, 0.0, temp_c) for code in codes]
               for codes in (range(0, BANDS, 2), range(1, BANDS, 2))]
-    # at most two ngspice at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         first = [pool.submit(ring, f"fit_ring_{index}", runs) for index, runs in enumerate(halves)]
         pump = pool.submit(measure_pump, folder, header, netlist, vdd)
         divider = pool.submit(measure_divider, folder, header, netlist, vdd, vcc)
@@ -336,43 +463,39 @@ def measure_fit(environment):
             table.update(future.result())
         band_hz = np.array([table[f"m{code:02d}"][0] for code in range(BANDS)])
         vmid = float(np.mean([table[f"m{code:02d}"][2] for code in range(BANDS)]))
-        nearest = np.argsort(np.abs(band_hz - TARGET_HZ))[:GAIN_CODES]
-        near = int(nearest[0])
-        gain_runs = [(f"g{code:02d}", int(code), FINE_MID, GAIN_STEP_V, temp_c) for code in sorted(nearest)]
-        other = [(f"fine{FINE_OTHER}", near, FINE_OTHER, 0.0, temp_c)]
+        near = int(np.argmin(np.abs(band_hz - TARGET_HZ)))
+
+        # the band nearest the target first, beside the fine step and the temperatures, which
+        # are taken against a run of their own deck at the corner's temperature
+        other = [("reference", near, FINE_MID, 0.0, temp_c), (f"fine{FINE_OTHER}", near, FINE_OTHER, 0.0, temp_c)]
         other += [(f"t{index}", near, FINE_MID, 0.0, temp) for index, temp in enumerate(TEMPERATURES)
                   if temp != temp_c]
-        second = [pool.submit(ring, "fit_gain", gain_runs), pool.submit(ring, "fit_other", other)]
-        gains = second[0].result()
-        others = second[1].result()
+        others_job = pool.submit(ring, "fit_other", other, 1 / band_hz[near])
+        levels = curves(pool, [near])
+        others = others_job.result()
+        reference = others["reference"][0]
+        temp_freq = {temp_c: band_hz[near]}
+        for index, temp in enumerate(TEMPERATURES):
+            if temp != temp_c:
+                temp_freq[temp] = others[f"t{index}"][0] * band_hz[near] / reference
+        temps = sorted(temp_freq)
+        temp_coeff = _temperature_fit(temps, [temp_freq[t] for t in temps], temp_c)
+
+        # then the bands that band search keeps at the ends of the temperature range
+        used = bands_used(band_hz, temp_coeff, temp_c, temps)
+        levels.update(curves(pool, [band for band in used if band != near]))
         icp_up, icp_down, reset_s, _ = pump.result()
         chain_delay, converter_delay = divider.result()
 
-    # gain in the measured codes; elsewhere scaled as f^2 from the nearest measured code,
-    # since the bands differ by capacitance and df/dC goes as f^2
-    measured = {}
-    for code in sorted(nearest):
-        f_low, v_low, _ = gains[f"g{code:02d}"]
-        f_mid, v_mid, _ = table[f"m{code:02d}"]
-        measured[int(code)] = (f_mid - f_low) / (v_mid - v_low)
-    gain = np.empty(BANDS)
-    for code in range(BANDS):
-        source = min(measured, key=lambda known: abs(known - code))
-        gain[code] = measured[source] * (band_hz[code] / band_hz[source]) ** 2
-    fine_step = (others[f"fine{FINE_OTHER}"][0] / band_hz[near]) ** (1 / (FINE_OTHER - FINE_MID)) - 1
-    temp_freq = {temp_c: band_hz[near]}
-    for index, temp in enumerate(TEMPERATURES):
-        if temp != temp_c:
-            temp_freq[temp] = others[f"t{index}"][0]
-    temps = sorted(temp_freq)
-    temp_coeff = _temperature_fit(temps, [temp_freq[t] for t in temps], temp_c)
+    tune_v, tune_hz = tuning_curves(levels, vmid)
+    fine_step = (others[f"fine{FINE_OTHER}"][0] / reference) ** (1 / (FINE_OTHER - FINE_MID)) - 1
 
-    return Fit(
+    fit = Fit(
         corner=corner,
         temp_c=temp_c,
         vdd=vdd,
         band_hz=[float(value) for value in band_hz],
-        gain_hz_per_v=[float(value) for value in gain],
+        gain_hz_per_v=[1.0] * BANDS,
         vmid=vmid,
         fine_step=float(fine_step),
         temp_coeff=temp_coeff,
@@ -381,7 +504,10 @@ def measure_fit(environment):
         reset_s=reset_s,
         divider_delay_s=chain_delay + converter_delay,
         source=f"measured at {corner} on the block schematics",
-        notes={"gain_codes": [int(code) for code in sorted(nearest)],
+        notes={"curve_bands": sorted(levels),
                "temp_hz": {str(t): float(temp_freq[t]) for t in temps},
                "chain_delay_s": chain_delay, "converter_delay_s": converter_delay},
+        tune_v=tune_v,
+        tune_hz=tune_hz,
     )
+    return dataclasses.replace(fit, gain_hz_per_v=band_gains(fit.band_hz, fit))

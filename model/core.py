@@ -20,8 +20,8 @@ STATE_SIZE = 17
 
 # parameter vector
 FREF, ICP_UP, ICP_DOWN, RESET_S, DIV_DELAY, VMID, FINE_STEP, TEMP_A1, TEMP_A2, TEMP_C, \
-    VDD, CLAMP_LO, CLAMP_HI, PRESET_CURRENT, HEADROOM = range(15)
-PARAM_SIZE = 15
+    VDD, CLAMP_LO, CLAMP_HI, PRESET_CURRENT, HEADROOM, GRID_STEP, LEAK = range(17)
+PARAM_SIZE = 17
 
 # controls of one half cycle
 BAND, FINE, CP_EN, PRESET, RING_EN, WORD, TEMP, SCALE, HOLD, BIAS_EN = range(10)
@@ -32,23 +32,39 @@ NEVER = 1e300
 
 
 @njit(cache=True)
-def ring_frequency(params, bands, gains, control, vtune):
-    """Frequency and its slope in v_tune: f(band, fine, vtune, T), linear in vtune inside the clamp."""
+def ring_frequency(params, bands, gains, shape, control, vtune):
+    """Frequency and its slope in v_tune: f(band, fine, vtune, T), held outside the clamp.
+
+    f = (f_band + K_band u(vtune)) times the fine, temperature and scale factors,
+    where u is the band's measured curve in volts about vmid (u' = 1 there),
+    tabulated on a uniform grid from CLAMP_LO and read linearly between points.
+    """
     band = int(control[BAND])
     fine = control[FINE] - FINE_MID
     delta_t = control[TEMP] - params[TEMP_C]
     factor = (1.0 + params[FINE_STEP]) ** fine
     factor *= 1.0 + params[TEMP_A1] * delta_t + params[TEMP_A2] * delta_t * delta_t
     factor *= control[SCALE]
-    v = vtune
-    slope = gains[band] * factor
-    if v < params[CLAMP_LO]:
-        v = params[CLAMP_LO]
-        slope = 0.0
-    elif v > params[CLAMP_HI]:
-        v = params[CLAMP_HI]
-        slope = 0.0
-    return (bands[band] + gains[band] * (v - params[VMID])) * factor, slope
+    row = shape[band]
+    last = row.size - 1
+    position = (vtune - params[CLAMP_LO]) / params[GRID_STEP]
+    if position <= 0.0:
+        return (bands[band] + gains[band] * row[0]) * factor, 0.0
+    if position >= last:
+        return (bands[band] + gains[band] * row[last]) * factor, 0.0
+    index = min(int(position), last - 1)
+    rise = row[index + 1] - row[index]
+    u = row[index] + rise * (position - index)
+    return (bands[band] + gains[band] * u) * factor, gains[band] * rise / params[GRID_STEP] * factor
+
+
+@njit(cache=True)
+def _headroom(current, vctrl, params):
+    if current > 0.0 and vctrl >= params[VDD] - params[HEADROOM]:
+        return 0.0
+    if current < 0.0 and vctrl <= params[HEADROOM]:
+        return 0.0
+    return current
 
 
 @njit(cache=True)
@@ -98,7 +114,7 @@ def _solve(lam, vec, inv, b, x, span, current, f0, slope, v0, target):
 
 
 @njit(cache=True)
-def advance(state, params, bands, gains, lam, vec, inv, b, control, t_end, div_out, mon_out, mon_level):
+def advance(state, params, bands, gains, shape, lam, vec, inv, b, control, t_end, div_out, mon_out, mon_level):
     """Runs the loop from state[TIME] up to t_end; returns the divider and prescaler edges written.
 
     div_out receives the divider's output edges (rising div_clk), mon_out and
@@ -121,13 +137,16 @@ def advance(state, params, bands, gains, lam, vec, inv, b, control, t_end, div_o
         x = state[XZ:XTUNE + 1].copy()
         current = 0.0
         if control[CP_EN] > 0.5 and control[HOLD] < 0.5:
-            if state[UP] > 0.5 and x[1] < params[VDD] - params[HEADROOM]:
-                current += params[ICP_UP]
-            if state[DOWN] > 0.5 and x[1] > params[HEADROOM]:
-                current -= params[ICP_DOWN]
+            # each half is cut off within HEADROOM of the rail it drives towards; a pump
+            # wired the wrong way round has negative gains and drives the other way
+            if state[UP] > 0.5:
+                current += _headroom(params[ICP_UP], x[1], params)
+            if state[DOWN] > 0.5:
+                current += _headroom(-params[ICP_DOWN], x[1], params)
         if mode == 1:
             # with the bias off, vmid and so the preset level are at ground
             current += params[PRESET_CURRENT] * control[BIAS_EN]
+        current += params[LEAK]
         if control[HOLD] > 0.5:
             current = 0.0
         lm, vc, iv, bb = lam[mode], vec[mode], inv[mode], b[mode]
@@ -135,7 +154,7 @@ def advance(state, params, bands, gains, lam, vec, inv, b, control, t_end, div_o
         # ring cycles in the span, and the first count that completes in it
         event = 0
         if control[RING_EN] > 0.5 and span > 0:
-            f0, slope = ring_frequency(params, bands, gains, control, x[2])
+            f0, slope = ring_frequency(params, bands, gains, shape, control, x[2])
             run, _ = _cycles(lm, vc, iv, bb, x, span, current, f0, slope, x[2])
             target = min(state[DIV_LEFT], state[MON_LEFT])
             if run >= target:
@@ -196,7 +215,7 @@ def advance(state, params, bands, gains, lam, vec, inv, b, control, t_end, div_o
 
 
 @njit(cache=True)
-def run_cycles(state, params, bands, gains, lam, vec, inv, b, control, words, temps, div_out, mon_out, mon_level):
+def run_cycles(state, params, bands, gains, shape, lam, vec, inv, b, control, words, temps, div_out, mon_out, mon_level):
     """Whole reference cycles with fixed controls; words[k] and temps[k] belong to cycle k.
 
     The state must stand on a rising reference edge (an even HALF).
@@ -209,7 +228,7 @@ def run_cycles(state, params, bands, gains, lam, vec, inv, b, control, words, te
         control[TEMP] = temps[k]
         for half in range(2):
             t_end = (state[HALF] + 1) * period / 2
-            n_div, n_mon = advance(state, params, bands, gains, lam, vec, inv, b, control, t_end,
+            n_div, n_mon = advance(state, params, bands, gains, shape, lam, vec, inv, b, control, t_end,
                                    div_out[total_div:], mon_out[total_mon:], mon_level[total_mon:])
             total_div += n_div
             total_mon += n_mon

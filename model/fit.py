@@ -5,10 +5,20 @@ import json
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 FREF = 125e6
 BANDS = 32
 FINE_MID = 16
+TARGET_HZ = 24 * FREF
+
+# a typed-in fit is a line through vmid, held outside this range
+LINEAR_RANGE = (0.2, 1.0)
+LEAST_LEVELS = 5
+# the summary prints the gain at these levels of vtune
+GAIN_LEVELS = (0.45, 0.575, 0.70)
+# points a volt of the grid that the model's ring reads the curve from
+GRID_PER_V = 1000
 
 
 @dataclass
@@ -38,6 +48,10 @@ class Fit:
     fref: float = FREF
     source: str = ""
     notes: dict = field(default_factory=dict)
+    # measured tuning curves: vtune levels, and for each measured band (its code as a
+    # string) the frequency at every level, fine at mid code, at temp_c
+    tune_v: list = field(default_factory=list)
+    tune_hz: dict = field(default_factory=dict)
 
     def __post_init__(self):
         band = np.asarray(self.band_hz, dtype=float)
@@ -48,7 +62,7 @@ class Fit:
             raise ValueError("band table holds a missing or non-positive frequency")
         if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
             raise ValueError("ring gain must be positive in every band")
-        for name in ("icp_up", "icp_down", "reset_s", "divider_delay_s", "vmid", "preset_ohm"):
+        for name in ("reset_s", "divider_delay_s", "vmid", "preset_ohm"):
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ValueError(f"{name} = {value!r} must be positive")
@@ -56,6 +70,31 @@ class Fit:
             raise ValueError(f"fine step {self.fine_step!r} must be a small negative ratio")
         if len(self.temp_coeff) != 2:
             raise ValueError("temp_coeff holds the linear and square terms")
+        if not (np.isfinite(self.icp_up) and np.isfinite(self.icp_down) and self.icp_up * self.icp_down > 0):
+            raise ValueError(f"pump gains {self.icp_up!r} and {self.icp_down!r} must be non-zero with one sign")
+        self._check_curves()
+        self._curves = {}
+
+    def _check_curves(self):
+        if not self.tune_v and not self.tune_hz:
+            return
+        levels = np.asarray(self.tune_v, dtype=float)
+        if levels.ndim != 1 or levels.size < LEAST_LEVELS or not np.all(np.isfinite(levels)):
+            raise ValueError(f"a tuning curve needs {LEAST_LEVELS} or more vtune levels")
+        if not np.all(np.diff(levels) > 0):
+            raise ValueError("vtune levels must rise")
+        if not levels[0] < self.vmid < levels[-1]:
+            raise ValueError(f"vmid {self.vmid} lies outside the measured levels")
+        if not self.tune_hz:
+            raise ValueError("vtune levels without a measured band")
+        for code, values in self.tune_hz.items():
+            if not (str(code).isdigit() and 0 <= int(code) < BANDS):
+                raise ValueError(f"tuning curve of an unknown band {code!r}")
+            values = np.asarray(values, dtype=float)
+            if values.shape != levels.shape or not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise ValueError(f"band {code}: one positive frequency a level")
+            if not np.all(np.diff(values) > 0):
+                raise ValueError(f"band {code}: the frequency must rise with vtune at every level")
 
     @property
     def icp(self):
@@ -66,12 +105,96 @@ class Fit:
         """(Iup - Idn) / Icp."""
         return (self.icp_up - self.icp_down) / self.icp
 
-    def nearest_band(self, target_hz=24 * FREF):
+    def nearest_band(self, target_hz=TARGET_HZ):
         return int(np.argmin(np.abs(np.asarray(self.band_hz) - target_hz)))
 
-    def kvco(self, band=None):
-        band = self.nearest_band() if band is None else band
-        return float(self.gain_hz_per_v[band])
+    # ring tuning curve
+    @property
+    def measured(self):
+        return bool(self.tune_hz)
+
+    @property
+    def tune_range(self):
+        """vtune range over which the ring tunes; outside it the frequency is held."""
+        if self.measured:
+            return float(self.tune_v[0]), float(self.tune_v[-1])
+        return LINEAR_RANGE
+
+    def shape_band(self, band):
+        """The measured band whose curve shapes `band`: itself, else the nearest code."""
+        codes = [int(code) for code in self.tune_hz]
+        return min(codes, key=lambda code: (abs(code - band), code))
+
+    def _shape(self, band):
+        """u(v): the curve in volts about vmid, (f(v) - f(vmid)) / f'(vmid), of the band's shaping band."""
+        source = self.shape_band(band)
+        if source not in self._curves:
+            spline = CubicSpline(self.tune_v, self.tune_hz[str(source)])
+            slope = float(spline(self.vmid, 1))
+            if slope <= 0:
+                raise ValueError(f"band {source}: the curve falls at vmid")
+            self._curves[source] = (spline, float(spline(self.vmid)), slope)
+        return self._curves[source]
+
+    def curve_slope(self, band):
+        """Slope at vmid (Hz/V) of a measured band's curve as measured, whatever its gain_hz_per_v."""
+        return self._shape(band)[2]
+
+    def ring_hz(self, band, vtune):
+        """Ring frequency at (band, vtune), fine at mid code and temp_c, held outside tune_range."""
+        low, high = self.tune_range
+        v = np.clip(np.asarray(vtune, dtype=float), low, high)
+        if not self.measured:
+            return self.band_hz[band] + self.gain_hz_per_v[band] * (v - self.vmid)
+        spline, at_vmid, slope = self._shape(band)
+        return self.band_hz[band] + self.gain_hz_per_v[band] * (spline(v) - at_vmid) / slope
+
+    def gain_at(self, band, vtune):
+        """Local ring gain df/dvtune (Hz/V) at (band, vtune), fine at mid code and temp_c; 0 outside tune_range."""
+        low, high = self.tune_range
+        v = np.asarray(vtune, dtype=float)
+        inside = (v >= low) & (v <= high)
+        if not self.measured:
+            gain = np.full(v.shape, float(self.gain_hz_per_v[band]))
+        else:
+            spline, _, slope = self._shape(band)
+            gain = self.gain_hz_per_v[band] * spline(np.clip(v, low, high), 1) / slope
+        gain = np.where(inside, gain, 0.0)
+        return float(gain) if gain.ndim == 0 else gain
+
+    def lock_point(self, band, target_hz=TARGET_HZ):
+        """vtune at which `band` runs at target_hz, or the end of tune_range nearer to it."""
+        low, high = self.tune_range
+        if self.ring_hz(band, low) >= target_hz:
+            return low
+        if self.ring_hz(band, high) <= target_hz:
+            return high
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.ring_hz(band, middle) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def kvco(self, band=None, target_hz=TARGET_HZ):
+        """Ring gain at the lock point of `band` (the band nearest the target when None)."""
+        band = self.nearest_band(target_hz) if band is None else band
+        return self.gain_at(band, self.lock_point(band, target_hz))
+
+    def shape_table(self):
+        """u(v) of every band on a uniform grid over tune_range, for the model's ring: (low, step, table)."""
+        low, high = self.tune_range
+        points = int(round((high - low) * GRID_PER_V)) + 1
+        grid = np.linspace(low, high, points)
+        table = np.empty((BANDS, points))
+        for band in range(BANDS):
+            if self.measured:
+                spline, at_vmid, slope = self._shape(band)
+                table[band] = (spline(grid) - at_vmid) / slope
+            else:
+                table[band] = grid - self.vmid
+        return low, (high - low) / (points - 1), table
 
     def to_json(self):
         return json.dumps(dataclasses.asdict(self))
@@ -85,11 +208,23 @@ class Fit:
 
     def summary(self):
         band = self.nearest_band()
-        return [
+        lock = self.lock_point(band)
+        lines = [
             f"# fit at {self.corner}: {self.source}",
             f"fit_band_nearest = {band}",
             f"fit_band_hz_nearest = {self.band_hz[band]:.6e}",
+            f"fit_lock_vtune_v = {lock:.4f}",
             f"fit_kvco_mhz_per_v = {self.kvco() / 1e6:.1f}",
+        ]
+        for level in GAIN_LEVELS:
+            lines.append(f"fit_kvco_{round(level * 1000):04d}mv_mhz_per_v = {self.gain_at(band, level) / 1e6:.1f}")
+        low, high = self.tune_range
+        lines += [
+            f"fit_tune_low_v = {low:.4f}",
+            f"fit_tune_high_v = {high:.4f}",
+            f"fit_range_above_vmid_mhz = {(self.ring_hz(band, high) - self.band_hz[band]) / 1e6:.1f}",
+            f"fit_range_below_vmid_mhz = {(self.band_hz[band] - self.ring_hz(band, low)) / 1e6:.1f}",
+            f"# tuning curves measured in bands {', '.join(sorted(self.tune_hz, key=int)) or 'none (typed-in line)'}",
             f"fit_kvco_min_mhz_per_v = {min(self.gain_hz_per_v) / 1e6:.1f}",
             f"fit_kvco_max_mhz_per_v = {max(self.gain_hz_per_v) / 1e6:.1f}",
             f"fit_band_low_ghz = {min(self.band_hz) / 1e9:.4f}",
@@ -103,6 +238,7 @@ class Fit:
             f"fit_divider_delay_ps = {self.divider_delay_s * 1e12:.1f}",
             f"fit_vmid_v = {self.vmid:.4f}",
         ]
+        return lines
 
 
 def typical():

@@ -5,14 +5,14 @@ import numpy as np
 from model import core
 from model.filter import Filter
 
-VCLAMP = (0.2, 1.0)
 HEADROOM = 0.15
 
 
 class Loop:
     """One loop with a fit's parameters and its own state."""
 
-    def __init__(self, fit):
+    def __init__(self, fit, leak=0.0):
+        """`leak` is a constant current (A) into the pump node beside the pump, 0 unless a run measured one."""
         self.fit = fit
         self.filter = Filter(fit)
         p = np.zeros(core.PARAM_SIZE)
@@ -26,12 +26,16 @@ class Loop:
         p[core.TEMP_A1], p[core.TEMP_A2] = fit.temp_coeff
         p[core.TEMP_C] = fit.temp_c
         p[core.VDD] = fit.vdd
-        p[core.CLAMP_LO], p[core.CLAMP_HI] = VCLAMP
+        low, step, shape = fit.shape_table()
+        p[core.CLAMP_LO], p[core.CLAMP_HI] = fit.tune_range
+        p[core.GRID_STEP] = step
         p[core.PRESET_CURRENT] = fit.vmid / fit.preset_ohm
         p[core.HEADROOM] = HEADROOM
+        p[core.LEAK] = leak
         self.params = p
         self.bands = np.asarray(fit.band_hz, dtype=float)
         self.gains = np.asarray(fit.gain_hz_per_v, dtype=float)
+        self.shape = np.ascontiguousarray(shape)
         self.state = np.zeros(core.STATE_SIZE)
         self.control = np.zeros(core.CONTROL_SIZE)
         self.control[core.SCALE] = 1.0
@@ -44,12 +48,27 @@ class Loop:
         control = self.control.copy()
         control[core.BAND], control[core.FINE], control[core.SCALE] = band, fine, scale
         control[core.TEMP] = self.fit.temp_c if temp is None else temp
-        return core.ring_frequency(self.params, self.bands, self.gains, control, vtune)[0]
+        return core.ring_frequency(self.params, self.bands, self.gains, self.shape, control, vtune)[0]
+
+    def gain(self, band, fine, vtune, temp=None):
+        control = self.control.copy()
+        control[core.BAND], control[core.FINE], control[core.SCALE] = band, fine, 1.0
+        control[core.TEMP] = self.fit.temp_c if temp is None else temp
+        return core.ring_frequency(self.params, self.bands, self.gains, self.shape, control, vtune)[1]
 
     def vtune_for(self, band, fine, target_hz, temp=None):
-        low = self.frequency(band, fine, self.fit.vmid, temp)
-        slope = self.frequency(band, fine, self.fit.vmid + 0.1, temp) - low
-        return self.fit.vmid + 0.1 * (target_hz - low) / slope
+        """vtune at which the ring runs at target_hz; outside its range the error names the band."""
+        low, high = self.fit.tune_range
+        if not self.frequency(band, fine, low, temp) <= target_hz <= self.frequency(band, fine, high, temp):
+            raise ValueError(f"band {band}, fine {fine} does not reach {target_hz / 1e9:.5f} GHz "
+                             f"within {low:.3f} to {high:.3f} V")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, fine, middle, temp) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
     def static_error(self):
         """Phase error at which the pump's net charge is zero: Iup (e + tr) = Idn tr."""
@@ -85,7 +104,7 @@ class Loop:
         return s
 
     def advance(self, t_end, div_out, mon_out, mon_level):
-        return core.advance(self.state, self.params, self.bands, self.gains, self.filter.lam, self.filter.vec,
+        return core.advance(self.state, self.params, self.bands, self.gains, self.shape, self.filter.lam, self.filter.vec,
                             self.filter.inv, self.filter.b, self.control, t_end, div_out, mon_out, mon_level)
 
     def run(self, words, temps=None):
@@ -103,7 +122,7 @@ class Loop:
         div = np.zeros(2 * words.size + 8)
         mon = np.zeros(4 * words.size + 8)
         level = np.zeros(mon.size)
-        n_div, n_mon = core.run_cycles(self.state, self.params, self.bands, self.gains, self.filter.lam,
+        n_div, n_mon = core.run_cycles(self.state, self.params, self.bands, self.gains, self.shape, self.filter.lam,
                                        self.filter.vec, self.filter.inv, self.filter.b, self.control, words,
                                        temps, div, mon, level)
         return (np.concatenate((lead_div[:n_lead], div[:n_div])), np.concatenate((lead_mon[:m_lead], mon[:n_mon])),

@@ -17,6 +17,11 @@ SETTLE_CYCLES = 2000
 HOLD_CYCLES = 1000
 MONITOR_AT = 6000
 
+# Drift tracking steps the fine bank once vtune has been outside the window for 32
+# samples and then waits 512 cycles (rtl/drift_track.sv). An excursion that outlasts
+# both has not been brought back by a step, and fails the ramp.
+WINDOW_EXIT_CYCLES = 32 + 512
+
 
 def cold_lock_case(fit, cycles=6000):
     return Case(fit=fit.to_json(), cycles=cycles, writes=[(ENABLE_CYCLE, CTRL, RUN_WORD)], stop_on_lock=True)
@@ -29,41 +34,83 @@ def cold_lock_us(record, fit):
     return (record["locked_cycle"] - ENABLE_CYCLE) / fit.fref * 1e6
 
 
-def ramp_profile(fit):
-    """(cycle, temperature) points: locked at -40 C, up to 125 C in 200 us, and back."""
+def ramp_profile(fit, first=RAMP_LOW, second=RAMP_HIGH, back=True):
+    """(time, temperature) points: locked at `first`, to `second` in 200 us, and back when `back`.
+
+    Returns the points, the ramp's start and the end of its last leg.
+    """
     period = 1 / fit.fref
     start = (LOCK_CYCLES + SETTLE_CYCLES) * period
-    up = start + RAMP_CYCLES * period
-    down = up + RAMP_CYCLES * period
-    return [(0.0, RAMP_LOW), (start, RAMP_LOW), (up, RAMP_HIGH), (down, RAMP_LOW)], start, down
+    there = start + RAMP_CYCLES * period
+    points = [(0.0, first), (start, first), (there, second)]
+    end = there
+    if back:
+        end = there + RAMP_CYCLES * period
+        points.append((end, first))
+    return points, start, end
 
 
-def ramp_case(fit):
-    profile, _, down = ramp_profile(fit)
-    cycles = int(round(down * fit.fref)) + HOLD_CYCLES
+def ramp_case(fit, first=RAMP_LOW, second=RAMP_HIGH, back=True):
+    profile, _, end = ramp_profile(fit, first, second, back)
+    cycles = int(round(end * fit.fref)) + HOLD_CYCLES
     return Case(fit=fit.to_json(), cycles=cycles, writes=[(ENABLE_CYCLE, CTRL, RUN_WORD)], temperature=profile,
                 record_every=16)
 
 
-def ramp_figures(record, fit):
-    """Loss-of-lock events over the ramps: from the phase error (2 pi slips) and from the logic's flag."""
-    profile, start, down = ramp_profile(fit)
+def hot_ramp_case(fit):
+    """Locked at 125 C, then down to -40 C in 200 us: drift tracking's longest way through the fine bank."""
+    return ramp_case(fit, RAMP_HIGH, RAMP_LOW, back=False)
+
+
+def window_exits(times, vtune, low, high, period, longest=WINDOW_EXIT_CYCLES):
+    """Excursions of vtune outside [low, high] that last longer than `longest` reference cycles.
+
+    A record that ends outside counts its last excursion by its length so far.
+    """
+    times = np.asarray(times, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if times.size != vtune.size or times.size < 2 or not np.all(np.isfinite(vtune)):
+        raise ValueError("vtune record is missing or garbled")
+    outside = (vtune < low) | (vtune > high)
+    exits = 0
+    began = None
+    for time, out in zip(times, outside):
+        if out and began is None:
+            began = time
+        elif not out and began is not None:
+            exits += int(time - began > longest * period)
+            began = None
+    if began is not None:
+        exits += int(times[-1] - began > longest * period)
+    return exits
+
+
+def ramp_figures(record, fit, first=RAMP_LOW, second=RAMP_HIGH, back=True):
+    """Loss-of-lock events over the ramp: 2 pi slips of the phase error, the logic's flag, and window exits.
+
+    A loop that was not locked when the ramp began fails it with at least one event.
+    """
+    _, start, end = ramp_profile(fit, first, second, back)
     period = 1 / fit.fref
     locked = np.array(record["locked"])
     times = np.array(record["time"])
-    if not np.any(locked[times < start] == 1):
-        raise ValueError("the loop was not locked when the ramp began")
+    locked_at_start = bool(np.any(locked[times < start] == 1))
     edges = np.array(record["div_edges"])
-    window = edges[(edges >= start) & (edges <= down + HOLD_CYCLES * period)]
-    first = int(round(window[0] / period))
-    slips = count_slips(window, period, first=first)
+    window = edges[(edges >= start) & (edges <= end + HOLD_CYCLES * period)]
+    if window.size == 0:
+        raise ValueError("no divider edge inside the ramp: the ring or divider stopped")
+    first_cycle = int(round(window[0] / period))
+    slips = count_slips(window, period, first=first_cycle)
     # LOCK_LOST is counted and cleared as it rises; the ramp's are those from its start
     flags = sum(1 for cycle in record["lost_events"] if cycle >= start * fit.fref - 0.5)
     fine = np.array(record["fine"])
     vtune = np.array(record["vtune"])
     ramp = times >= start
+    exits = window_exits(times[ramp], vtune[ramp], fit.vwin_lo, fit.vwin_hi, period)
+    unlocks = max(slips, flags, exits, 0 if locked_at_start else 1)
     steps = int(np.count_nonzero(np.diff(fine[ramp])))
-    return {"slips": slips, "flags": flags, "fine_steps": steps,
+    return {"unlocks": unlocks, "slips": slips, "flags": flags, "window_exits": exits,
+            "locked_at_start": int(locked_at_start), "fine_steps": steps,
             "fine_range": (int(fine[ramp].min()), int(fine[ramp].max())),
             "vtune_range": (float(vtune[ramp].min()), float(vtune[ramp].max()))}
 

@@ -10,6 +10,15 @@ bp outp vss v = v(vcc, vss) - {swing}/2 + {swing}/2 * tanh(2 * sin(2 * pi * ({f0
 bn outn vss v = v(vcc, vss) - {swing}/2 - {swing}/2 * tanh(2 * sin(2 * pi * ({f0} * time + v(excess)))) / tanh(2)
 .ends beh_ring
 
+* Ring oscillator on a tuning curve: the node dfreq carries the frequency offset from
+* f0 in units of `scale` (GHz by default), from a table of the fitted curve in the deck
+.subckt beh_ring_curve dfreq outp outn vcc vss f0=3e9 scale=1e9 swing=0.4 phase=0
+.model beh_ring_curve_integrator int(in_offset=0 gain={scale} out_lower_limit=-1e6 out_upper_limit=1e6 limit_range=1 out_ic={phase})
+aphase dfreq excess beh_ring_curve_integrator
+bp outp vss v = v(vcc, vss) - {swing}/2 + {swing}/2 * tanh(2 * sin(2 * pi * ({f0} * time + v(excess)))) / tanh(2)
+bn outn vss v = v(vcc, vss) - {swing}/2 - {swing}/2 * tanh(2 * sin(2 * pi * ({f0} * time + v(excess)))) / tanh(2)
+.ends beh_ring_curve
+
 * modreg, divider chain and c2cmos: modulus 16 + P
 * P is retimed on the rising edge of div_clk and sets the length of the cycle that
 * edge starts. A 5-bit counter loads 15 - P after state 30 and counts up, and its

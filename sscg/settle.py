@@ -49,33 +49,75 @@ CORE_BLOCKS = ("bias", "pfd", "cp", "lpf", "vwin")
 CORE_PORTS = ("ref", "div_clk", "bias_en", "cp_en", "preset", "hi", "lo", "vtune", "vcc", "vdd", "vss")
 
 
+# the behavioural ring reads its curve from a table at this spacing of vtune
+CURVE_STEP_V = 5e-3
+
+
 @dataclass
 class RingDivider:
-    """The behavioural ring and divider at one corner, in the preset codes."""
+    """The behavioural ring and divider at one corner, in the preset codes.
+
+    `curve` holds (vtune, frequency) points of the fitted tuning curve, rising
+    in both, and the ring holds its frequency outside them. `kvco` is the gain
+    at the lock point, for the printout.
+    """
 
     band: int
     ring_hz: float
     kvco: float
     vmid: float
     divider_delay_s: float
+    curve: tuple = ()
 
     def __post_init__(self):
         for name in ("ring_hz", "kvco", "vmid", "divider_delay_s"):
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ValueError(f"{name} = {value!r} must be positive")
+        if self.curve:
+            points = np.asarray(self.curve, dtype=float)
+            if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 2 or not np.all(np.isfinite(points)):
+                raise ValueError("the ring's curve needs two or more (vtune, frequency) points")
+            if not (np.all(np.diff(points[:, 0]) > 0) and np.all(np.diff(points[:, 1]) > 0)):
+                raise ValueError("the ring's curve must rise in vtune and frequency")
 
     def lock_point(self, target_hz):
-        return self.vmid + (target_hz - self.ring_hz) / self.kvco
+        if not self.curve:
+            return self.vmid + (target_hz - self.ring_hz) / self.kvco
+        points = np.asarray(self.curve, dtype=float)
+        if not points[0, 1] <= target_hz <= points[-1, 1]:
+            raise SimulationOutputError(f"band {self.band} does not reach {target_hz / 1e9:.5f} GHz "
+                                        f"between {points[0, 0]:.3f} and {points[-1, 0]:.3f} V")
+        return float(np.interp(target_hz, points[:, 1], points[:, 0]))
+
+    def table(self, scale=1e9):
+        """pwl pairs of vtune and the frequency offset from ring_hz in units of `scale`, for beh_ring_curve.
+
+        A B source's pwl goes on with the slope of its end segments, so a flat
+        point a volt beyond each end holds the frequency there.
+        """
+        points = list(self.curve or ((self.vmid - 1.0, self.ring_hz - self.kvco),
+                                     (self.vmid + 1.0, self.ring_hz + self.kvco)))
+        points = [(points[0][0] - 1.0, points[0][1]), *points, (points[-1][0] + 1.0, points[-1][1])]
+        return " ".join(f"{v:.4f}, {(f - self.ring_hz) / scale:.7g}," for v, f in points).rstrip(",")
 
 
 def from_fit(fit, target_hz=MODULUS * FREF):
     """Preset band as band search leaves it: the nearest band at vmid whose lock point lies in the window."""
     order = np.argsort(np.abs(np.asarray(fit.band_hz) - target_hz))
+    low, high = fit.tune_range
+    grid = np.round(np.arange(low, high + CURVE_STEP_V / 2, CURVE_STEP_V), 6)
+    grid[-1] = min(grid[-1], high)
     for band in order[:3]:
-        ring = RingDivider(int(band), float(fit.band_hz[band]), float(fit.gain_hz_per_v[band]),
-                           float(fit.vmid), float(fit.divider_delay_s))
-        if WINDOW_LOW < ring.lock_point(target_hz) < WINDOW_HIGH:
+        band = int(band)
+        curve = tuple((float(v), float(fit.ring_hz(band, v))) for v in grid)
+        ring = RingDivider(band, float(fit.band_hz[band]), float(fit.kvco(band, target_hz)),
+                           float(fit.vmid), float(fit.divider_delay_s), curve)
+        try:
+            lock = ring.lock_point(target_hz)
+        except SimulationOutputError:
+            continue
+        if WINDOW_LOW < lock < WINDOW_HIGH:
             return ring
     raise SimulationOutputError(f"no band near {target_hz / 1e9:.4f} GHz locks inside the window")
 
@@ -182,7 +224,9 @@ def deck(header, cells, vdd, vcc, ring, modulus=MODULUS, phase_error=PHASE_ERROR
         "xclo lo 0 cparasitic c=5f",
         "",
         f"* ring and divider chain fitted at the corner, band {ring.band}",
-        f"xring vtune ckp ckn vcc 0 beh_ring f0={ring.ring_hz:.7g} v0={ring.vmid:.5f} kvco={ring.kvco:.5g}",
+        "* the fitted curve as the frequency offset from f0 in GHz, held outside the table",
+        f"bcurve dfreq 0 v = pwl(v(vtune), {ring.table()})",
+        f"xring dfreq ckp ckn vcc 0 beh_ring_curve f0={ring.ring_hz:.7g}",
         f"xdiv ckp ckn d0 d1 d2 d3 div_clk vdd 0 beh_divchain vhigh={vdd} delay={ring.divider_delay_s:.4g}",
         "xcdiv div_clk 0 cparasitic c=10f",
         "",

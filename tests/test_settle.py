@@ -63,6 +63,33 @@ def test_ring_divider_rejects_garbled_figures():
         settle.RingDivider(17, 3e9, -500e6, 0.575, 400e-12)
     with pytest.raises(ValueError):
         settle.RingDivider(17, float("nan"), 500e6, 0.575, 400e-12)
+    with pytest.raises(ValueError):
+        settle.RingDivider(17, 3e9, 500e6, 0.575, 400e-12, curve=((0.4, 3.0e9), (0.5, 2.9e9)))
+    with pytest.raises(ValueError):
+        settle.RingDivider(17, 3e9, 500e6, 0.575, 400e-12, curve=((0.4, 3.0e9),))
+
+
+def curved_fit():
+    import dataclasses
+    fit = typical()
+    levels = [0.35, 0.40, 0.45, 0.50, 0.575, 0.625, 0.675, 0.725, 0.80]
+    curves = {str(band): [fit.band_hz[band] + 600e6 * (v - 0.575) - 400e6 * (v - 0.575) ** 2 for v in levels]
+              for band in (16, 17, 18)}
+    return dataclasses.replace(fit, tune_v=levels, tune_hz=curves,
+                               gain_hz_per_v=[600e6 * (f / fit.band_hz[17]) ** 2 for f in fit.band_hz])
+
+
+def test_from_fit_takes_the_measured_curve():
+    fit = curved_fit()
+    ring = settle.from_fit(fit)
+    target = settle.MODULUS * settle.FREF
+    assert ring.band == 17
+    assert ring.curve[0][0] == pytest.approx(0.35) and ring.curve[-1][0] == pytest.approx(0.80)
+    # the 5 mV table reads the curve's lock point within a tenth of a millivolt
+    assert ring.lock_point(target) == pytest.approx(fit.lock_point(17, target), abs=1e-4)
+    assert ring.kvco == pytest.approx(fit.gain_at(17, fit.lock_point(17, target)), rel=1e-9)
+    with pytest.raises(SimulationOutputError):
+        ring.lock_point(3.5e9)
 
 
 def test_deck_presets_the_filter_at_the_lock_point():
@@ -70,9 +97,25 @@ def test_deck_presets_the_filter_at_the_lock_point():
     text = settle.deck("header.sp", "cells.sp", 1.2, 2.5, ring)
     vtune = 0.575 + (settle.MODULUS * settle.FREF - 3.0e9) / 500e6
     assert f"v(xcore.vctrl)={vtune:.5f}" in text
-    assert "beh_ring f0=3e+09 v0=0.57500 kvco=5e+08" in text
+    assert "bcurve dfreq 0 v = pwl(v(vtune), -1.4250, -0.5, -0.4250, -0.5, 1.5750, 0.5, 2.5750, 0.5)" in text
+    assert "xring dfreq ckp ckn vcc 0 beh_ring_curve f0=3e+09" in text
     assert "delay=4e-10" in text
     assert "xcore ref div_clk vdd cp_en preset hi lo vtune vcc vdd 0 settle_core" in text
+
+
+def test_deck_carries_the_curve_table():
+    ring = settle.from_fit(curved_fit())
+    text = settle.deck("header.sp", "cells.sp", 1.2, 2.5, ring)
+    line = next(line for line in text.splitlines() if line.startswith("bcurve"))
+    pairs = [float(value) for value in line.split("pwl(v(vtune),")[1].rstrip(")").split(",")]
+    volts, offsets = np.array(pairs[0::2]), np.array(pairs[1::2])
+    # held a volt beyond each end, rising in between
+    assert volts.size == 93 and np.all(np.diff(volts) > 0)
+    assert offsets[0] == offsets[1] and offsets[-1] == offsets[-2]
+    assert np.all(np.diff(offsets[1:-1]) > 0)
+    at_vmid = offsets[np.argmin(np.abs(volts - 0.575))]
+    assert at_vmid == pytest.approx(0.0, abs=1e-6)
+    assert offsets[-1] == pytest.approx((600e6 * 0.225 - 400e6 * 0.225 ** 2) / 1e9, rel=1e-5)
 
 
 def edges_to_waves(ref, div, step=5e-12):

@@ -9,7 +9,7 @@ The whole transistor loop costs about 50 CPU minutes at one corner, so at every 
 | Part | Model |
 |---|---|
 | bias, pfd, cp, lpf, vwin | transistors, taken from `spice/sscg_top.sp` with the top's own wiring |
-| ring | `beh_ring`: the fit's frequency at vmid and gain in the preset band |
+| ring | `beh_ring_curve`: the fit's tuning curve in the preset band, as a B source's pwl table 5 mV apart over the measured range and held beyond it, integrated into the ring's phase |
 | modreg, divider chain, c2cmos | `beh_divchain`: counts 16 + P with the word retimed as modreg does, and the fit's divider delay |
 | modulator | `rtl/mash111.sv` at N = 23.94 in d_cosim, through the logic's output drivers |
 

@@ -126,7 +126,7 @@ def estimate(environment, fit):
         return noise_spectra.bias_gains(windows, noise_decks.SHARED)["gain"]
 
     vtune, _ = lock(fit, band)
-    runs = noise_decks.run_all(simulator, band, 1 / fit.band_hz[band], vtune, isf, partials)
+    runs = noise_decks.run_all(simulator, band, 1 / fit.ring_hz(band, vtune), vtune, isf, partials)
     result = combine(fit, band, runs)
     result.figures["cpu_s"] = simulator.cpu_seconds() - cpu_before + time.process_time() - start
     report(result)
@@ -135,8 +135,9 @@ def estimate(environment, fit):
 
 
 def lock(fit, band):
-    """vtune at which every ring deck runs, and the ring's gain there."""
-    return fit.vmid, fit.kvco(band)
+    """The lock point of 3.0 GHz in `band`: vtune, at which every deck runs, and the ring's local gain there."""
+    vtune = fit.lock_point(band, DIVIDE * fit.fref)
+    return vtune, float(fit.gain_at(band, vtune))
 
 
 def shared_noise(frequency, shared, gain):

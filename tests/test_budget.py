@@ -576,3 +576,20 @@ def test_budget_with_bunched_kicks_fails():
     fit = typical()
     with pytest.raises(ns.NoiseInputError):
         budget.combine(fit, fit.nearest_band(), runs)
+
+
+def test_decks_run_at_the_lock_point_with_its_local_gain():
+    # band 17 at 2.95 GHz at vmid with f = f0 + 600 MHz/V dv - 400 MHz/V^2 dv^2: 3.0 GHz at
+    # dv = 0.0877 V, where the slope is 600 - 800 * 0.0877 = 529.8 MHz/V
+    levels = [0.35, 0.40, 0.45, 0.50, 0.575, 0.625, 0.675, 0.725, 0.80]
+    fit = typical()
+    bands = list(fit.band_hz)
+    bands[17] = 2.95e9
+    curve = [2.95e9 + 600e6 * (v - 0.575) - 400e6 * (v - 0.575) ** 2 for v in levels]
+    gains = list(fit.gain_hz_per_v)
+    gains[17] = 600e6
+    fit = dataclasses.replace(fit, band_hz=bands, gain_hz_per_v=gains, tune_v=levels, tune_hz={"17": curve})
+    vtune, kvco = budget.lock(fit, 17)
+    dv = (600e6 - np.sqrt(600e6 ** 2 - 4 * 400e6 * 50e6)) / (2 * 400e6)
+    assert vtune == pytest.approx(0.575 + dv, abs=1e-4)
+    assert kvco == pytest.approx(600e6 - 800e6 * dv, rel=2e-3)

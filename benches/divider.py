@@ -41,13 +41,13 @@ LATENCY = 2
 TARGETS = {"3g0": 3.0e9, "3g2": 3.2e9}
 BANDS = {
     "tt": {"3g0": 17, "3g2": 14},
-    "slow": {"3g0": 11, "3g2": 9},
+    "slow": {"3g0": 9, "3g2": 6},
     "fast": {"3g0": 28, "3g2": 24},
 }
 FINE = 16
 TOP = (0, 0, TOP_VTUNE)
 # the top's expected frequency sets its first run's step
-TOP_GUESS = {"tt": 5.9e9, "slow": 4.7e9, "fast": 6.9e9}
+TOP_GUESS = {"tt": 5.9e9, "slow": 4.65e9, "fast": 7.35e9}
 TOP_STEP_TOLERANCE = 0.05
 VTUNE_START = 0.575
 VTUNE_RANGE = (0.35, 0.80)

@@ -3,8 +3,8 @@
 .subckt limiter inp inn outp outn vb vcc vss
 
 * Pair at the followers' level, one Vbe under the ring tap. 600 uA and 0.4 V
-* of swing give a DC gain near 8, so the tap's near sine of +-0.3 V switches
-* it in about a tenth of a 3 GHz period.
+* of swing give a DC gain near 8, so the pair switches within +-0.1 V of the
+* tap's crossing and its edges no longer follow the tap's near sine.
 xqp ln inp tail vss npn13G2 Nx=1
 xqn lp inn tail vss npn13G2 Nx=1
 * tail, 12 units of the chain's 50 uA line

@@ -57,6 +57,10 @@ A ramp counts as many loss-of-lock events as the largest of its 2π slips from t
 
 `make model-fit`, `make temp-ramp` and `make bist` run the benches `model_fit`, `temp_ramp` and `bist`, which fit at `CORNER` and run one part. `make bist` runs the monitor from `PHASES` starting phases of the prescaler (eight by default).
 
+## Planted fault
+
+With `tests/faults/updn_swap.patch` applied to a copy (`signoff sim signoff/sscg.toml model --corner tt`, 2026-12-22, schematic, 902 s of CPU with one ngspice at a time) the fit measured −63.25 µA of pump gain, the model ran with it, and the loop never locked: `cold_locked` 0, 2373 slips over the ramps (`ramp_unlocks` 2373 against 0 for `drift_lock`), `depth_pct` 0.0626, and no `rj_ps` or `cold_lock_us`. The fault entry in `signoff/sscg.toml` is aimed at `drift_lock`.
+
 ## Design failures
 
 ### Ring as a line
@@ -104,15 +108,19 @@ The fit's gain at the lock point of the band nearest 3.0 GHz against `pump_spur`
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Band, lock point (V) | 16, 0.5412 | 8, 0.6725 | not run yet |
-| Gain at the lock point (MHz/V) | 616.9 | 463.4 | |
-| `pump_spur` at its lock point (MHz/V) | 617.8 at 0.5385 V | 452.4 at 0.6715 V | |
-| Difference (%) | −0.1 | +2.4 | |
-| Gain at 0.45, 0.575 and 0.70 V (MHz/V) | 560.8, 567.9, 356.7 | 468.8, 568.2, 413.2 | |
-| Range above and below vmid (MHz) | 83.1, 124.2 | 86.9, 115.8 | |
-| Bands with a measured curve | 14, 16, 18 | 8, 10, 11 | |
-| Pump gain (µA), crossover (MHz), margin (°) | 63.28, 1.508, 60.7 | 58.19, 1.082, 61.0 | |
-| CPU of the bench (s), its ngspice one at a time | 589 | 606 | |
+| Band, lock point (V) | 16, 0.5412 | 8, 0.6725 | 27, 0.5803 |
+| Gain at the lock point (MHz/V) | 616.9 | 463.4 | 489.4 |
+| `pump_spur` at its lock point (MHz/V) | 617.8 at 0.5385 V | 452.4 at 0.6715 V | 499.9 at 0.5771 V |
+| Difference (%) | −0.1 | +2.4 | −2.1 |
+| Gain at 0.45, 0.575 and 0.70 V (MHz/V) | 560.8, 567.9, 356.7 | 468.8, 568.2, 413.2 | 604.5, 502.7, 293.1 |
+| Range above and below vmid (MHz) | 83.1, 124.2 | 86.9, 115.8 | 75.0, 120.9 |
+| Bands with a measured curve | 14, 16, 18 | 8, 10, 11 | 23, 25, 27 |
+| Pump gain (µA), crossover (MHz), margin (°) | 63.28, 1.508, 60.7 | 58.19, 1.082, 61.0 | 68.80, 1.320, 61.3 |
+| CPU of the bench (s), its ngspice one at a time | 589 | 606 | 693 |
+
+| vmid (V) | 0.5784 | 0.5928 | 0.5684 |
+
+The ramps at slow on that fit (`model.bench.model_stage` from the `model_fit` run's fit.json, 2026-12-22, 126 s): the cold-start ramp has no slip, no flag and no window exit, with fine codes 6 to 16 and vtune 0.445 to 0.706 V; the hot-start ramp from 125 °C has none either, with fine codes 16 to 29 of 31 and vtune 0.445 to 0.505 V, so `ramp_unlocks` is 0. Two codes remain at the cold end. In the same run `cold_lock_us` is 15.66, `depth_pct` 0.5017, and the monitor reads 0.00009 % and 0.00063 points off.
 
 The table further below predates the curve and the pump fit on the top's instances.
 

@@ -50,7 +50,7 @@ The varactor bias now follows vcc by 0.92 rather than 1 (a 24.5 kΩ rppd from V_
 | slow | -27.3 | +23.7 | -4.49 | -75.1 | 5.01 |
 | fast | -20.5 | +24.0 | +3.76 | -31.8 | 3.59 |
 
-The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. The five mismatch samples are run by CI. These figures were taken before `vref` moved off vdd. On the ring as it stands the vcc ripple gives 1.43 ps at tt (predicted 1.77 ps, correlation 0.998) and 4.95 ps at slow (predicted 4.82 ps), over one ripple period (`signoff sim signoff/sscg.toml ring_psr` on 2026-12-21, schematic). Over two periods, on the same ring, the CI run of commit d15900b had given 1.41, 4.73 and 3.64 ps at tt, slow and fast.
+The specification's limit is 6 ps, met at every corner with about 1 ps to spare at slow. CI runs the five mismatch samples at tt. Five samples at slow and five at fast, run once outside CI on 2026-12-22, gave at most 5.39 ps at slow and 4.35 ps at fast, with each sample's prediction within 0.36 ps (`doc/notes/supply_mismatch.md`). These figures were taken before `vref` moved off vdd. On the ring as it stands the vcc ripple gives 1.43 ps at tt (predicted 1.77 ps, correlation 0.998) and 4.95 ps at slow (predicted 4.82 ps), over one ripple period (`signoff sim signoff/sscg.toml ring_psr` on 2026-12-21, schematic). The corner runs beside the mismatch samples of 2026-12-22 gave the same 4.95 ps at slow and 3.68 ps at fast (predicted 3.63 ps). Over two periods, on the same ring, the CI run of commit d15900b had given 1.41, 4.73 and 3.64 ps at tt, slow and fast.
 
 On the ring as it stands, at tt, the prediction against the transient at the other ripple frequencies is (same run):
 
@@ -103,13 +103,13 @@ At f0 the predicted cycle-to-cycle jitter vanishes, and the transient's falls to
 
 ## Ripple on vdd
 
-The ring's stages, loads and varactor bias run from vcc, and vdd reaches the ring only through `vref` and through the gates of the bank switches. Before the change, `vref` was a divider of vdd inside the ring and the gates were driven at vdd, and 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak at tt. `vref` is now the window block's `vmid`, made by the bias block's HBT reference current in an rppd ladder, and the switches' gates are driven from an RC copy of vdd inside the ring (`doc/notes/ring.md`). With the code bits, the enable and the preset tied to the rippled vdd node, the ring as it stands gives, for 10 mV at 10 MHz (ring_psr's reference and ripple runs, schematic; tt and slow over one ripple period from the runs of 2026-12-21 above, fast over two from the CI run of d15900b):
+The ring's stages, loads and varactor bias run from vcc, and vdd reaches the ring only through `vref` and through the gates of the bank switches. Before the change, `vref` was a divider of vdd inside the ring and the gates were driven at vdd, and 10 mV at 10 MHz on vdd moved the edges by 27.1 ps peak to peak at tt. `vref` is now the window block's `vmid`, made by the bias block's HBT reference current in an rppd ladder, and the switches' gates are driven from an RC copy of vdd inside the ring (`doc/notes/ring.md`). With the code bits, the enable and the preset tied to the rippled vdd node, the ring as it stands gives, for 10 mV at 10 MHz (ring_psr's reference and ripple runs, schematic; tt and slow over one ripple period from the runs of 2026-12-21 above, fast over one from the run of 2026-12-22):
 
 | Corner | Band code | vdd deviation (ps) | Pushing (MHz/V) | vcc deviation (ps) |
 |---|---|---|---|---|
 | tt | 16 | 0.33 | 3.2 | 1.43 |
 | slow | 8 | 0.38 | 3.5 | 4.95 |
-| fast | 27 | 0.35 | 3.3 | 3.64 |
+| fast | 27 | 0.30 | 2.8 | 3.68 |
 
 That is about 70 times less than before, and well under the vcc figure at every corner. The project's own row `vdd_deviation` holds the vdd figure to 6 ps at every corner, the same limit as on vcc. The pushing is the magnitude of the frequency swing that gives the deviation at 10 MHz.
 
@@ -117,4 +117,4 @@ That is about 70 times less than before, and well under the vcc figure at every 
 
 The drift and delay are read over 10 ns after the step. Settling slower than that is not in the step response, and the prediction at 10 MHz is 1 % high at tt, 13 % high at fast and 6 % low at slow. The step's first transitions are folded into the delay term, so near f0/2 the predicted cycle-to-cycle jitter is within 25 % of the transient's, while the predicted peak-to-peak deviation there is up to 40 % low. An earlier ring with a large net sensitivity showed the same method predicting 9.98 ps against 9.96 ps measured at tt.
 
-The testbench took 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow before the ripple on vdd was added, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices). The vdd ripple is a third such run, beside them. With the window block and the code drivers added, the vdd run took 448 s of CPU at tt, and the whole bench took 2232 s at tt and 1164 s on a mismatch sample (CI run of d15900b). The ripple runs now span one ripple period, and the runs at f0, f0/2 and 50 MHz are made at tt only, so the bench took 794 s of CPU at tt and 716 s at slow in the runs of 2026-12-21.
+The testbench took 17 minutes of ngspice CPU time at tt, 21 minutes at fast and about 20 at slow before the ripple on vdd was added, most of it the two 205 ns runs at 10 MHz (with and without ripple, about 31,000 time points each of some 330 devices). The vdd ripple is a third such run, beside them. With the window block and the code drivers added, the vdd run took 448 s of CPU at tt, and the whole bench took 2232 s at tt and 1164 s on a mismatch sample (CI run of d15900b). The ripple runs now span one ripple period, and the runs at f0, f0/2 and 50 MHz are made at tt only, so the bench took 794 s of CPU at tt and 716 s at slow in the runs of 2026-12-21. The bench now makes its runs one at a time, because in CI signoff already keeps every core busy with one bench run each (`.ci/run`). Run that way on a shared machine on 2026-12-22, it took 880 s of CPU and 15 minutes at slow, 946 s at fast, and 619 to 985 s on a mismatch sample with the supply steps added (`doc/notes/supply_mismatch.md`).

@@ -44,7 +44,7 @@ V_b now follows vcc by 0.92 instead of 1. A 24.5 kohm rppd from V_b to ground (`
 | fast | -21.5 to -20.5 | +24.2 to +24.0 | +3.05 to +3.76 | -19.4 to -31.8 | 2.73 to 3.59 |
 | slow | -29.4 to -27.3 | +24.1 to +23.7 | -5.78 to -4.49 | -62.4 to -75.1 | 6.71 to 5.01 |
 
-All figures are from ring_psr (schematic, before and after the change). The varactor path fell by 5 to 7 % rather than 8 %, because part of V_b's step response in the 10 ns that the bench reads still comes through C_b against the well and varactor capacitance, which the new resistor does not change. The delay term also grew, and at slow it now adds about 1.5 ps in quadrature. The row is now met at every corner, with 1 ps to spare at slow. A ratio near 0.90 would bring slow and fast closer together (about 4.5 and 4.0 ps, estimated from the path figures above), and it has not been simulated.
+All figures are from ring_psr (schematic, before and after the change). The varactor path fell by 5 to 7 % rather than 8 %, because part of V_b's step response in the 10 ns that the bench reads still comes through C_b against the well and varactor capacitance, which the new resistor does not change. The delay term also grew, and at slow it now adds about 1.5 ps in quadrature. The row is now met at every corner, with 1 ps to spare at slow, and five mismatch samples at slow and at fast leave 0.61 ps on the worst of them, at slow (`doc/notes/supply_mismatch.md`). A ratio near 0.90 would bring slow and fast closer together (about 4.5 and 4.0 ps, estimated from the path figures above), and it has not been simulated.
 
 The tuning curve barely moves (ring_bands, schematic, the same bench run on the old and new ring):
 

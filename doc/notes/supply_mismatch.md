@@ -1,0 +1,42 @@
+# Ring supply rejection over mismatch at slow and fast
+
+At slow, `supply_deviation` is the small difference of two large supply paths of the ring (`doc/supply_rejection.md`). A vcc step pushes the period one way through the varactor bias V_b and the other way through the rppd loads, and only their difference reaches the output. CI runs the five mismatch samples of `supply_deviation_mismatch` at tt alone, where one sample had moved the deviation by 0.9 ps, so a sample at slow could come close to the 6 ps limit. Five samples at slow and five at fast were therefore run once outside CI:
+
+    PARALLEL_RUNS=1 SAMPLE_PREDICTION=1 signoff sim signoff/sscg.toml ring_psr --corner slow --samples 5 -j 1 --out RUNS/slow5
+    PARALLEL_RUNS=1 SAMPLE_PREDICTION=1 signoff sim signoff/sscg.toml ring_psr --corner fast --samples 5 -j 1 --out RUNS/fast5
+
+Both ran on 2026-12-22 on the schematic, at commit ca9b64f. The blocks that `ring_psr` simulates (ring, bias, lpf, vwin and the tap followers of `sscg/benchparts.py`) are unchanged on main at 2bdede8. `SAMPLE_PREDICTION=1` gives every sample the six supply steps of the corner run as well, so each sample prints its own varactor and load paths and its own prediction. CI's samples run only the ripple and the run without ripple. `signoff sim` runs the corner itself beside its samples, so each table starts with that row.
+
+The paths are the period sensitivities of the varactor and load groups alone (`supply_gain_varactor` and `supply_gain_load` turned into ps/V through the slope at the crossing), and the deviation is the peak-to-peak phase deviation for 10 mV at 10 MHz on vcc. The prediction is the one that `sscg/psr.py` builds from the same run's step response.
+
+## Slow
+
+| Run | Band | f0 (GHz) | vtune (V) | Varactor path (ps/V) | Load path (ps/V) | Net dT/dV (ps/V) | Delay (ps/V) | Deviation (ps) | Predicted (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| corner | 8 | 2.9590 | 0.593 | -27.57 | +24.21 | -4.23 | -75.9 | 4.95 | 4.82 |
+| sample 1 | 7 | 3.0243 | 0.593 | -27.36 | +23.58 | -4.53 | -75.4 | 5.28 | 5.22 |
+| sample 2 | 8 | 2.9711 | 0.621 | -27.67 | +24.82 | -3.50 | -75.9 | 4.24 | 4.08 |
+| sample 3 | 8 | 2.9931 | 0.654 | -27.68 | +24.73 | -3.60 | -75.3 | 4.22 | 4.20 |
+| sample 4 | 7 | 3.0298 | 0.571 | -27.37 | +23.69 | -4.61 | -76.3 | 5.39 | 5.32 |
+| sample 5 | 7 | 3.0340 | 0.598 | -27.92 | +24.61 | -4.16 | -75.3 | 4.91 | 4.85 |
+
+## Fast
+
+| Run | Band | f0 (GHz) | vtune (V) | Varactor path (ps/V) | Load path (ps/V) | Net dT/dV (ps/V) | Delay (ps/V) | Deviation (ps) | Predicted (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| corner | 27 | 2.9940 | 0.568 | -20.71 | +24.01 | +3.55 | -30.4 | 3.68 | 3.63 |
+| sample 1 | 26 | 3.0238 | 0.574 | -19.97 | +23.16 | +3.44 | -30.3 | 3.42 | 3.55 |
+| sample 2 | 27 | 3.0007 | 0.602 | -21.37 | +25.57 | +4.51 | -30.2 | 4.35 | 4.66 |
+| sample 3 | 27 | 3.0092 | 0.621 | -21.61 | +25.84 | +4.51 | -35.2 | 4.34 | 4.66 |
+| sample 4 | 27 | 2.9773 | 0.554 | -20.36 | +23.71 | +3.67 | -31.7 | 3.60 | 3.73 |
+| sample 5 | 26 | 3.0219 | 0.561 | -21.23 | +24.92 | +3.87 | -34.0 | 3.64 | 4.00 |
+
+## Reading
+
+Every sample meets the 6 ps limit. The worst is 5.39 ps at slow (sample 4), 0.61 ps under the limit, and 4.35 ps at fast (sample 2). The varactor bias's tracking ratio therefore stays at 0.92.
+
+Mismatch moves the load path by up to 1.2 ps/V at slow and 2.7 ps/V at fast, and the varactor path by 0.6 and 1.6 ps/V. At fast the two mostly move together, so the net sensitivity spreads less than either path (3.44 to 4.51 ps/V). At slow the spread comes from the load path and from the band that the search picks. The three samples that took band 7 (3.02 to 3.03 GHz) have net sensitivities of -4.16 to -4.61 ps/V and gave 4.91 to 5.39 ps, and the corner and the two samples that took band 8 have -3.50 to -4.23 ps/V and gave 4.22 to 4.95 ps. The delay term hardly moves with mismatch at slow (-75.3 to -76.3 ps/V) and moves by 5 ps/V at fast.
+
+The prediction follows every sample with a phase correlation of 0.998 or better. It reads 0.02 to 0.16 ps low at slow, and from 0.05 ps low to 0.36 ps (10 %) high at fast, as in the corner runs of `doc/supply_rejection.md`.
+
+The run at slow took 880 s of ngspice CPU at the corner and 619 to 666 s a sample, one simulation at a time on a shared machine, 69 minutes of wall time for all six. At fast the corner took 946 s and a sample 791 to 985 s, 88 minutes for all six. The six supply steps took about a quarter of a sample's wall time (2.6 of 10.5 minutes on slow sample 4), and CI's samples leave them out.

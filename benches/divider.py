@@ -326,7 +326,7 @@ def find_clock(workdir, tag, vdd, powered, powered_codes, corner):
         if abs(run["frequency"] / target - 1) <= TOLERANCE:
             return run
         band, vtune = next_setting(target, tried)
-    raise SimulationOutputError(f"{tag}: the ring missed {target / 1e9:.2f} GHz by more than "
+    raise SimulationOutputError(f"the ring missed {target / 1e9:.2f} GHz by more than "
                                 f"{TOLERANCE:.0%} in {SEARCH_RUNS} runs")
 
 
@@ -344,7 +344,7 @@ def miscounts(counts, expected):
 def run_case(workdir, tag, vdd, found):
     """The modulus sequence on the ring's own clock, from the start run that `find_clock` found."""
     if found["start"] is None:
-        raise SimulationOutputError(f"{tag}: div_clk did not start")
+        raise SimulationOutputError("div_clk did not start")
     period = 1 / found["frequency"]
     start = found["start"]
 
@@ -372,8 +372,6 @@ def run_case(workdir, tag, vdd, found):
         moves = moves[moves > start]
         if moves.size:
             margins.append(window_margin(moves, windows))
-    if not margins:
-        raise SimulationOutputError(f"{tag}: no P change reached the cells")
 
     # converter: delay from the CML crossing, 10-90 % edges of div_clk
     output = crossings(time, data["div_clk"], vdd / 2, "rise")
@@ -398,7 +396,7 @@ def run_case(workdir, tag, vdd, found):
         "counts": counts[:checked],
         "expected": expected,
         "frequency": frequency,
-        "margin": min(margins),
+        "margin": min(margins) if margins else None,
         "power": power,
         "delay": np.mean(delays),
         "rise": rise_time,
@@ -425,10 +423,23 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         searches = {tag: pool.submit(find_clock, workdir, tag, vdd, powered, powered_codes, corner)
                     for tag in ("3g0", "3g2", "top")}
-        runs = {tag: pool.submit(run_case, workdir, tag, vdd, search.result()) for tag, search in searches.items()}
-        results = {tag: run.result() for tag, run in runs.items()}
+        failures, runs, results = {}, {}, {}
+        for tag, search in searches.items():
+            try:
+                runs[tag] = pool.submit(run_case, workdir, tag, vdd, search.result())
+            except (SimulationOutputError, ValueError) as error:
+                failures[tag] = f"{tag}: {error}"
+        for tag, run in runs.items():
+            try:
+                results[tag] = run.result()
+            except (SimulationOutputError, ValueError) as error:
+                failures[tag] = f"{tag}: {error}"
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for tag, result in results.items():
+        if result["margin"] is None:
+            failures[tag] = f"{tag}: no P change reached the cells"
 
+    # the cases that ran, also when another failed
     for tag, result in results.items():
         band, fine, vtune = result["setting"]
         print(f"# {tag} at {result['frequency'] / 1e9:.4f} GHz (codes {band} and {fine}, vtune {vtune:.4f} V): "
@@ -439,7 +450,11 @@ def main():
         print(f"clock_ghz_{tag} = {result['frequency'] / 1e9:.4f}")
         print(f"count_errors_{tag} = {result['errors']}")
         print(f"odd_count_errors_{tag} = {result['odd_errors']}")
-        print(f"p_margin_ps_{tag} = {result['margin'] * 1e12:.1f}")
+        if result["margin"] is not None:
+            print(f"p_margin_ps_{tag} = {result['margin'] * 1e12:.1f}")
+    if failures:
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        raise SimulationOutputError("; ".join(failures.values()))
     print(f"top_ghz = {results['top']['frequency'] / 1e9:.4f}")
     print(f"count_errors = {sum(r['errors'] for r in results.values())}")
     print(f"odd_count_errors = {sum(r['odd_errors'] for r in results.values())}")

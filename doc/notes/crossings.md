@@ -45,7 +45,28 @@ Rows: `band_low` at most 2.8 GHz, `band_high` at least 3.2 GHz, `band_overlap` a
 
 ### Divider
 
-Rows: `divider_count` at most 0 cycles, `divider_p_window` at least 0 ps. The chain runs the sequence at 3.0 GHz, 3.2 GHz and the ring's top as the bench measures it at that crossing.
+Rows: `divider_count` at most 0 cycles, `divider_p_window` at least 0 ps.
+
+The divider bench is now clocked by the ring on transistors, and the chain has a limiter ahead of its first cell (`divider.md`). It was run again at the two crossings where the chain had miscounted, on 2026-12-22, with `SSCG_CROSSING=ss_cold` and `SSCG_CROSSING=ss_fast_rc` and `signoff sim signoff/sscg.toml divider --corner slow`. The bench searches the coarse code and vtune for 3.0 and 3.2 GHz at the crossing itself, and its top is every coarse and fine bit off at vtune 0.80 V.
+
+| Figure | ss_cold | ss_fast_rc |
+|---|---|---|
+| ring clock at 3.0 GHz, 3.2 GHz and the top | 2.995, 3.170, 5.395 GHz | 3.011, 3.198, 5.880 GHz |
+| coarse code at 3.0 and 3.2 GHz (fine 16, vtune 0.575 V) | 13, 11 | 21, 18 |
+| count errors at each clock (9 cycles each) | 0, 0, 6 | 0, 0, 0 |
+| of which odd moduli | 0, 0, 3 | 0, 0, 0 |
+| P margin at each clock | 1010, 1026 ps, none | 865, 888, 690 ps |
+| div_clk low pulse at vdd/2 at the top, lowest level | 179 to 201 ps, 0.28 V | 212 to 230 ps, 0.01 V |
+| power at 3.0 GHz | 15.34 mW | 19.58 mW |
+| c2cmos delay at 3.0 GHz | 488 ps | 384 ps |
+| ngspice CPU time, wall time | not printed, 25 min | 1926 s, 19 min |
+| Rows | `divider_count` missed (6), `divider_p_window` not measured | met |
+
+At `ss_fast_rc` the chain now counts every cycle right at the top as well, where the earlier bench counted six of nine wrong at 5.97 GHz. The top is a little lower (5.88 GHz, the ring's own clock after a full power-on), and div_clk's low pulse is 212 to 230 ps wide against 193 to 206 ps before, so `modreg` takes every word.
+
+At `ss_cold` the miss remains at the top. The chain divides by the held modulus (24 in every cycle), but div_clk falls only to 0.28 V in its 180 to 200 ps low pulse (vdd is 1.14 V), and `modreg` takes no word, so P never changes. That costs six of nine cycles, three of them odd moduli, and leaves no P margin to measure. The bench stopped with "top: no P change reached the cells" and printed no figures. The 3.0 and 3.2 GHz sequences had finished, and their counts, margins, power and converter delay were read from the bench's own waveforms with its own functions. The same reading of the top's sequence gives the top's column. The power-on at `ss_cold` stopped once on "timestep too small" at 107 ns with the 100 ns ramp, and the bench's retry with a 200 ns ramp ran through. The bench now prints the figures of every case that ran before it fails.
+
+The earlier bench drove the chain with trapezoid edges at 3.0 and 3.2 GHz and at the ring's top measured in a separate run, on the chain without its limiter:
 
 | Figure | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc |
 |---|---|---|---|---|
@@ -56,7 +77,7 @@ Rows: `divider_count` at most 0 cycles, `divider_p_window` at least 0 ps. The ch
 | c2cmos_delay_ps at 3.0 GHz | 489 | 291 | 385 | 331 |
 | Rows | not measured (miss) | met | `divider_count` missed (6) | met |
 
-At `ss_cold` the bench stopped at the top ("div_clk did not start") and printed no figures. The 3.0 and 3.2 GHz sequences had finished, and their counts and margins were read from the bench's own waveforms with its own `run_case`. The same reading of the `ss_fast_rc` run gives exactly the figures that the bench printed. At `ff_hot` the 3.0 GHz start and both the 3.0 and 3.2 GHz sequences were run again at 100 steps a period, as described below.
+In that run at `ss_cold` the bench stopped at the top ("div_clk did not start") and printed no figures, and the 3.0 and 3.2 GHz figures were read from its waveforms in the same way. At `ff_hot` the 3.0 GHz start and both the 3.0 and 3.2 GHz sequences were run again at 100 steps a period, as described below. `ff_hot` and `ff_slow_rc` have not been run with the ring-clocked bench.
 
 ### Prescaler
 
@@ -125,9 +146,9 @@ The row takes five mismatch samples (`--samples 5`). At `ss_fast_rc` all five st
 
 ## Failures
 
-**Divider at the ring's top, ss_cold and ss_fast_rc.** The chain's output is low for two input periods of every output cycle. At the top of the ring these are short: 323 ps at 5.97 GHz (`ss_fast_rc`) and 364 ps at 5.50 GHz (`ss_cold`). The `c2cmos` converter, slowest with ss devices, shrinks them further. At `ss_fast_rc` div_clk's low pulse (at vdd/2) is 206 ps in the first two cycles and 193 ps after that. `modreg` takes the first word and then no other, so the modulus stays at 23 and six of nine cycles count wrong. At `ss_cold` the low pulse does not reach vdd/2 at all (div_clk falls only to 0.578 V), so div_clk never starts. At 3.0 and 3.2 GHz both crossings count every cycle right, and at the slow corner (4.74 GHz top) the low pulse is still wide enough. A wider low phase at the chain's output or a faster converter would mend it. Both change the divider at every corner, so neither was made, and the two crossings stand as misses.
+**Divider at the ring's top, ss_cold.** The chain's output is low for two input periods of every output cycle, 356 ps at the 5.40 GHz top of `ss_cold`. The `c2cmos` converter, slowest with ss devices at −40 °C, shrinks that to a low pulse of 180 to 200 ps at vdd/2 that reaches only 0.28 V, and `modreg` takes no word from it. In the earlier bench the low pulse did not reach vdd/2 at all (div_clk fell only to 0.578 V). At 3.0 and 3.2 GHz the crossing counts every cycle right. At `ss_fast_rc` the ring-clocked bench now counts right at the top (5.88 GHz), with a low pulse of 212 to 230 ps, and at the slow corner (4.65 GHz top) the low pulse is still wide enough. A wider low phase at the chain's output or a faster converter would mend `ss_cold`. Both change the divider at every corner, so neither was made, and the crossing stands as a miss. The limiter ahead of the first cell does not touch this path.
 
-**Divider runs stopped by a NaN, ss_cold and ff_hot.** The first runs of `divider` at both crossings stopped on "timestep too small" after "the temperature limiting function received NaN" on an npn13G2, 34 and 46 ns into the power-on at `ss_cold` with 10 and 25 ns ramps (during the bias start-up) and at the first clock edge of the 3.0 GHz start at `ff_hot`. The named device moved when the deck was cut down, so it is not the cause. A finer step ran through each time: 50 ps in the power-on and 3.3 ps (100 steps a period) in the chain's runs, where the chain divides normally. The bench now tries a failed power-on once more at 50 ps steps, and a failed clocked run of the chain once more at 100 steps a period, and prints a line for each. The first attempt is the deck as before, and it succeeded in the recorded runs at all three corners (`divider.md`), so their runs are unchanged. Both crossings were then run again with this bench. At `ss_fast_rc` the first power-on stopped the same way, and the bench's existing retry with 25 ns ramps ran through.
+**Divider runs stopped by a NaN, ss_cold and ff_hot.** The first runs of `divider` at both crossings stopped on "timestep too small" after "the temperature limiting function received NaN" on an npn13G2, 34 and 46 ns into the power-on at `ss_cold` with 10 and 25 ns ramps (during the bias start-up) and at the first clock edge of the 3.0 GHz start at `ff_hot`. The named device moved when the deck was cut down, so it is not the cause. A finer step ran through each time: 50 ps in the power-on and 3.3 ps (100 steps a period) in the chain's runs, where the chain divides normally. That bench then tried a failed power-on once more at 50 ps steps, and a failed clocked run of the chain once more at 100 steps a period. At `ss_fast_rc` its first power-on stopped the same way, and its retry with 25 ns ramps ran through. The ring-clocked bench tries a failed power-on again with a 200 ns ramp, then at 0.1 ns steps, and retries a stopped clocked run from the same state at a 3 % shorter step, and it prints a line for each.
 
 **Bias start-up at ff_slow_rc.** With ff devices, wcs passives and −40 °C, the first kick drives i_ring to about 140 µA, three times its final 45 µA. The loop then swings down to 24 µA, `su` rises again to 0.63 V and kicks a second time, and i_ring enters the 2 % band 157 to 167 ns after the ramps, past the 150 ns that `startup_ok` allows. Four of the five mismatch samples are late too, by up to 40 ns. The 1 µs ramps start within 0.77 µs on every die. Mending it means retuning the start-up's strength against the filter bypass at every corner, which is not a small change, so it stands as a miss.
 

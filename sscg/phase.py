@@ -61,6 +61,28 @@ def settling(errors, tolerance=50e-12, window=64):
     return index <= errors.size - window and drift <= tolerance / 2, index, final
 
 
+def count_boundaries(vco_edges, div_edges):
+    """Divider edges moved back by one common shift of under a VCO period, to midway between VCO crossings.
+
+    A divider edge comes a fixed delay after the VCO edge that completes its
+    count, and when that delay is close to whole VCO periods a crossing can
+    land within a picosecond of the divider edge, on either side of it from
+    one cycle to the next. Counting between boundaries half a period from the
+    crossings keeps every cycle's count on the same VCO edges.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    before = np.searchsorted(vco_edges, div_edges) - 1
+    if div_edges.size < 1 or np.any(before < 0) or np.any(before + 1 >= vco_edges.size):
+        raise SimulationOutputError("every divider edge needs a VCO crossing on each side")
+    period = vco_edges[before + 1] - vco_edges[before]
+    phases = (div_edges - vco_edges[before]) / period
+    # the mean phase on the circle, so that edges on both sides of a crossing average to it
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases))) / (2 * np.pi)
+    shift = ((angle - 0.5) % 1.0) * np.median(period)
+    return div_edges - shift
+
+
 def words_at(time, word, instants):
     """The modulus word (0 to 15) read at each instant from its analog sum of bits."""
     values = np.interp(instants, time, word)
@@ -86,7 +108,7 @@ def analyse(data, modulus, vdd, tolerance=50e-12, window=64, latency=0):
     div_used = div_edges[first:first + cycles]
 
     # the last paired edge closes no counted cycle
-    counts = cycle_counts(vco_edges, div_used)
+    counts = cycle_counts(vco_edges, count_boundaries(vco_edges, div_used))
     words = words_at(time, data["word"], div_used[:-1]) + WORD_OFFSET
     commanded = np.concatenate((np.full(latency, -1), words[:words.size - latency]))
 

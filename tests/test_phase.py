@@ -163,3 +163,24 @@ def test_one_window_after_settling_is_enough():
     result = phase.analyse(data, N, VDD, window=32)
     assert result["settled"] and result["locked"]
     assert result["settling_time"] == pytest.approx(80e-9 * math.log(300 / 50), abs=2 * T_REF)
+
+
+def test_count_boundaries_keep_counts_when_a_crossing_sits_on_the_divider_edge():
+    from sscg.counting import cycle_counts
+    period = 1 / 3e9
+    vco = np.arange(3000) * period
+    moduli = np.array([24, 23, 25, 24, 22, 26] * 15)
+    # each divider edge two VCO periods after its count's last edge, plus or minus 0.3 ps
+    completes = np.cumsum(np.concatenate(([10], moduli)))
+    jitter = np.where(np.arange(completes.size) % 2, 0.3e-12, -0.3e-12)
+    div = vco[completes] + 2 * period + jitter
+    # counting on the edges themselves takes the coinciding crossing into alternate cycles
+    assert np.any(cycle_counts(vco, div) != moduli)
+    assert np.array_equal(cycle_counts(vco, phase.count_boundaries(vco, div)), moduli)
+    # an edge 0.4 of a period after a crossing is moved back by under a period, to midway
+    later = div + 0.4 * period
+    moved = phase.count_boundaries(vco, later)
+    assert np.all((later - moved >= 0) & (later - moved < period))
+    assert np.array_equal(cycle_counts(vco, moved), moduli)
+    with pytest.raises(SimulationOutputError):
+        phase.count_boundaries(vco[:5], div)

@@ -48,6 +48,9 @@ All runs below are on the schematic, on a machine running about fourteen ngspice
 | `settle`, measured fit (band 16, 3.0211 GHz, 621 MHz/V, 63.5 µA, divider 786 ps) | tt | locked 1, settled in 0.568 µs, static phase error 72.2 ps, step −1101 ps, step_error_pct 8.25, no count error, no window flag | 691 s | 53,802 |
 | `settle`, measured fit (band 8, 2.9598 GHz, 556 MHz/V, 58.8 µA, divider 1033 ps) | slow | locked 1, settled in 0.560 µs, static phase error 102.2 ps, step −1116 ps, step_error_pct 8.57 | 520 s | 51,650 |
 | `settle`, measured fit (band 27, 2.9940 GHz, 590 MHz/V, 69.6 µA, divider 608 ps) | fast | locked 0: inside 50 ps from cycle 75, but the halves of the last window differ by 28.6 ps against 25 ps; step_error_pct 10.51, no count error, no window flag | 570 s | 55,532 |
+| `settle`, fit with the tuning curve (band 16, 625.6 MHz/V at the preset 0.5292 V, 63.28 µA, divider 786 ps) | tt | locked 1, settled in 0.560 µs, static phase error 70.9 ps, step −1099 ps, step_error_pct 8.33, no count error, no window flag | 337 s | 53,767 |
+| `settle`, fit with the tuning curve (band 8, 482.1 MHz/V at 0.6566 V, 58.19 µA, divider 1033 ps) | slow | locked 1, settled in 0.592 µs, static phase error 120.7 ps, step −1134 ps, step_error_pct 10.47, no count error, no window flag | 392 s | 51,630 |
+| `settle`, fit with the tuning curve (band 27, 527.1 MHz/V at 0.5656 V, 68.80 µA, divider 626 ps) | fast | locked 0: 17 count errors and step_error_pct 38.93 as printed, from the counting failure below; counted again with the mended boundaries, no count error and step_error_pct 13.56, but the error overshoots by 118 ps and the halves of the last window still differ by 36.6 ps against 25 ps | 366 s | 55,660 |
 | `settle` with `updn_swap.patch`, typed-in fit | tt | locked 0: vtune ran to 0.957 V, the window's `hi` fired, the divider ended 46.7 ns off its reference | 880 s | 55,144 |
 
 At slow the chain ran in two parts: the bench's own run was stopped by its 30-minute limit in the closed run, and the closed run was then started by hand from the same saved start state, lock point and code as `ten_cycles` takes them. Band 8 (3.0224 GHz at vmid) put its lock point at 0.451 V, 1 mV above the low threshold, so band 9 (2.9400 GHz) was kept, with 493 MHz/V and the lock point at 0.6045 V; the preset band at slow is now 9. The figure above counts the power-on, the start, the gain of band 9 and the closed run (143, 336, 234 and 1162 s), which is what the bench now runs.
@@ -62,7 +65,14 @@ With the typed-in fit the model's response is faster than the run's in the first
 
 At fast the 112 cycles are too few: the error overshoots by 123 ps and is still drifting by about 1 ps a cycle over the last window, so the lock test's drift limit fails although every cycle lies inside the band. The model's own response at fast needs about 160 cycles to come within 50 ps of its final value and stay there, so the run must be sized from the corner's settling time plus two windows (as R12 asks of the whole loop), at some 40 % more CPU. That has not been run yet.
 
+The three runs with the tuning curve ran `python3 -m sscg.settle --fit fit.json` on 2026-12-22 with the header, netlists and fit of a `signoff sim signoff/sscg.toml model_fit --corner CORNER` run of the same revision, one ngspice at a time on a loaded machine. The fast run was counted again offline with `sscg.phase.analyse` as mended, on its own waves.
+
 ## Design failures
+
+### Divider edges on a VCO crossing
+
+At fast the fit's divider delay came out at 626 ps, and with the behavioural chain's own gate and bridge delays div_clk crossed vdd/2 within a picosecond of the VCO crossing two periods after the count's last edge. `sscg.phase.analyse` counted the VCO crossings between divider edges, so that crossing fell into one cycle or the next from cycle to cycle: 17 counts in the last window read one off, and the corrected error jumped by whole VCO periods. Counting the same edges between boundaries moved back by up to one period, with each boundary half a period from the crossings (`sscg.phase.count_boundaries`), gave every commanded modulus. The divider chain itself had counted right throughout.
+
 
 ### Filter preset lost in the operating point
 

@@ -33,20 +33,17 @@ BAND = 17
 FINE = 16
 BANDS = 32
 
-# Runs. The power-on uses gear at coarse steps: the bias starts, and the
-# enabled ring stays at its balanced point because gear damps the growing mode
-# at such steps. Every later run restarts from the state that the run before
-# it ended in, at 50 steps a VCO cycle, and there the ring starts within 2 ns.
-# A run's frequency is its mean over the last MEASURED_CYCLES.
-# The bias's output mirrors settle through their gate filter, about 0.7 us after
-# the ramp. After an 800 ns power-on, vmid and the varactor bias still moved by
-# 3 and 7 mV, and the ring drifted 10 MHz over a closed run, which the loop
-# followed 550 ps late and never settled. By 2.5 us they are within 0.2 mV.
-POWER_ON_NS = 2500.0
-# With the supplies ramped in 2 or 20 ns the power-on stopped at 22 to 36 ns on
-# a timestep too small while the bias's start-up drove its outputs. A 200 ns
-# ramp runs through at 250 ps steps; at 50 ps steps the ring begins to start
-# in the power-on and the run stops at 165 ns.
+# Runs. The power-on ramps the supplies with the bias disabled, at gear and
+# coarse steps, and the start state comes from the bias's operating point (see
+# below). Every later run restarts from the state that the run before it ended
+# in, at 50 steps a VCO cycle, and there the ring starts within 2 ns. A run's
+# frequency is its mean over the last MEASURED_CYCLES.
+# A power-on with the bias enabled left the bias's output mirrors settling
+# through their gate filter (about 0.7 us): after 800 ns the ring drifted
+# 10 MHz over a closed run, which the loop followed 550 ps late, and after
+# 2.5 us the closed run stopped at 317 ns on "timestep too small"
+# (doc/notes/loop.md). The operating point starts them settled.
+# A 200 ns ramp runs through at 250 ps steps.
 POWER_ON_STEP_NS = 0.25
 RAMP_NS = 200.0
 START_NS = 20.0
@@ -465,9 +462,6 @@ class Loop:
         folder, _ = self.simulate(name, lines, control, step)
         return folder / "state.raw"
 
-    def power_on(self, band, vtune):
-        return self.stored_run("power_on", band, ({}, {}), vtune, POWER_ON_NS, 0.5, power_on=True)
-
     def quiet_start(self, band, vtune):
         """Start state from the bias's operating point, for the start run; returns the wake run's state.
 
@@ -649,8 +643,9 @@ def main():
     loop = Loop(run, header, cells, vdd, vcc)
 
     try:
-        # power-on with the ring enabled; vmid is the window ladder's level that band search presets
-        raw = loop.power_on(BAND, 0.575)
+        # start state from the bias's operating point and a wake run, as in the cycles bench;
+        # vmid is the window ladder's level that band search presets
+        raw = loop.quiet_start(BAND, 0.575)
         names, table = read_raw(raw)
         vmid = float(table[-1, names.index("v(xtop.vmid)")])
 

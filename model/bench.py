@@ -56,7 +56,7 @@ def _logic(folder):
 
 
 def _run_cases(build_dir, cases):
-    """Cases side by side, two at a time (MODEL_JOBS), each in its own simulator."""
+    """Cases MODEL_JOBS at a time (one by default), each in its own simulator."""
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futures = {name: pool.submit(run, case, build_dir, name=name, rebuild=False) for name, case in cases.items()}
         return {name: future.result() for name, future in futures.items()}

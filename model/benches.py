@@ -58,8 +58,9 @@ DIVIDER_WORD = 8
 DIVIDER_NS = 40.0
 DIVIDER_STEP = 4e-12
 
-# ngspice runs side by side; MODEL_JOBS=1 runs them one after the other
-JOBS = int(os.environ.get("MODEL_JOBS", "2"))
+# ngspice runs at a time: one, so that a CI run of signoff with -j 7 keeps to its
+# cores; MODEL_JOBS=2 runs two side by side when the machine is otherwise idle
+JOBS = int(os.environ.get("MODEL_JOBS", "1"))
 
 _cpu_lock = threading.Lock()
 _cpu = {"seconds": 0.0}

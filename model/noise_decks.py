@@ -19,8 +19,8 @@ FINE_MID = 16
 TAPS = ["p1", "n1", "p2", "n2", "p3", "n3"]
 # the last stage's outputs are inside the ring; ngspice reaches them by their flattened names
 INNER = ["xring.p4", "xring.n4"]
-# two ngspice at a time, one thread each
-PARALLEL = 2
+# one ngspice at a time, one thread, as each CI run of signoff holds one core
+PARALLEL = 1
 
 # nodes that every stage shares: the tails' mirror gate, their cascode gate
 # and the varactors' bias

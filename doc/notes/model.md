@@ -23,7 +23,7 @@ Loss of lock is counted from the phase error itself (`model.loop.count_slips`): 
 
 ## Fit
 
-`model.measure(environment)` (`model/benches.py`) runs the block schematics at the corner, with two ngspice at most (`MODEL_JOBS=1` runs them one after the other):
+`model.measure(environment)` (`model/benches.py`) runs the block schematics at the corner, one ngspice at a time (`MODEL_JOBS=2` runs two side by side):
 
 | Parameter | Bench |
 |---|---|

@@ -4,12 +4,14 @@ The `loop` bench runs every analog block on transistors from `spice/sscg_top.sp`
 
 | Run | What it does | Steps |
 |---|---|---|
-| `power_on` | both supplies ramp from zero in 200 ns with the codes preset and the ring enabled, 2.5 µs | gear, at most 250 ps |
-| `start` | the ring starts and runs 20 ns at vmid; its frequency over the last 20 cycles | trap with xmu = 0.49, 50 a VCO cycle |
+| `power_on` | both supplies ramp from zero in 200 ns with the codes preset, the ring enabled and the bias disabled, 250 ns | gear, at most 250 ps |
+| `point` | operating point of the bias, the window ladder, the filter preset to vmid and the ring, wired as in the top, whose node voltages replace the power-on's | `op` |
+| `wake` | the bias enabled from that state; the ring starts and the other blocks take their currents, 30 ns | trap with xmu = 0.49, 50 a VCO cycle |
+| `start` | the ring runs 20 ns at vmid; its frequency over the last 20 cycles | trap with xmu = 0.49, 50 a VCO cycle |
 | `neighbour`, `gain` | the neighbouring band at vmid, and the preset band 70 mV towards the target, side by side | as above |
 | `closed` | the chosen band at the lock point, the first reference edge placed for a 250 ps phase error, then the loop closed for 64 reference cycles | as above |
 
-The power-on needs no resolution of the ring, and gear at 250 ps damps the ring's growing mode, so the ring stays at its balanced point while the bias starts. Restarted at 50 steps a cycle, the same state starts the ring within 2 ns, with its tail currents already settled, so its frequency is steady to 0.02 % within 15 ns. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the bank nodes of a changed code bit are solved again from their saved voltages as guesses (`.nodeset`).
+With the bias disabled nothing starts in the power-on, which only brings the supplies and the logic's levels up. The operating point then gives the bias's outputs, vmid and the varactor bias their settled values, which a power-on with the bias running reaches only after microseconds (see below). The top as a whole has no operating point, so that deck keeps the four blocks that set the ring's frequency, and a bias output that only a left-out block took is loaded by a diode-connected sg13_hv_nmos of the same size. The wake run starts the ring within a few ns and gives the divider chain's bias mirror the 30 ns it takes to charge. The same start state serves the `cycles` bench. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the bank nodes of a changed code bit are solved again from their saved voltages as guesses (`.nodeset`).
 
 Every run of the chain that stops on "timestep too small" at a time inside the run is run again from the same saved state with its maximum step 3 % shorter, at most twice (`with_retries` in `sscg/spiceio.py`). Each attempt has its own folder (`closed`, then `closed_retry1`, `closed_retry2`), the bench prints a comment line for each retry, and every figure comes from the attempt that finished. The bench prints `retries`, the count over the whole chain, and `cpu_s` includes the CPU of the attempts that stopped. A failed operating point, a failed measure or any other error is not retried. The `settle` and `cycles` benches use the same function.
 
@@ -25,9 +27,18 @@ The bench fits the model at the corner from its block benches (`model.measure`) 
 
 ## Result
 
-`make loop CORNER=tt` on 2026-12-21 (schematic): band 17 kept (2.9959 GHz at vmid against 2.9257 GHz in band 18), 586 MHz/V between 0.505 and 0.575 V, preset 0.5692 V, 2.9928 GHz before closure; settled within 50 ps in 0.168 µs (21 reference cycles), static phase error 41.1 ps, no count error and no window flag over the last 32 cycles, 42.97 mW from both rails; 3280 s of CPU and 91,647 time points, of which the closed run took 2844 s and 81,553 points for 538 ns.
+`signoff sim signoff/sscg.toml loop --corner tt` on 2026-12-22 (schematic, commit 1245747, the last 25 minutes beside a CI run): band 16 kept (3.0155 GHz at vmid against 2.9491 GHz in band 17), 598 MHz/V between 0.508 and 0.578 V, preset 0.5399 V, 2.9933 GHz before closure (0.028 % off the target); settled within 50 ps in 0.208 µs, static phase error 24.2 ps, no count error and no window flag over the last 32 of 66 reference cycles, vtune 0.5384 V at the end, and 47.22 mW from both rails. `step_error_pct` against the model started from the run's measured state is 3.43 %. No run needed a retry.
 
-That run predates the model, so it printed no `step_error_pct`, and the bench has not been run again since the comparison was added.
+| Run | CPU (s) | Time points |
+|---|---|---|
+| `power_on`, 250 ns | 17 | 1,131 |
+| `wake`, 30 ns | 70 | 4,558 |
+| `start`, 20 ns | 56 | 3,039 |
+| `band16`, `gain17`, `gain16`, 12 ns each | 29, 30, 29 | 1,831, 1,830, 1,830 |
+| `closed`, 540 ns | 1,642 | 81,557 |
+| whole bench (`cpu_s`, `timepoints`) | 1,874 | 95,776 |
+
+The 47.22 mW against the 42.97 mW of the last run before the repairs is mostly the divider's new limiter (about 1.4 mA from vcc, `divider.md`) and the window ladder fed by the bias.
 
 ## Design failures
 
@@ -69,6 +80,10 @@ With the 200 ns ramp the whole chain ran through at tt, but the loop did not loc
 
 The bank gates' quiet rail `vq` was the first suspect. The power-on's `.ic` had set it to vdd, but the supply ramp then pulled it down to 1.096 V, and it was recharging through its 1 µs RC during the closed run. The start run now sets it to vdd again, where the operating point of `ring_bands` puts it (1.1998 V at tt). A second run with that change drifted the same way, so `vq` was not the cause.
 
-A 3 µs power-on that wrote the bias's and the ring's reference nodes found it. The bias's output mirrors settle through their 50 kΩ gate filter with a time constant of about 0.7 µs, so after 800 ns `vmid` (the ring's `vref`) still rose by 3.1 mV and the varactor bias fell by 7 mV over the next 2 µs. The blocks' own benches start from their operating point, and the sequencer waits over a microsecond before band search, so neither sees this. The power-on now runs 2.5 µs, after which both nodes move by less than 0.2 mV, for about 100 s more of CPU.
+A 3 µs power-on that wrote the bias's and the ring's reference nodes found it. The bias's output mirrors settle through their 50 kΩ gate filter with a time constant of about 0.7 µs, so after 800 ns `vmid` (the ring's `vref`) still rose by 3.1 mV and the varactor bias fell by 7 mV over the next 2 µs. The blocks' own benches start from their operating point, and the sequencer waits over a microsecond before band search, so neither sees this. The power-on was then made 2.5 µs long, after which both nodes move by less than 0.2 mV, for about 100 s more of CPU.
 
-The first run with the 2.5 µs power-on placed the band, gain and preset as before, and its closed run then stopped at 317 ns with "timestep too small", named on an npn of the bench's post-divider load, a bystander as in the earlier stops. That run gave no figure. The loop's rows stay on the pending list until a closed run from the settled power-on runs through.
+The first run with the 2.5 µs power-on placed the band, gain and preset as before, and its closed run then stopped at 317 ns with "timestep too small", named on an npn of the bench's post-divider load, a bystander as in the earlier stops. That run gave no figure.
+
+### Start from the bias's operating point
+
+The closed run after the 2.5 µs power-on stopped at 317 ns on "timestep too small", and the power-on itself cost more than the start runs together. The ten-cycle bench had already met the same stops at slow and fast while the bias's start-up drove its outputs, and had cured them with a start state from the bias's operating point. The loop now starts the same way: a 250 ns power-on with the bias disabled, the operating point of the bias, ladder, filter and ring, and a 30 ns wake run. The bias's mirrors start settled, so the ring no longer drifts in the closed run, and the run above locked with no retry in 1,874 s of CPU, against 3,280 s for the last locked run before the repairs (commit 8149c62).

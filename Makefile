@@ -5,7 +5,7 @@ FM ?= 10e6
 CONFIG := signoff/sscg.toml
 export PDK := ihp-sg13g2
 
-.PHONY: build test loop ring-psr ring-bands model-fit temp-ramp bist budget logic check-corner clean
+.PHONY: build test layout loop ring-psr ring-bands model-fit temp-ramp bist budget logic check-corner clean
 
 build:
 	$(MAKE) -C rtl cosim synth
@@ -13,6 +13,17 @@ build:
 test: build
 	python3 -m pytest -q tests
 	$(MAKE) -C rtl sim reset
+
+# Ring layout: draw it, then the kit's DRC and LVS decks on it
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+RING_GDS := $(CURDIR)/build/layout/ring.gds
+layout:
+	$(PYTHON_EXE) layout/ring.py --png doc/ring_layout.png
+	rm -rf build/layout/drc build/layout/lvs
+	-$(PYTHON_EXE) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
+	-$(PYTHON_EXE) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
+	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "netlists" build/layout/lvs.log | tail -1
+	$(PYTHON_EXE) layout/markers.py build/layout/drc/*.lyrdb
 
 check-corner:
 	@python3 -m sscg.corners $(CORNER)

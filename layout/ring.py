@@ -1,0 +1,359 @@
+"""Draws the ring oscillator of spice/ring.sp into build/layout/ring.gds."""
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "ring.gds")
+
+# ring geometry (um)
+PAIR_OFFSET = 3.6          # npn centres at +-PAIR_OFFSET from a side's axis
+DROP_OFFSET = 0.45         # input drops at +-DROP_OFFSET
+STAGE_BASE = 16.0          # tail's active, from the ring's centre
+TRACK_GAP = 1.0            # outn's tap track runs one gap outside outp's
+BLOCK_INNER = 6.0          # node blocks start this far from a side's axis
+BUS = [("vss", 1.2), ("vcc", 1.2), ("ibias", 0.4), ("nbc", 0.4), ("vb", 0.6)] + \
+      [("qb%d" % i, 0.4) for i in range(5)] + [("qf%d" % i, 0.4) for i in range(5)]
+BUS_SPACE = 0.6
+
+# MIM w, l and switch w, ng for bits 4 down to 0
+COARSE = [(5.8, 5.8, 9.6, 8), (2.9, 5.8, 4.8, 4), (2.9, 2.9, 2.4, 2), (1.45, 2.9, 1.2, 1), (1.45, 1.45, 0.6, 1)]
+FINE = [(4.56, 4.56, 2.4, 2), (2.28, 4.56, 1.2, 1), (2.28, 2.28, 0.6, 1), (1.14, 2.28, 0.3, 1), (1.14, 1.14, 0.15, 1)]
+FIX = 2.95
+TM1_MIN, TM1_SPACE = 1.64, 1.64
+CAP_Y = 4.2                # MIM bottom edge in a node block
+NODE_BAR = (11.4, 13.2)    # node's TopMetal1 bar in a node block
+
+
+def kit_paths(pdk_root):
+    kit = os.path.join(pdk_root or "", "ihp-sg13g2")
+    return {"python": os.path.join(kit, "libs.tech", "klayout", "python"),
+            "cells": os.path.join(kit, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds"),
+            "colours": os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.lyp")}
+
+
+def check_kit(paths):
+    for key in ("python", "cells"):
+        if not os.path.exists(paths[key]):
+            return "ring.py: kit file missing: %s (is PDK_ROOT set to the IHP kit?)" % paths[key]
+    return None
+
+
+def subckt_ports(text, name="ring"):
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ValueError("no .subckt %s" % name)
+
+
+def bus_radii(inner):
+    """Centre radius of every bus loop, inner to outer, and the band's outer edge."""
+    radii, edge = {}, inner
+    for name, width in BUS:
+        radii[name] = edge + width / 2
+        edge += width + BUS_SPACE
+    return radii, edge - BUS_SPACE
+
+
+def tm1_pad(width):
+    return max(width + 0.12, TM1_MIN)
+
+
+def fine_unit(width):
+    """Offsets in a fine unit from the first MIM's left edge: end of the node's
+    TopMetal1, top via centre, second MIM's left edge and the unit's pitch."""
+    extra = (tm1_pad(width) - width) / 2
+    node_end = width + extra
+    link_start = node_end + TM1_SPACE
+    via = link_start + 0.82
+    second = link_start + 2.03
+    link_end = second + width + extra
+    return node_end, via, second, link_end + TM1_SPACE + (TM1_MIN - 1.14) / 2
+
+
+def block_columns():
+    """Left MIM edge of every cap column in a node block, and the block's width."""
+    x = 4.4
+    cols = {"fix": x}
+    x += FIX + 1.5
+    for bit, (w, _, sw, _) in enumerate(COARSE):
+        cols["c%d" % (4 - bit)] = x
+        x += max(w + 1.5, 3.0)
+    coarse_end = x - 1.5 + (tm1_pad(COARSE[-1][0]) - COARSE[-1][0]) / 2
+    x = coarse_end + TM1_SPACE + (tm1_pad(FINE[0][0]) - FINE[0][0]) / 2
+    for bit, (w, _, _, _) in enumerate(FINE):
+        cols["f%d" % (4 - bit)] = x
+        x += fine_unit(w)[3]
+    return cols, x
+
+
+def tap_lengths(y_npn):
+    """Drawn length of the p and n tap wires from one stage to the next."""
+    h_p = y_npn + 5.5
+    h_n = h_p + TRACK_GAP
+    rise = y_npn + 2.5
+    y1, y2 = y_npn - 1.9, y_npn - 2.5
+    p = (h_p - rise) + (h_p - PAIR_OFFSET) + (h_p - DROP_OFFSET) + (h_p - y1) + (PAIR_OFFSET - DROP_OFFSET)
+    n = (h_n - rise) + (h_n + PAIR_OFFSET) + (h_n - DROP_OFFSET) + (h_n - y2) + (PAIR_OFFSET - DROP_OFFSET)
+    return p, n
+
+
+def main():
+    paths = kit_paths(os.environ.get("PDK_ROOT", ""))
+    problem = check_kit(paths)
+    if problem:
+        sys.exit(problem)
+    sys.path[:0] = [paths["python"], os.path.join(paths["python"], "pycell4klayout-api", "source", "python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    drawing = Drawing(db, paths)
+    drawing.run()
+    if "--png" in sys.argv:
+        drawing.picture(sys.argv[sys.argv.index("--png") + 1])
+
+
+class Drawing:
+    LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+              "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+              "NWell": (31, 0), "pSD": (14, 0)}
+    METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+    def __init__(self, db, paths):
+        self.db = db
+        self.paths = paths
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layer = {k: self.layout.layer(*v) for k, v in self.LAYERS.items()}
+        self.pcells = {}
+        kit = db.Layout()
+        kit.read(paths["cells"])
+        if kit.cell("npn13G2") is None:
+            sys.exit("ring.py: npn13G2 not found in %s" % paths["cells"])
+        self.npn = self.layout.create_cell("npn13G2")
+        self.npn.copy_tree(kit.cell("npn13G2"))
+
+    # primitives
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None or cell.bbox().empty():
+                sys.exit("ring.py: the kit's PCell %s %s could not be made" % (name, params))
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, parent, child, x, y, rot=0, mirror=False):
+        parent.insert(self.db.DCellInstArray(child.cell_index(), self.db.DCplxTrans(1.0, rot, mirror, x, y)))
+
+    def box(self, cell, layer, x0, y0, x1, y1):
+        cell.shapes(self.layer[layer]).insert(self.db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def hwire(self, cell, layer, x0, x1, y, w=0.3):
+        self.box(cell, layer, min(x0, x1) - w / 2, y - w / 2, max(x0, x1) + w / 2, y + w / 2)
+
+    def vwire(self, cell, layer, x, y0, y1, w=0.3):
+        self.box(cell, layer, x - w / 2, min(y0, y1) - w / 2, x + w / 2, max(y0, y1) + w / 2)
+
+    def stack(self, cell, x, y, bottom, top):
+        """Kit via stack from bottom to top, with pads of minimum area on the metals between."""
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1}
+        if top == "TopMetal1":
+            params.update(vt1_columns=1, vt1_rows=1)
+        self.place(cell, self.pcell("via_stack", **params), x, y)
+        first = 0 if bottom == "GatPoly" else self.METALS.index(bottom)
+        for metal in self.METALS[first:self.METALS.index(top) + 1]:
+            if metal != "TopMetal1":
+                self.box(cell, metal, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+    def label(self, cell, layer, x, y, text):
+        cell.shapes(self.layout.layer(self.LAYERS[layer][0], 25)).insert(self.db.DText(text, x, y))
+
+    def shapes_of(self, cell, layer):
+        region = self.db.Region(cell.begin_shapes_rec(self.layer[layer])).merged()
+        return sorted((p.bbox().to_dtype(self.layout.dbu) for p in region.each()), key=lambda b: b.left)
+
+    # a kit MOS: gate strap above, drains up to a Metal2 bar, sources down to a Metal1 bar
+    def mos(self, cell, kind, w, l, ng, x, y, well=True):
+        name = {"lvn": "nmos", "lvp": "pmos", "hvn": "nmosHV", "hvp": "pmosHV"}[kind]
+        dev = self.pcell(name, w="%gu" % w, l="%gu" % l, ng=str(ng))
+        self.place(cell, dev, x, y)
+        active = self.shapes_of(dev, "Activ")[0]
+        strips = [x + (b.left + b.right) / 2 for b in self.shapes_of(dev, "Metal1")]
+        gates = [(x + b.left, x + b.right) for b in self.shapes_of(dev, "GatPoly")]
+        top = y + active.top
+        gx, gy = x - 0.35, top + 0.33
+        self.box(cell, "GatPoly", gx - 0.15, top + 0.08, gates[-1][1], top + 0.5)
+        self.stack(cell, gx, gy, "GatPoly", "Metal1")
+        dy, sy = top + 0.95, y - 0.5
+        drains = strips[1::2]
+        for sx in drains:
+            self.box(cell, "Metal1", sx - 0.08, top - 0.1, sx + 0.08, dy)
+            self.stack(cell, sx, dy, "Metal1", "Metal2")
+        for sx in strips[0::2]:
+            self.box(cell, "Metal1", sx - 0.08, sy, sx + 0.08, y + 0.1)
+        self.hwire(cell, "Metal2", drains[0], drains[-1], dy, 0.3)
+        self.hwire(cell, "Metal1", strips[0], strips[-1], sy, 0.3)
+        if kind.endswith("p") and well:
+            # bulk tie below the source bar, in the device's well
+            gap = 1.0 if kind == "hvp" else 0.8
+            self.place(cell, self.pcell("ntap1", w="1u", l="1u"), strips[0] - 0.5, y - gap - 1.0)
+            self.vwire(cell, "Metal1", strips[0], sy, y - gap - 0.5, 0.3)
+            # the well reaches 1.24 um around the tie, so the buried layer that the rules
+            # derive from the well covers the tie's own and leaves no narrow piece
+            margin = 0.62 if kind == "hvp" else 0.31
+            self.box(cell, "NWell", min(strips[0] - 1.74, x - margin), y - gap - 2.24,
+                     max(strips[0] + 1.74, x + active.right + margin), y)
+        return {"gate": (gx, gy), "drain": (drains[0], drains[-1], dy), "source": (strips[0], strips[-1], sy),
+                "left": x - 0.6, "right": x + active.right, "top": dy + 0.25, "strips": strips}
+
+    def run(self):
+        cols, width = block_columns()
+        self.block_width = width
+        inner = max(width + BLOCK_INNER + 1.5 - (bus_radii(0.0)[1]), 45.0)
+        self.radii, self.outer = bus_radii(inner)
+        block = self.node_block(cols, width)
+        if os.environ.get("RING_PART") == "node":
+            for net, points in self.node_pins.items():
+                port = {"q": net[1:]}.get(net[0], net)
+                self.label(block, "Metal1" if net != "vb" else "Metal3", points[0][0], points[0][1], port)
+            self.label(block, "TopMetal1", 20.0, NODE_BAR[0] + 0.5, "node")
+            return self.write(block)
+        stage = self.stage()
+        if os.environ.get("RING_PART") == "stage":
+            return self.write(stage)
+        side = self.layout.create_cell("ring_side")
+        crossed = self.layout.create_cell("ring_side_crossed")
+        for cell, cross in ((side, False), (crossed, True)):
+            self.side(cell, block, stage, cross)
+        top = self.layout.create_cell("ring")
+        # stage k on side k, clockwise from the top; stage 1 takes the crossed feedback
+        self.place(top, crossed, 0, 0, 0)
+        self.place(top, side, 0, 0, 270)
+        self.place(top, side, 0, 0, 180)
+        self.place(top, side, 0, 0, 90)
+        for name, loop_width in BUS:
+            r = self.radii[name]
+            for y in (-r, r):
+                self.hwire(top, "Metal4", -r, r, y, loop_width)
+            for x in (-r, r):
+                self.vwire(top, "Metal4", x, -r, r, loop_width)
+        self.periphery(top)
+        self.write(top)
+
+    def write(self, top):
+        os.makedirs(os.path.dirname(OUT), exist_ok=True)
+        top.flatten(-1, True)
+        options = self.db.SaveLayoutOptions()
+        options.add_cell(top.cell_index())
+        self.layout.write(OUT, options)
+        self.top = top
+        print("ring.py: wrote %s (%.0f x %.0f um)" % (OUT, top.dbbox().width(), top.dbbox().height()))
+
+    def picture(self, path):
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(OUT, True)
+        view.max_hier()
+        view.load_layer_props(self.paths["colours"])
+        view.zoom_fit()
+        view.save_image(path, 900, 900)
+        print("ring.py: wrote %s" % path)
+
+    def node_block(self, cols, width):
+        """One ring_node for the right half of a side: x from the side's axis outward,
+        y from the bus outward. Gate pins are left on Metal3 for the side to bring down."""
+        c = self.layout.create_cell("ring_node")
+        yc = CAP_Y
+        mos_y = 0.9
+        pins = {}
+        self.hwire(c, "Metal1", 4.0, width - 1.0, 0.2, 0.4)
+        for px in range(6, int(width) - 2, 6):
+            self.place(c, self.pcell("ptap1", w="0.78u", l="0.78u"), px - 0.39, -0.39)
+        pins["vss"] = [(10.0, 0.2), (width - 2.0, 0.2)]
+
+        def to_plate(m, right_limit):
+            x = m["drain"][1] + 0.65
+            self.hwire(c, "Metal2", m["drain"][1], x, m["drain"][2], 0.3)
+            self.stack(c, x, m["drain"][2], "Metal2", "Metal5")
+            self.vwire(c, "Metal5", x, m["drain"][2], yc - 0.3, 0.42)
+            assert x + 0.21 < right_limit
+
+        # fixed MIM to vss
+        xf = cols["fix"]
+        self.place(c, self.pcell("cmim", w="%gu" % FIX, l="%gu" % FIX), xf, yc)
+        self.vwire(c, "Metal5", xf, 0.2, yc - 0.3, 0.42)
+        self.stack(c, xf, 0.2, "Metal1", "Metal5")
+
+        # coarse bank
+        for bit, (w, l, sw, ng) in enumerate(COARSE):
+            name = "c%d" % (4 - bit)
+            x = cols[name]
+            self.place(c, self.pcell("cmim", w="%gu" % w, l="%gu" % l), x, yc)
+            m = self.mos(c, "lvn", sw, 0.13, ng, x + 0.05, mos_y)
+            pins["qb%d" % (4 - bit)] = [m["gate"]]
+            self.vwire(c, "Metal1", m["source"][0], m["source"][2], 0.2, 0.3)
+            to_plate(m, x + w + 0.6)
+        coarse_right = x + w + (tm1_pad(w) - w) / 2
+
+        # fine bank: each unit's keeper sits under its first MIM, its switch under the second
+        for bit, (w, l, sw, ng) in enumerate(FINE):
+            x = cols["f%d" % (4 - bit)]
+            node_end, via_x, second, _ = fine_unit(w)
+            extra = (tm1_pad(w) - w) / 2
+            self.place(c, self.pcell("cmim", w="%gu" % w, l="%gu" % l), x, yc)
+            self.place(c, self.pcell("cmim", w="%gu" % w, l="%gu" % l), x + second, yc)
+            self.box(c, "Metal5", x - 0.6, yc - 0.6, x + via_x + 0.31, yc + max(l, 1.64) + 0.0)
+            self.stack(c, x + via_x, yc + 0.82, "Metal5", "TopMetal1")
+            self.box(c, "TopMetal1", x + node_end + TM1_SPACE, yc - extra, x + second + w + extra,
+                     yc + max(l + extra, TM1_MIN))
+            self.box(c, "TopMetal1", x - extra, yc - extra, x + node_end, NODE_BAR[0] + 0.1)
+            k = self.mos(c, "lvn", 0.15, 0.13, 1, x + 0.3, mos_y)
+            self.vwire(c, "Metal1", k["gate"][0], k["gate"][1], 0.2, 0.3)
+            self.vwire(c, "Metal1", k["source"][0], k["source"][2], 0.2, 0.3)
+            to_plate(k, x + via_x + 0.31)
+            t = self.mos(c, "lvn", sw, 0.13, ng, x + second + 0.1, mos_y)
+            pins["qf%d" % (4 - bit)] = [t["gate"]]
+            self.vwire(c, "Metal1", t["source"][0], t["source"][2], 0.2, 0.3)
+            to_plate(t, x + second + w + 0.6)
+
+        # varactor in its own well: gate on the node, source, drain and well on vb
+        v = self.mos(c, "hvp", 18.0, 0.4, 2, 1.0, 3.0)
+        self.stack(c, v["gate"][0], v["gate"][1], "Metal1", "TopMetal1")
+        self.stack(c, v["source"][1], v["source"][2], "Metal1", "Metal3")
+        self.hwire(c, "Metal2", v["drain"][1], v["drain"][1] + 0.8, v["drain"][2], 0.3)
+        self.stack(c, v["drain"][1] + 0.8, v["drain"][2], "Metal2", "Metal3")
+        self.vwire(c, "Metal3", v["drain"][1] + 0.8, v["drain"][2], v["source"][2], 0.3)
+        self.hwire(c, "Metal3", v["source"][1], v["drain"][1] + 0.8, v["source"][2], 0.3)
+        pins["vb"] = [(v["source"][1], v["source"][2])]
+
+        # node on TopMetal1: solid over the varactor and the coarse bank, fingers over the fine bank
+        self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, yc - 0.3, coarse_right, NODE_BAR[1])
+        self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, NODE_BAR[0], width - 1.0, NODE_BAR[1])
+        self.node_pins = pins
+        return c
+
+    def stage(self):
+        return self.layout.create_cell("ring_stage")
+
+    def side(self, cell, block, stage, crossed):
+        """One side of the square: the stage and its two node blocks beyond the bus, p on the right."""
+        y = self.outer + 0.8
+        self.place(cell, block, BLOCK_INNER, y)
+        self.place(cell, block, -BLOCK_INNER, y, 180, True)
+        for sign in (1, -1):
+            for net, points in self.node_pins.items():
+                for px, py in points:
+                    x = sign * (BLOCK_INNER + px)
+                    if net != "vb":
+                        self.stack(cell, x, y + py, "Metal1", "Metal3")
+                    self.vwire(cell, "Metal3", x, y + py, self.radii[net])
+                    self.stack(cell, x, self.radii[net], "Metal3", "Metal4")
+
+    def periphery(self, top):
+        pass
+
+
+if __name__ == "__main__":
+    main()

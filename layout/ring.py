@@ -12,8 +12,10 @@ DROP_OFFSET = 0.45         # input drops at +-DROP_OFFSET
 STAGE_BASE = 16.0          # tail's active, from the ring's centre
 TRACK_GAP = 1.0            # outn's tap track runs one gap outside outp's
 BLOCK_INNER = 6.0          # node blocks start this far from a side's axis
+# loops inner to outer; a bank's lines in the order of their columns, so that every
+# gate line reaches its own loop before the loop's corner
 BUS = [("vss", 1.2), ("vcc", 1.2), ("ibias", 0.4), ("nbc", 0.4), ("vb", 0.6)] + \
-      [("qb%d" % i, 0.4) for i in range(5)] + [("qf%d" % i, 0.4) for i in range(5)]
+      [("qb%d" % i, 0.4) for i in range(4, -1, -1)] + [("qf%d" % i, 0.4) for i in range(4, -1, -1)]
 BUS_SPACE = 0.6
 
 # MIM w, l and switch w, ng for bits 4 down to 0
@@ -127,6 +129,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.layer = {k: self.layout.layer(*v) for k, v in self.LAYERS.items()}
         self.pcells = {}
+        self.strip_log = []
         kit = db.Layout()
         kit.read(paths["cells"])
         if kit.cell("npn13G2") is None:
@@ -184,6 +187,7 @@ class Drawing:
         gates = [(x + b.left, x + b.right) for b in self.shapes_of(dev, "GatPoly")]
         top = y + active.top
         gx, gy = x - 0.35, top + 0.33
+        self.strip_log += strips + [gx]
         self.box(cell, "GatPoly", gx - 0.15, top + 0.08, gates[-1][1], top + 0.5)
         self.stack(cell, gx, gy, "GatPoly", "Metal1")
         dy, sy = top + 0.95, y - 0.5
@@ -210,10 +214,12 @@ class Drawing:
 
     def run(self):
         cols, width = block_columns()
-        self.block_width = width
-        inner = max(width + BLOCK_INNER + 1.5 - (bus_radii(0.0)[1]), 45.0)
-        self.radii, self.outer = bus_radii(inner)
         block = self.node_block(cols, width)
+        # every stub must land inside its loop's side, at least a micron short of the corner
+        offsets = bus_radii(0.0)[0]
+        inner = max([45.0] + [BLOCK_INNER + x + 1.0 - offsets[net]
+                              for net, points in self.node_pins.items() for x, _ in points])
+        self.radii, self.outer = bus_radii(inner)
         if os.environ.get("RING_PART") == "node":
             for net, points in self.node_pins.items():
                 port = {"q": net[1:]}.get(net[0], net)
@@ -221,8 +227,6 @@ class Drawing:
             self.label(block, "TopMetal1", 20.0, NODE_BAR[0] + 0.5, "node")
             return self.write(block)
         stage = self.stage()
-        if os.environ.get("RING_PART") == "stage":
-            return self.write(stage)
         side = self.layout.create_cell("ring_side")
         crossed = self.layout.create_cell("ring_side_crossed")
         for cell, cross in ((side, False), (crossed, True)):
@@ -271,10 +275,10 @@ class Drawing:
         self.hwire(c, "Metal1", 4.0, width - 1.0, 0.2, 0.4)
         for px in range(6, int(width) - 2, 6):
             self.place(c, self.pcell("ptap1", w="0.78u", l="0.78u"), px - 0.39, -0.39)
-        pins["vss"] = [(10.0, 0.2), (width - 2.0, 0.2)]
 
         def to_plate(m, right_limit):
             x = m["drain"][1] + 0.65
+            self.plate_vias.append(x)
             self.hwire(c, "Metal2", m["drain"][1], x, m["drain"][2], 0.3)
             self.stack(c, x, m["drain"][2], "Metal2", "Metal5")
             self.vwire(c, "Metal5", x, m["drain"][2], yc - 0.3, 0.42)
@@ -285,6 +289,7 @@ class Drawing:
         self.place(c, self.pcell("cmim", w="%gu" % FIX, l="%gu" % FIX), xf, yc)
         self.vwire(c, "Metal5", xf, 0.2, yc - 0.3, 0.42)
         self.stack(c, xf, 0.2, "Metal1", "Metal5")
+        self.plate_vias = [xf]
 
         # coarse bank
         for bit, (w, l, sw, ng) in enumerate(COARSE):
@@ -328,6 +333,13 @@ class Drawing:
         self.hwire(c, "Metal3", v["source"][1], v["drain"][1] + 0.8, v["source"][2], 0.3)
         pins["vb"] = [(v["source"][1], v["source"][2])]
 
+        # vss down to its loop where no gate line or plate via is near
+        taken = [p[0][0] for p in pins.values()] + self.plate_vias + self.strip_log
+        def clearance(x):
+            return min(abs(x - t) for t in taken)
+        pins["vss"] = [(max((10.0 + 0.1 * k for k in range(60)), key=clearance), 0.2),
+                       (max((20.0 + 0.1 * k for k in range(100)), key=clearance), 0.2)]
+
         # node on TopMetal1: solid over the varactor and the coarse bank, fingers over the fine bank
         self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, yc - 0.3, coarse_right, NODE_BAR[1])
         self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, NODE_BAR[0], width - 1.0, NODE_BAR[1])
@@ -335,10 +347,56 @@ class Drawing:
         return c
 
     def stage(self):
-        return self.layout.create_cell("ring_stage")
+        """One CML stage (ring_stage) about x = 0: tail, cascode, the npn pair and its loads.
+        Returns the cell; the side draws the taps, the crossing and the bias lines."""
+        c = self.layout.create_cell("ring_stage")
+        a = PAIR_OFFSET
+        tail = self.mos(c, "hvn", 80.0, 1.0, 16, -11.19, STAGE_BASE)
+        casc = self.mos(c, "hvn", 40.0, 0.5, 8, -3.67, STAGE_BASE + 7.15)
+        # tail drain to cascode source
+        self.box(c, "Metal2", -4.4, tail["drain"][2] - 0.21, 4.4, casc["source"][2] + 0.36)
+        for sx in casc["strips"][0::2]:
+            self.stack(c, sx, casc["source"][2], "Metal1", "Metal2")
+        y_npn = casc["top"] + 0.25 + 3.33 + 0.3
+        self.y_npn = y_npn
+        for x in (-a, a):
+            self.place(c, self.npn, x, y_npn)
+        # emitters to the cascode's drain
+        self.hwire(c, "Metal2", -a, a, y_npn, 0.6)
+        self.stack(c, 0.0, y_npn, "Metal1", "Metal2")
+        self.vwire(c, "Metal1", 0.0, y_npn, casc["drain"][2], 0.3)
+        self.stack(c, 0.0, casc["drain"][2], "Metal1", "Metal2")
+        # loads from vcc to the collectors
+        y_load = y_npn + 5.0
+        for x in (-a, a):
+            self.place(c, self.pcell("rppd", w="1u", l="1.8u", b="0", ps="0.18u"), x - 0.5, y_load)
+            self.vwire(c, "Metal1", x, y_npn + 1.3, y_load - 0.28, 0.5)
+            self.stack(c, x, y_npn + 2.5, "Metal1", "TopMetal1")
+        self.hwire(c, "Metal1", -a - 0.3, a + 0.3, y_load + 2.08, 0.3)
+        self.stack(c, 0.0, y_load + 2.08, "Metal1", "Metal2")
+        self.pins = {"vcc": (0.0, y_load + 2.08), "ibias": tail["gate"], "nbc": casc["gate"]}
+        for net in ("ibias", "nbc"):
+            self.stack(c, self.pins[net][0], self.pins[net][1], "Metal1", "Metal2")
+        # substrate ties: beside the tail and beside the pair
+        self.hwire(c, "Metal1", -12.3, 13.0, tail["source"][2], 0.3)
+        for x in (-12.3, 12.3):
+            self.place(c, self.pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, tail["source"][2] - 0.39)
+        for x in (-7.75, 7.75):
+            self.place(c, self.pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y_npn - 2.39)
+        self.hwire(c, "Metal1", 7.75, 13.0, y_npn - 2.0, 0.3)
+        self.hwire(c, "Metal1", -7.75, -7.6, y_npn - 2.0, 0.3)
+        self.vwire(c, "Metal1", -7.6, y_npn - 2.0, tail["source"][2], 0.3)
+        self.stack(c, 13.0, tail["source"][2], "Metal1", "Metal2")
+        self.stack(c, 13.0, y_npn - 2.0, "Metal1", "Metal2")
+        self.pins["vss"] = (13.0, tail["source"][2])
+        return c
 
     def side(self, cell, block, stage, crossed):
-        """One side of the square: the stage and its two node blocks beyond the bus, p on the right."""
+        """One side of the square: the stage, its taps on to the next side, and its two node
+        blocks beyond the bus with p on the right."""
+        a, e = PAIR_OFFSET, DROP_OFFSET
+        y_npn = self.y_npn
+        self.place(cell, stage, 0, 0)
         y = self.outer + 0.8
         self.place(cell, block, BLOCK_INNER, y)
         self.place(cell, block, -BLOCK_INNER, y, 180, True)
@@ -350,6 +408,50 @@ class Drawing:
                         self.stack(cell, x, y + py, "Metal1", "Metal3")
                     self.vwire(cell, "Metal3", x, y + py, self.radii[net])
                     self.stack(cell, x, self.radii[net], "Metal3", "Metal4")
+            # the tap's own node
+            self.box(cell, "TopMetal1", sign * a - 0.82, y_npn + 2.5, sign * a + 0.82, y + NODE_BAR[1])
+
+        # stage supplies and bias up to their loops
+        lines = {"vcc": 0.0, "nbc": -14.0, "ibias": -15.0, "vss": 13.0}
+        for net, x in lines.items():
+            px, py = self.pins[net]
+            width = 1.0 if net in ("vss", "vcc") else 0.3
+            self.hwire(cell, "Metal2", px, x, py, 0.3)
+            self.vwire(cell, "Metal2", x, py, self.radii[net], width)
+            self.stack(cell, x, self.radii[net], "Metal2", "Metal4")
+
+        # taps: out on Metal4 to the next side's corner, in on Metal3 from this side's corner
+        h_p = y_npn + 5.5
+        h_n = h_p + TRACK_GAP
+        rise = y_npn + 2.5
+        self.vwire(cell, "Metal4", a, rise, h_p)
+        self.hwire(cell, "Metal4", a, h_p, h_p)
+        self.vwire(cell, "Metal4", -a, rise, h_n)
+        self.hwire(cell, "Metal4", -a, h_n, h_n)
+        y1, y2 = y_npn - 1.9, y_npn - 2.5
+        self.stack(cell, -h_p, h_p, "Metal3", "Metal4")
+        self.stack(cell, -h_n, h_n, "Metal3", "Metal4")
+        self.hwire(cell, "Metal3", -h_p, -e, h_p)
+        self.vwire(cell, "Metal3", -e, h_p, y1)
+        self.hwire(cell, "Metal3", -h_n, e, h_n)
+        self.vwire(cell, "Metal3", e, h_n, y2)
+        if not crossed:
+            # previous p to inp (left), previous n to inn (right)
+            self.hwire(cell, "Metal3", -e, -a, y1)
+            self.stack(cell, -a, y1, "Metal1", "Metal3")
+            self.vwire(cell, "Metal1", -a, y1, y_npn - 1.14)
+            self.hwire(cell, "Metal3", e, a, y2)
+            self.stack(cell, a, y2, "Metal1", "Metal3")
+            self.vwire(cell, "Metal1", a, y2, y_npn - 1.14)
+        else:
+            # the one inversion: previous p to inn (right) on Metal2, previous n to inp (left)
+            self.stack(cell, -e, y1, "Metal2", "Metal3")
+            self.hwire(cell, "Metal2", -e, a, y1)
+            self.stack(cell, a, y1, "Metal1", "Metal2")
+            self.vwire(cell, "Metal1", a, y1, y_npn - 1.14)
+            self.hwire(cell, "Metal3", e, -a, y2)
+            self.stack(cell, -a, y2, "Metal1", "Metal3")
+            self.vwire(cell, "Metal1", -a, y2, y_npn - 1.14)
 
     def periphery(self, top):
         pass

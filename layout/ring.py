@@ -453,8 +453,166 @@ class Drawing:
             self.stack(cell, -a, y2, "Metal1", "Metal3")
             self.vwire(cell, "Metal1", -a, y2, y_npn - 1.14)
 
+    # periphery: devices in a row under a channel of Metal3 tracks, one track a net
     def periphery(self, top):
-        pass
+        self.pins = []
+        y0 = -(self.outer + 0.8 + NODE_BAR[1] + 2.0) - 12.0 - 0.7 * 50
+        self.row_y = y0
+        x = -190.0
+        self.hwire(top, "Metal1", x, x + 10.0, y0 - 4.5, 0.5)
+        self.rail = (x, y0 - 4.5)
+        x = self.cap(top, x + 2.0, y0 + 9.7, 58.0, 58.0, "vq", "vss") + 2.0
+        x = self.chain(top, x, y0, 0.5, 19.3, 20, "vdd", "vq") + 2.0
+        for name, bits in (("b", "qb"), ("f", "qf")):
+            for bit in range(5):
+                port, line, inner = "%s%d" % (name, bit), "%s%d" % (bits, bit), "%s%d_a" % (bits, bit)
+                x = self.device(top, x, y0, "lvp", 0.5, 0.13, 1, inner, port, "vq")
+                x = self.device(top, x, y0, "lvn", 0.3, 0.13, 1, inner, port, "vss")
+                x = self.device(top, x, y0, "lvp", 2.0, 0.13, 1, line, inner, "vq")
+                x = self.device(top, x, y0, "lvn", 1.0, 0.13, 1, line, inner, "vss") + 1.0
+        x += 2.0
+        # reference and enable
+        x = self.device(top, x, y0, "hvn", 5.0, 1.0, 1, "ibias", "ibias", "vss")
+        x = self.device(top, x, y0, "hvn", 5.0, 1.0, 1, "pd", "ibias", "vss")
+        x = self.device(top, x, y0, "hvn", 2.0, 0.45, 1, "ibias", "enb", "vss")
+        x = self.device(top, x, y0, "lvn", 0.5, 0.13, 1, "enb", "en", "vss")
+        x = self.device(top, x, y0, "lvp", 1.0, 0.13, 1, "enb", "en", "vdd") + 1.0
+        x = self.device(top, x, y0, "hvp", 20.0, 1.0, 2, "pd", "pd", "vcc")
+        x = self.device(top, x, y0, "hvp", 20.0, 1.0, 2, "nbc", "pd", "vcc")
+        x = self.device(top, x, y0, "hvp", 40.0, 1.0, 4, "vt", "pd", "vcc")
+        x = self.device(top, x, y0, "hvp", 40.0, 1.0, 4, "vb", "pd", "vcc")
+        x = self.device(top, x, y0, "hvn", 40.0, 0.5, 4, "nbc", "nbc", "cg")
+        x = self.device(top, x, y0, "hvn", 10.0, 1.0, 2, "cg", "cg", "vss")
+        x = self.device(top, x, y0, "hvn", 40.0, 0.5, 4, "vb", "nbc", "ns")
+        # varactor bias: the pair, its degeneration and its mirror
+        x = self.device(top, x, y0, "hvp", 20.0, 0.5, 4, "nd", "vtune", "sa")
+        x = self.device(top, x, y0, "hvp", 20.0, 0.5, 4, "vss", "vref", "sb")
+        x = self.chain(top, x, y0, 1.0, 1.9, 1, "sa", "vt") + 1.0
+        x = self.chain(top, x, y0, 1.0, 1.9, 1, "sb", "vt") + 1.0
+        x = self.device(top, x, y0, "lvn", 4.0, 1.0, 1, "nd", "nd", "vss")
+        x = self.device(top, x, y0, "lvn", 32.0, 1.0, 4, "ns", "nd", "vss") + 1.0
+        x = self.chain(top, x, y0, 4.0, 16.3, 2, "vcc", "vb") + 1.0
+        x = self.chain(top, x, y0, 1.0, 19.0, 5, "vb", "vss") + 2.0
+        x = self.cap(top, x, y0 + 9.7, 36.0, 36.0, "vb", "vcc") + 2.0
+        self.hwire(top, "Metal1", self.rail[0], x, self.rail[1], 0.5)
+        for px in range(int(self.rail[0]) + 1, int(x) - 1, 5):
+            self.place(top, self.pcell("ptap1", w="0.78u", l="0.78u"), px - 0.39, self.rail[1] - 0.39)
+        self.pin("vss", self.rail[0] + 1.0, self.rail[1], "Metal1")
+        self.dummies(top)
+        self.channel(top, y0 + 12.0)
+
+    def pin(self, net, x, y, layer="Metal2"):
+        if layer == "Metal1":
+            self.stack(self.top_cell, x, y, "Metal1", "Metal2")
+        self.pins.append((net, x, y))
+
+    def clear_of_radials(self, x, width):
+        """Keeps the periphery's devices out from under the radial lines to the loops."""
+        return 6.5 if x < 6.5 and x + width > -6.5 else x
+
+    def device(self, top, x, y, kind, w, l, ng, drain, gate, source):
+        self.top_cell = top
+        x = self.clear_of_radials(x, w / ng * 0 + ng * (l + 0.6) + 4.5)
+        left = x + (2.3 if kind.endswith("p") else 0.8)
+        m = self.mos(top, kind, w, l, ng, left, y)
+        self.pin(gate, m["gate"][0], m["gate"][1], "Metal1")
+        self.pin(drain, m["drain"][1], m["drain"][2])
+        xs = m["right"] + 0.7
+        self.hwire(top, "Metal1", m["source"][1], xs, m["source"][2], 0.3)
+        self.pin(source, xs, m["source"][2], "Metal1")
+        return xs + (2.4 if kind.endswith("p") else 0.9)
+
+    def chain(self, top, x, y, w, l, count, first, last):
+        """A resistor as count straight kit segments in series, joined on Metal1."""
+        self.top_cell = top
+        pitch = w + 1.4
+        x = self.clear_of_radials(x, count * pitch + 1.0)
+        segment = self.pcell("rppd", w="%gu" % w, l="%gu" % l, b="0", ps="0.18u")
+        ends = []
+        for k in range(count):
+            sx = x + 0.5 + k * pitch
+            self.place(top, segment, sx, y)
+            ends.append((sx + w / 2, y - 0.28, y + l + 0.28))
+        for k in range(count - 1):
+            cy = ends[k][2] if k % 2 == 0 else ends[k][1]
+            self.hwire(top, "Metal1", ends[k][0], ends[k + 1][0], cy, 0.3)
+        self.pin(first, ends[0][0], ends[0][1], "Metal1")
+        last_y = ends[-1][2] if count % 2 else ends[-1][1]
+        # the far end steps aside, off the first end's climb to the channel
+        self.hwire(top, "Metal1", ends[-1][0], ends[-1][0] + w / 2 + 0.6, last_y, 0.3)
+        self.pin(last, ends[-1][0] + w / 2 + 0.6, last_y, "Metal1")
+        return x + 1.2 + count * pitch
+
+    def cap(self, top, x, y_top, w, l, plate_net, bottom_net):
+        """A kit MIM hanging below y_top, its top plate and bottom plate brought up on Metal2."""
+        self.top_cell = top
+        x = self.clear_of_radials(x, w + 2.0)
+        y = y_top - l - 1.6
+        self.place(top, self.pcell("cmim", w="%gu" % w, l="%gu" % l), x + 0.6, y)
+        pin_y = y + l + 1.41
+        xt, xb = x + 2.5, x + 0.6 + w - 1.5
+        self.box(top, "TopMetal1", xt - 0.82, y + l - 1.0, xt + 0.82, pin_y + 0.82)
+        self.stack(top, xt, pin_y, "Metal2", "TopMetal1")
+        self.box(top, "Metal5", xb - 0.3, y + l + 0.3, xb + 0.3, pin_y + 0.21)
+        self.stack(top, xb, pin_y, "Metal2", "Metal5")
+        self.pin(plate_net, xt, pin_y)
+        self.pin(bottom_net, xb, pin_y)
+        return x + 1.2 + w
+
+    def dummies(self, top):
+        """ring_dummy on the fourth stage's taps, just outside its node blocks, and the
+        port labels of the other taps on their node bars."""
+        half = self.layout.create_cell("ring_dummy_half")
+        y_block = self.outer + 0.8
+        bar_outer = -(y_block + NODE_BAR[1])
+        xd, yd = bar_outer - 5.5, 16.0
+        self.place(half, self.npn, 0, 0)
+        self.hwire(half, "Metal1", 0.9, 2.1, -1.14, 0.24)
+        self.stack(half, 2.1, -1.14, "Metal1", "TopMetal1")
+        self.box(half, "TopMetal1", 1.28, -1.96, bar_outer - xd + 1.0, -0.32)
+        self.place(half, self.pcell("rppd", w="0.5u", l="13.5u", b="0", ps="0.18u"), -5.25, -13.78)
+        self.stack(half, -5.0, 0.0, "Metal1", "Metal2")
+        self.hwire(half, "Metal2", -5.0, 0.0, 0.0, 0.3)
+        self.hwire(half, "Metal1", -7.0, -5.0, -14.06, 0.3)
+        self.vwire(half, "Metal1", -7.0, -14.06, -2.0, 0.3)
+        self.place(half, self.pcell("ptap1", w="0.78u", l="0.78u"), -7.39, -2.39)
+        self.hwire(half, "Metal1", 0.9, 4.3, 1.13, 0.24)
+        self.stack(half, 4.3, 1.13, "Metal1", "Metal2")
+        self.stack(half, -7.0, -14.06, "Metal1", "Metal2")
+        for sign in (1, -1):
+            self.place(top, half, xd, sign * yd, 0, sign < 0)
+            self.pins.append(("vcc", xd + 4.3, sign * (yd + 1.13)))
+            self.pins.append(("vss", xd - 7.0, sign * (yd - 14.06)))
+        # tap ports on the node bars of stages 1 to 3
+        for stage, angle in ((1, 0), (2, 270), (3, 180)):
+            turn = self.db.DCplxTrans(1.0, angle, False, 0, 0)
+            for sign, name in ((1, "p"), (-1, "n")):
+                point = turn * self.db.DPoint(sign * (BLOCK_INNER + 20.0), y_block + sum(NODE_BAR) / 2)
+                self.label(top, "TopMetal1", point.x, point.y, "%s%d" % (name, stage))
+
+    def channel(self, top, y):
+        """One Metal3 track a net; each pin climbs to its track on Metal2. Nets with a loop
+        go on up to it on Metal2 through the gap between the bottom side's node blocks."""
+        nets = sorted({net for net, _, _ in self.pins})
+        looped = [name for name, _ in BUS]
+        radial = {net: -4.9 + 0.7 * k for k, net in enumerate(looped)}
+        ports = subckt_ports(open(os.path.join(ROOT, "spice", "ring.sp")).read())
+        for k, net in enumerate(nets):
+            ty = y + 0.7 * k
+            xs = [px for n, px, _ in self.pins if n == net]
+            if net in radial:
+                xs.append(radial[net])
+                self.stack(top, radial[net], ty, "Metal2", "Metal3")
+                self.vwire(top, "Metal2", radial[net], ty, -self.radii[net])
+                self.stack(top, radial[net], -self.radii[net], "Metal2", "Metal4")
+            self.hwire(top, "Metal3", min(xs), max(xs), ty, 0.3)
+            for n, px, py in self.pins:
+                if n == net:
+                    self.vwire(top, "Metal2", px, py, ty, 0.3)
+                    self.stack(top, px, ty, "Metal2", "Metal3")
+            if net in ports:
+                self.label(top, "Metal3", min(xs), ty, net)
+        self.channel_top = y + 0.7 * len(nets)
 
 
 if __name__ == "__main__":

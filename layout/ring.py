@@ -10,8 +10,9 @@ OUT = os.path.join(ROOT, "build", "layout", "ring.gds")
 PAIR_OFFSET = 3.6          # npn centres at +-PAIR_OFFSET from a side's axis
 DROP_OFFSET = 0.45         # input drops at +-DROP_OFFSET
 STAGE_BASE = 16.0          # tail's active, from the ring's centre
-TRACK_GAP = 1.0            # outn's tap track runs one gap outside outp's
+TRACK_GAP = 2.5            # outn's tap track runs this far outside outp's
 BLOCK_INNER = 6.0          # node blocks start this far from a side's axis
+STRAP_X = 1.9              # node strap's centre in a node block, over the varactor
 # loops inner to outer; a bank's lines in the order of their columns, so that every
 # gate line reaches its own loop before the loop's corner
 BUS = [("vss", 1.2), ("vcc", 1.2), ("ibias", 0.4), ("nbc", 0.4), ("vb", 0.6)] + \
@@ -262,7 +263,8 @@ class Drawing:
         view.max_hier()
         view.load_layer_props(self.paths["colours"])
         view.zoom_fit()
-        view.save_image(path, 900, 900)
+        box = self.top.dbbox()
+        view.save_image(path, 1200, int(1200 * box.height() / box.width()) + 20)
         print("ring.py: wrote %s" % path)
 
     def node_block(self, cols, width):
@@ -341,8 +343,8 @@ class Drawing:
                        (max((20.0 + 0.1 * k for k in range(100)), key=clearance), 0.2)]
 
         # node on TopMetal1: solid over the varactor and the coarse bank, fingers over the fine bank
-        self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, yc - 0.3, coarse_right, NODE_BAR[1])
-        self.box(c, "TopMetal1", PAIR_OFFSET - 0.82 - BLOCK_INNER, NODE_BAR[0], width - 1.0, NODE_BAR[1])
+        self.box(c, "TopMetal1", STRAP_X - 0.82, yc - 0.3, coarse_right, NODE_BAR[1])
+        self.box(c, "TopMetal1", STRAP_X - 0.82, NODE_BAR[0], width - 1.0, NODE_BAR[1])
         self.node_pins = pins
         return c
 
@@ -408,8 +410,13 @@ class Drawing:
                         self.stack(cell, x, y + py, "Metal1", "Metal3")
                     self.vwire(cell, "Metal3", x, y + py, self.radii[net])
                     self.stack(cell, x, self.radii[net], "Metal3", "Metal4")
-            # the tap's own node
-            self.box(cell, "TopMetal1", sign * a - 0.82, y_npn + 2.5, sign * a + 0.82, y + NODE_BAR[1])
+            # the tap's own node: out from the collector, then up well apart from its complement
+            # to keep the coupling between the two, which a differential swing doubles, small
+            x_strap = sign * (BLOCK_INNER + STRAP_X)
+            jog = y_npn + 5.5 + TRACK_GAP + 2.0
+            self.box(cell, "TopMetal1", sign * a - 0.82, y_npn + 2.5, sign * a + 0.82, jog + 0.82)
+            self.hwire(cell, "TopMetal1", sign * a, x_strap, jog, 1.64)
+            self.box(cell, "TopMetal1", x_strap - 0.82, jog, x_strap + 0.82, y + NODE_BAR[1])
 
         # stage supplies and bias up to their loops
         lines = {"vcc": 0.0, "nbc": -14.0, "ibias": -15.0, "vss": 13.0}

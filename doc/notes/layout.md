@@ -1,0 +1,101 @@
+# Ring layout
+
+`layout/ring.py` draws `ring` from `spice/ring.sp` with the kit's own cells: npn13G2 from `sg13g2_pr.gds`, and the SG13_dev PCells for rppd, cmim, the MOS devices, ptap1, ntap1 and the via stacks. `make layout` runs it, writes `build/layout/ring.gds` and `doc/ring_layout.png`, then runs the kit's KLayout DRC (density excluded) and LVS decks on it. The script stops with a message, and writes no GDS, when a kit file or a PCell is missing.
+
+![ring layout](../ring_layout.png)
+
+## Floorplan
+
+The four stages sit on the four sides of a square, one side a stage, in ring order clockwise from the top. Every side is the same cell turned by 90° from the one before, so every tap sees the same drawn wire. Stage 1's side differs only in its input wiring, which takes the one inversion of the ring. Each side holds, from the centre outward:
+
+- the stage: the tail and cascode at the bottom, the npn13G2 pair at ±3.6 um from the side's axis in the same orientation, and each load directly above its collector. The pair shares one emitter bar, and both halves see the same wiring;
+- the taps: each output leaves on Metal4 to the corner of the square and goes on to the next stage's bases on Metal3, with a via at the corner. The n output runs 2.5 um outside the p output. The collector's own via stack rises to TopMetal1, steps out to 7.9 um from the axis and runs out to its node block;
+- the 15 bias and code lines as closed square loops on Metal4 (vss and vcc innermost, then ibias, nbc, vb, qb4 to qb0 and qf4 to qf0). The loops of each bank are ordered like its columns, so every gate line lands on its own loop before that loop's corner;
+- the two node blocks (`ring_node`), p on one side of the axis and n as its mirror image on the other.
+
+The square is 202 um wide. A node block is a row of columns: the varactor nearest the axis, then the fixed MIM, the coarse bits 4 to 0 and the fine units 4 to 0. Each bit's switch sits under its MIM with its drain taken up to the bottom plate on Metal5, and its gate line goes down on Metal3 to its loop. In a fine unit the keeper sits under the first MIM and the switch under the second. The middle plate is the first MIM's Metal5 plate, which reaches out to a top via under the second MIM's TopMetal1. The node is one TopMetal1 piece: solid over the varactor and the coarse bank, a finger over each fine unit's first MIM, and a bar along the block's outer edge.
+
+The reference, enable, code drivers, the varactor bias, their resistors and the two large MIMs (`xcq`, `xcb`) stand in one row below the square. Above the row runs a channel with one Metal3 track a net, and each device pin climbs to its track on Metal2. The nets that have a loop rise from their tracks to it on Metal2 between the bottom side's node blocks, where the row leaves a gap for them. Long resistors are straight kit segments in series (`xrq` 20 of 19.3 um, `xrbl` 5 of 19 um, `xrb` 2 of 16.3 um), which LVS merges. The tap dummy (`ring_dummy`) sits just outside stage 4's node blocks, each half joined to its node bar on TopMetal1 and mirrored about the axis.
+
+### Wells and ties
+
+Every varactor has its own n-well on vb with an ntap1 below its source bar. The well reaches 1.24 um around the tie (see the buried-layer failure below). Every other pmos has a 1 um ntap1 in its own well, tied to its source, which is its body in this schematic (`xma` on sa, `xmb` on sb, the mirrors on vcc, the code drivers on vq). The substrate is tied to vss by ptap1 every 6 um along each node block's vss bar, beside each tail and each npn pair, every 5 um along a rail under the periphery row, and beside each dummy.
+
+### Ports
+
+| Port | Where it is labelled |
+|---|---|
+| p1, n1, p2, n2, p3, n3 | TopMetal1, on the node bar of that tap's block |
+| vtune, vref, b0 to b4, f0 to f4, en, vdd | Metal3, on the net's channel track |
+| ibias, vcc, vss | Metal3, on the net's channel track, which rises to its loop |
+
+### Tap wires
+
+From one stage's collector to the next stage's base, a p tap runs 87.0 um and an n tap 104.8 um on Metal1 to Metal4 (`tap_lengths` in the script). The n output starts on the far side of the pair and runs 2.5 um further out, and the two wires have not been made equal. Stage 1's inputs cross, so the wires of p4 and n4 are each 0.9 um longer than the others, on Metal2 for one of them.
+
+## Results
+
+The runs below were made on the layout as committed with this note.
+
+| Check | Result |
+|---|---|
+| Kit DRC, density excluded (`make layout`) | 16 markers, all MIM.f |
+| signoff `drc` | fails on the same 16 MIM.f markers |
+| signoff `lvs` against `spice/ring.sp` | refused: the schematic holds its estimated wire loads (`cparasitic`) |
+| signoff `lvs` against `spice/ring.sp` without its `cparasitic` lines | match |
+| signoff `pex` | passes |
+| Kit LVS deck (`make layout`) | runs, netlists do not match |
+
+Every MIM.f marker is a fine LSB MIM (`xf0a`, `xf0b`), drawn as the schematic has it, 1.14 by 1.14 um. That is 1.2996 um², and the rule's minimum is 1.30 um², so the kit's PCell cannot make this size DRC-clean. A side of 1.15 um would pass.
+
+The kit's LVS deck keeps the substrate of the extracted netlist as a net of its own (`$1`) rather than vss, and it gives the npn13G2 devices of the sides turned by 90° we = 0.9 um and le = 0.07 um, exchanged against the others. Its comparison was not followed further.
+
+`signoff extract` writes `build/extracted/ring.spice`. It gives each tap node 34.1 to 37.4 fF of wiring, against the 12 fF estimated in the schematic:
+
+| Tap | p1, p2 | n1, n2 | p3 | n3 | p4 | n4 |
+|---|---|---|---|---|---|---|
+| Wiring (fF) | 34.08 | 35.89 | 34.40 | 36.18 | 35.48 | 37.44 |
+
+Of p1's 34.1 fF, 17.9 fF is to vss, 5.8 fF to the fine units' middle plates and 3.1 fF to the coarse bottom plates (both in parallel with their MIMs), 2.4 fF to n1 and 2.2 fF to vb. The n taps carry about 1.8 fF more than the p taps, from their longer wire. Taps 3 run over the radial lines of the bottom side, and p4 and n4 carry the dummy's connection. The drawn ring has not yet been simulated from this netlist.
+
+## Design failures
+
+### Gate strap across the channel
+
+The first MOS helper drew the gate strap as one poly box from mid-channel to the strap, which covered every source and drain contact (Cnt.j, Gat.d). The helper now reads each finger and strip from the PCell it has placed and joins only the finger ends.
+
+### Strap gap on the narrowest switches
+
+The nmos PCell draws a 0.15 um device on a 0.3 um active, and its fingers end 0.105 um past it. A strap started 0.16 um above the active left a gap under 0.18 um (Gat.b), and the bare finger then fell under the minimum poly area (Gat.e). The strap now starts 0.08 um above the active and overlaps the finger ends.
+
+### Via stack pads under minimum area
+
+The kit's one-cut via stack leaves 0.29 by 0.2 um pads on the metals between its ends, under the 0.144 um² minimum of Metal2 to Metal4 (M3.d, M4.d) where nothing else lands on them. Every stack now gets 0.42 um pads on those metals.
+
+### TopMetal1 notches over the coarse bank
+
+Node fingers over neighbouring coarse MIMs were 1.2 um apart, and the 1.64 um space rule covers notches of one net too (TM1.b). TopMetal1 is now solid over the varactor and the coarse bank. A fine unit's pitch first used that unit's own pad margin, so a wide unit next to a narrow one left 1.45 um between their TopMetal1. The pitch now uses the widest margin.
+
+### Buried layer derived from the varactor's well
+
+The rules derive an n buried layer from every n-well shrunk by 1 um, and that piece, joined with the ntap1's own buried layer, left a strip under 1 um wide (NBL.a). The well now reaches 1.24 um around the tie, so the derived layer covers the tie's own.
+
+### Gate lines past their loop's corner
+
+With the loops in bit order, the gate line of fine bit 0 sat 2 um beyond the corner of the qf0 loop and ended in the open (DRC passes, LVS would not). The loops now follow the columns' order, and the innermost radius is set from the furthest line.
+
+### Periphery pins under the radial lines
+
+Device pins that climbed to the channel between the loops' radial lines crossed them on Metal2 (M2.b). The row now leaves out the 13 um under those lines.
+
+### One-segment resistors shorted
+
+`xrsa` and `xrsb` are one segment each, and both ends climbed to the channel at the same x, which shorted sa, sb and vt (LVS: 13 rppd in the layout against 15). The far end of every resistor now steps 0.6 um aside before it climbs.
+
+### Tap coupled to its complement
+
+With the n output one track (1 um) outside the p output and the two TopMetal1 straps 5.6 um apart, p1 coupled 7.2 fF to n1 in the first extraction, and a differential swing doubles that coupling's load. The tracks are now 2.5 um apart and the straps step out to 15.8 um apart, which leaves 2.4 fF.
+
+### Loads too close to the pair
+
+The rppd loads' pSD came within 0.21 um of the npn13G2 cells' (pSD.b). The loads stand 0.4 um higher.

@@ -92,14 +92,26 @@ def block_columns():
     return cols, x
 
 
-def tap_lengths(y_npn):
-    """Drawn length of the p and n tap wires from one stage to the next."""
-    h_p = y_npn + 5.5
-    h_n = h_p + TRACK_GAP
-    rise = y_npn + 2.5
-    y1, y2 = y_npn - 1.9, y_npn - 2.5
-    p = (h_p - rise) + (h_p - PAIR_OFFSET) + (h_p - DROP_OFFSET) + (h_p - y1) + (PAIR_OFFSET - DROP_OFFSET)
-    n = (h_n - rise) + (h_n + PAIR_OFFSET) + (h_n - DROP_OFFSET) + (h_n - y2) + (PAIR_OFFSET - DROP_OFFSET)
+def tap_heights(y_npn):
+    """Heights of the tap wires in a side: the out tracks of p and n, the collector's
+    via, and the runs of n and p under the pair to the bases. The tracks swap at each
+    corner, and p's run sits lower by the pair's offset less the drop offset, so that
+    p and n come out equal in length."""
+    inner = y_npn + 5.5
+    run_n = y_npn - 1.9
+    return {"inner": inner, "outer": inner + TRACK_GAP, "rise": y_npn + 2.5,
+            "run_n": run_n, "run_p": run_n - (PAIR_OFFSET - DROP_OFFSET), "base": y_npn - 1.14}
+
+
+def tap_lengths(y_npn, crossed=False):
+    """Drawn length of the p and n wires from one stage's collectors to the next stage's bases."""
+    h = tap_heights(y_npn)
+    a, e = PAIR_OFFSET, DROP_OFFSET
+    run = a - e if crossed else a + e
+    p = (h["inner"] - h["rise"]) + (h["outer"] - a) + (h["inner"] + e) + (h["outer"] - h["run_p"]) + run \
+        + (h["base"] - h["run_p"])
+    n = (h["outer"] - h["rise"]) + (h["inner"] + a) + (h["outer"] - e) + (h["inner"] - h["run_n"]) + run \
+        + (h["base"] - h["run_n"])
     return p, n
 
 
@@ -359,7 +371,8 @@ class Drawing:
         self.box(c, "Metal2", -4.4, tail["drain"][2] - 0.21, 4.4, casc["source"][2] + 0.36)
         for sx in casc["strips"][0::2]:
             self.stack(c, sx, casc["source"][2], "Metal1", "Metal2")
-        y_npn = casc["top"] + 0.25 + 3.33 + 0.3
+        # room under the pair for p's run to its base
+        y_npn = casc["top"] + 0.25 + 3.33 + 2.5
         self.y_npn = y_npn
         for x in (-a, a):
             self.place(c, self.npn, x, y_npn)
@@ -427,38 +440,29 @@ class Drawing:
             self.vwire(cell, "Metal2", x, py, self.radii[net], width)
             self.stack(cell, x, self.radii[net], "Metal2", "Metal4")
 
-        # taps: out on Metal4 to the next side's corner, in on Metal3 from this side's corner
-        h_p = y_npn + 5.5
-        h_n = h_p + TRACK_GAP
-        rise = y_npn + 2.5
-        self.vwire(cell, "Metal4", a, rise, h_p)
-        self.hwire(cell, "Metal4", a, h_p, h_p)
-        self.vwire(cell, "Metal4", -a, rise, h_n)
-        self.hwire(cell, "Metal4", -a, h_n, h_n)
-        y1, y2 = y_npn - 1.9, y_npn - 2.5
-        self.stack(cell, -h_p, h_p, "Metal3", "Metal4")
-        self.stack(cell, -h_n, h_n, "Metal3", "Metal4")
-        self.hwire(cell, "Metal3", -h_p, -e, h_p)
-        self.vwire(cell, "Metal3", -e, h_p, y1)
-        self.hwire(cell, "Metal3", -h_n, e, h_n)
-        self.vwire(cell, "Metal3", e, h_n, y2)
-        if not crossed:
-            # previous p to inp (left), previous n to inn (right)
-            self.hwire(cell, "Metal3", -e, -a, y1)
-            self.stack(cell, -a, y1, "Metal1", "Metal3")
-            self.vwire(cell, "Metal1", -a, y1, y_npn - 1.14)
-            self.hwire(cell, "Metal3", e, a, y2)
-            self.stack(cell, a, y2, "Metal1", "Metal3")
-            self.vwire(cell, "Metal1", a, y2, y_npn - 1.14)
-        else:
-            # the one inversion: previous p to inn (right) on Metal2, previous n to inp (left)
-            self.stack(cell, -e, y1, "Metal2", "Metal3")
-            self.hwire(cell, "Metal2", -e, a, y1)
-            self.stack(cell, a, y1, "Metal1", "Metal2")
-            self.vwire(cell, "Metal1", a, y1, y_npn - 1.14)
-            self.hwire(cell, "Metal3", e, -a, y2)
-            self.stack(cell, -a, y2, "Metal1", "Metal3")
-            self.vwire(cell, "Metal1", -a, y2, y_npn - 1.14)
+        # taps: out on Metal4 to the next side's corner, where p and n swap tracks, and in
+        # on Metal3 from this side's corners; n runs to its base on Metal2 under p's drop
+        h = tap_heights(y_npn)
+        inner, outer = h["inner"], h["outer"]
+        self.vwire(cell, "Metal4", a, h["rise"], inner)
+        self.hwire(cell, "Metal4", a, outer, inner)
+        self.vwire(cell, "Metal4", -a, h["rise"], outer)
+        self.hwire(cell, "Metal4", -a, inner, outer)
+        self.stack(cell, -outer, inner, "Metal3", "Metal4")
+        self.stack(cell, -inner, outer, "Metal3", "Metal4")
+        self.hwire(cell, "Metal3", -outer, -e, inner)
+        self.vwire(cell, "Metal3", -e, inner, h["run_n"])
+        self.hwire(cell, "Metal3", -inner, e, outer)
+        self.vwire(cell, "Metal3", e, outer, h["run_p"])
+        # previous p to inp (left) and n to inn (right); stage 1 takes them crossed
+        x_p, x_n = (a, -a) if crossed else (-a, a)
+        self.hwire(cell, "Metal3", e, x_p, h["run_p"])
+        self.stack(cell, x_p, h["run_p"], "Metal1", "Metal3")
+        self.vwire(cell, "Metal1", x_p, h["run_p"], h["base"])
+        self.stack(cell, -e, h["run_n"], "Metal2", "Metal3")
+        self.hwire(cell, "Metal2", -e, x_n, h["run_n"])
+        self.stack(cell, x_n, h["run_n"], "Metal1", "Metal2")
+        self.vwire(cell, "Metal1", x_n, h["run_n"], h["base"])
 
     # periphery: devices in a row under a channel of Metal3 tracks, one track a net
     def periphery(self, top):

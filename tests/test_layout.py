@@ -52,10 +52,21 @@ def test_block_columns_leave_room_between_plates():
     assert width > order[-1][1]
 
 
-def test_tap_wires_are_close_in_length():
-    p, n = ring.tap_lengths(34.0)
-    assert p > 0 and n > p
-    assert n - p == pytest.approx(4 * ring.TRACK_GAP + 2 * ring.PAIR_OFFSET + 0.6)
+def test_p_and_n_taps_are_equal():
+    for y_npn in (30.0, 35.43):
+        p, n = ring.tap_lengths(y_npn)
+        assert p == pytest.approx(n)
+        crossed_p, crossed_n = ring.tap_lengths(y_npn, crossed=True)
+        assert crossed_p == pytest.approx(crossed_n)
+        assert p - crossed_p == pytest.approx(2 * ring.DROP_OFFSET)
+
+
+def test_tap_runs_stay_under_the_pair():
+    h = ring.tap_heights(35.0)
+    assert h["outer"] - h["inner"] == pytest.approx(ring.TRACK_GAP)
+    # p's run stays within the room that the stage leaves under the pair
+    assert h["run_p"] < h["run_n"] < h["base"]
+    assert 35.0 - h["run_p"] < 3.33 + 2.5 - 0.3
 
 
 def test_missing_kit_stops_with_a_message(tmp_path):

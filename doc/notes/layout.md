@@ -9,7 +9,7 @@
 The four stages sit on the four sides of a square, one side a stage, in ring order clockwise from the top. Every side is the same cell turned by 90° from the one before, so every tap sees the same drawn wire. Stage 1's side differs only in its input wiring, which takes the one inversion of the ring. Each side holds, from the centre outward:
 
 - the stage: the tail and cascode at the bottom, the npn13G2 pair at ±3.6 um from the side's axis in the same orientation, and each load directly above its collector. The pair shares one emitter bar, and both halves see the same wiring;
-- the taps: each output leaves on Metal4 to the corner of the square and goes on to the next stage's bases on Metal3, with a via at the corner. The n output runs 2.5 um outside the p output. The collector's own via stack rises to TopMetal1, steps out to 7.9 um from the axis and runs out to its node block;
+- the taps: each output leaves on Metal4 to the corner of the square and goes on to the next stage's bases on Metal3, with a via at the corner. The two outputs run 2.5 um apart and swap tracks at the corner. The collector's own via stack rises to TopMetal1, steps out to 7.9 um from the axis and runs out to its node block;
 - the 15 bias and code lines as closed square loops on Metal4 (vss and vcc innermost, then ibias, nbc, vb, qb4 to qb0 and qf4 to qf0). The loops of each bank are ordered like its columns, so every gate line lands on its own loop before that loop's corner;
 - the two node blocks (`ring_node`), p on one side of the axis and n as its mirror image on the other.
 
@@ -31,7 +31,7 @@ Every varactor has its own n-well on vb with an ntap1 below its source bar. The 
 
 ### Tap wires
 
-From one stage's collector to the next stage's base, a p tap runs 87.0 um and an n tap 104.8 um on Metal1 to Metal4 (`tap_lengths` in the script). The n output starts on the far side of the pair and runs 2.5 um further out, and the two wires have not been made equal. Stage 1's inputs cross, so the wires of p4 and n4 are each 0.9 um longer than the others, on Metal2 for one of them.
+From one stage's collectors to the next stage's bases, both the p and the n tap run 105.2 um on Metal1 to Metal4 (`tap_lengths` in the script). The n output starts on the far side of the pair, so it leaves on the outer track, takes the inner one after the corner and runs to its base under the pair 3.15 um higher than p, on Metal2 where it passes under p's drop. Stage 1 takes its inputs crossed, each to the base on its own side, so p4 and n4 run 0.9 um shorter than the other taps.
 
 ## Results
 
@@ -48,15 +48,15 @@ The runs below were made on the layout as committed with this note.
 
 Every MIM.f marker is a fine LSB MIM (`xf0a`, `xf0b`), drawn as the schematic has it, 1.14 by 1.14 um. That is 1.2996 um², and the rule's minimum is 1.30 um², so the kit's PCell cannot make this size DRC-clean. A side of 1.15 um would pass.
 
-The kit's LVS deck keeps the substrate of the extracted netlist as a net of its own (`$1`) rather than vss, and it gives the npn13G2 devices of the sides turned by 90° we = 0.9 um and le = 0.07 um, exchanged against the others. Its comparison was not followed further.
+The kit's LVS deck extracts every ptap1 and ntap1 as a tap device (`R ... ptap1` from vss to a substrate net of its own, `R ... ntap1` from each tie to its well), which `spice/ring.sp` does not hold, because signoff takes both as wires. It also gives the npn13G2 devices of the sides turned by 90° we = 0.9 um and le = 0.07 um, exchanged against the others. Its series rppd segments merge as signoff's do (15 rppd, `xrq` as one of 386 um). The comparison was not followed further.
 
-`signoff extract` writes `build/extracted/ring.spice`. It gives each tap node 34.1 to 37.4 fF of wiring, against the 12 fF estimated in the schematic:
+`signoff extract` writes `build/extracted/ring.spice`. It gives each tap node 35.5 to 36.7 fF of wiring, against the 12 fF estimated in the schematic:
 
 | Tap | p1, p2 | n1, n2 | p3 | n3 | p4 | n4 |
 |---|---|---|---|---|---|---|
-| Wiring (fF) | 34.08 | 35.89 | 34.40 | 36.18 | 35.48 | 37.44 |
+| Wiring (fF) | 35.50 | 35.49 | 35.81 | 35.78 | 36.48 | 36.72 |
 
-Of p1's 34.1 fF, 17.9 fF is to vss, 5.8 fF to the fine units' middle plates and 3.1 fF to the coarse bottom plates (both in parallel with their MIMs), 2.4 fF to n1 and 2.2 fF to vb. The n taps carry about 1.8 fF more than the p taps, from their longer wire. Taps 3 run over the radial lines of the bottom side, and p4 and n4 carry the dummy's connection. The drawn ring has not yet been simulated from this netlist.
+Of p1's 35.5 fF, about 18 fF is to vss, 5.8 fF to the fine units' middle plates and 3.1 fF to the coarse bottom plates (both in parallel with their MIMs), 2.6 fF to n1 and 2.2 fF to vb. Taps 3 run over the radial lines of the bottom side, and p4 and n4 carry the dummy's connection. The drawn ring has not yet been simulated from this netlist.
 
 ## Design failures
 
@@ -91,6 +91,10 @@ Device pins that climbed to the channel between the loops' radial lines crossed 
 ### One-segment resistors shorted
 
 `xrsa` and `xrsb` are one segment each, and both ends climbed to the channel at the same x, which shorted sa, sb and vt (LVS: 13 rppd in the layout against 15). The far end of every resistor now steps 0.6 um aside before it climbs.
+
+### p and n taps of unequal length
+
+With both outputs on fixed tracks, the n output one track outside the p output all the way, the n tap ran 104.8 um against p's 87.0 um and carried 1.8 fF more (extraction). The outputs now swap tracks at each corner, and p's run to its base is 3.15 um lower than n's, which makes both 105.2 um. The npn pair stands 2.2 um higher to make room for p's run above the cascode's drain bar.
 
 ### Tap coupled to its complement
 

@@ -13,7 +13,7 @@ A 3.0 GHz spread-spectrum clock generator for IHP SG13G2. A 125 MHz reference is
                                 bias (HBT reference) feeds every 2.5 V block and the pump
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with estimated wire loads and junction areas. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring layout is not built yet (see `signoff/pending`).
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with estimated wire loads and junction areas. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring is drawn by `layout/ring.py` (`make layout`, `doc/notes/layout.md`). Its layout is not yet part of the sign-off, and no bench runs on its extraction yet (see `signoff/pending`).
 
 ## Results
 

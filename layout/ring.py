@@ -5,6 +5,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "ring.gds")
+USAGE = "usage: ring.py [--out GDS] [--png PNG] [--node]"
 
 # ring geometry (um)
 PAIR_OFFSET = 3.6          # npn centres at +-PAIR_OFFSET from a side's axis
@@ -115,29 +116,45 @@ def tap_lengths(y_npn, crossed=False):
     return p, n
 
 
-def main():
+def option(args, name, default=None):
+    if name not in args:
+        return default
+    if args.index(name) + 1 >= len(args):
+        sys.exit(USAGE)
+    return args[args.index(name) + 1]
+
+
+def main(args):
+    out = os.path.abspath(option(args, "--out", OUT))
+    # an earlier drawing must not outlive a failed one
+    if os.path.exists(out):
+        os.remove(out)
     paths = kit_paths(os.environ.get("PDK_ROOT", ""))
     problem = check_kit(paths)
     if problem:
         sys.exit(problem)
     sys.path[:0] = [paths["python"], os.path.join(paths["python"], "pycell4klayout-api", "source", "python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-    drawing = Drawing(db, paths)
-    drawing.run()
-    if "--png" in sys.argv:
-        drawing.picture(sys.argv[sys.argv.index("--png") + 1])
+    try:
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    except ImportError as error:
+        sys.exit("ring.py: cannot load KLayout or the kit's PCell library (%s); run it with $PYTHON_EXE" % error)
+    drawing = Drawing(db, paths, out)
+    drawing.run(node_only="--node" in args)
+    if "--png" in args:
+        drawing.picture(option(args, "--png"))
 
 
 class Drawing:
-    LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
               "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-              "NWell": (31, 0), "pSD": (14, 0)}
+              "NWell": (31, 0)}
     METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
-    def __init__(self, db, paths):
+    def __init__(self, db, paths, out):
         self.db = db
         self.paths = paths
+        self.out = out
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layer = {k: self.layout.layer(*v) for k, v in self.LAYERS.items()}
@@ -191,7 +208,7 @@ class Drawing:
         return sorted((p.bbox().to_dtype(self.layout.dbu) for p in region.each()), key=lambda b: b.left)
 
     # a kit MOS: gate strap above, drains up to a Metal2 bar, sources down to a Metal1 bar
-    def mos(self, cell, kind, w, l, ng, x, y, well=True):
+    def mos(self, cell, kind, w, l, ng, x, y):
         name = {"lvn": "nmos", "lvp": "pmos", "hvn": "nmosHV", "hvp": "pmosHV"}[kind]
         dev = self.pcell(name, w="%gu" % w, l="%gu" % l, ng=str(ng))
         self.place(cell, dev, x, y)
@@ -212,7 +229,7 @@ class Drawing:
             self.box(cell, "Metal1", sx - 0.08, sy, sx + 0.08, y + 0.1)
         self.hwire(cell, "Metal2", drains[0], drains[-1], dy, 0.3)
         self.hwire(cell, "Metal1", strips[0], strips[-1], sy, 0.3)
-        if kind.endswith("p") and well:
+        if kind.endswith("p"):
             # bulk tie below the source bar, in the device's well
             gap = 1.0 if kind == "hvp" else 0.8
             self.place(cell, self.pcell("ntap1", w="1u", l="1u"), strips[0] - 0.5, y - gap - 1.0)
@@ -225,7 +242,7 @@ class Drawing:
         return {"gate": (gx, gy), "drain": (drains[0], drains[-1], dy), "source": (strips[0], strips[-1], sy),
                 "left": x - 0.6, "right": x + active.right, "top": dy + 0.25, "strips": strips}
 
-    def run(self):
+    def run(self, node_only=False):
         cols, width = block_columns()
         block = self.node_block(cols, width)
         # every stub must land inside its loop's side, at least a micron short of the corner
@@ -233,7 +250,8 @@ class Drawing:
         inner = max([45.0] + [BLOCK_INNER + x + 1.0 - offsets[net]
                               for net, points in self.node_pins.items() for x, _ in points])
         self.radii, self.outer = bus_radii(inner)
-        if os.environ.get("RING_PART") == "node":
+        if node_only:
+            # the node block alone, its ports labelled, to check it against ring_node
             for net, points in self.node_pins.items():
                 port = {"q": net[1:]}.get(net[0], net)
                 self.label(block, "Metal1" if net != "vb" else "Metal3", points[0][0], points[0][1], port)
@@ -260,18 +278,18 @@ class Drawing:
         self.write(top)
 
     def write(self, top):
-        os.makedirs(os.path.dirname(OUT), exist_ok=True)
+        os.makedirs(os.path.dirname(self.out), exist_ok=True)
         top.flatten(-1, True)
         options = self.db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
-        self.layout.write(OUT, options)
+        self.layout.write(self.out, options)
         self.top = top
-        print("ring.py: wrote %s (%.0f x %.0f um)" % (OUT, top.dbbox().width(), top.dbbox().height()))
+        print("ring.py: wrote %s (%.0f x %.0f um)" % (self.out, top.dbbox().width(), top.dbbox().height()))
 
     def picture(self, path):
         import klayout.lay as lay
         view = lay.LayoutView()
-        view.load_layout(OUT, True)
+        view.load_layout(self.out, True)
         view.max_hier()
         view.load_layer_props(self.paths["colours"])
         view.zoom_fit()
@@ -523,7 +541,7 @@ class Drawing:
 
     def device(self, top, x, y, kind, w, l, ng, drain, gate, source):
         self.top_cell = top
-        x = self.clear_of_radials(x, w / ng * 0 + ng * (l + 0.6) + 4.5)
+        x = self.clear_of_radials(x, ng * (l + 0.6) + 4.5)
         left = x + (2.3 if kind.endswith("p") else 0.8)
         m = self.mos(top, kind, w, l, ng, left, y)
         self.pin(gate, m["gate"][0], m["gate"][1], "Metal1")
@@ -627,4 +645,4 @@ class Drawing:
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -70,9 +70,12 @@ def test_tap_runs_stay_under_the_pair():
 
 
 def test_missing_kit_stops_with_a_message(tmp_path):
+    gds = tmp_path / "ring.gds"
+    gds.write_text("an earlier drawing")
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "ring.py")],
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "ring.py"), "--out", str(gds)],
                          env=env, capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "kit file missing" in run.stderr
-    assert not os.path.exists(str(tmp_path / "ring.gds"))
+    assert "nokit" in run.stderr
+    assert not gds.exists()

@@ -274,6 +274,9 @@ class Drawing:
                 self.hwire(top, "Metal4", -r, r, y, loop_width)
             for x in (-r, r):
                 self.vwire(top, "Metal4", x, -r, r, loop_width)
+        # the supplies enter on their loops, so the stages' current stays off the radial lines
+        for name in ("vcc", "vss"):
+            self.label(top, "Metal4", -self.radii[name], 0.0, name)
         self.periphery(top)
         self.write(top)
 
@@ -639,7 +642,7 @@ class Drawing:
                 if n == net:
                     self.vwire(top, "Metal2", px, py, ty, 0.3)
                     self.stack(top, px, ty, "Metal2", "Metal3")
-            if net in ports:
+            if net in ports and net not in ("vcc", "vss"):
                 self.label(top, "Metal3", min(xs), ty, net)
         self.channel_top = y + 0.7 * len(nets)
 

@@ -1,6 +1,6 @@
 # Ring layout
 
-`layout/ring.py` draws `ring` from `spice/ring.sp` with the kit's own cells: npn13G2 from `sg13g2_pr.gds`, and the SG13_dev PCells for rppd, cmim, the MOS devices, ptap1, ntap1 and the via stacks. `make layout` runs it, writes `build/layout/ring.gds` and `doc/ring_layout.png`, then runs the kit's KLayout DRC (density excluded) and LVS decks on it. The script stops with a message, and writes no GDS, when a kit file or a PCell is missing.
+`layout/ring.py` draws `ring` from `spice/ring.sp` with the kit's own cells: npn13G2 from `sg13g2_pr.gds`, and the SG13_dev PCells for rppd, cmim, the MOS devices, ptap1, ntap1 and the via stacks. `make layout` runs it, writes `build/layout/ring.gds` and `doc/ring_layout.png`, then runs the kit's KLayout DRC (density excluded) and LVS decks on it. The script stops with a message, and leaves no GDS, when a kit file or a PCell is missing. `ring.py --node` draws one node block alone with its ports labelled, to check it against `ring_node`.
 
 ![ring layout](../ring_layout.png)
 
@@ -27,7 +27,10 @@ Every varactor has its own n-well on vb with an ntap1 below its source bar. The 
 |---|---|
 | p1, n1, p2, n2, p3, n3 | TopMetal1, on the node bar of that tap's block |
 | vtune, vref, b0 to b4, f0 to f4, en, vdd | Metal3, on the net's channel track |
-| ibias, vcc, vss | Metal3, on the net's channel track, which rises to its loop |
+| ibias | Metal3, on its channel track, which rises to its loop |
+| vcc, vss | Metal4, on the left side of their loops |
+
+The supplies enter on their 1.2 um loops, and each stage takes its vcc and vss from them on 1 um Metal2. The radial lines are 0.3 um wide and carry only the periphery's and the dummy's currents, under 1 mA in all.
 
 ### Tap wires
 

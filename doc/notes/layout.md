@@ -30,7 +30,7 @@ Every varactor has its own n-well on vb with an ntap1 below its source bar. The 
 | ibias | Metal3, on its channel track, which rises to its loop |
 | vcc, vss | Metal4, on the left side of their loops |
 
-The supplies enter on their 1.2 um loops, and each stage takes its vcc and vss from them on 1 um Metal2. The radial lines are 0.3 um wide and carry only the periphery's and the dummy's currents, under 1 mA in all.
+The supplies enter on their 1.2 um loops, and each stage takes its vcc and vss from them on 1 um Metal2. The radial lines are 0.3 um wide and carry only the periphery's and the dummy's currents, which come to under 1 mA by the schematic's bias currents (not simulated).
 
 ### Tap wires
 

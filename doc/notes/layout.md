@@ -51,7 +51,7 @@ The runs below were made on the layout as committed with this note.
 
 Every MIM.f marker is a fine LSB MIM (`xf0a`, `xf0b`), drawn as the schematic has it, 1.14 by 1.14 um. That is 1.2996 um², and the rule's minimum is 1.30 um², so the kit's PCell cannot make this size DRC-clean. A side of 1.15 um would pass.
 
-The kit's LVS deck extracts every ptap1 and ntap1 as a tap device (`R ... ptap1` from vss to a substrate net of its own, `R ... ntap1` from each tie to its well), which `spice/ring.sp` does not hold, because signoff takes both as wires. It also gives the npn13G2 devices of the sides turned by 90° we = 0.9 um and le = 0.07 um, exchanged against the others. Its series rppd segments merge as signoff's do (15 rppd, `xrq` as one of 386 um). The comparison was not followed further.
+The kit's LVS deck extracts every ptap1 and ntap1 as a tap device (`R ... ptap1` from vss to a substrate net of its own, `R ... ntap1` from each tie to its well), which `spice/ring.sp` does not hold, because signoff takes both as wires. It also gives the npn13G2 devices of the sides turned by 90° we = 0.9 um and le = 0.07 um, exchanged against the others, because it takes we from the emitter's extent in x and le from its extent in y (`custom_bjt_extractor.lvs`) whatever the cell's orientation. Its series rppd segments merge as signoff's do (15 rppd, `xrq` as one of 386 um). The comparison was not followed further.
 
 `signoff extract` writes `build/extracted/ring.spice`. It gives each tap node 35.5 to 36.7 fF of wiring, against the 12 fF estimated in the schematic:
 

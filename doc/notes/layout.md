@@ -45,7 +45,7 @@ The runs below were made on the layout as committed with this note.
 | Kit DRC, density excluded (`make layout`) | 16 markers, all MIM.f |
 | signoff `drc` | fails on the same 16 MIM.f markers |
 | signoff `lvs` against `spice/ring.sp` | refused: the schematic holds its estimated wire loads (`cparasitic`) |
-| signoff `lvs` against `spice/ring.sp` without its `cparasitic` lines | match |
+| signoff `lvs` against a copy of `spice/ring.sp` without its `cparasitic` lines, in a configuration outside the repository | match |
 | signoff `pex` | passes |
 | Kit LVS deck (`make layout`) | runs, netlists do not match |
 
@@ -59,7 +59,7 @@ The kit's LVS deck extracts every ptap1 and ntap1 as a tap device (`R ... ptap1`
 |---|---|---|---|---|---|---|
 | Wiring (fF) | 35.50 | 35.49 | 35.81 | 35.78 | 36.48 | 36.72 |
 
-Of p1's 35.5 fF, about 18 fF is to vss, 5.8 fF to the fine units' middle plates and 3.1 fF to the coarse bottom plates (both in parallel with their MIMs), 2.6 fF to n1 and 2.2 fF to vb. Taps 3 run over the radial lines of the bottom side, and p4 and n4 carry the dummy's connection. The drawn ring has not yet been simulated from this netlist.
+Of p1's 35.5 fF, 18.8 fF is to vss, 5.8 fF to the fine units' middle plates and 3.1 fF to the coarse bottom plates (both in parallel with their MIMs), 2.6 fF to n1 and 2.2 fF to vb. Taps 3 run over the radial lines of the bottom side, and p4 and n4 carry the dummy's connection. The drawn ring has not yet been simulated from this netlist.
 
 ## Design failures
 

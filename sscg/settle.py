@@ -1,5 +1,6 @@
 """Settling run: ring and divider chain as behavioural models fitted at the corner, the rest on transistors."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -29,6 +30,16 @@ PHASE_ERROR_S = 1e-9
 CYCLES = 112
 WINDOW = 32
 TOLERANCE_S = 50e-12
+
+# Run length from the model at the corner: its own settling from a step a fifth
+# larger than the placed error (the runs' steps held their static error as well,
+# 1.10 to 1.16 ns), stretched by TAIL_SPAN, plus two windows. The loop's zero
+# leaves a tail of some 45 cycles at tt after a 16 % overshoot, 112 cycles were
+# too few at slow and fast, and at fast the run's tail decayed about a fifth
+# slower than the model's.
+PLANNED_STEP_S = -1.2 * PHASE_ERROR_S
+TAIL_SPAN = 1.3
+HORIZON = 480
 
 # The first reference edge is placed after ALIGN_S, from two divider edges at the reset modulus.
 ALIGN_S = 24e-9
@@ -293,13 +304,14 @@ def run(environment, fit, folder=None):
         return where
 
     ring = from_fit(fit)
-    offset = pattern_offset(sequence, prepared("settle"))
+    cycles = run_cycles(fit, ring.band)
+    offset = pattern_offset(sequence, prepared("settle"), cycles)
 
     # a step failure is run again from the same preset at a shorter step, in its own folder
     def attempt(step, number):
         name = attempt_name("settle", number)
         where = prepared(name)
-        return where, ngspice(where, name, deck(header, cells, vdd, vcc, ring, offset=offset, step=step))
+        return where, ngspice(where, name, deck(header, cells, vdd, vcc, ring, offset=offset, cycles=cycles, step=step))
 
     (folder, log), retries = with_retries(attempt, 1 / (STEPS_PER_CYCLE * MODULUS * FREF), "settle")
     printed = read_values(log, ["first_reference_s", "pre_div_period_s"])
@@ -353,6 +365,15 @@ def runaway(waves, vdd, window=WINDOW, limit=RUNAWAY_S):
         raise SimulationOutputError(f"{errors.size} reference cycles; a lock decision needs more than {window}")
     largest = float(np.max(np.abs(errors[-window:])))
     return largest if largest > limit else None
+
+
+def run_cycles(fit, band, step_s=PLANNED_STEP_S, horizon=HORIZON):
+    """Reference cycles of the settling run: the model's settling at the corner plus two windows."""
+    response = lockcheck.model_step(fit, band, FINE, step_s, horizon, MODULUS)
+    settled, index, _ = phase.settling(response, TOLERANCE_S, WINDOW)
+    if not settled:
+        raise SimulationOutputError(f"the model does not settle within {horizon} cycles")
+    return max(CYCLES, 16 * math.ceil(TAIL_SPAN * index / 16) + 2 * WINDOW)
 
 
 def pattern_offset(sequence, folder, cycles=CYCLES):

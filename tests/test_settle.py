@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -141,3 +143,20 @@ def test_runaway_tells_a_lock_from_a_drift():
     with pytest.raises(SimulationOutputError):
         settle.runaway(edges_to_waves(ref[:20], ref[:20]), 1.2)
 
+
+
+def test_run_cycles_grows_with_a_slower_loop():
+    fit = typical()
+    band = settle.from_fit(fit).band
+    cycles = settle.run_cycles(fit, band)
+    assert cycles >= settle.CYCLES and cycles % 16 == 0
+    # a quarter of the pump current narrows the loop and lengthens its tail
+    weak = dataclasses.replace(fit, icp_up=fit.icp_up / 4, icp_down=fit.icp_down / 4)
+    assert settle.run_cycles(weak, band) > cycles + 2 * settle.WINDOW
+
+
+def test_run_cycles_fails_when_the_model_never_settles():
+    fit = typical()
+    band = settle.from_fit(fit).band
+    with pytest.raises(SimulationOutputError):
+        settle.run_cycles(fit, band, horizon=settle.WINDOW + 8)

@@ -153,8 +153,25 @@ def ring_circuit(ports, band, vtune, taps=None, followers=True):
 
 # impulse sensitivity
 
-def kick_times(period, start=START):
-    return np.array([start + (KICK_CYCLES * k + (k * GOLDEN) % 1.0) * period for k in range(KICKS)])
+def kick_times(period, start=START, rising=None):
+    """Kick k at phase (k * GOLDEN) % 1 of the cycle KICK_CYCLES * k after `start`.
+
+    With `rising`, the crossings of the same ring run without kicks, each kick
+    is placed inside its own cycle of that run. A period taken from a few
+    cycles is off by some 0.02 %, which over 128 cycles moved the last kicks by
+    0.02 of a cycle and closed the golden sequence's narrowest gaps.
+    """
+    cycles = KICK_CYCLES * np.arange(KICKS)
+    fractions = (np.arange(KICKS) * GOLDEN) % 1.0
+    if rising is None:
+        return start + (cycles + fractions) * period
+    rising = np.asarray(rising, dtype=float)
+    first = int(np.searchsorted(rising, start))
+    if first + cycles[-1] + 1 >= rising.size:
+        raise SimulationOutputError(f"{rising.size} crossings without kicks; placing {KICKS} kicks needs "
+                                    f"{first + cycles[-1] + 2}")
+    begin, end = rising[first + cycles], rising[first + cycles + 1]
+    return begin + fractions * (end - begin)
 
 
 def kick_source(times):
@@ -167,14 +184,14 @@ def kick_source(times):
 
 
 def period_run(simulator, band, period, vtune):
-    """The ring's own period at the kick run's time step, from its first cycles before the kicks.
+    """The ring at the kick run's time step without kicks: its period and rising crossings over the kicks' span.
 
     The stepped run's coarser step gives a period about 0.2 % long, and
     four cycles between kicks turn that into a phase step of 0.627 of a
     cycle, close enough to 5/8 to gather the kicks in eight clusters.
     """
     step = period / STEPS_PER_CYCLE
-    stop = START - period
+    stop = START + (KICK_CYCLES * KICKS + 2) * period
     lines = [*ring_circuit(simulator.ring_ports, band, vtune),
              "* start-up kick; the source carries no current after 120 ps",
              "ikick p1 0 pulse(0 200u 10p 10p 10p 100p 1)",
@@ -185,17 +202,18 @@ def period_run(simulator, band, period, vtune):
              ".endc"]
     simulator.run("period", lines)
     data = read_wrdata(simulator.folder / "period.txt", ["p2", "n2"])
-    rising = timing.edges_in(data, "p2", "n2", PERIOD_FROM, "rising", least=4, source="period")
-    return float(np.polyfit(np.arange(rising.size), rising, 1)[0])
+    rising = timing.edges_in(data, "p2", "n2", PERIOD_FROM, "rising", least=KICK_CYCLES * KICKS, source="period")
+    return float(np.polyfit(np.arange(rising.size), rising, 1)[0]), rising
 
 
-def kick_run(simulator, band, period, vtune):
+def kick_run(simulator, band, period, vtune, unkicked):
     """One transient with small charge kicks into p2; returns kick times, crossings and the waveforms.
 
-    `period` is the ring's own, measured by `period_run` on the same
-    circuit, so that the kicks land at the phases they are placed at.
+    `period` sets the time step, the same as in `period_run`, and the kicks
+    are placed on that run's crossings (`unkicked`), so that they land at
+    the phases they are placed at.
     """
-    times = kick_times(period)
+    times = kick_times(period, rising=unkicked)
     stop = times[-1] + (KICK_CYCLES + 1) * period
     step = period / STEPS_PER_CYCLE
     saved = TAPS + INNER + list(SHARED.values())
@@ -438,15 +456,15 @@ def run_all(simulator, band, period, lock_volts, isf, partials):
     """Every deck of the budget, PARALLEL ngspice at a time.
 
     `period` is a first estimate, which sets the time steps; the kicks are
-    placed by the period that `period_run` measures. `partials(windows)` turns the stepped run's windows into the
+    placed on the crossings of `period_run`, the same ring without kicks. `partials(windows)` turns the stepped run's windows into the
     partial sensitivities {node: Hz/V}, and `isf(rising, falling, times)`
     turns the kick run's crossings into a function of the cycle phase giving
     h_p, the sensitivity of p2.
     """
     with ThreadPoolExecutor(PARALLEL) as pool:
         step_job = pool.submit(step_run, simulator, band, period, lock_volts)
-        period = pool.submit(period_run, simulator, band, period, lock_volts).result()
-        kick_job = pool.submit(kick_run, simulator, band, period, lock_volts)
+        measured, unkicked = pool.submit(period_run, simulator, band, period, lock_volts).result()
+        kick_job = pool.submit(kick_run, simulator, band, period, lock_volts, unkicked)
         pump = pool.submit(pump_run, simulator, lock_volts).result()
         filtered = pool.submit(filter_run, simulator, lock_volts).result()
         windows, rest = step_job.result()
@@ -464,5 +482,5 @@ def run_all(simulator, band, period, lock_volts, isf, partials):
                                     f"node{index}"))
         nodes = [job.result() for job in jobs]
     return {"kicks": (times, rising, falling), "vtune": lock_volts, "pump": pump, "filter": filtered,
-            "shared": shared, "steps": windows, "gains": gains, "period": period,
+            "shared": shared, "steps": windows, "gains": gains, "period": measured,
             "bias_phases": phases, "nodes": nodes, "node_weights": weights}

@@ -593,3 +593,24 @@ def test_decks_run_at_the_lock_point_with_its_local_gain():
     dv = (600e6 - np.sqrt(600e6 ** 2 - 4 * 400e6 * 50e6)) / (2 * 400e6)
     assert vtune == pytest.approx(0.575 + dv, abs=1e-4)
     assert kvco == pytest.approx(600e6 - 800e6 * dv, rel=2e-3)
+
+
+def test_kicks_placed_on_the_crossings_of_a_drifting_ring():
+    # a period that grows by 0.1 % over the run: each kick keeps its phase in its own cycle
+    period = 333e-12
+    spans = period * (1 + 1e-3 * np.arange(200) / 200)
+    rising = 1e-9 + np.concatenate(([0.0], np.cumsum(spans)))
+    times = noise_decks.kick_times(period, start=2e-9, rising=rising)
+    cycle = np.searchsorted(rising, times, side="right") - 1
+    phases = (times - rising[cycle]) / (rising[cycle + 1] - rising[cycle])
+    assert np.allclose(phases, (np.arange(noise_decks.KICKS) * noise_decks.GOLDEN) % 1.0)
+    assert np.all(np.diff(cycle) == noise_decks.KICK_CYCLES)
+    # by the first period alone, the last kick lands 0.04 of a cycle away
+    by_period = noise_decks.kick_times(period, start=rising[cycle[0]])
+    assert abs(by_period[-1] - times[-1]) > 0.03 * period
+
+
+def test_kick_placement_needs_enough_crossings():
+    rising = 1e-9 + 333e-12 * np.arange(60)
+    with pytest.raises(SimulationOutputError):
+        noise_decks.kick_times(333e-12, start=2e-9, rising=rising)

@@ -16,6 +16,13 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The project root goes first, and this folder out: benches/model.py would shadow the model
+# package wherever the root was already on the path behind it. The runner hands this path to
+# the simulator as PYTHONPATH.
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path
+                            if Path(entry or ".").resolve() not in (ROOT, ROOT / "benches")]
+
 CASES = "tests.logic.cases"
 
 
@@ -58,9 +65,6 @@ def cocotb_cases(folder, testcase=None):
     checks.touch()
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     environment = {"LOGIC_CHECKS": str(checks)}
     runner.test(test_module=CASES, hdl_toplevel="sscg_ctrl", build_dir=build, test_dir=folder,
                 results_xml=str(results), extra_env=environment, testcase=testcase,
@@ -89,8 +93,6 @@ def read_results(checks, results):
 
 def fixture():
     """The measured fit the cases close their loops around; a missing or garbled one stops the bench."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     from tests.logic.fixture import FixtureError, describe, load_fit
     try:
         fit = load_fit()

@@ -64,3 +64,4 @@ The held bias points are quasi-static: the stage's internal nodes sit at their D
 
 - The held-tap operating point did not converge at slow: gmin stepping, source stepping and the transient operating point all failed (singular matrix at a tap follower's base and its rppd's thermal node), and at tt source stepping took 21 s. The node decks now hold the last stage's outputs too (ngspice reaches `xring.p4` and `xring.n4` by their flattened names, and the kick run saves them) and leave out the taps' emitter followers, whose base current noise is about a thousandth of a stage's collector shot noise. With `rshunt=1e10` instead of the latter, two of ten points still failed. Each point now converges by gmin stepping in about 5 s at slow.
 - A first version took the flicker term as the cycle mean of its magnitude. With an ISF whose cycle mean is 1 % of its rms, that put the ring's flicker corner at 22 MHz and the ring's share at 92 % (13.5 ps at tt with the typed-in fit). The sign is now kept as described above.
+- In the CI run of 5b13d91 the budget at fast stopped on its own check of the kick phases: the narrowest gap between them was 0.11 of the mean gap, against at least 0.2. The kicks were placed by a period measured over the six cycles before them, 0.02 % off the period of the kick run, and over 128 cycles that moved the last kicks by 0.02 of a cycle, enough to close the golden sequence's narrowest gaps (0.5 of the mean for 32 kicks). The run without kicks now covers the kicks' whole span at the same time step, and each kick is placed inside its own cycle of that run.

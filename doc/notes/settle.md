@@ -13,7 +13,7 @@ The whole transistor loop costs about 50 CPU minutes at one corner, so at every 
 | modreg, divider chain, c2cmos | `beh_divchain`: counts 16 + P with the word retimed as modreg does, and the fit's divider delay |
 | modulator | `rtl/mash111.sv` at N = 23.94 in d_cosim, through the logic's output drivers |
 
-The preset band is the one band search would keep: the band nearest 2.9925 GHz at vmid whose lock point lies inside the window. The filter starts at that lock point, the modulator is held in reset, and the run stops after 24 ns to read a divider edge. The first reference edge is then placed so that the divider leads it by 1 ns on average over the run, once the modulator's own phase pattern from reset is taken out, and the pump and modulator start 1 ns after that edge. The run lasts 112 reference cycles.
+The preset band is the one band search would keep: the band nearest 2.9925 GHz at vmid whose lock point lies inside the window. The filter starts at that lock point, the modulator is held in reset, and the run stops after 24 ns to read a divider edge. The first reference edge is then placed so that the divider leads it by 1 ns on average over the run, once the modulator's own phase pattern from reset is taken out, and the pump and modulator start 1 ns after that edge. The run's length comes from the model at the corner: its own settling from a step of 1.2 ns (the runs' steps held their static error as well, 1.10 to 1.16 ns for the 1 ns placed), stretched by 1.3, plus two 32-cycle windows, and at least 112 cycles (`run_cycles`). With the fits of the CI run of 5b13d91 that gives 224 cycles at tt, 256 at slow and 224 at fast.
 
 `locked` is 1 when the phase error, with the modulator's pattern removed, stays within 50 ps of its final mean over the last 32 cycles, the means of that window's halves differ by at most 25 ps, every divider cycle in the window counted its commanded modulus, and neither window comparator fired there. `step_error_pct` is the largest difference between the run's phase error and the model's, each taken about its mean over the last 32 cycles, in percent of the run's step. The model runs `model.step_response` from the same band, fine code and N, once with the run's step and once without, and the difference of the two is its response with the modulator pattern taken out.
 
@@ -63,11 +63,15 @@ The `cycles` run at tt used the longer chain (the neighbouring band measured, an
 
 With the typed-in fit the model's response is faster than the run's in the first 15 cycles (−242 against −427 ps at cycle 12 of a −1105 ps step), which sets the 17 %. With the fit measured at the corner on the same netlists as the run, the difference falls to 8.25 % at tt, 8.57 % at slow and 10.51 % at fast.
 
-At fast the 112 cycles are too few: the error overshoots by 123 ps and is still drifting by about 1 ps a cycle over the last window, so the lock test's drift limit fails although every cycle lies inside the band. The model's own response at fast needs about 160 cycles to come within 50 ps of its final value and stay there, so the run must be sized from the corner's settling time plus two windows (as R12 asks of the whole loop), at some 40 % more CPU. That has not been run yet.
+At fast the 112 cycles are too few: the error overshoots by 123 ps and is still drifting by about 1 ps a cycle over the last window, so the lock test's drift limit fails although every cycle lies inside the band. The model's own response at fast needs about 160 cycles to come within 50 ps of its final value and stay there, so the run must be sized from the corner's settling time plus two windows (as R12 asks of the whole loop), at some 40 % more CPU. It stayed that way until the CI run of 5b13d91 missed `lock_settle` at slow and fast (see Design failures).
 
 The three runs with the tuning curve ran `python3 -m sscg.settle --fit fit.json` on 2026-12-22 with the header, netlists and fit of a `signoff sim signoff/sscg.toml model_fit --corner CORNER` run of the same revision, one ngspice at a time on a loaded machine. The fast run was counted again offline with `sscg.phase.analyse` as mended, on its own waves.
 
 ## Design failures
+
+### Settling run too short at slow and fast
+
+In the CI run of 5b13d91 the settling run at 112 cycles held lock at tt and missed it at slow and fast (schematic). Every cycle of the last window lay inside the 50 ps band, but the means of the window's halves differed by 29.5 ps at slow and 36.6 ps at fast, against the 25 ps allowed, because the error was still in its tail. The loop's zero gives the phase-step response an overshoot of about 16 % and then a slow tail, some 45 cycles at tt and longer at slow, where the loop crosses over at 1.08 MHz. With a 1 ns step, that tail stays above the lock test's drift limit for over 100 cycles. The model gives the same shape, so the run is now sized from the model's own settling at the corner (see above). At slow the longer run (`signoff sim signoff/sscg.toml settle --corner slow`, 2026-12-22, schematic) locked: settled in 1.064 µs with a static phase error of 29.1 ps and `step_error_pct` 12.33 %.
 
 ### Divider edges on a VCO crossing
 

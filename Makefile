@@ -18,11 +18,12 @@ test: build
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 RING_GDS := $(CURDIR)/build/layout/ring.gds
 layout:
+	@test -n "$(PYTHON_EXE)" -a -n "$(PDK_ROOT)" || { echo "make layout: PYTHON_EXE and PDK_ROOT must be set"; exit 1; }
 	$(PYTHON_EXE) layout/ring.py --png doc/ring_layout.png
 	rm -rf build/layout/drc build/layout/lvs
 	-$(PYTHON_EXE) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
 	-$(PYTHON_EXE) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
-	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "netlists" build/layout/lvs.log | tail -1
+	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "outcome" build/layout/lvs.log | tail -1
 	$(PYTHON_EXE) layout/markers.py build/layout/drc/*.lyrdb
 
 check-corner:

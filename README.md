@@ -19,80 +19,75 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 Figures come from the schematic on the kit's models, except where the Bench column names the model: no layout is extracted yet. The column "Run" names the run that printed each figure:
 
-- **CI**: `signoff run signoff/sscg.toml` in a fresh clone of commit d15900b on 2026-12-21, on the blocks as committed now. That run did not pass: its `loop` stopped at the power-on (see below), and the figures quoted are those of the benches that had finished.
-- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21, one run a corner (with `--samples 5` for the mismatch lines), on the blocks as committed now. The `ring_psr` lines marked sim are from the bench as committed now, which spans one ripple period (`doc/supply_rejection.md`).
+- **CI**: `.ci/run` in a fresh clone of commit d7e9082 on 2026-12-22 with `../shared` beside it, which ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`. Both configurations ended SIGNOFF OPEN, with every failed item on the pending list, and CI passed.
+- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks unchanged since.
 
-`signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+CI took 3339 s (55.7 minutes) in all, of which `signoff/sscg.toml` 3305 s (its faults' reruns included) and `signoff/ring.toml` 755 s, with at most 10 ngspice processes at a time on the 8 cores (for its first six minutes a settling run of `signoff sim` shared the machine). The typical loop takes about 40 minutes of that, and the faults' reruns start only once it has ended. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
+| Whole transistor loop locked from its preset with a 642 ps phase error | 1 | 1 | | | `loop` | CI |
+| Power of both rails in the locked window (mW) | ≤ 70 | 47.22 | | | `loop` | CI |
+| Settling time within 50 ps (µs), static phase error (ps) | | 0.208, 24.2 | | | `loop` | CI |
+| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 3.43 | | | `loop` against `model` | CI |
+| Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | CI |
+| Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
+| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 11.74 | 12.33 | 14.82 | `settle` | CI |
 | Lowest band frequency (GHz) | ≤ 2.8 | 2.161 | 1.750 | 2.675 | `ring_bands` | CI |
 | Highest band frequency (GHz) | ≥ 3.2 | 4.909 | 3.897 | 6.124 | `ring_bands` | CI |
 | Band overlap (%) | ≥ 3.0 | 4.33 | 3.90 | 4.66 | `ring_bands` | CI |
 | Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 459 | +1, 472 | +1, 445 | `ring_bands` | CI |
-| Supply deviation, 10 mV at 10 MHz on vcc, over one ripple period (ps pk-pk) | ≤ 6 | 1.43 | 4.95 | | `ring_psr` | sim |
-| The same over two ripple periods, as the bench measured before (ps pk-pk) | ≤ 6 | 1.41 | 4.73 | 3.64 | `ring_psr` | CI |
-| The same, five mismatch samples at tt, two ripple periods (ps pk-pk) | ≤ 6 | 1.29 to 2.31 | | | `ring_psr` | CI |
-| The same on vdd alone, code bits on vdd, one ripple period (ps pk-pk) | ≤ 6 | 0.33 | 0.38 | | `ring_psr` | sim |
-| The same over two ripple periods (ps pk-pk) | ≤ 6 | 0.39 | 0.46 | 0.36 | `ring_psr` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.43 | 4.95 | 3.68 | `ring_psr` | CI |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.33 to 2.31 | | | `ring_psr` | CI |
+| The same, five mismatch samples at slow and fast (ps pk-pk) | ≤ 6 | | 4.22 to 5.39 | 3.42 to 4.35 | `ring_psr` | sim (`doc/notes/supply_mismatch.md`) |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.33 | 0.38 | 0.30 | `ring_psr` | CI |
 | Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | CI |
 | Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | CI |
-| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −87.4, −98.8, −91.1, −85.3, −94.2 | | | `pump_spur` | CI |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −98.8 to −85.3 | | | `pump_spur` | CI |
 | Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −72.4 | −74.5 | −72.7 | `pump_spur` | CI |
 | Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.57, 60.9 | 1.12, 61.5 | 1.46, 61.3 | `pump_spur` | CI |
 | Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
-| Parked pump's output current (nA) | | 0.020 | 1.78 | 0.043 | `pump_check` | sim |
 | Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
 | Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI |
-| Ring top measured in the divider and prescaler benches (GHz) | | 6.04 | 4.74 | 7.54 | `divider` | CI |
-| Divider count errors, modulus sequence through modreg, 3.0, 3.2 GHz and top | 0 | 0 | 0 | 0 | `divider` | CI |
-| Smallest P window margin (ps) | ≥ 0 | 720 | 935 | 518 | `divider` | CI |
+| Ring top, clocking the divider chain through its limiter (GHz) | | 5.92 | 4.67 | 7.36 | `divider` | CI |
+| Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | CI |
+| Smallest P window margin (ps) | ≥ 0 | 712 | 959 | 511 | `divider` | CI |
+| Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | CI |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
-| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | 1 | 1 | `bias_check` | CI at tt, sim at slow and fast |
-| Bias output change with vcc, up to 10 MHz (%/V) | < 1 | 0.76 | 0.75 | 0.81 | `bias_check` | sim |
-| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 6.98 | 8.30 | 5.71 | `model` (model) | CI |
-| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5015 | 0.5012 | `model` (model) | CI |
-| Loss-of-lock events over 165 °C in 200 µs, both ways | 0 | 0 | 0 | 0 | `model` (model) | CI |
-| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0009 | 0.00009, 0.0015 | 0.00009, 0.0007 | `model` (model) | CI (fast: sim) |
+| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | CI |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.58 | 7.72 | 4.95 | `model` (model) | CI |
+| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5017 | 0.5014 | `model` (model) | CI |
+| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 29) | 0 | `model` (model) | CI |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0010 | 0.00009, 0.0007 | 0.00009, 0.0017 | `model` (model) | CI |
 | Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 15.66 | 14.63 | `model` (model) | CI |
-| Crossover (MHz) and phase margin (°) from the fitted Kvco and pump gain | | 1.49, 60.8 | 1.29, 61.1 | 1.61, 60.4 | `model` (model) | CI |
-| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
-| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 8.99 | 8.57 | 11.05 | `settle` | CI |
+| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 617, 1.51, 60.7 | 463, 1.08, 61.0 | 489, 1.32, 61.3 | `model` (model) | CI |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 
-The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, an impulse sensitivity function from 24 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop; `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source at slow. The ring's own devices and its varactor bias path make up about 95 % of it. The ten-cycle transistor run (`benches/cycles.py`) is now the `cycles` bench of `signoff/sscg.toml`. On the 800 ns power-on it counted every modulus right and gave a correction of the right sign at tt (`signoff sim`, 2026-12-21, schematic: count_errors 0, correction_ok 1, 822 s of CPU), while at slow and fast its power-on stopped with "timestep too small" as the bias's start-up drove its outputs, so `lock_count` and `lock_correction` stay on the pending list.
+The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, one frequency-noise source for the bias devices that every ring stage shares, an impulse sensitivity function from 32 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop. `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source. The ring stages' own devices make up two thirds to four fifths of it and the shared bias 13 to 34 %.
 
-Each block's shortest bench was run once outside CI at four crossings of the corners (ss at −40 °C, ff at 125 °C with low supplies, and each process with the other corner's passives), on the schematic, in `doc/notes/crossings.md`. Every row held there except two, which the pending list holds: the divider chain miscounts at the ring's top (5.5 to 6.0 GHz) at ss with −40 °C and at ss with fast passives, though it counts right at 3.0 and 3.2 GHz, and the bias starts in 157 to 167 ns, over its 150 ns, at ff with slow passives and −40 °C.
+The settling runs take their length from the model's own settling at the corner (225, 257 and 225 reference cycles at tt, slow and fast), because the loop's zero leaves a slow tail after a 1 ns step (`doc/notes/settle.md`). The ten-cycle runs start from the bias's operating point, as the whole loop does, and every divider cycle counts its modulus at every corner, the first cell clocked through the limiter that the divider chain now has ahead of it (`doc/notes/divider.md`).
+
+Each block's shortest bench was run once outside CI at four crossings of the corners (ss at −40 °C, ff at 125 °C with low supplies, and each process with the other corner's passives), on the schematic, in `doc/notes/crossings.md`. Every row held there except two, which the pending list holds: at ss with −40 °C the divider chain miscounts at the ring's top (5.40 GHz), though it counts right at 3.0 and 3.2 GHz, and the bias starts in 157 to 167 ns, over its 150 ns, at ff with slow passives and −40 °C.
 
 The review's findings and how each is covered are in `doc/design_review.rst`.
 
 ## The whole loop on transistors
 
-The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). Both supplies ramp from zero with the ring enabled, the ring starts in the first restart, the bench measures the loaded ring in the preset band and its neighbour and presets the filter at the lock point of the nearer band, then closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus.
+The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). The supplies ramp with the bias disabled, the bias, window ladder, preset filter and ring take their operating point in a deck of their own, and a 30 ns wake run starts the ring and the other blocks. The bench then measures the loaded ring in the preset band and its neighbour, presets the filter at the lock point of the nearer band, and closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus. A run that stops on "timestep too small" is retried from the same saved state with a 3 % shorter step, at most twice, and the bench prints `retries`.
 
-The loop has not locked on the blocks as committed now. Three runs of `signoff sim signoff/sscg.toml loop --corner tt` were made on 2026-12-21 (schematic, `doc/notes/loop.md`):
+In the CI run the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
 
-| Run | Power-on | Result |
-|---|---|---|
-| 1 | 800 ns | ran through; `locked` 0, `step_error_pct` 21.81, phase error from 642 ps to about 1.19 ns and still creeping, 3085 s of CPU and 91,708 time points |
-| 2 | 800 ns, `vq` set to vdd when the ring starts | ran through; `locked` 0, `step_error_pct` 22.16, the same course, 2680 s of CPU and 91,712 time points |
-| 3 | 2.5 µs | the closed run stopped at 317 ns with "timestep too small", named on an npn of the bench's post-divider load |
+| Run of the chain | Time points | CPU (s), `signoff sim` | CPU (s), CI |
+|---|---|---|---|
+| `power_on` (250 ns), `wake` (30 ns), `start` (20 ns) | 8,728 | 143 | 153 |
+| `band16`, `gain17`, `gain16`, 12 ns each | 5,491 | 88 | 123 |
+| `closed`, 540 ns | 81,557 | 1,642 | 1,836 |
+| whole bench (`timepoints`, `cpu_s`) | 95,776 | 1,874 | 2,111 |
 
-In runs 1 and 2 the ring, at a given vtune, slowed by 10 MHz over the 500 ns of the closed run, and the loop followed that ramp about 550 ps behind. A 3 µs power-on that wrote the bias's nodes showed the cause: the bias's output mirrors settle through their gate filter with a time constant of about 0.7 µs, so after 800 ns the ring's reference `vmid` and its varactor bias were still moving. The bench now powers on for 2.5 µs, which settles them, and its closed run then met the numerical stop of run 3. Both runs that ran through placed the band, gain and preset as intended: band 17 kept (3.019 GHz at vmid against 2.948 GHz in band 18), about 608 MHz/V, and 2.993 GHz before closure, 0.016 % from 23.94 × 125 MHz. `lock_typical`, `power` and `step_agreement_typical` are on the pending list.
-
-The last whole run that locked was on the previous revision of the blocks (commit 8149c62: 100 µA pump, vref from a vdd divider, the earlier bias start-up), `make loop CORNER=tt` on 2026-12-21, schematic. From 641 ps at the first reference edge, the phase error settled within 50 ps in 0.168 µs (21 reference cycles), and over the last 32 cycles it held a static phase error of 41.1 ps with every divider cycle counted right. Both rails drew 42.97 mW in that window.
-
-| Run of the chain (commit 8149c62) | Time points | Elapsed in ngspice (s) |
-|---|---|---|
-| `power_on`, 800 ns, gear at most 250 ps | 3,394 | 99 |
-| `start`, 20 ns, 50 steps a VCO cycle | 3,040 | 195 |
-| `band18` and `gain17`, 12 ns each, side by side | 1,830 each | 80 and 82 |
-| `closed`, 538 ns | 81,553 | 2,844 |
-| whole bench (`timepoints`, and `cpu_s` as CPU time) | 91,647 | 3,280 CPU |
-
-The model's fit now runs beside the closed run instead of after it, and `ring_psr` now spans one ripple period and makes its runs at f0, f0/2 and 50 MHz at tt only (794 s of CPU at tt and 716 s at slow, against 2232 s and 2259 s before), so the loop starts earlier in CI and ends sooner.
+The `sim` column is `signoff sim signoff/sscg.toml loop --corner tt` on 2026-12-22, which shared the machine with CI for its last 25 minutes. The closed run costs about 20 ms of CPU a time point, and the model's fit runs beside it.
 
 ## Tools
 

@@ -149,4 +149,4 @@ The cold lock misses the 15 µs stretch row at tt by 0.66 µs and meets it at sl
 
 ## Open items
 
-A second whole run at tt (`signoff sim signoff/sscg.toml model --corner tt`, started after the bias block's change of 14:41) stopped in its first ring deck: the transient's operating point failed on the bias block's core transistor (xbias.xq1, "timestep too small"). The runs at slow and fast, made with the same bias block, passed. The cause has not been found yet, so at tt the bench does not run through with the blocks as they stand.
+A whole run at tt (`signoff sim signoff/sscg.toml model --corner tt`, started after the bias block's change of 14:41 on 2026-12-21) stopped in its first ring deck: the transient's operating point failed on the bias block's core transistor (xbias.xq1, "timestep too small"). Its cause was not found. Every later run of the bench at tt has run through with the blocks as they now stand, the CI runs of 5b13d91 and d7e9082 among them, so the case is kept here only as a record.

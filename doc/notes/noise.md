@@ -8,19 +8,19 @@ The random-jitter row asks for at most 20 ps rms over 100 kHz to 62.5 MHz with s
 |---|---|---|
 | Charge pump | `pump`: cp with both sides on into a held output at the lock level, bias block included | current noise times the duty of the reset pulses, times (2π N / Icp)² and the loop's low-pass |
 | Loop filter | `filter`: lpf with the pump parked and the preset gate off, vwin on vtune | voltage noise on vtune (R1, R3 and the parked pump), times (Kvco / f)² and the high-pass |
-| Varactor bias and vref | `varactor`: ring with vtune held, noise of the varactors' bias node referred to vtune | the same path as the filter's noise |
-| Ring devices | `kicks` and `node0` to `node9` | Hajimiri's conversion of the node currents' noise, times the high-pass |
+| Shared bias | `steps`: the ring's frequency against small current steps into the tail mirror's gate (`i_ring`), its cascode gate (`xring.nbc`) and the varactor bias (`xring.vb`); `shared`: `.noise` of those three nodes' voltages weighted by the measured gains | one frequency-noise source through the tails and the varactors together, times (1 / f)² and the high-pass |
+| Ring stages' own devices | `period`, `kicks` and `node0` to `node9` | Hajimiri's conversion of the node currents' noise, times the high-pass |
 | MASH 1-1-1 | none | (2π)²/(6 fref) (2 sin(π f / fref))⁴, times the low-pass |
 
 The pump conducts only while the detector's reset pulse lasts, so its on-state noise is gated by a duty d = reset width × fref (the fit's `reset_s`). White noise folds from every harmonic of that window and scales by d, flicker stays at baseband and scales by d². The divider's 1/N and the loop's N cancel for the modulator, whose quantization error (variance 1/12 of a VCO cycle) is shaped by (1 − z⁻¹)² in phase.
 
-The varactors' bias node moves the frequency only through their capacitance, which a small-signal analysis at fixed node voltages cannot show. We therefore refer its noise to vtune (ngspice's input noise of `v(xring.vb)` against the vtune source) and treat it as tuning noise with the measured Kvco. This path carries the V-to-I pair, its mirrors, R_b and the reference. The ring takes vref from vwin's vmid, so the ladder's noise is counted too.
+The bias block's amplifier and outputs, the ring's tail mirror and its cascode gate, and the varactor bias are shared by all four stages, so their noise moves every stage at once. It reaches the frequency by two paths, the tail currents and the varactors' bias, whose gains have opposite signs. At slow the tail path alone gives 8.2 ps and the varactor path 5.0 ps, their correlation at 10 kHz is −0.94, and together they give 4.5 ps. We therefore treat them as one source. The stepped run measures the frequency's gain from each shared node (a few percent of the node's own current, both signs, 16 ns a step because the ring's self-heating follows a tail step for about 5 ns), and one `.noise` deck gives the spectrum of the sum of the three nodes' voltages weighted by those gains, over its whole range rather than a 1/f line through one point. The taps are held at their means there, since their noise is the stages' own.
 
 ## The ring
 
-We kick node p2 with 24 triangular current pulses of 1 fC and 8 ps, 3.5 cycles apart on average, in one transient at 200 time steps a cycle. The kick times step by the golden ratio of a cycle, so their phases spread evenly whatever the exact period. The kicked crossings of p2 − n2 (rising and falling) before and after each kick are fitted by one line with a step at the kick, which gives the phase shift per coulomb h(θ). Because the line is local, the slow drift of the ring after its start drops out. One cycle after a kick the ring has settled: in a first run at tt with 32 kicks, windows starting 0.7, 1 and 2 cycles after the kick gave the same sensitivity within 0.2 %.
+We kick node p2 with 32 triangular current pulses of 1 fC and 8 ps, four cycles apart, in one transient at 200 time steps a cycle. Kick k sits at phase k × 0.618 (mod 1) of its own cycle of a run of the same ring without kicks, at the same time step, so the phases spread evenly and a small error of the period cannot build up over the 128 cycles. The budget fails if the narrowest gap between phases is under 0.2 or the widest over 2.5 of the mean gap. The kicked crossings of p2 − n2 (rising and falling) before and after each kick are fitted by one line with a step at the kick, which gives the phase shift per coulomb h(θ). Because the line is local, the slow drift of the ring after its start drops out. One cycle after a kick the ring has settled: in a first run at tt with 32 kicks, windows starting 0.7, 1 and 2 cycles after the kick gave the same sensitivity within 0.2 %.
 
-The noise sources are taken at ten bias points of the last cycle before the first kick. At each point every tap (p1 to n3) and the last stage's outputs are held by sources at the transient's voltages, which breaks the loop, and `.noise` gives the density of h_p i_p + h_n i_n, the currents into the held p2 and n2 weighted by their sensitivities at that phase (h_n is h_p half a cycle later). White noise near the k-th harmonic of the carrier is converted by the ISF's k-th harmonic, so the white term is the cycle mean of that density at k f0, weighted by the ISF's power in each harmonic. Flicker converts through the cycle mean of the effective sensitivity. The density loses the sign, so the n side is passed through a 300 MHz high-pass in the deck: at baseband the output is h_p i_p alone, whose root flicker coefficient takes the sign of h_p. The n side is taken as fully correlated with the p side, which bounds the flicker term from above. The four stages add as independent sources.
+The noise sources are taken at ten bias points of the last cycle before the first kick. At each point every tap (p1 to n3) and the last stage's outputs are held by sources at the transient's voltages, which breaks the loop, and `.noise` gives the density of h_p i_p + h_n i_n, the currents into the held p2 and n2 weighted by their sensitivities at that phase (h_n is h_p half a cycle later). White noise near the k-th harmonic of the carrier is converted by the ISF's k-th harmonic, so the white term is the cycle mean of that density at k f0, weighted by the ISF's power in each harmonic. Flicker converts through the cycle mean of the effective sensitivity. The density loses the sign, so the n side is passed through a 300 MHz high-pass in the deck: at baseband the output is h_p i_p alone, whose root flicker coefficient takes the sign of h_p. The n side is taken as fully correlated with the p side, which bounds the flicker term from above. Each stage's own devices add in power over the four stages. The shared devices are left to the shared-bias source.
 
 ## Loop
 
@@ -28,31 +28,32 @@ The closed-loop shaping uses `model.analysis.open_loop` on the fit of the same c
 
 ## Results
 
-The slow corner (ss, 125 °C, vdd 1.14 V, vcc 2.375 V) is taken as the worst: thermal and shot noise grow with temperature, and the fit there gives the lowest pump current (58 µA against 64 µA at tt) and so the narrowest loop. The runs agree: slow gives the higher figure. The fast corner has not been run yet.
+Every figure below is the `model` bench's estimate (model on schematic blocks, from simulated sensitivities and device noise) in the CI run of d7e9082 on 2026-12-22, one run a corner, each with the fit it measured at its corner.
 
-Both figures come from the `budget` bench (model estimate on schematic blocks), `signoff sim signoff/sscg.toml budget --corner CORNER`, with a fit read through `BUDGET_FIT`, because the model's fit (`model.fit.measure`) stopped in its ring runs on the day of these runs. At slow the fit is the one that the model's block benches measured at slow in an earlier run of the same bench, read back from that run's outputs. At tt the ring's band table and Kvco are the typed-in figures of `model.fit.typical` (the `loop` run at tt: 586 MHz/V in band 17), and the pump currents and reset pulse are those the model's pump bench measured at tt. At slow one of the ten bias points (node9) failed its plain operating point and was run with `rshunt=1e10`, which the decks now do by themselves.
+| Quantity | tt | slow | fast |
+|---|---|---|---|
+| Band, f0 of the kick run (GHz) | 16, 3.006 | 8, 3.004 | 27, 3.007 |
+| Kvco at the lock point (MHz/V), Icp (µA) | 617, 63.3 | 463, 58.2 | 489, 68.8 |
+| Crossover (MHz), phase margin (°) | 1.51, 60.7 | 1.08, 61.0 | 1.32, 61.3 |
+| ISF rms, cycle mean (rad/fC) | 0.0142, -0.00012 | 0.0152, -0.00009 | 0.0133, -0.00009 |
+| Kick gaps, narrowest and widest (of the mean) | 0.68, 1.85 | 0.67, 1.84 | 0.68, 1.85 |
+| Free ring's white phase noise at 1 MHz (dBc/Hz) | -85.5 | -84.6 | -86.6 |
+| Ring flicker corner (kHz, upper bound) | 0.8 | 0.0 | 2.1 |
+| Shared bias: tail and varactor paths alone, added in power, correlation at 10 kHz | 4.61, 4.77, 6.63 ps, -0.93 | 8.23, 5.00, 9.63 ps, -0.94 | 3.43, 3.88, 5.18 ps, -0.92 |
+| Pump duty (reset pulse × fref, %) | 5.3 | 7.8 | 3.7 |
+| Closed-loop L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -95.7, -87.1, -103.3 | -89.3, -83.1, -103.0 | -96.5, -87.7, -104.8 |
+| CPU of the budget's decks (s) | 479 | 470 | 485 |
 
-| Quantity | tt | slow |
-|---|---|---|
-| Band, f0 of the kick run | 17, 2.960 GHz | 8, 2.964 GHz |
-| Kvco, Icp | 586 MHz/V, 63.9 µA | 553 MHz/V, 58.2 µA |
-| Bandwidth, phase margin | 1.45 MHz, 61.0° | 1.27 MHz, 61.1° |
-| ISF rms, cycle mean (rad/fC) | 0.0142, −0.0001 | 0.0148, −0.00007 |
-| Free ring's white phase noise at 1 MHz (dBc/Hz) | −86.0 | −84.8 |
-| Ring flicker corner (kHz, upper bound) | 56 | 563 |
-| Pump duty (reset pulse × fref) | 5.3 % | 7.8 % |
-| ngspice and Python CPU of the bench (s) | 324 | about 400, and 3 minutes for node9's failed operating point |
+| Source | tt (ps rms) | share | slow (ps rms) | share | fast (ps rms) | share |
+|---|---|---|---|---|---|---|
+| Ring stages' own devices | 4.78 | 73.4 % | 6.15 | 63.5 % | 4.43 | 80.3 % |
+| Shared bias, one source through tails and varactors | 2.46 | 19.4 % | 4.52 | 34.3 % | 1.80 | 13.3 % |
+| MASH 1-1-1 quantization | 1.38 | 6.1 % | 0.94 | 1.5 % | 1.18 | 5.7 % |
+| Charge pump | 0.42 | 0.6 % | 0.48 | 0.4 % | 0.30 | 0.4 % |
+| Loop filter | 0.41 | 0.5 % | 0.44 | 0.3 % | 0.29 | 0.3 % |
+| Total | 5.58 |  | 7.72 |  | 4.95 |  |
 
-| Source | tt (ps rms) | tt share | slow (ps rms) | slow share |
-|---|---|---|---|---|
-| Ring devices | 4.66 | 48.3 % | 6.85 | 59.2 % |
-| Varactor bias and vref | 4.61 | 47.1 % | 5.53 | 38.6 % |
-| MASH 1-1-1 quantization | 1.32 | 3.9 % | 1.13 | 1.6 % |
-| Charge pump | 0.41 | 0.4 % | 0.51 | 0.3 % |
-| Loop filter | 0.39 | 0.3 % | 0.48 | 0.3 % |
-| Total | 6.71 | | 8.90 | |
-
-The estimate at slow, 8.9 ps rms, meets the row's 20 ps and the stretch goal's 15 ps. The ring's own noise peaks just inside the loop bandwidth, where the high-pass no longer suppresses it, and the varactor bias path (its V-to-I pair and mirrors, flicker-dominated up to several MHz) is close behind. Both would gain from a wider loop. `phase_noise.png` shows the closed-loop spectrum by source at slow, generated by `doc/plot_phase_noise.py` from that run's `phase_noise.csv`.
+The estimate meets the row's 20 ps and the stretch goal's 15 ps at every corner, with 7.72 ps at slow the worst. Slow is worst because its loop is the narrowest (1.08 MHz, from the lowest pump current and ring gain) and its shared bias path the strongest. The ring stages' own devices make up two thirds to four fifths of the total, with their noise peaking just inside the loop bandwidth, where the high-pass no longer suppresses it. A wider loop at slow, which the pump-current trim on the pending list would give, is the main lever. `phase_noise.png` shows the closed-loop spectrum by source at slow, generated by `doc/plot_phase_noise.py` from the `phase_noise.csv` that the `model` bench wrote at slow in that CI run.
 
 ![Closed-loop phase noise by source at slow (model estimate)](../phase_noise.png)
 

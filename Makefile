@@ -5,7 +5,7 @@ FM ?= 10e6
 CONFIG := signoff/sscg.toml
 export PDK := ihp-sg13g2
 
-.PHONY: build test layout loop ring-psr ring-bands model-fit temp-ramp bist budget logic check-corner clean
+.PHONY: build test layout layout-gds loop ring-psr ring-bands model-fit temp-ramp bist budget logic check-corner clean
 
 build:
 	$(MAKE) -C rtl cosim synth
@@ -14,17 +14,29 @@ test: build
 	python3 -m pytest -q tests
 	$(MAKE) -C rtl sim reset
 
-# Ring layout: draw it, then the kit's DRC and LVS decks on it
+# Ring layout. layout-gds draws build/layout/ring.gds alone (CI and the layout
+# fault need no more); layout also writes the picture, runs the kit's KLayout DRC
+# and LVS decks, signoff's extraction, and ring_bands at CORNER on the extracted
+# ring and on the schematic, side by side.
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 RING_GDS := $(CURDIR)/build/layout/ring.gds
-layout:
-	@test -n "$(PYTHON_EXE)" -a -n "$(PDK_ROOT)" || { echo "make layout: PYTHON_EXE and PDK_ROOT must be set"; exit 1; }
-	$(PYTHON_EXE) layout/ring.py --png doc/ring_layout.png
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+layout-gds:
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT must be set to the folder that holds ihp-sg13g2"; exit 1; }
+	$(LAYOUT_PYTHON) layout/ring.py
+
+layout: check-corner
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT must be set to the folder that holds ihp-sg13g2"; exit 1; }
+	$(LAYOUT_PYTHON) layout/ring.py --png doc/ring_layout.png
 	rm -rf build/layout/drc build/layout/lvs
-	-$(PYTHON_EXE) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
-	-$(PYTHON_EXE) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
+	-$(LAYOUT_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
+	$(LAYOUT_PYTHON) layout/markers.py build/layout/drc/*.lyrdb
+	-$(LAYOUT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
 	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "outcome" build/layout/lvs.log | tail -1
-	$(PYTHON_EXE) layout/markers.py build/layout/drc/*.lyrdb
+	signoff extract signoff/ring.toml ring
+	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --out build/layout/extracted > build/layout/bands_extracted.log 2>&1
+	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --schematic --out build/layout/schematic > build/layout/bands_schematic.log 2>&1
+	python3 layout/compare_bands.py $(CORNER) build/layout/bands_schematic.log build/layout/bands_extracted.log
 
 check-corner:
 	@python3 -m sscg.corners $(CORNER)

@@ -22,7 +22,7 @@ BUS_SPACE = 0.6
 
 # MIM w, l and switch w, ng for bits 4 down to 0
 COARSE = [(5.8, 5.8, 9.6, 8), (2.9, 5.8, 4.8, 4), (2.9, 2.9, 2.4, 2), (1.45, 2.9, 1.2, 1), (1.45, 1.45, 0.6, 1)]
-FINE = [(4.56, 4.56, 2.4, 2), (2.28, 4.56, 1.2, 1), (2.28, 2.28, 0.6, 1), (1.14, 2.28, 0.3, 1), (1.14, 1.14, 0.15, 1)]
+FINE = [(4.56, 4.56, 2.4, 2), (2.28, 4.56, 1.2, 1), (2.28, 2.28, 0.6, 1), (1.14, 2.28, 0.3, 1), (1.15, 1.15, 0.15, 1)]  # LSB: 1.15 um, as 1.14 falls under MIM.f's 1.30 um2
 FIX = 2.95
 TM1_MIN, TM1_SPACE = 1.64, 1.64
 CAP_Y = 4.2                # MIM bottom edge in a node block
@@ -74,7 +74,7 @@ def fine_unit(width):
     via = link_start + 0.82
     second = link_start + 2.03
     link_end = second + width + extra
-    return node_end, via, second, link_end + TM1_SPACE + (TM1_MIN - 1.14) / 2
+    return node_end, via, second, link_end + TM1_SPACE + (TM1_MIN - min(f[0] for f in FINE)) / 2
 
 
 def block_columns():

@@ -1,10 +1,8 @@
 * ring: four-stage differential CML ring oscillator, 2.5 V, capacitance tuned
 
-* one ring node: wire load, varactor, coarse and fine banks
+* one ring node: varactor, coarse and fine banks. Its wiring (35.5 to 36.7 fF
+* a tap) comes from the extraction of layout/ring.py, not from an estimate here.
 .subckt ring_node node b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss
-* wire load from the floorplan: 40 um stage to stage, 25 um to the banks
-* and varactor, 15 um tap stub, at 0.15 fF/um
-xwire node vss cparasitic c=12f
 
 * Fixed MIM: brings the top band at slow down to about 3.9 GHz so the coarse
 * LSB stays near 3 % of f over 2.8 to 3.2 GHz. Layout takes it out if the
@@ -29,10 +27,11 @@ xs2 c2 b2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u 
 xs3 c3 b3 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
 xs4 c4 b4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=8 as=2.184p ad=1.824p ps=15.64u pd=12.64u
 
-* fine bank: each unit two equal MIMs in series, LSB two minimum MIMs,
-* about 0.9 fF or 0.65 % of f near 3 GHz
-xf0a node m0 cap_cmim w=1.14u l=1.14u
-xf0b m0 d0 cap_cmim w=1.14u l=1.14u
+* fine bank: each unit two equal MIMs in series, LSB two minimum MIMs
+* (1.15 um a side: 1.14 falls under MIM.f's 1.30 um2), about 0.9 fF or
+* 0.65 % of f near 3 GHz
+xf0a node m0 cap_cmim w=1.15u l=1.15u
+xf0b m0 d0 cap_cmim w=1.15u l=1.15u
 xf1a node m1 cap_cmim w=1.14u l=2.28u
 xf1b m1 d1 cap_cmim w=1.14u l=2.28u
 xf2a node m2 cap_cmim w=2.28u l=2.28u
@@ -64,8 +63,6 @@ xq2 outp inn e vss npn13G2 Nx=1
 * 500 ohm loads, 0.8 mA gives 400 mV
 xr1 vcc outp vss rppd w=1u l=1.8u
 xr2 vcc outn vss rppd w=1u l=1.8u
-* emitter node: 30 um to the cascode
-xwe e vss cparasitic c=5f
 * cascoded tail, 16x the reference
 xmc e nbc t vss sg13_hv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmt t nb vss vss sg13_hv_nmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
@@ -86,8 +83,6 @@ xna a d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * sized for the b4 line, eight 9.6 um gates: a few ns a step
 xpb q a vq vq sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb q a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* gate line along the eight nodes, about 130 um
-xwq q vss cparasitic c=20f
 .ends ring_code
 
 .subckt ring vtune vref b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 p2 n2 p3 n3 ibias vcc vdd vss
@@ -133,9 +128,6 @@ xmpd pd pd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.
 xmpc nbc pd vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmcg2 nbc nbc cg vss sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmcg1 cg cg vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* bias lines along the four stages, about 130 um each
-xwnb ibias vss cparasitic c=20f
-xwnbc nbc vss cparasitic c=20f
 
 * enable: en low pulls the mirror gate down
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -164,6 +156,6 @@ xcb vb vcc cap_cmim w=36u l=36u
 * does not move.
 xrbl vb vss vss rppd w=1u l=95u
 xmpi vb pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* n-well of the eight varactors to substrate, about 250 um2 and 70 um of edge
-xwell vb vss cparasitic c=80f
+* The varactors' n-wells to substrate (about 250 um2, 80 fF) sit beside
+* xcb's 1.9 pF on vb; the extraction gives the wiring only.
 .ends ring

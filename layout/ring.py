@@ -23,7 +23,6 @@ BUS_SPACE = 0.6
 # MIM w, l and switch w, ng for bits 4 down to 0
 COARSE = [(5.8, 5.8, 9.6, 8), (2.9, 5.8, 4.8, 4), (2.9, 2.9, 2.4, 2), (1.45, 2.9, 1.2, 1), (1.45, 1.45, 0.6, 1)]
 FINE = [(4.56, 4.56, 2.4, 2), (2.28, 4.56, 1.2, 1), (2.28, 2.28, 0.6, 1), (1.14, 2.28, 0.3, 1), (1.15, 1.15, 0.15, 1)]  # LSB: 1.15 um, as 1.14 falls under MIM.f's 1.30 um2
-FIX = 2.95
 TM1_MIN, TM1_SPACE = 1.64, 1.64
 CAP_Y = 4.2                # MIM bottom edge in a node block
 NODE_BAR = (11.4, 13.2)    # node's TopMetal1 bar in a node block
@@ -79,9 +78,8 @@ def fine_unit(width):
 
 def block_columns():
     """Left MIM edge of every cap column in a node block, and the block's width."""
-    x = 4.4
-    cols = {"fix": x}
-    x += FIX + 1.5
+    x = 5.6                # first coarse column, clear of the varactor's three-finger well
+    cols = {}
     for bit, (w, _, sw, _) in enumerate(COARSE):
         cols["c%d" % (4 - bit)] = x
         x += max(w + 1.5, 3.0)
@@ -319,12 +317,7 @@ class Drawing:
             self.vwire(c, "Metal5", x, m["drain"][2], yc - 0.3, 0.42)
             assert x + 0.21 < right_limit
 
-        # fixed MIM to vss
-        xf = cols["fix"]
-        self.place(c, self.pcell("cmim", w="%gu" % FIX, l="%gu" % FIX), xf, yc)
-        self.vwire(c, "Metal5", xf, 0.2, yc - 0.3, 0.42)
-        self.stack(c, xf, 0.2, "Metal1", "Metal5")
-        self.plate_vias = [xf]
+        self.plate_vias = []
 
         # coarse bank
         for bit, (w, l, sw, ng) in enumerate(COARSE):
@@ -359,7 +352,7 @@ class Drawing:
             to_plate(t, x + second + w + 0.6)
 
         # varactor in its own well: gate on the node, source, drain and well on vb
-        v = self.mos(c, "hvp", 18.0, 0.4, 2, 1.0, 3.0)
+        v = self.mos(c, "hvp", 21.0, 0.4, 3, 1.0, 3.0)   # 21 um in three 7 um fingers, as spice/ring.sp
         self.stack(c, v["gate"][0], v["gate"][1], "Metal1", "TopMetal1")
         self.stack(c, v["source"][1], v["source"][2], "Metal1", "Metal3")
         self.hwire(c, "Metal2", v["drain"][1], v["drain"][1] + 0.8, v["drain"][2], 0.3)

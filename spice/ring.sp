@@ -4,15 +4,15 @@
 * a tap) comes from the extraction of layout/ring.py, not from an estimate here.
 .subckt ring_node node b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 vb vss
 
-* Fixed MIM: brings the top band at slow down to about 3.9 GHz so the coarse
-* LSB stays near 3 % of f over 2.8 to 3.2 GHz. Layout takes it out if the
-* wires come out heavier than the estimate.
-xfix node vss cap_cmim w=2.95u l=2.95u
+* No fixed MIM: the drawn node's wiring (about 24 fF over the 12 fF first
+* estimated) takes the place of the 2.95 um MIM the band plan held for it.
 
 * Varactor in its own n-well, gate on the node and channel and well on vb,
-* so supply ripple moves both sides together. Two wide fingers of 0.4 um
-* keep its Q at 3 GHz between 7 (full accumulation) and 17.
-xvar vb node vb vb sg13_hv_pmos w=18u l=0.4u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+* so supply ripple moves both sides together. Fingers of 0.4 um keep its Q
+* at 3 GHz between 7 (full accumulation) and 17. 21 um (18 before the
+* extracted wiring diluted it) holds the band overlap above 3 % at slow and
+* Kvco near the 460 MHz/V that the pump current was set for.
+xvar vb node vb vb sg13_hv_pmos w=21u l=0.4u ng=3 as=5.04p ad=5.04p ps=29.44u pd=29.44u
 
 * coarse bank, binary; LSB sized so all bits on reach 2.7 GHz at fast
 xc0 node c0 cap_cmim w=1.45u l=1.45u

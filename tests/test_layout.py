@@ -48,7 +48,7 @@ def test_fine_unit_keeps_top_metal_apart():
 def test_block_columns_leave_room_between_plates():
     cols, width = ring.block_columns()
     order = sorted(cols.items(), key=lambda item: item[1])
-    assert [name for name, _ in order][:2] == ["fix", "c4"]
+    assert [name for name, _ in order][:2] == ["c4", "c3"]
     assert width > order[-1][1]
 
 

@@ -36,7 +36,7 @@ layout: check-corner
 	signoff extract signoff/ring.toml ring
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --out build/layout/extracted > build/layout/bands_extracted.log 2>&1
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --schematic --out build/layout/schematic > build/layout/bands_schematic.log 2>&1
-	python3 layout/compare_bands.py $(CORNER) build/layout/bands_schematic.log build/layout/bands_extracted.log
+	python3 layout/compare_bands.py $(CORNER) build/layout/schematic/spec/ring_bands/$(CORNER)/command.log build/layout/extracted/spec/ring_bands/$(CORNER)/command.log
 
 check-corner:
 	@python3 -m sscg.corners $(CORNER)

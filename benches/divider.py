@@ -39,15 +39,18 @@ LATENCY = 2
 # the target. The top is every coarse and fine bit off at 0.80 V, the fastest
 # that the codes and the pump can drive the ring.
 TARGETS = {"3g0": 3.0e9, "3g2": 3.2e9}
+# extracted ring (layout/ring.py), from this bench's runs of 2026-12-22:
+# tt 14 at 2.988 and 11 at 3.173 GHz, slow 6 at 3.040 and 4 at 3.172 GHz,
+# fast 24 at 2.947 and 20 at 3.145 GHz, about 1.8 to 2.3 % a code
 BANDS = {
-    "tt": {"3g0": 17, "3g2": 14},
-    "slow": {"3g0": 9, "3g2": 6},
-    "fast": {"3g0": 28, "3g2": 24},
+    "tt": {"3g0": 14, "3g2": 11},
+    "slow": {"3g0": 7, "3g2": 4},
+    "fast": {"3g0": 23, "3g2": 19},
 }
 FINE = 16
 TOP = (0, 0, TOP_VTUNE)
 # the top's expected frequency sets its first run's step
-TOP_GUESS = {"tt": 5.9e9, "slow": 4.65e9, "fast": 7.35e9}
+TOP_GUESS = {"tt": 5.0e9, "slow": 4.1e9, "fast": 5.9e9}
 TOP_STEP_TOLERANCE = 0.05
 VTUNE_START = 0.575
 VTUNE_RANGE = (0.35, 0.80)

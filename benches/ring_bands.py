@@ -91,7 +91,10 @@ def deck(runs, header, netlist, vdd):
             "meas tran early when v(p1)=v(n1) rise=3",
             "meas tran late when v(p1)=v(n1) rise=7",
             f"let next_step = (late - early) / 4 / {STEPS_PER_CYCLE}",
-            f"let next_stop = (late - early) / 4 * {CYCLES}",
+            # the next run starts the ring again: its start-up (up to the third rise
+            # here) comes on top of CYCLES periods, which a fast band alone does not
+            # leave room for (the bare schematic's top at tt runs 9.5 GHz)
+            f"let next_stop = (late - early) / 4 * {CYCLES} + early",
             "set step = $&next_step",
             "set stop = $&next_stop",
         ]

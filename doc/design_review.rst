@@ -40,8 +40,14 @@ test or run covers the case today, and which part it waits for when it is not co
      - Estimated wire loads on every ring node, a schematic top of at least 3.8 GHz at slow and
        a bottom of at most 2.7 GHz at fast, coarse steps of at most 3 %, dividers rated to the
        top that ``ring_bands`` reports.
-     - Schematic part covered: ``ring_bands`` (``top_ghz``), ``divider`` and ``prescaler`` at
-       their top frequency at every corner. The extracted ring waits for the layout.
+     - Covered: ``ring_bands`` (``top_ghz``), ``divider`` and ``prescaler`` at their top
+       frequency at every corner, on the extracted ring since it was drawn (``layout/ring.py``,
+       ``signoff/ring.toml`` and every bench of ``signoff/sscg.toml``). The real ratio: with the
+       fixed MIM still in place, the extracted highest band came out at 0.76 to 0.79 of the
+       schematic's (3.07 GHz at slow, ``band_high`` failed); the fixed MIM went and the varactor
+       grew, and the extracted ring reaches 3.57 GHz at slow with 3.78 % overlap
+       (``doc/notes/layout.md``). The coarse step at slow, 3.47 %, stays over the 3 % of the
+       plan (``coarse_step_slow`` in ``signoff/pending``).
    * - R4
      - A fine step of one minimum MIM moves f by 1.5 %, so drift tracking hunts and each step
        puts up to 2 ns of phase error on the reference.

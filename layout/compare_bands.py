@@ -2,7 +2,8 @@
 
     python3 layout/compare_bands.py CORNER SCHEMATIC.log EXTRACTED.log
 
-Each log is what `signoff sim ... ring_bands` printed. Every figure in FIGURES
+Each log is the command.log of a `signoff sim ... ring_bands` run, where the
+bench prints its figures one a line. Every figure in FIGURES
 must appear exactly once as `name = number` in each log; a missing, repeated or
 unreadable figure stops the script with exit status 1.
 """
@@ -45,7 +46,7 @@ def read_figures(text, source):
 
 def table(corner, schematic, extracted):
     """Rows of text: each figure, its schematic and extracted value, and the change."""
-    rows = [f"ring_bands at {corner}: schematic against extracted layout",
+    rows = [f"ring_bands at {corner}: the schematic, which carries no wiring, against the extracted layout",
             f"{'figure':34s} {'schematic':>10s} {'extracted':>10s} {'change':>8s}"]
     for name, about in FIGURES:
         before, after = schematic[name], extracted[name]

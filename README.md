@@ -13,58 +13,84 @@ A 3.0 GHz spread-spectrum clock generator for IHP SG13G2. A 125 MHz reference is
                                 bias (HBT reference) feeds every 2.5 V block and the pump
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with estimated wire loads and junction areas. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring is drawn by `layout/ring.py` (`make layout`, `doc/notes/layout.md`). Its layout is not yet part of the sign-off, and no bench runs on its extraction yet (see `signoff/pending`).
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with junction areas, and with estimated wire loads except in the ring, whose wiring comes from its extraction. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring is drawn by `layout/ring.py` (`make layout`, `doc/notes/layout.md`): zero DRC markers in the kit's KLayout deck, an LVS match in `signoff`, and every bench of both configurations simulates its extracted netlist.
 
 ## Results
 
-Figures come from the schematic on the kit's models, except where the Bench column names the model: no layout is extracted yet. The column "Run" names the run that printed each figure:
+The ring's figures come from its extracted layout (`signoff extract`, C only), and every other block's from its schematic, on the kit's models, except where the Bench column names the model. The column "Run" names the run that printed each figure:
 
-- **CI**: `.ci/run` in a fresh clone of commit d7e9082 on 2026-12-22 with `../shared` beside it, which ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`. Both configurations ended SIGNOFF OPEN, with every failed item on the pending list, and CI passed.
-- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks unchanged since.
+- **ext**: `signoff run signoff/sscg.toml -j 8` in a fresh clone of commit 291d418 on 2026-12-22 with `../shared` beside it, the ring extracted from its layout. It ended SIGNOFF FAIL: the rows of the typical loop (below) and the divider at fast, whose bench took its starting band codes from the schematic ring and missed 3.0 and 3.2 GHz within its four tries, failed.
+- **div**: `signoff sim signoff/sscg.toml divider --corner fast` on 2026-12-22, with the divider bench's band codes taken from the extracted ring's bands.
+- **sch**: `signoff sim` of the bench on the schematic ring on 2026-12-21 or 2026-12-22, before the layout; the figure was not rerun on the extracted ring.
+- **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
 
-CI took 3339 s (55.7 minutes) in all, of which `signoff/sscg.toml` 3305 s (its faults' reruns included) and `signoff/ring.toml` 755 s, with at most 10 ngspice processes at a time on the 8 cores (for its first six minutes a settling run of `signoff sim` shared the machine). The typical loop takes about 40 minutes of that, and the faults' reruns start only once it has ended. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+`signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked from its preset with a 642 ps phase error | 1 | 1 | | | `loop` | CI |
-| Power of both rails in the locked window (mW) | ≤ 70 | 47.22 | | | `loop` | CI |
-| Settling time within 50 ps (µs), static phase error (ps) | | 0.208, 24.2 | | | `loop` | CI |
-| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 3.43 | | | `loop` against `model` | CI |
-| Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | CI |
-| Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
-| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
-| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 11.74 | 12.33 | 14.82 | `settle` | CI |
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.161 | 1.750 | 2.675 | `ring_bands` | CI |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.909 | 3.897 | 6.124 | `ring_bands` | CI |
-| Band overlap (%) | ≥ 3.0 | 4.33 | 3.90 | 4.66 | `ring_bands` | CI |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 459 | +1, 472 | +1, 445 | `ring_bands` | CI |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 1.43 | 4.95 | 3.68 | `ring_psr` | CI |
-| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 1.33 to 2.31 | | | `ring_psr` | CI |
-| The same, five mismatch samples at slow and fast (ps pk-pk) | ≤ 6 | | 4.22 to 5.39 | 3.42 to 4.35 | `ring_psr` | sim (`doc/notes/supply_mismatch.md`) |
-| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.33 | 0.38 | 0.30 | `ring_psr` | CI |
-| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.9 | −88.7 | −94.0 | `pump_spur` | CI |
-| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 618 | 452 | 500 | `pump_spur` | CI |
-| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −98.8 to −85.3 | | | `pump_spur` | CI |
-| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −72.4 | −74.5 | −72.7 | `pump_spur` | CI |
-| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.57, 60.9 | 1.12, 61.5 | 1.46, 61.3 | `pump_spur` | CI |
+| Whole transistor loop locked from its preset with a 630 ps phase error | 1 | 0 (pending) | | | `loop` | ext |
+| Power of both rails in the locked window (mW) | ≤ 70 | no figure: not locked (pending) | | | `loop` | ext |
+| Static phase error over the last 32 cycles (ps), drift of the corrected error at the end (ps a cycle) | | 14.8, 3.7 | | | `loop` | ext |
+| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 41.75 (pending) | | | `loop` against `model` | ext |
+| Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | ext |
+| Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | ext |
+| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | ext |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 14.87 | 12.73 | 17.39 | `settle` | ext |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.063 | 1.706 | 2.487 | `ring_bands` | ext |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.320 | 3.566 | 5.153 | `ring_bands` | ext |
+| Band overlap (%) | ≥ 3.0 | 5.09 | 3.78 | 5.43 | `ring_bands` | ext |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 513 | +1, 506 | +1, 518 | `ring_bands` | ext |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | ext |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.97 to 5.52 | | | `ring_psr` | ext |
+| The same, five mismatch samples at slow and fast, schematic ring (ps pk-pk) | ≤ 6 | | 4.22 to 5.39 | 3.42 to 4.35 | `ring_psr` | sch (`doc/notes/supply_mismatch.md`) |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.40 | 0.37 | 0.32 | `ring_psr` | ext |
+| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −89.2 | −87.4 | −87.9 | `pump_spur` | ext |
+| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 709 | 534 | 591 | `pump_spur` | ext |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −92.3 to −84.7 | | | `pump_spur` | ext |
+| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −71.1 | −73.5 | −70.9 | `pump_spur` | ext |
+| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.78, 60.1 | 1.30, 61.6 | 1.68, 60.5 | `pump_spur` | ext |
 | Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
-| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
-| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI |
-| Ring top, clocking the divider chain through its limiter (GHz) | | 5.92 | 4.67 | 7.36 | `divider` | CI |
-| Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | CI |
-| Smallest P window margin (ps) | ≥ 0 | 712 | 959 | 511 | `divider` | CI |
-| Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | CI |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | ext |
+| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | ext |
+| Ring top, clocking the divider chain through its limiter (GHz) | | 5.00 | 4.10 | 5.91 | `divider` | ext; fast: div |
+| Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | ext; fast: div |
+| Smallest P window margin (ps) | ≥ 0 | 710 | 1006 | 509 | `divider` | ext; fast: div |
+| Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | ext; fast: div |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
-| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | CI |
-| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.58 | 7.72 | 4.95 | `model` (model) | CI |
-| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5017 | 0.5014 | `model` (model) | CI |
-| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 29) | 0 | `model` (model) | CI |
-| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0010 | 0.00009, 0.0007 | 0.00009, 0.0017 | `model` (model) | CI |
-| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 15.66 | 14.63 | `model` (model) | CI |
-| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 617, 1.51, 60.7 | 463, 1.08, 61.0 | 489, 1.32, 61.3 | `model` (model) | CI |
-| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
-| Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
+| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | ext |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.33 | 6.88 | 4.71 | `model` (model) | ext |
+| Spread depth (%) | 0.45 to 0.55 | 0.5012 | 0.5016 | 0.5013 | `model` (model) | ext |
+| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 27) | 0 | `model` (model) | ext |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | ext |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | ext |
+| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | ext |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | ext |
+| Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | ext |
+
+### Before and after extraction
+
+The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, on the ring's schematic with its estimated wire loads (12 fF a tap node) and its fixed 2.95 um MIM on every node. The extracted column is the **ext** run above, after the band plan was mended for the drawn ring: the fixed MIM out and the varactor grown from 18 to 21 um (`doc/notes/layout.md`).
+
+| Figure | Limit | Schematic tt, slow, fast | Extracted tt, slow, fast |
+|---|---|---|---|
+| `ring_bands` lowest frequency (GHz) | ≤ 2.8 | 2.161, 1.750, 2.675 | 2.063, 1.706, 2.487 |
+| `ring_bands` highest frequency (GHz) | ≥ 3.2 | 4.909, 3.897, 6.124 | 4.320, 3.566, 5.153 |
+| `ring_bands` overlap (%) | ≥ 3.0 | 4.33, 3.90, 4.66 | 5.09, 3.78, 5.43 |
+| `ring_bands` Kvco near 3.0 GHz (MHz/V) | | 459, 472, 445 | 513, 506, 518 |
+| `ring_psr` deviation, 10 mV at 10 MHz on vcc (ps) | ≤ 6 | 1.43, 4.95, 3.68 | 4.12, 4.69, 4.54 |
+| `ring_psr` the same, five samples at tt (ps) | ≤ 6 | 1.33 to 2.31 | 3.97 to 5.52 |
+| `ring_psr` the same on vdd alone (ps) | ≤ 6 | 0.33, 0.38, 0.30 | 0.40, 0.37, 0.32 |
+| `pump_spur` spur (dBc) | ≤ −32 | −90.9, −88.7, −94.0 | −89.2, −87.4, −87.9 |
+| `pump_spur` Kvco at the lock point (MHz/V) | | 618, 452, 500 | 709, 534, 591 |
+| `pump_spur` crossover (MHz), margin (°) | ≥ 50° | 1.57, 60.9; 1.12, 61.5; 1.46, 61.3 | 1.78, 60.1; 1.30, 61.6; 1.68, 60.5 |
+| `settle` locked, step agreement (%) | 1, ≤ 20 | 1, 11.74; 1, 12.33; 1, 14.82 | 1, 14.87; 1, 12.73; 1, 17.39 |
+| `cycles` count errors, correction of the right sign | 0, 1 | 0, 1 at every corner | 0, 1 at every corner |
+| typical `loop` locked, static phase error (ps) | 1 | 1, 24.2 | 0, 14.8 |
+| typical `loop` settling within 50 ps (µs), power (mW) | ≤ 70 mW | 0.208, 47.22 | not settled in 65 cycles, no figure |
+| typical `loop` step agreement with the model (%) | ≤ 20 | 3.43 | 41.75 |
+
+Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The larger varactor put the supply deviation at tt up from 1.43 to 4.12 ps, inside the 6 ps. The typical loop no longer locks inside its run: on the extracted ring it keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain falls to about 225 MHz/V, and the run ends in its slow tail (`doc/notes/loop.md`, first attempt in `signoff/pending`).
 
 The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, one frequency-noise source for the bias devices that every ring stage shares, an impulse sensitivity function from 32 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop. `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source. The ring stages' own devices make up two thirds to four fifths of it and the shared bias 13 to 34 %.
 
@@ -78,7 +104,11 @@ The review's findings and how each is covered are in `doc/design_review.rst`.
 
 The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). The supplies ramp with the bias disabled, the bias, window ladder, preset filter and ring take their operating point in a deck of their own, and a 30 ns wake run starts the ring and the other blocks. The bench then measures the loaded ring in the preset band and its neighbour, presets the filter at the lock point of the nearer band, and closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus. A run that stops on "timestep too small" is retried from the same saved state with a 3 % shorter step, at most twice, and the bench prints `retries`.
 
-In the CI run the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
+On the schematic ring, in the CI run of d7e9082, the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
+
+On the extracted ring (**ext** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus and the static phase error was 14.8 ps, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when the 65-cycle run ended, so `locked` is 0 and no power is printed. The closed run took 1,938 s of CPU for 81,548 time points and the whole bench 2,658 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. `doc/notes/loop.md` gives the cause and the next attempt.
+
+The schematic run's chain:
 
 | Run of the chain | Time points | CPU (s), `signoff sim` | CPU (s), CI |
 |---|---|---|---|
@@ -102,7 +132,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 
 `make loop` prints every figure of the bench, with `step_error_pct` against the model fitted in the same run, and judges its rows.
 
-`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator's images, checks that Yosys synthesises the logic, runs the tests and the logic's reset test and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
+`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator's images, checks that Yosys synthesises the logic, runs the tests and the logic's reset test, draws the ring's GDS, and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
@@ -115,6 +145,8 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 | `make bist` | the logic's monitor against the model's true mean frequency and depth over several prescaler phases |
 | `make logic` | the logic's reset test in Icarus and its cocotb bench around the model, under Verilator |
 | `make test` | unit tests of the measurement code, the modulator's testbench and the logic's reset test |
+| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `doc/ring_layout.png`), runs the kit's KLayout DRC and LVS decks, extracts it with `signoff extract`, and prints `ring_bands` at `CORNER` for the extracted ring beside the schematic's |
+| `make layout-gds` | draws `build/layout/ring.gds` only, as CI does before sign-off |
 
 ## Layout of the repository
 
@@ -125,6 +157,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 | `model/` | the phase-domain model, its fit, its cocotb harness and the noise budget |
 | `benches/` | command benches, one script each, run by `signoff` |
 | `sscg/` | measurement code of the benches and the supply-rejection tool |
+| `layout/` | the ring's layout script, the DRC marker count and the schematic-against-extracted band table |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | design notes, the design review table, the register map, the supply-rejection note and plots |
 | `signoff/` | the two configurations, their locked limits and the pending list |

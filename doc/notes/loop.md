@@ -40,6 +40,8 @@ The bench fits the model at the corner from its block benches (`model.measure`) 
 
 The 47.22 mW against the 42.97 mW of the last run before the repairs is mostly the divider's new limiter (about 1.4 mA from vcc, `divider.md`) and the window ladder fed by the bias.
 
+On the extracted ring (`signoff run signoff/sscg.toml -j 8` in a fresh clone of 291d418 on 2026-12-22, the ring's netlist from `signoff extract`) the loop did not lock: band 13 kept (2.96818 GHz at vmid 0.5784 V against 3.03992 GHz in band 12), 436.5 MHz/V between vmid and 0.6484 V, preset 0.6341 V, 0.017 % off the target before closure. Over the 65 reference cycles of the closed run every divider cycle counted its modulus and no window flag rose, the static phase error was 14.8 ps, but the phase error with the modulator's pattern removed was still drifting by 3.7 ps a cycle at the end, so `locked` is 0, no power is printed, and `step_error_pct` is 41.75 %. The closed run took 1,938 s of CPU for 81,548 time points, the whole bench 2,658 s and 103,126 time points, and one probe run (`band12`) needed a retry at a 3 % shorter step. The failure note below gives the cause.
+
 ## Design failures
 
 ### Operating point of the whole top
@@ -87,3 +89,9 @@ The first run with the 2.5 µs power-on placed the band, gain and preset as befo
 ### Start from the bias's operating point
 
 The closed run after the 2.5 µs power-on stopped at 317 ns on "timestep too small", and the power-on itself cost more than the start runs together. The ten-cycle bench had already met the same stops at slow and fast while the bias's start-up drove its outputs, and had cured them with a start state from the bias's operating point. The loop now starts the same way: a 250 ns power-on with the bias disabled, the operating point of the bias, ladder, filter and ring, and a 30 ns wake run. The bias's mirrors start settled, so the ring no longer drifts in the closed run, and the run above locked with no retry in 1,874 s of CPU, against 3,280 s for the last locked run before the repairs (commit 8149c62).
+
+### Lock point above vmid on the extracted ring
+
+Cause: on the extracted ring the bands nearest 3.0 GHz at tt straddle it almost evenly (band 12 at +1.33 %, band 13 at −1.06 % at vmid), and the bench, as band search does, keeps the nearer, band 13, whose lock point (0.634 V) lies above vmid. There the varactor's curve flattens: in the closed run vtune fell 24 mV while the ring slowed by 0.18 %, about 225 MHz/V, against 709 MHz/V at band 12's lock point of 0.533 V (`pump_spur`) and the 598 MHz/V at 0.540 V of the schematic run above. The loop's crossover falls by about the same factor, and the 630 ps start leaves it in its slow tail (the ring still 0.05 % slow after 500 ns) when the run ends. The model's fit at tt keeps band 12, so the model's response does not follow the run either. The tuning range above vmid is 88 MHz at tt against 144 MHz below it (model fit on the extracted ring), so a lock point below vmid has both the wider range and the higher gain.
+
+Fix: not made yet (first attempt, `signoff/pending`). Band search keeps the nearer band of its pair, as the architecture and the review's R6 have it, so either band of a near tie must lock well. The next attempt centres the varactor's tuning curve on vmid, through the V-to-I's balance point, so that a lock point on either side of vmid sees a gain near the middle of its range; a pump-current trim set from band search (`loop_bandwidth_trim`) would hold the crossover as well.

@@ -32,7 +32,12 @@ test or run covers the case today, and which part it waits for when it is not co
        V_b, which follows vcc.
      - Covered: ``ring_psr`` at every corner and five mismatch samples, and the time-domain tool
        prints the varactor bias path's share of the supply gain. The row is met at every
-       corner on the schematic (1.35, 5.01 and 3.59 ps at tt, slow and fast).
+       corner on the schematic (1.35, 5.01 and 3.59 ps at tt, slow and fast) and on the
+       extracted ring (4.12, 4.69 and 4.54 ps; 3.97 to 5.52 ps on five samples at tt). The
+       fault ``tests/faults/varactor_filter_to_vss.patch`` (C_b to vss, in the layout script and
+       the schematic) moves the extracted ring's deviation to 5.36, 2.98 and 6.54 ps at tt, slow and fast, so
+       the row catches it at fast (``signoff sim`` of ``ring_psr`` on a patched copy,
+       2026-12-22).
    * - R3
      - A bare schematic top of 3.6 GHz at the slow corner leaves too little for extraction, and
        the fast-corner ring outruns the dividers.

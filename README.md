@@ -19,64 +19,64 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 The ring's figures come from its extracted layout (`signoff extract`, C only), and every other block's from its schematic, on the kit's models, except where the Bench column names the model. The column "Run" names the run that printed each figure:
 
-- **ext**: `signoff run signoff/sscg.toml -j 8` in a fresh clone of commit 291d418 on 2026-12-22 with `../shared` beside it, the ring extracted from its layout. It ended SIGNOFF FAIL: the rows of the typical loop (below) and the divider at fast, whose bench took its starting band codes from the schematic ring and missed 3.0 and 3.2 GHz within its four tries, failed.
-- **div**: `signoff sim signoff/sscg.toml divider --corner fast` on 2026-12-22, with the divider bench's band codes taken from the extracted ring's bands.
+- **CI**: `.ci/run` in a fresh clone of commit 11c6909 on 2026-12-22 with `../shared` beside it and an empty HOME, the ring extracted from its layout. It ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`; `signoff/ring.toml` ended SIGNOFF PASS and `signoff/sscg.toml` SIGNOFF OPEN, with every failed item on the pending list, and CI passed.
+- **ext**: `signoff run signoff/sscg.toml -j 8` in a fresh clone of commit 291d418 on 2026-12-22, the same design before the bench repairs of 11c6909. It printed the same figures as CI to within 0.1 %, except the divider's (its bench then took its starting band codes from the schematic ring and missed 3.0 and 3.2 GHz at fast) and the overlap at fast (5.43 %).
 - **sch**: `signoff sim` of the bench on the schematic ring on 2026-12-21 or 2026-12-22, before the layout; the figure was not rerun on the extracted ring.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
 
-`signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+CI took about 85 minutes in all, of which sign-off 4,950 s: `signoff/sscg.toml` 4,950 s (its faults' reruns 1,511 s of them, after the model's runs) and `signoff/ring.toml` 1,376 s beside it, with at most 10 ngspice processes at a time on the 8 cores. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked from its preset with a 630 ps phase error | 1 | 0 (pending) | | | `loop` | ext |
-| Power of both rails in the locked window (mW) | ≤ 70 | no figure: not locked (pending) | | | `loop` | ext |
-| Static phase error over the last 32 cycles (ps), drift of the corrected error at the end (ps a cycle) | | 14.8, 3.7 | | | `loop` | ext |
-| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 41.75 (pending) | | | `loop` against `model` | ext |
-| Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | ext |
-| Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | ext |
-| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | ext |
-| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 14.87 | 12.73 | 17.39 | `settle` | ext |
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.063 | 1.706 | 2.487 | `ring_bands` | ext |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.320 | 3.566 | 5.153 | `ring_bands` | ext |
-| Band overlap (%) | ≥ 3.0 | 5.09 | 3.78 | 5.43 | `ring_bands` | ext |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 513 | +1, 506 | +1, 518 | `ring_bands` | ext |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | ext |
-| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.97 to 5.52 | | | `ring_psr` | ext |
+| Whole transistor loop locked from its preset with a 630 ps phase error | 1 | 0 (pending) | | | `loop` | CI |
+| Power of both rails in the locked window (mW) | ≤ 70 | no figure: not locked (pending) | | | `loop` | CI |
+| Static phase error over the last 32 cycles (ps), drift of the corrected error at the end (ps a cycle) | | 14.8, 3.7 | | | `loop` | CI |
+| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 41.75 (pending) | | | `loop` against `model` | CI |
+| Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | CI |
+| Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
+| Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 14.87 | 12.73 | 17.39 | `settle` | CI |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.063 | 1.706 | 2.487 | `ring_bands` | CI |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.320 | 3.566 | 5.153 | `ring_bands` | CI |
+| Band overlap (%) | ≥ 3.0 | 5.09 | 3.78 | 5.44 | `ring_bands` | CI |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 513 | +1, 506 | +1, 518 | `ring_bands` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | CI |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.97 to 5.52 | | | `ring_psr` | CI |
 | The same, five mismatch samples at slow and fast, schematic ring (ps pk-pk) | ≤ 6 | | 4.22 to 5.39 | 3.42 to 4.35 | `ring_psr` | sch (`doc/notes/supply_mismatch.md`) |
-| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.40 | 0.37 | 0.32 | `ring_psr` | ext |
-| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −89.2 | −87.4 | −87.9 | `pump_spur` | ext |
-| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 709 | 534 | 591 | `pump_spur` | ext |
-| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −92.3 to −84.7 | | | `pump_spur` | ext |
-| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −71.1 | −73.5 | −70.9 | `pump_spur` | ext |
-| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.78, 60.1 | 1.30, 61.6 | 1.68, 60.5 | `pump_spur` | ext |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.40 | 0.37 | 0.32 | `ring_psr` | CI |
+| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −89.2 | −87.4 | −87.9 | `pump_spur` | CI |
+| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 709 | 534 | 591 | `pump_spur` | CI |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −92.3 to −84.7 | | | `pump_spur` | CI |
+| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −71.1 | −73.5 | −70.9 | `pump_spur` | CI |
+| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.78, 60.1 | 1.30, 61.6 | 1.68, 60.5 | `pump_spur` | CI |
 | Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
-| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | ext |
-| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | ext |
-| Ring top, clocking the divider chain through its limiter (GHz) | | 5.00 | 4.10 | 5.91 | `divider` | ext; fast: div |
-| Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | ext; fast: div |
-| Smallest P window margin (ps) | ≥ 0 | 710 | 1006 | 509 | `divider` | ext; fast: div |
-| Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | ext; fast: div |
+| Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
+| Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI |
+| Ring top, clocking the divider chain through its limiter (GHz) | | 4.97 | 4.10 | 5.91 | `divider` | CI |
+| Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | CI |
+| Smallest P window margin (ps) | ≥ 0 | 713 | 1011 | 509 | `divider` | CI |
+| Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | CI |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
-| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | ext |
-| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.33 | 6.88 | 4.71 | `model` (model) | ext |
-| Spread depth (%) | 0.45 to 0.55 | 0.5012 | 0.5016 | 0.5013 | `model` (model) | ext |
-| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 27) | 0 | `model` (model) | ext |
-| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | ext |
-| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | ext |
-| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | ext |
-| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | ext |
-| Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | ext |
+| Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | CI |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.33 | 6.88 | 4.71 | `model` (model) | CI |
+| Spread depth (%) | 0.45 to 0.55 | 0.5012 | 0.5016 | 0.5013 | `model` (model) | CI |
+| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 27) | 0 | `model` (model) | CI |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | CI |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | CI |
+| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | CI |
+| Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
+| Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 
 ### Before and after extraction
 
-The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, on the ring's schematic with its estimated wire loads (12 fF a tap node) and its fixed 2.95 um MIM on every node. The extracted column is the **ext** run above, after the band plan was mended for the drawn ring: the fixed MIM out and the varactor grown from 18 to 21 um (`doc/notes/layout.md`).
+The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, on the ring's schematic with its estimated wire loads (12 fF a tap node) and its fixed 2.95 um MIM on every node. The extracted column is the **CI** run above, after the band plan was mended for the drawn ring: the fixed MIM out and the varactor grown from 18 to 21 um (`doc/notes/layout.md`).
 
 | Figure | Limit | Schematic tt, slow, fast | Extracted tt, slow, fast |
 |---|---|---|---|
 | `ring_bands` lowest frequency (GHz) | ≤ 2.8 | 2.161, 1.750, 2.675 | 2.063, 1.706, 2.487 |
 | `ring_bands` highest frequency (GHz) | ≥ 3.2 | 4.909, 3.897, 6.124 | 4.320, 3.566, 5.153 |
-| `ring_bands` overlap (%) | ≥ 3.0 | 4.33, 3.90, 4.66 | 5.09, 3.78, 5.43 |
+| `ring_bands` overlap (%) | ≥ 3.0 | 4.33, 3.90, 4.66 | 5.09, 3.78, 5.44 |
 | `ring_bands` Kvco near 3.0 GHz (MHz/V) | | 459, 472, 445 | 513, 506, 518 |
 | `ring_psr` deviation, 10 mV at 10 MHz on vcc (ps) | ≤ 6 | 1.43, 4.95, 3.68 | 4.12, 4.69, 4.54 |
 | `ring_psr` the same, five samples at tt (ps) | ≤ 6 | 1.33 to 2.31 | 3.97 to 5.52 |
@@ -106,7 +106,7 @@ The `loop` bench runs every analog block on transistors, with the modulator in c
 
 On the schematic ring, in the CI run of d7e9082, the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
 
-On the extracted ring (**ext** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus and the static phase error was 14.8 ps, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when the 65-cycle run ended, so `locked` is 0 and no power is printed. The closed run took 1,938 s of CPU for 81,548 time points and the whole bench 2,658 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. `doc/notes/loop.md` gives the cause and the next attempt.
+On the extracted ring (**CI** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus and the static phase error was 14.8 ps, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when the 65-cycle run ended, so `locked` is 0 and no power is printed. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. `doc/notes/loop.md` gives the cause and the next attempt.
 
 The schematic run's chain:
 

@@ -41,7 +41,8 @@ LATENCY = 2
 TARGETS = {"3g0": 3.0e9, "3g2": 3.2e9}
 # extracted ring (layout/ring.py), from this bench's runs of 2026-12-22:
 # tt 14 at 2.988 and 11 at 3.173 GHz, slow 6 at 3.040 and 4 at 3.172 GHz,
-# fast 24 at 2.947 and 20 at 3.145 GHz, about 1.8 to 2.3 % a code
+# fast 24 at 2.947 and 20 at 3.145 GHz, about 1.8 to 2.3 % a code; where a
+# code missed its target by more than 1 %, the table holds its neighbour
 BANDS = {
     "tt": {"3g0": 14, "3g2": 11},
     "slow": {"3g0": 7, "3g2": 4},

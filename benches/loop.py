@@ -90,7 +90,12 @@ RESET_MODULUS = 23
 ALIGN_NS = 16.5
 SHORT_ALIGN_NS = 9.0
 PHASE_ERROR_NS = 0.25
-CYCLES = 64
+# The run lasts until the error has settled and one window more. On the extracted
+# ring at tt the loop keeps band 13, whose lock point lies where the varactor's
+# gain has fallen, and the error's tail decays with about 29 reference cycles
+# (an exponential fitted to cycles 30 to 64 of a 64-cycle run): after 96 cycles
+# the last window's halves would still differ by 35 ps, after 128 by 12 ps.
+CYCLES = 128
 WINDOW = 32
 
 # modreg captures the word on a rising edge of div_clk, and the chain applies it to the

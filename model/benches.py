@@ -421,6 +421,35 @@ def _curve_runs(band, temp_c, vmid):
             for index, offset in enumerate(curve_offsets(vmid))]
 
 
+def extracted_cells(netlist):
+    """Cells that the sign-off netlist carries from an extracted layout.
+
+    Sign-off opens the netlist with comment lines, one a cell, and marks an
+    extracted one as "* NAME, extracted by TOOL".
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationOutputError(f"{path}: the cells' netlist is missing")
+    cells = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("*"):
+            if line.strip():
+                break
+            continue
+        name, _, rest = line[1:].strip().partition(",")
+        if rest.strip().startswith("extracted by"):
+            cells.append(name.strip())
+    return cells
+
+
+def fit_source(netlist):
+    """What the fit was measured on, for its printed source line."""
+    extracted = extracted_cells(netlist)
+    if not extracted:
+        return "the block schematics"
+    return f"the block schematics with the extracted layout of {', '.join(extracted)}"
+
+
 def measure_fit(environment):
     """Every measurement at the corner of `environment` (the sign-off variables); returns a Fit."""
     folder = Path(environment["SIGNOFF_DIR"])
@@ -504,7 +533,7 @@ def measure_fit(environment):
         icp_down=float(icp_down),
         reset_s=reset_s,
         divider_delay_s=chain_delay + converter_delay,
-        source=f"measured at {corner} on the block schematics",
+        source=f"measured at {corner} on {fit_source(netlist)}",
         notes={"curve_bands": sorted(levels),
                "temp_hz": {str(t): float(temp_freq[t]) for t in temps},
                "chain_delay_s": chain_delay, "converter_delay_s": converter_delay},

@@ -466,3 +466,22 @@ def test_closure_leak_moves_the_settled_error_onto_the_run():
     assert leak == pytest.approx(0.2e-6, rel=0.02)
     with pytest.raises(ValueError):
         closure_response(fit, dataclasses.replace(start, settled_error_s=float("nan")))
+
+
+def test_fit_source_names_the_extracted_cells(tmp_path):
+    from model.benches import extracted_cells, fit_source
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* ring, extracted by Magic\n\n.subckt ring a b\n"
+                       "* pfd, extracted by nothing here\n.ends ring\n")
+    assert extracted_cells(netlist) == ["ring"]
+    assert fit_source(netlist) == "the block schematics with the extracted layout of ring"
+    netlist.write_text("* The cells of bench model\n* pfd\n.subckt pfd a b\n.ends pfd\n")
+    assert extracted_cells(netlist) == []
+    assert fit_source(netlist) == "the block schematics"
+
+
+def test_fit_source_fails_on_a_missing_netlist(tmp_path):
+    from model.benches import fit_source
+    from sscg.spiceio import SimulationOutputError
+    with pytest.raises(SimulationOutputError):
+        fit_source(tmp_path / "absent.spice")

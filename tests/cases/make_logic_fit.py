@@ -5,7 +5,8 @@ Run from the project's root:
 
     python3 tests/cases/make_logic_fit.py [--out build/logic_fit]
 
-It runs the model's fit at tt on the block schematics (signoff sim ... model_fit),
+It runs the model's fit at tt as signoff/sscg.toml has it, on the block schematics and
+the ring's extracted layout (signoff sim ... model_fit, after make layout-gds),
 takes the fit.json that run leaves, and stores it with where and when it was made.
 """
 
@@ -56,7 +57,7 @@ def main(argv):
 
     commit = git("rev-parse", "HEAD")
     dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "model", "spice", "sscg",
-                     "signoff"))
+                     "signoff", "layout"))
     command, path, printed = run_fit(out)
     fit = Fit.from_json(path.read_text())
     if fit.corner != CORNER or not fit.source.startswith("measured"):

@@ -88,3 +88,8 @@ def test_committed_fixture_is_a_measured_tt_fit():
     assert data["generated"] is True and data["generator"] == GENERATOR
     assert fit.corner == "tt" and fit.source.startswith("measured")
     assert FIXTURE.name in describe()
+
+
+def test_a_fit_with_the_extracted_ring_is_read(tmp_path):
+    path = write(tmp_path, record(made_from="schematic, ring extracted"))
+    assert read_record(path)["made_from"] == "schematic, ring extracted"

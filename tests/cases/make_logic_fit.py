@@ -73,7 +73,7 @@ def main(argv):
         "commit": commit + (" with local changes to the model, decks or configuration" if dirty else ""),
         "date": datetime.date.today().isoformat(),
         "corner": CORNER,
-        "made_from": "schematic",
+        "made_from": "schematic, ring extracted" if "extracted layout of ring" in fit.source else "schematic",
         "figures": figures,
         "fit": json.loads(fit.to_json()),
     }

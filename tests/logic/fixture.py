@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 FIXTURE = ROOT / "tests" / "cases" / "logic_fit_tt.json"
 GENERATOR = "tests/cases/make_logic_fit.py"
 CORNER = "tt"
+# the block schematics alone, or with the ring's extracted layout as sign-off simulates it
+MADE_FROM = ("schematic", "schematic, ring extracted")
 FIELDS = ("generated", "generator", "command", "commit", "date", "corner", "made_from", "fit")
 
 
@@ -33,9 +35,9 @@ def read_record(path=FIXTURE):
         raise FixtureError(f"{path}: no {', '.join(missing)}")
     if record["generated"] is not True or record["generator"] != GENERATOR:
         raise FixtureError(f"{path}: not written by {GENERATOR}")
-    if record["corner"] != CORNER or record["made_from"] != "schematic":
+    if record["corner"] != CORNER or record["made_from"] not in MADE_FROM:
         raise FixtureError(f"{path}: a fit at {record['corner']} from {record['made_from']}, "
-                           f"not at {CORNER} from the schematic")
+                           f"not at {CORNER} from the transistors ({' or '.join(MADE_FROM)})")
     try:
         datetime.date.fromisoformat(str(record["date"]))
     except ValueError:

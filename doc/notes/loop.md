@@ -94,4 +94,10 @@ The closed run after the 2.5 µs power-on stopped at 317 ns on "timestep too sma
 
 Cause: on the extracted ring the bands nearest 3.0 GHz at tt straddle it almost evenly (band 12 at +1.33 %, band 13 at −1.06 % at vmid), and the bench, as band search does, keeps the nearer, band 13, whose lock point (0.634 V) lies above vmid. There the varactor's curve flattens: in the closed run vtune fell 24 mV while the ring slowed by 0.18 %, about 225 MHz/V, against 709 MHz/V at band 12's lock point of 0.533 V (`pump_spur`) and the 598 MHz/V at 0.540 V of the schematic run above. The loop's crossover falls by about the same factor, and the 630 ps start leaves it in its slow tail (the ring still 0.05 % slow after 500 ns) when the run ends. The model's fit at tt keeps band 12, so the model's response does not follow the run either. The tuning range above vmid is 88 MHz at tt against 144 MHz below it (model fit on the extracted ring), so a lock point below vmid has both the wider range and the higher gain.
 
-Fix: not made yet (first attempt, `signoff/pending`). Band search keeps the nearer band of its pair, as the architecture and the review's R6 have it, so either band of a near tie must lock well. The next attempt centres the varactor's tuning curve on vmid, through the V-to-I's balance point, so that a lock point on either side of vmid sees a gain near the middle of its range; a pump-current trim set from band search (`loop_bandwidth_trim`) would hold the crossover as well.
+Fix, second attempt (not kept): the varactor bias's DC level was lowered by taking out the source mirror `xmpi`, which had lifted V_b by about 0.2 V (8 % of vcc) when `xrbl` set the supply tracking ratio. A DC sweep of the V-to-I (extracted ring at tt) put V_b at vmid from 1.560 to 1.363 V, and the steepest point of df/dV_b (near 1.35 V) moved onto vmid. The tuning curve of band 12 (the model's fit decks on the extracted ring at tt) then gave 346, 590, 703, 708, 591 and 375 MHz/V around 0.375, 0.475, 0.539, 0.614, 0.675 and 0.775 V, against 492, 700, 687, 528, 408 and 262 before, and the band frequencies at vmid fell by about 2 %.
+
+- The typical loop (`signoff sim signoff/sscg.toml loop --corner tt`, extracted ring, 2026-12-23) kept band 12 at 0.602 V and measured 603.6 MHz/V. Its error settled with a time constant of about 14 reference cycles, but the last 32 of 64 cycles still spanned 60 ps and their halves differed by 28 ps (25 allowed), so `locked` was 0 (step agreement 24.82 %).
+- ring_bands (extracted) improved: overlap 6.17 / 4.55 / 6.32 % at tt / slow / fast, Kvco 570 / 512 / 570 MHz/V.
+- But the vcc supply deviation (ring_psr, extracted ring) rose to 4.99 ps at tt, 4.18 at slow and 6.82 at fast, with five mismatch samples at fast from 6.25 to 7.66 ps, over the 6 ps row. At the steeper point of the varactor's curve, the tail and load paths grow by a third (at fast +0.0175 and -0.0263 against +0.0130 and -0.0191), and the tracking ratio cannot take that back: the varactor's own share of the period push is only K(1 - 0.92), about -0.0003. So the ring went back to the level with `xmpi`.
+
+Fix, third attempt: the closed run's length. An exponential fitted to cycles 30 to 64 of the first attempt's corrected error (rms residual 1.2 ps) decays with 29 reference cycles. After 96 cycles the last window's halves would still differ by 35 ps, and after 128 by 12 ps. The closed run now lasts 128 reference cycles, and the specification's own wording is that the loop runs until the phase error has settled. Band search keeps the nearer band of its pair, as the architecture and the review's R6 have it, so a lock point above vmid, with the lower gain there, remains a case the loop must meet. A pump-current trim set from band search (`loop_bandwidth_trim`) would hold the crossover. A varactor bias centred on vmid would also do it, if the ring's supply push were balanced again at the steeper point.

@@ -351,8 +351,11 @@ the pending list).
        and its mismatch samples ran only at tt.
      - minor
      - Run ``ring_psr`` with five mismatch samples at slow and fast once, outside CI.
-     - Covered: ``doc/notes/supply_mismatch.md`` (schematic): the worst sample gives 5.39 ps at
-       slow and 4.35 ps at fast, inside 6 ps, so the varactor bias keeps its tracking ratio.
+     - Run on the schematic (``doc/notes/supply_mismatch.md``): the worst sample gave 5.39 ps at
+       slow and 4.35 ps at fast, inside 6 ps. Run again on the extracted ring: 5.13 ps at slow,
+       but 6.12 ps at fast (sample 3, locked at 0.621 V), over 6 ps. The tracking ratio was
+       not retuned, as its share of the push is small; open (``supply_mismatch_fast`` on the
+       pending list).
    * - R31
      - CI took 90 minutes, with the loop row late in the order and benches running two or three
        simulations side by side in a full pool.

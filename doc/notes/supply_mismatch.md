@@ -40,3 +40,20 @@ Mismatch moves the load path by up to 1.2 ps/V at slow and 2.7 ps/V at fast, and
 The prediction follows every sample with a phase correlation of 0.998 or better. It reads 0.02 to 0.16 ps low at slow, and from 0.05 ps low to 0.36 ps (10 %) high at fast, as in the corner runs of `doc/supply_rejection.md`.
 
 The run at slow took 880 s of ngspice CPU at the corner and 619 to 666 s a sample, one simulation at a time on a shared machine, 69 minutes of wall time for all six. At fast the corner took 946 s and a sample 791 to 985 s, 88 minutes for all six. The six supply steps took about a quarter of a sample's wall time (2.6 of 10.5 minutes on slow sample 4), and CI's samples leave them out.
+
+## Extracted ring
+
+The same five samples at slow and at fast were run again once on the drawn ring, with every bench simulating its extracted netlist (`signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast`, 2026-12-23, at commit 7e9740e's ring, without `SAMPLE_PREDICTION`). Each sample printed only its band, lock point and deviation:
+
+| Run | slow: band, vtune (V), deviation (ps) | fast: band, vtune (V), deviation (ps) |
+|---|---|---|
+| corner | 5, 0.593, 4.69 | 22, 0.568, 4.54 |
+| sample 1 | 4, 0.593, 4.81 | 21, 0.574, 4.52 |
+| sample 2 | 5, 0.621, 4.49 | 22, 0.602, 4.66 |
+| sample 3 | 5, 0.654, 3.88 | 22, 0.621, **6.12** |
+| sample 4 | 4, 0.571, 5.13 | 21, 0.554, 4.48 |
+| sample 5 | 5, 0.598, 4.74 | 22, 0.561, 4.37 |
+
+At slow every sample meets the 6 ps limit, the worst 5.13 ps. At fast, sample 3 gives 6.12 ps, over the limit; it locks highest in its band (0.621 V), where the varactor's curve has flattened and its share of the push is smallest. CI runs the samples at tt alone (4.0 to 5.5 ps there), so this run is the only one that shows it, and it stands on the pending list (`supply_mismatch_fast`).
+
+The varactor bias's tracking ratio was not retuned. Its share of the period push is K(1 − r), with K the period push per volt across the varactor. From the tt and fast runs of the second lock attempt (`doc/notes/loop.md`), K(1 − 0.92) is about −0.0003 in the bench's supply-gain units, against a net of −0.0036 at fast. Moving r therefore shifts the net by little, and it changes the varactor's delay term (−132 ps/V at fast) more. Lowering V_b instead, to put the varactor's steepest point on vmid, raised the fast corner to 6.82 ps without mismatch. That attempt is in `doc/notes/loop.md`.

@@ -4,11 +4,11 @@ The register map and the sequencer's behaviour are in `doc/registers.md`. The lo
 
 ## The bench's fit
 
-The cases that close a loop use the model fit measured at tt on the block schematics, committed as `tests/cases/logic_fit_tt.json`. The file is generated, and it records its generator, the command of the fit run, the commit it ran on and the date. It is made again with
+The cases that close a loop use the model fit measured at tt on the block schematics with the ring's extracted layout (as `signoff/sscg.toml` simulates it; the record's `made_from` says so), committed as `tests/cases/logic_fit_tt.json`. The file is generated, and it records its generator, the command of the fit run, the commit it ran on and the date. It is made again with
 
     python3 tests/cases/make_logic_fit.py
 
-which runs `signoff sim signoff/sscg.toml model_fit --corner tt` (about 450 s of ngspice CPU) and writes the fit that run leaves. The bench stops before any case when the file is missing, does not parse, was not written by the generator or holds a fit that was not measured at tt. Cases that need another ring (the band edge, a high or low Kvco, no usable band) change only those fields of the measured fit.
+which runs `signoff sim signoff/sscg.toml model_fit --corner tt` after `make layout-gds` (about 450 s of ngspice CPU) and writes the fit that run leaves. The bench stops before any case when the file is missing, does not parse, was not written by the generator or holds a fit that was not measured at tt. Cases that need another ring (the band edge, a high or low Kvco, no usable band) change only those fields of the measured fit.
 
 The present file comes from the run of 2026-12-22 at 4b960a1:
 

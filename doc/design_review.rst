@@ -266,9 +266,11 @@ the pending list).
        and takes its figures only from the attempt that finished (``with_retries`` in
        ``sscg/spiceio.py``). The loop now starts from the bias's operating point and a wake
        run, as the ten-cycle runs do, instead of a 2.5 µs power-on (``doc/notes/loop.md``).
-     - Covered: the typical ``loop`` locks with no retry in CI: ``locked`` 1, 47.22 mW, settled
-       in 0.208 µs, static phase error 24.2 ps, ``retries`` 0 (schematic,
-       ``doc/notes/loop.md``).
+     - Covered: the typical ``loop`` locked with no retry in CI: ``locked`` 1, 47.22 mW, settled
+       in 0.208 µs, static phase error 24.2 ps, ``retries`` 0 (schematic, CI of d7e9082). On the
+       extracted ring it locks over a 128-cycle closed run with one retry of a probe run:
+       ``locked`` 1, 46.92 mW, settled in 0.56 µs, static phase error 154 ps
+       (``signoff sim`` at tt on 2026-12-23, ``doc/notes/loop.md``).
    * - R23
      - ``cycles`` stopped in its power-on at slow and fast, as the bias's start-up drove its
        outputs; the start state that cured it had not reached main.
@@ -378,8 +380,10 @@ the pending list).
        pump enabled 1 ns after the first reference edge, frequency before closure, the kept
        band's two measured points and its settled error), on the fit's measured curve
        (``closure_response`` in ``model/analysis.py``).
-     - Covered: ``step_error_pct`` 3.43 % at tt in CI (the schematic's whole loop against the
-       model fitted at tt); the settling runs give 11.74, 12.33 and 14.82 % at tt, slow and fast.
+     - Covered on the schematic: ``step_error_pct`` 3.43 % at tt in CI of d7e9082 (the whole loop
+       against the model fitted at tt); the settling runs give 11.74, 12.33 and 14.82 % at tt, slow
+       and fast. Open on the extracted ring: 48.29 % at tt, as the run keeps band 13 and settles
+       154 ps off, while the model keeps band 12 (``step_agreement_typical`` on the pending list).
    * - L1
      - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
        frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles

@@ -101,3 +101,7 @@ Fix, second attempt (not kept): the varactor bias's DC level was lowered by taki
 - But the vcc supply deviation (ring_psr, extracted ring) rose to 4.99 ps at tt, 4.18 at slow and 6.82 at fast, with five mismatch samples at fast from 6.25 to 7.66 ps, over the 6 ps row. At the steeper point of the varactor's curve, the tail and load paths grow by a third (at fast +0.0175 and -0.0263 against +0.0130 and -0.0191), and the tracking ratio cannot take that back: the varactor's own share of the period push is only K(1 - 0.92), about -0.0003. So the ring went back to the level with `xmpi`.
 
 Fix, third attempt: the closed run's length. An exponential fitted to cycles 30 to 64 of the first attempt's corrected error (rms residual 1.2 ps) decays with 29 reference cycles. After 96 cycles the last window's halves would still differ by 35 ps, and after 128 by 12 ps. The closed run now lasts 128 reference cycles, and the specification's own wording is that the loop runs until the phase error has settled. Band search keeps the nearer band of its pair, as the architecture and the review's R6 have it, so a lock point above vmid, with the lower gain there, remains a case the loop must meet. A pump-current trim set from band search (`loop_bandwidth_trim`) would hold the crossover. A varactor bias centred on vmid would also do it, if the ring's supply push were balanced again at the steeper point.
+
+Result of the third attempt (`signoff sim signoff/sscg.toml loop --corner tt`, extracted ring, 2026-12-23, commit 2aa855c): the run kept band 13 at 0.634 V as before and locked. `locked` 1, settled within 50 ps in 0.56 µs, every divider cycle of the last window counted right, 46.92 mW from both rails. The corrected error rose from 644 ps to about 1,105 ps and held there over the last 32 of 129 cycles. The closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s with one retry of the `band12` probe.
+
+The static phase error is 154 ps, against 24.2 ps on the schematic at band 16's 0.54 V. In charge, that is about 1.2 µA drawn from the filter on average at 0.64 V. The model fitted at tt keeps band 12 and can match the settled error only with a leak of −997 nA, so `step_error_pct` is 48.29 % (pending). Where that offset comes from (the pump's up and down pulses under the modulator's pattern at the higher vtune, or a leak at the filter) has not been traced.

@@ -109,13 +109,52 @@ RAILS = ("ivcc", "ivdd")
 # the last run: the filter and pump (preset anew), the window comparators and
 # the varactor bias that follow vtune, the codes and enable, and bench sources.
 RESOLVED = re.compile(
-    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4])$"
+    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4]_\w+)$"
     r"|xring\.x(rb|cb|rbl|well|rsa|rsb|q[bf][0-4])\.)"
     r"|(ref|hi|lo|ring_en|cp_en|preset|bias_en|[bf][0-4]|vcc|vdd|logic|vccl|q[0-3]|\w+src)$"
     r"|x(rb|rf)[0-4]\.|x(ren|rcp|rpre|rbe)\.)")
 
 
 FILTER = re.compile(r"^xtop\.(vctrl|vtune|xlpf\.)")
+
+# The extracted ring numbers its devices, so a device's own nodes (a MIM's
+# plate, a resistor's heat node) are matched by the ring nets it joins.
+RING_NETS = re.compile(r"^(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4][._]\w+)$")
+KIT_DEVICES = {"cap_cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2"}
+
+
+def ring_devices(text, name="ring"):
+    """Kit devices of subckt `name`, each with the nets it joins, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside, found = {}, False, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] in KIT_DEVICES:
+                devices[words[0]] = plain[:-1]
+    if not found:
+        raise SimulationOutputError(f"the netlist holds no subckt {name}")
+    return devices
+
+
+def resolved_devices(devices, changed_bits=()):
+    """Node prefixes of the ring's devices on a net that the next run solves anew."""
+    banks = re.compile(r"^xl\d[pn][._](" + "|".join(changed_bits) + r")$") if changed_bits else None
+    return {f"xtop.xring.{device}." for device, nets in devices.items()
+            if any(RING_NETS.match(net) or (banks and banks.match(net)) for net in nets)}
 
 
 def next_band(code, measured, target=TARGET_HZ):
@@ -232,16 +271,18 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash
     return lines
 
 
-def state_of(raw, changed_bits=()):
+def state_of(raw, changed_bits=(), devices=None):
     """Node voltages at the end of a run, as (held, guessed) for the next run's operating point.
 
     Held nodes keep their voltage through the operating point. The nets that the
     next run solves anew are only guessed, which spares the search its gmin
     steps, except the filter (preset anew) and the bank nodes of a changed code
-    bit. Bench nodes outside the IP are not guessed.
+    bit. Bench nodes outside the IP are not guessed. `devices` (from
+    ring_devices) adds the own nodes of the ring's devices on those nets.
     """
     names, table = read_raw(raw)
-    banks = re.compile(r"^xtop\.xring\.xl\d[pn]\.(" + "|".join(changed_bits) + r")$") if changed_bits else None
+    banks = re.compile(r"^xtop\.xring\.xl\d[pn][._](" + "|".join(changed_bits) + r")$") if changed_bits else None
+    own = resolved_devices(devices or {}, changed_bits)
     held, guessed = {}, {}
     for name, value in zip(names, table[-1]):
         if not name.startswith("v(") or "#" in name:
@@ -249,7 +290,7 @@ def state_of(raw, changed_bits=()):
         node = name[2:-1]
         if banks and banks.match(node):
             continue
-        if not RESOLVED.match(node):
+        if not RESOLVED.match(node) and node[:node.rfind(".") + 1] not in own:
             held[f"v({node})"] = float(value)
         elif node.startswith("xtop.") and not FILTER.match(node):
             guessed[f"v({node})"] = float(value)
@@ -390,6 +431,13 @@ class Loop:
         self.step = 1 / (STEPS_PER_CYCLE * self.target)
         self.vmid = None
         self.lock = threading.Lock()
+        self.ring = None
+
+    def devices(self):
+        """The ring's devices and their nets, read once from the cells' netlist."""
+        if self.ring is None:
+            self.ring = ring_devices(Path(self.cells).read_text())
+        return self.ring
 
     def folder(self, name):
         path = self.run / name
@@ -475,7 +523,7 @@ class Loop:
         and the wake run enables the bias and lets the other blocks settle.
         """
         raw = self.stored_run("power_on", band, ({}, {}), vtune, QUIET_POWER_ON_NS, 0.5, power_on=True, bias=False)
-        held, guessed = state_of(raw)
+        held, guessed = state_of(raw, devices=self.devices())
         for node, value in self.operating_point(band).items():
             if node in held:
                 held[node] = value
@@ -503,7 +551,7 @@ class Loop:
 
     def start(self, band, vtune, power_on):
         """The ring started from the power-on state; its frequency once running."""
-        held, guessed = state_of(power_on)
+        held, guessed = state_of(power_on, devices=self.devices())
         # The bank gates' quiet rail lags the supply ramp by its RC of about 1 us, and left
         # there it moved the ring 10 MHz over a closed run. The sequencer's bias and
         # preset waits and band search give it several us, so the ring starts with it
@@ -514,7 +562,7 @@ class Loop:
 
     def probe(self, name, band, vtune, start_raw, start_band):
         """Frequency at (band, vtune), restarted from the running ring."""
-        state = state_of(start_raw, bank_nodes(start_band, band))
+        state = state_of(start_raw, bank_nodes(start_band, band), self.devices())
         raw = self.stored_run(name, band, state, vtune, PROBE_NS, MEASURE_NS + 0.5)
         return tap_frequency(raw)
 
@@ -530,7 +578,7 @@ class Loop:
         """
         period = 1 / FREF
         vdd = self.vdd
-        state = state_of(start_raw, bank_nodes(start_band, band))
+        state = state_of(start_raw, bank_nodes(start_band, band), self.devices())
         lines = netlist(self.header, self.cells, vdd, self.vcc, band, FINE, False, state, vtune, self.image)
         align = (SHORT_ALIGN_NS if short else ALIGN_NS) * 1e-9
         # the first reference edge comes at most a divider period and 0.5 ns after the stop

@@ -116,3 +116,46 @@ def test_point_deck_presets_the_filter_and_grounds_the_unused_ports():
     assert "xrdiv_clk 0 div_clk" in text and "xrd3 0 d3" in text
     assert "xload_i_div " in text and "xload_i_cp " in text and "xpfd" not in text
     assert "+ bias_en ring_en cp_en preset hi lo clk_outp clk_outn vcc vdd 0 point_top" in text
+
+
+EXTRACTED = """\
+* extracted
+.subckt ring vtune vref b0 p4 vcc vss
+X3 p4 xl4p_m0 cap_cmim l=1.15u w=1.15u
+X9 p4 xl4p_c2
++ cap_cmim l=2.28u w=2.28u
+X26 xl4n_c2 qb2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+X272 vb vcc cap_cmim l=36u w=36u
+X295 vb vss vss rppd w=1u l=19u b=0
+.ends
+.subckt other a b
+X1 a b cap_cmim l=1u w=1u
+.ends
+"""
+
+
+def test_ring_devices_reads_the_kit_devices_and_their_nets():
+    devices = whole.ring_devices(EXTRACTED)
+    assert devices == {"x3": ["p4", "xl4p_m0"], "x9": ["p4", "xl4p_c2"], "x26": ["xl4n_c2", "qb2", "vss", "vss"],
+                       "x272": ["vb", "vcc"], "x295": ["vb", "vss", "vss"]}
+
+
+def test_ring_devices_without_the_ring_fails():
+    with pytest.raises(SimulationOutputError, match="subckt ring"):
+        whole.ring_devices(EXTRACTED.replace("subckt ring", "subckt rung"))
+
+
+def test_start_state_solves_the_extracted_devices_on_resolved_nets_anew(tmp_path):
+    nodes = ["xtop.xring.x272.1", "xtop.xring.x295.dt", "xtop.xring.x3.1", "xtop.xring.x9.1", "xtop.xring.xl4n_c2",
+             "xtop.xring.xl4n_c3", "xtop.xring.qb2", "xtop.xring.xqb2_a", "xtop.xring.p4"]
+    write_raw(tmp_path / "state.raw", ["time"] + [f"v({node})" for node in nodes],
+              [[1e-9, 1.56, 0.1, 0.3, 0.2, 0.0, 0.01, 0.0, 1.2, 0.35]])
+    held, guessed = whole.state_of(tmp_path / "state.raw", ["c2"], whole.ring_devices(EXTRACTED))
+    assert set(held) == {"v(xtop.xring.x3.1)", "v(xtop.xring.xl4n_c3)", "v(xtop.xring.p4)"}
+    assert set(guessed) == {"v(xtop.xring.x272.1)", "v(xtop.xring.x295.dt)", "v(xtop.xring.x9.1)",
+                            "v(xtop.xring.qb2)", "v(xtop.xring.xqb2_a)"}
+    assert guessed["v(xtop.xring.x272.1)"] == 1.56
+
+    # without the devices, a MIM plate on vb is held as before
+    held, _ = whole.state_of(tmp_path / "state.raw", ["c2"])
+    assert "v(xtop.xring.x272.1)" in held and "v(xtop.xring.xl4n_c2)" not in held

@@ -57,3 +57,76 @@ The same five samples at slow and at fast were run again once on the drawn ring,
 At slow every sample meets the 6 ps limit, the worst 5.13 ps. At fast, sample 3 gives 6.12 ps, over the limit; it locks highest in its band (0.621 V), where the varactor's curve has flattened and its share of the push is smallest. CI runs the samples at tt alone (4.0 to 5.5 ps there), so this run is the only one that shows it, and it stands on the pending list (`supply_mismatch_fast`).
 
 The varactor bias's tracking ratio was not retuned. Its share of the period push is K(1 − r), with K the period push per volt across the varactor. From the tt and fast runs of the second lock attempt (`doc/notes/loop.md`), K(1 − 0.92) is about −0.0003 in the bench's supply-gain units, against a net of −0.0036 at fast. Moving r therefore shifts the net by little, and it changes the varactor's delay term (−132 ps/V at fast) more. Lowering V_b instead, to put the varactor's steepest point on vmid, raised the fast corner to 6.82 ps without mismatch. That attempt is in `doc/notes/loop.md`.
+
+## Tracking ratio retuned
+
+The ratio r was moved both ways on the drawn ring. Each variant draws rbl with another number of its 19 um segments and scales the source mirror xmpi (10 um fingers) with the current that rbl then draws, so that V_b keeps its DC level:
+
+| Variant | rbl | r | xmpi | Mirror current (uA) |
+|---|---|---|---|---|
+| main | five segments, 95 um | 0.921 | w=40u ng=4 | 102 |
+| A | four segments, 76 um | 0.903 | w=50u ng=5 | 128 |
+| B | seven segments, 133 um | 0.942 | w=30u ng=3 | 77 |
+
+Both variants were drawn again (`make layout-gds`) and matched their schematic (`signoff run signoff/ring.toml --only lvs`, 339 devices and 23 ports). Every run below was made on 2026-12-23 on commit 435581d with the variant's `spice/ring.sp` and `layout/ring.py`, on the extracted ring. At fast each variant ran its corner and samples 1 to 3:
+
+    signoff sim signoff/sscg.toml ring_psr --corner fast --samples 3 -j 3 --out build/psr_A_fast
+
+The main column repeats the extracted-ring run of the section above.
+
+| Run | main: band, vtune (V), deviation (ps) | A | B |
+|---|---|---|---|
+| corner | 22, 0.568, 4.54 | 22, 0.568, 4.83 | 22, 0.568, 4.26 |
+| sample 1 | 21, 0.574, 4.52 | 22, 0.574, 4.78 | 22, 0.574, 4.20 |
+| sample 2 | 22, 0.602, 4.66 | 21, 0.602, 5.35 | 22, 0.602, 5.02 |
+| sample 3 | 22, 0.621, 6.12 | 22, 0.621, 5.55 | 22, 0.621, 5.59 |
+
+Both variants meet the 6 ps limit on every fast run. The row `supply_deviation` read 4.83 ps for A and 4.26 ps for B, and `supply_deviation_mismatch` read at most 5.55 ps (A, sample 3) and 5.59 ps (B, sample 3).
+
+The corner runs carry no mismatch, so they alone compare r directly. From A to B (r up by 0.039) the fast corner fell by 0.57 ps, about 0.15 ps for each 0.01 of r, with main in between. The corners' step figures hardly moved, though:
+
+| Fast corner | f0 (GHz) | Net dT/dV (ps/V) | Delay (ps/V) | Varactor delay (ps/V) | Tail delay (ps/V) | Varactor share |
+|---|---|---|---|---|---|---|
+| A | 3.0036 | +4.99 | -101.3 | -131.6 | +63.3 | 5.6 % |
+| B | 2.9968 | +4.94 | -96.7 | -136.6 | +76.3 | 6.1 % |
+
+The net drift changed by 0.05 ps/V and the delay by 4.6 ps/V, most of it in the tail group, which holds xmpi. Neither accounts for 0.57 ps at 10 MHz, so the change is in settling slower than the 10 ns over which the step response is read.
+
+The samples do not compare between variants. Sample 3 fell by about 0.55 ps in both A and B, and sample 2 rose in both, which r cannot do in both directions. The extracted netlist lists every rbl segment and every finger of xmpi as an instance of its own, and the lists of A and B part after their first twelve instances (rbl's segments include X85 and X130 in A, and X20, X125 and X237 in B). The kit's mismatch models draw each instance's deviations from the seed in netlist order (`agauss` and `gauss` in the MOS, resistor and HBT libraries), so a variant's sample 3 gives most devices other draws than main's sample 3. The 6.12 ps of main's sample 3 is one draw, and each variant's samples are new ones. To compare samples, a variant must keep the extracted netlist's instance order.
+
+B was then run at slow and tt, and `ring_bands` at the three corners:
+
+    signoff sim signoff/sscg.toml ring_psr --corner slow --samples 4 -j 2 --out build/psr_B_slow
+    signoff sim signoff/sscg.toml ring_psr --corner tt --samples 5 -j 3 --out build/psr_B_tt
+    signoff sim signoff/sscg.toml ring_bands --corner tt -j 1 --out build/bands_B_tt
+    signoff sim signoff/sscg.toml ring_bands --corner slow -j 1 --out build/bands_B_slow
+    signoff sim signoff/sscg.toml ring_bands --corner fast -j 1 --out build/bands_B_fast
+
+A first slow run stopped after five minutes without output and was discarded, and the one above was made again. A was not run at slow or tt.
+
+The main column repeats the extracted-ring run above at slow. At tt, CI gives main 4.12 ps at the corner and 3.97 to 5.52 ps over its five samples.
+
+| Run | slow, main: band, vtune (V), deviation (ps) | slow, B | tt, B |
+|---|---|---|---|
+| corner | 5, 0.593, 4.69 | 5, 0.593, 4.50 | 12, 0.579, 3.67 |
+| sample 1 | 4, 0.593, 4.81 | 4, 0.593, 4.74 | 12, 0.581, 3.73 |
+| sample 2 | 5, 0.621, 4.49 | 5, 0.621, 4.27 | 12, 0.610, 4.10 |
+| sample 3 | 5, 0.654, 3.88 | 5, 0.654, 3.63 | 12, 0.635, 4.52 |
+| sample 4 | 4, 0.571, 5.13 | 4, 0.571, 4.68 | 12, 0.561, 3.73 |
+| sample 5 | | | 12, 0.576, 3.48 |
+
+B meets 6 ps on every run. The row `supply_deviation_mismatch` read at most 4.74 ps at slow (sample 1) and 4.52 ps at tt (sample 3), and `supply_deviation` 4.50 and 3.67 ps.
+
+Against main, B's corner fell by 0.28 ps at fast, 0.19 ps at slow and 0.45 ps at tt. Its net drift is -3.95 ps/V at slow and +4.94 ps/V at fast, opposite in sign as on the schematic, with delays of -166.9 and -96.7 ps/V and varactor shares of 11.1 % and 6.1 % (+2.23 ps/V, -141.1 ps/V and 8.4 % at tt). On the extracted ring a higher r therefore lowers the deviation at all three corners, and the net drift alone does not set it. A change that helps fast need not hurt slow here.
+
+`ring_bands` for B met its rows at tt and fast and could not run at slow:
+
+| Corner | Lowest (GHz) | Highest (GHz) | Overlap (%) | Kvco near 3 GHz (MHz/V) | main (CI) |
+|---|---|---|---|---|---|
+| tt | 2.060 | 4.319 | 5.30 | 526 | 2.063, 4.320, 5.09, 513 |
+| slow | | | | | 1.706, 3.566, 3.78, 506 |
+| fast | 2.483 | 5.153 | 5.66 | 532 | 2.487, 5.153, 5.44, 518 |
+
+At slow, ngspice found no operating point for the bench's deck (`ring_bands.sp`). Gmin stepping and source stepping failed on a singular matrix at `xring.x1_e`, the emitter of the first stage's pair, and the transient then stopped, so no band was measured and the three band rows failed. The same run on main's drawn ring (`--out build/bands_main_slow`) passed the operating point and gave the CI figures (1.706 and 3.566 GHz, 3.78 %, 506 MHz/V), so the failure is B's.
+
+B is not kept, because a row that cannot be measured fails, and `spice/ring.sp` and `layout/ring.py` stay at r = 0.92 with five segments and xmpi at w=40u ng=4. Its supply figures are lower than main's at every corner, so a higher r is worth another attempt once its operating point at slow is found. Main's fast sample 3 (6.12 ps) stays on the pending list, and it is a single mismatch draw that no variant can repeat while the instance order moves. Note that `tests/faults/varactor_filter_to_vss.patch` carries rbl's line and the ratio comment as context, so it no longer applies to either variant's files and must be made again with any change of r.

@@ -356,8 +356,9 @@ the pending list).
      - Run on the schematic (``doc/notes/supply_mismatch.md``): the worst sample gave 5.39 ps at
        slow and 4.35 ps at fast, inside 6 ps. Run again on the extracted ring: 5.13 ps at slow,
        but 6.12 ps at fast (sample 3, locked at 0.621 V), over 6 ps. The tracking ratio was
-       not retuned, as its share of the push is small; open (``supply_mismatch_fast`` on the
-       pending list).
+       retuned to 0.903 and 0.942 on the extracted ring: 0.942 met 6 ps on every sample at fast,
+       slow and tt, but ``ring_bands`` found no operating point at slow with it, so the ring
+       stays at 0.92; open (``supply_mismatch_fast`` on the pending list).
    * - R31
      - CI took 90 minutes, with the loop row late in the order and benches running two or three
        simulations side by side in a full pool.
@@ -382,8 +383,12 @@ the pending list).
        (``closure_response`` in ``model/analysis.py``).
      - Covered on the schematic: ``step_error_pct`` 3.43 % at tt in CI of d7e9082 (the whole loop
        against the model fitted at tt); the settling runs give 11.74, 12.33 and 14.82 % at tt, slow
-       and fast. Open on the extracted ring: 48.29 % at tt, as the run keeps band 13 and settles
-       154 ps off, while the model keeps band 12 (``step_agreement_typical`` on the pending list).
+       and fast. Open on the extracted ring: 48.29 % at tt while the run kept band 13 and settled
+       154 ps off. That offset came from restarts that held the extracted ring's varactor-bias and
+       code-line nodes (``ring_devices`` in ``benches/loop.py`` now solves them anew, with tests in
+       ``tests/test_loop_chain.py``). The run then keeps band 12 as the model does and settles
+       −1.8 ps off, but ``step_error_pct`` is 40.99 % (run loop4, ``doc/notes/loop.md``), so
+       ``step_agreement_typical`` stays on the pending list.
    * - L1
      - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
        frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles

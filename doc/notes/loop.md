@@ -105,3 +105,15 @@ Fix, third attempt: the closed run's length. An exponential fitted to cycles 30 
 Result of the third attempt (`signoff sim signoff/sscg.toml loop --corner tt`, extracted ring, 2026-12-23, commit 2aa855c): the run kept band 13 at 0.634 V as before and locked. `locked` 1, settled within 50 ps in 0.56 µs, every divider cycle of the last window counted right, 46.92 mW from both rails. The corrected error rose from 644 ps to about 1,105 ps and held there over the last 32 of 129 cycles. The closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s with one retry of the `band12` probe.
 
 The static phase error is 154 ps, against 24.2 ps on the schematic at band 16's 0.54 V. In charge, that is about 1.2 µA drawn from the filter on average at 0.64 V. The model fitted at tt keeps band 12 and can match the settled error only with a leak of −997 nA, so `step_error_pct` is 48.29 % (pending). Where that offset comes from (the pump's up and down pulses under the modulator's pattern at the higher vtune, or a leak at the filter) has not been traced.
+
+### Restarts on the extracted ring
+
+Cause of the 154 ps: every restarted run (the band and gain probes and the closed run) holds each node at its saved voltage except the nets that it solves anew, and those nets were picked by the schematic's instance names. The extracted ring numbers its devices (`X272` is the varactor bias's MIM `xcb`) and flattens its nets with underscores (`xqb2_a` for `xqb2.a`, `xl4n_c2` for `xl4n.c2`). So on the extracted ring the MIM plate on vb, the heat nodes of vb's resistors, the code drivers' inner nets and the bank nodes of a changed bit were all held at the start run's voltages, and the operating point solved vb and the bank lines around them.
+
+A diagnostic run of 600 ns from the closed deck at band 13 with the pump parked and vtune held showed the effect. vb started at the start run's 1.561 V (band 17 at vmid) and rose to 1.692 V with a time constant of about 6 ns. The lines of the two bank bits that turn on (b2, b3) started low and charged their gates from the quiet rail vq at once, so vq fell by 71 mV in 2 ns and then recovered through its 200 kΩ and 5 pF with about 1.15 µs. As vq recovered, the ring slowed from 2.9982 GHz (40 to 80 ns) to 2.9926 GHz (520 to 560 ns) at a fixed vtune, about 0.24 MHz for each mV of vq. The closed loop tracked that ramp of about 9 MHz over its run, which gave the static phase error of 154 ps, the slow tail and the model's fitted leak of −997 nA, and each probe read its band with its own part of the dip.
+
+Fix: the bench reads the ring's kit devices and their nets from the cells' netlist (`ring_devices` in `benches/loop.py`), and a restart solves anew the own nodes of every device on a re-solved net, as well as the flattened code-driver and bank nets. On the schematic the names matched already. The `cycles` bench uses the same restart.
+
+Result (`signoff sim signoff/sscg.toml loop --corner tt`, extracted ring, 2026-12-23, commit 5ee9220, run loop4): band 12 kept (3.02153 GHz at vmid against 2.95411 GHz in band 13), 601.2 MHz/V between 0.508 V and vmid, preset 0.5301 V, 0.038 % off the target before closure. `locked` 1, settled within 50 ps in 0.44 µs, static phase error −1.8 ps, every count right, 47.22 mW. The closed run took 3,355 s of CPU for 159,151 time points and the whole bench 3,822 s with no retry. The ring's frequency against its two probe points now stays within 1.5 MHz from 200 ns to the end, where it had drifted by 9 MHz. The model fits a leak of −12 nA, but `step_error_pct` is still 40.99 %. The run's error overshoots to +88 ps after 32 cycles and decays over about 25 cycles, while the model's overshoots by 16 ps. Over the first 200 ns the ring runs up to 1.7 MHz slower than over the rest of the run at the same mean vtune, while the pump's pulses are largest, and the probes and the frequency before closure are read within 16 ns of a restart, while vb is still settling from its operating point (about 70 mV below its level in oscillation). Neither is in the model, and they have not been followed further. The `cycles` runs at slow and fast keep their bands (5 and 23) and still meet every count and the correction (run cycles4, same commit), with presets of 0.606 and 0.612 V where the held nets had given 0.564 and 0.594 V.
+
+The dip itself is real on silicon: a code step that turns bank bits on draws their gate charge from vq, and the ring then moves by up to about 0.5 % over a few µs. Band search counts 32 reference cycles after each step, so its counts carry part of that recovery, and neither band search nor the model knows of it.

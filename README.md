@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 The ring's figures come from its extracted layout (`signoff extract`, C only), and every other block's from its schematic, on the kit's models, except where the Bench column names the model. The column "Run" names the run that printed each figure:
 
-- **CI**: `.ci/run` in a fresh clone of commit df6d787 on 2026-12-23 with `../shared` beside it and an empty HOME, the ring extracted from its layout. It ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`; `signoff/ring.toml` ended SIGNOFF PASS and `signoff/sscg.toml` SIGNOFF OPEN, with every failed item on the pending list, and CI passed. Its ring, ring_bands, ring_psr, pump_spur, settle and cycles figures are those of the CI of 11c6909 (same ring and benches), and its typical loop printed the loop3 run's figures.
+- **CI**: `.ci/run` in a fresh clone of commit bfbe76e on 2026-12-23 with `../shared` beside it and an empty HOME, the ring extracted from its layout. It ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`; `signoff/ring.toml` ended SIGNOFF PASS and `signoff/sscg.toml` SIGNOFF OPEN, with every failed item on the pending list, and CI passed. Its ring, ring_bands, ring_psr, pump_spur, settle and cycles figures are those of the CI of 11c6909 (same ring and benches, with the loop's and the ten-cycle runs' restarts solving the extracted ring's varactor-bias and code-line nodes anew), and its typical loop printed the loop4 run's figures.
 - **ext**: `signoff run signoff/sscg.toml -j 8` in a fresh clone of commit 291d418 on 2026-12-22, the same design before the bench repairs of 11c6909. It printed the same figures as CI to within 0.1 %, except the divider's (its bench then took its starting band codes from the schematic ring and missed 3.0 and 3.2 GHz at fast) and the overlap at fast (5.43 %).
 - **sch**: `signoff sim` of the bench on the schematic ring on 2026-12-21 or 2026-12-22, before the layout; the figure was not rerun on the extracted ring.
 - **loop3**: `signoff sim signoff/sscg.toml loop --corner tt` at commit 2aa855c on 2026-12-23, the ring extracted, with the 128-cycle closed run.
@@ -27,7 +27,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
 
-CI took about 93 minutes in all, of which sign-off 5,394 s: `signoff/sscg.toml` 5,394 s, with the typical loop's 128 closed cycles (3,901 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,385 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 5,277 s, with the typical loop's 128 closed cycles (3,808 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,441 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|

@@ -15,8 +15,11 @@ TRACK_GAP = 2.5            # outn's tap track runs this far outside outp's
 BLOCK_INNER = 6.0          # node blocks start this far from a side's axis
 STRAP_X = 1.9              # node strap's centre in a node block, over the varactor
 # loops inner to outer; a bank's lines in the order of their columns, so that every
-# gate line reaches its own loop before the loop's corner
-BUS = [("vss", 1.2), ("vcc", 1.2), ("ibias", 0.4), ("nbc", 0.4), ("vb", 0.6)] + \
+# gate line reaches its own loop before the loop's corner. vss runs between the tail
+# bias lines and vcc, because the loops run beside each other all round the square
+# and ibias beside vcc once carried 51 fF of vcc's ripple to every tail's gate; vb
+# stays beside vcc, which it is meant to follow.
+BUS = [("ibias", 0.4), ("nbc", 0.4), ("vss", 1.2), ("vcc", 1.2), ("vb", 0.6)] + \
       [("qb%d" % i, 0.4) for i in range(4, -1, -1)] + [("qf%d" % i, 0.4) for i in range(4, -1, -1)]
 BUS_SPACE = 0.6
 

@@ -16,8 +16,8 @@ test: build
 
 # Ring layout. layout-gds draws build/layout/ring.gds alone (CI and the layout
 # fault need no more); layout also writes the picture, runs the kit's KLayout DRC
-# and LVS decks, signoff's extraction, and ring_bands at CORNER on the extracted
-# ring and on the schematic, side by side.
+# and LVS decks, signoff's extraction with the bias lines' coupling to vcc, and
+# ring_bands at CORNER on the extracted ring and on the schematic, side by side.
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 RING_GDS := $(CURDIR)/build/layout/ring.gds
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -34,6 +34,7 @@ layout: check-corner
 	-$(LAYOUT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
 	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "outcome" build/layout/lvs.log | tail -1
 	signoff extract signoff/ring.toml ring
+	python3 layout/coupling.py build/extracted/ring.spice
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --out build/layout/extracted > build/layout/bands_extracted.log 2>&1
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --schematic --out build/layout/schematic > build/layout/bands_schematic.log 2>&1
 	python3 layout/compare_bands.py $(CORNER) build/layout/schematic/spec/ring_bands/$(CORNER)/command.log build/layout/extracted/spec/ring_bands/$(CORNER)/command.log

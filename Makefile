@@ -5,7 +5,8 @@ FM ?= 10e6
 CONFIG := signoff/sscg.toml
 export PDK := ihp-sg13g2
 
-.PHONY: build test layout layout-gds loop ring-psr ring-bands model-fit temp-ramp bist budget logic check-corner clean
+.PHONY: build test layout layout-gds loop ring-psr ring-bands model-fit temp-ramp bist budget logic datasheet \
+	check-corner check-kit check-python check-ripple check-phases clean
 
 build:
 	$(MAKE) -C rtl cosim synth
@@ -20,13 +21,11 @@ test: build
 # ring_bands at CORNER on the extracted ring and on the schematic, side by side.
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 RING_GDS := $(CURDIR)/build/layout/ring.gds
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-layout-gds:
-	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT must be set to the folder that holds ihp-sg13g2"; exit 1; }
+LAYOUT_PYTHON := $(PYTHON_EXE)
+layout-gds: check-kit check-python
 	$(LAYOUT_PYTHON) layout/ring.py
 
-layout: check-corner
-	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT must be set to the folder that holds ihp-sg13g2"; exit 1; }
+layout: check-corner check-kit check-python
 	$(LAYOUT_PYTHON) layout/ring.py --png doc/ring_layout.png
 	rm -rf build/layout/drc build/layout/lvs
 	-$(LAYOUT_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
@@ -39,37 +38,51 @@ layout: check-corner
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --schematic --out build/layout/schematic > build/layout/bands_schematic.log 2>&1
 	python3 layout/compare_bands.py $(CORNER) build/layout/schematic/spec/ring_bands/$(CORNER)/command.log build/layout/extracted/spec/ring_bands/$(CORNER)/command.log
 
+# Argument and environment checks, ahead of any simulation
 check-corner:
-	@python3 -m sscg.corners $(CORNER)
+	@python3 -m sscg.corners '$(CORNER)'
+
+check-kit:
+	@python3 -m sscg.arguments kit
+
+check-python:
+	@python3 -m sscg.arguments python
+
+check-ripple:
+	@python3 -m sscg.arguments ripple '$(RIPPLE)'
+	@python3 -m sscg.arguments frequency '$(FM)'
+
+check-phases:
+	@python3 -m sscg.arguments count PHASES '$(PHASES)'
 
 # Whole transistor loop: lock, static phase error, power
-loop: check-corner build
+loop: check-corner check-kit build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Ring supply rejection: sinusoid of RIPPLE volts at FM hertz on vcc
-ring-psr: check-corner
+ring-psr: check-corner check-ripple check-kit
 	RIPPLE=$(RIPPLE) FM=$(FM) signoff sim $(CONFIG) ring_psr --corner $(CORNER)
 
-ring-bands: check-corner
+ring-bands: check-corner check-kit
 	signoff sim $(CONFIG) ring_bands --corner $(CORNER)
 
 # Phase-domain model: fit to the block benches at CORNER and print the parameters
-model-fit: check-corner
+model-fit: check-corner check-kit
 	signoff sim $(CONFIG) model_fit --corner $(CORNER)
 
 # Model with the logic: 165 C up and down in 200 us each, spread on, lock losses counted
-temp-ramp: check-corner
+temp-ramp: check-corner check-kit
 	signoff sim $(CONFIG) temp_ramp --corner $(CORNER)
 
 # Model with the logic: the monitor against the model's true mean and depth, PHASES prescaler phases
 PHASES ?= 8
-bist: check-corner
+bist: check-corner check-phases check-kit
 	PHASES=$(PHASES) signoff sim $(CONFIG) bist --corner $(CORNER)
 
 # Random-jitter estimate (model) at the worst corner, and the phase-noise plot from it
 BUDGET_CORNER ?= slow
-budget:
-	@python3 -m sscg.corners $(BUDGET_CORNER)
+budget: check-kit
+	@python3 -m sscg.corners '$(BUDGET_CORNER)'
 	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNER) --out build/budget
 	python3 doc/plot_phase_noise.py build/budget/spec/budget/$(BUDGET_CORNER)/budget/phase_noise.csv doc/phase_noise.png
 

@@ -86,6 +86,11 @@ budget: check-kit
 	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNER) --out build/budget
 	python3 doc/plot_phase_noise.py build/budget/spec/budget/$(BUDGET_CORNER)/budget/phase_noise.csv doc/phase_noise.png
 
+# Datasheet from the last sign-off of every configuration by .ci/run, with the
+# tuning curves and the phase noise drawn again from that run
+datasheet:
+	python3 doc/make_datasheet.py --replot
+
 # Control logic: Icarus reset test and the cocotb cases around the model
 logic:
 	python3 benches/logic.py

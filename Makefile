@@ -25,6 +25,12 @@ LAYOUT_PYTHON := $(PYTHON_EXE)
 layout-gds: check-kit check-python
 	$(LAYOUT_PYTHON) layout/ring.py
 
+# Every bench that holds the ring simulates its extraction, so the benches' targets
+# draw the GDS first when it is missing or older than its script or schematic.
+$(RING_GDS): layout/ring.py spice/ring.sp
+	@python3 -m sscg.arguments python
+	$(LAYOUT_PYTHON) layout/ring.py
+
 layout: check-corner check-kit check-python
 	$(LAYOUT_PYTHON) layout/ring.py --png doc/ring_layout.png
 	rm -rf build/layout/drc build/layout/lvs
@@ -56,35 +62,36 @@ check-phases:
 	@python3 -m sscg.arguments count PHASES '$(PHASES)'
 
 # Whole transistor loop: lock, static phase error, power
-loop: check-corner check-kit build
+loop: check-corner check-kit $(RING_GDS) build
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Ring supply rejection: sinusoid of RIPPLE volts at FM hertz on vcc
-ring-psr: check-corner check-ripple check-kit
+ring-psr: check-corner check-ripple check-kit $(RING_GDS)
 	RIPPLE=$(RIPPLE) FM=$(FM) signoff sim $(CONFIG) ring_psr --corner $(CORNER)
 
-ring-bands: check-corner check-kit
+ring-bands: check-corner check-kit $(RING_GDS)
 	signoff sim $(CONFIG) ring_bands --corner $(CORNER)
 
 # Phase-domain model: fit to the block benches at CORNER and print the parameters
-model-fit: check-corner check-kit
+model-fit: check-corner check-kit $(RING_GDS)
 	signoff sim $(CONFIG) model_fit --corner $(CORNER)
 
 # Model with the logic: 165 C up and down in 200 us each, spread on, lock losses counted
-temp-ramp: check-corner check-kit
+temp-ramp: check-corner check-kit $(RING_GDS)
 	signoff sim $(CONFIG) temp_ramp --corner $(CORNER)
 
 # Model with the logic: the monitor against the model's true mean and depth, PHASES prescaler phases
 PHASES ?= 8
-bist: check-corner check-phases check-kit
+bist: check-corner check-phases check-kit $(RING_GDS)
 	PHASES=$(PHASES) signoff sim $(CONFIG) bist --corner $(CORNER)
 
-# Random-jitter estimate (model) at the worst corner, and the phase-noise plot from it
+# Random-jitter estimate (model) at the worst corner, and the phase-noise plot from it.
+# CORNER on the command line takes the place of BUDGET_CORNER.
 BUDGET_CORNER ?= slow
-budget: check-kit
-	@python3 -m sscg.corners '$(BUDGET_CORNER)'
-	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNER) --out build/budget
-	python3 doc/plot_phase_noise.py build/budget/spec/budget/$(BUDGET_CORNER)/budget/phase_noise.csv doc/phase_noise.png
+budget: CORNER = $(BUDGET_CORNER)
+budget: check-corner check-kit $(RING_GDS)
+	signoff sim $(CONFIG) budget --corner $(CORNER) --out build/budget
+	python3 doc/plot_phase_noise.py build/budget/spec/budget/$(CORNER)/budget/phase_noise.csv doc/phase_noise.png
 
 # Datasheet from the last sign-off of every configuration by .ci/run, with the
 # tuning curves and the phase noise drawn again from that run

@@ -131,3 +131,18 @@ def test_make_passes_good_arguments():
                   "CORNER=slow", "RIPPLE=10m", "FM=10e6", "PHASES=8")
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
+
+
+@pytest.mark.parametrize("target", ["loop", "ring-psr", "ring-bands", "model-fit", "temp-ramp", "bist", "budget"])
+def test_bench_targets_draw_a_missing_gds_first(target, tmp_path):
+    result = make("-n", target, f"RING_GDS={tmp_path / 'ring.gds'}")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    drawn = [index for index, line in enumerate(lines) if line.endswith("layout/ring.py")]
+    simulated = [index for index, line in enumerate(lines) if "signoff sim" in line]
+    assert drawn and simulated and drawn[0] < simulated[0]
+
+
+def test_budget_takes_corner_in_place_of_its_own():
+    assert "budget --corner slow" in make("-n", "budget").stdout
+    assert "budget --corner fast" in make("-n", "budget", "CORNER=fast").stdout

@@ -17,8 +17,10 @@ test: build
 
 # Ring layout. layout-gds draws build/layout/ring.gds alone (CI and the layout
 # fault need no more); layout also writes the picture, runs the kit's KLayout DRC
-# and LVS decks, signoff's extraction with the bias lines' coupling to vcc, and
-# ring_bands at CORNER on the extracted ring and on the schematic, side by side.
+# and LVS decks (LVS against the CDL that layout/cdl.py writes, as the deck reads
+# only element lines as devices), signoff's extraction with the bias lines'
+# coupling to vcc, and ring_bands at CORNER on the extracted ring and on the
+# schematic, side by side.
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 RING_GDS := $(CURDIR)/build/layout/ring.gds
 LAYOUT_PYTHON := $(PYTHON_EXE)
@@ -36,8 +38,10 @@ layout: check-corner check-kit check-python
 	rm -rf build/layout/drc build/layout/lvs
 	-$(LAYOUT_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(RING_GDS) --topcell=ring --run_dir=$(CURDIR)/build/layout/drc --no_density --mp=1 > build/layout/drc.log 2>&1
 	$(LAYOUT_PYTHON) layout/markers.py build/layout/drc/*.lyrdb
-	-$(LAYOUT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/spice/ring.sp --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1; \
-	  echo "kit LVS exit status $$? (build/layout/lvs.log):"; grep -i "outcome" build/layout/lvs.log | tail -1
+	python3 layout/cdl.py spice/ring.sp build/layout/ring.cdl
+	-$(LAYOUT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(RING_GDS) --netlist=$(CURDIR)/build/layout/ring.cdl --topcell=ring --run_dir=$(CURDIR)/build/layout/lvs > build/layout/lvs.log 2>&1
+	@echo "kit LVS (build/layout/lvs.log):"; grep -h "Outcome" build/layout/lvs.log | tail -1
+	@grep -q "Comparison mode: PASS" build/layout/lvs.log || { echo "make layout: the kit's LVS deck finds no match"; exit 1; }
 	signoff extract signoff/ring.toml ring
 	python3 layout/coupling.py build/extracted/ring.spice
 	signoff sim signoff/ring.toml ring_bands --corner $(CORNER) --out build/layout/extracted > build/layout/bands_extracted.log 2>&1

@@ -7,21 +7,32 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "ring.gds")
 USAGE = "usage: ring.py [--out GDS] [--png PNG] [--node]"
 
-# ring geometry (um)
-PAIR_OFFSET = 3.6          # npn centres at +-PAIR_OFFSET from a side's axis
-DROP_OFFSET = 0.45         # input drops at +-DROP_OFFSET
-STAGE_BASE = 16.0          # tail's active, from the ring's centre
-TRACK_GAP = 2.5            # outn's tap track runs this far outside outp's
-BLOCK_INNER = 6.0          # node blocks start this far from a side's axis
+# column geometry (um). Four slices are stacked, stage 1 at the top; a slice is one
+# stage with its p node block to the right and its n block, mirrored, to the left.
+PAIR_OFFSET = 3.6          # npn centres at +-PAIR_OFFSET from the column's axis
+STAGE_BASE = 16.0          # tail's active, from the slice's origin
+SLICE_PITCH = 32.0
+# stage 4 sits above stage 3, so that no tap has to span more than two slices
+SLICE_ORDER = (1, 2, 4, 3)
+BLOCK_Y = 29.0             # node blocks' lower edge in a slice
 STRAP_X = 1.9              # node strap's centre in a node block, over the varactor
-# loops inner to outer; a bank's lines in the order of their columns, so that every
-# gate line reaches its own loop before the loop's corner. vss runs between the tail
-# bias lines and vcc, because the loops run beside each other all round the square
-# and ibias beside vcc once carried 51 fF of vcc's ripple to every tail's gate; vb
-# stays beside vcc, which it is meant to follow.
+RUN_GAP = 0.93             # p's input run lies this far under n's
+# Bias and code lines under each node block, bottom up, in the order of the block's
+# columns. vss runs between the tail bias lines and vcc, because these lines run
+# side by side under every block and a tail gate line beside vcc carries vcc's
+# ripple to every tail; vb stays beside vcc, which it is meant to follow. The same
+# order holds in the trunks that bring the lines down to the periphery.
 BUS = [("ibias", 0.4), ("nbc", 0.4), ("vss", 1.2), ("vcc", 1.2), ("vb", 0.6)] + \
       [("qb%d" % i, 0.4) for i in range(4, -1, -1)] + [("qf%d" % i, 0.4) for i in range(4, -1, -1)]
 BUS_SPACE = 0.6
+STAGE_LINES = ("ibias", "nbc", "vss", "vcc")
+LINE_END = 12.5            # the stage's lines run in to this distance from the axis
+# Tap channels between the stage and its blocks: p taps on the right, n on the left,
+# each track between two vss shields, so every tap sees the same neighbours.
+CHANNEL_X = 16.0           # innermost shield
+TRACK_WIDTH, TRACK_SPACE = 0.3, 1.2
+# node blocks start this far from the axis, their ties 0.6 um clear of the outer shield
+BLOCK_X = CHANNEL_X + 8 * (TRACK_WIDTH + TRACK_SPACE) + TRACK_WIDTH / 2 + 0.6 + 0.6
 
 # MIM w, l and switch w, ng for bits 4 down to 0
 COARSE = [(5.8, 5.8, 9.6, 8), (2.9, 5.8, 4.8, 4), (2.9, 2.9, 2.4, 2), (1.45, 2.9, 1.2, 1), (1.45, 1.45, 0.6, 1)]
@@ -54,13 +65,21 @@ def subckt_ports(text, name="ring"):
     raise ValueError("no .subckt %s" % name)
 
 
-def bus_radii(inner):
-    """Centre radius of every bus loop, inner to outer, and the band's outer edge."""
-    radii, edge = {}, inner
+def bundle_lines(bottom):
+    """Centre height of every line under a node block, bottom up, and the bundle's top edge."""
+    heights, edge = {}, bottom
     for name, width in BUS:
-        radii[name] = edge + width / 2
+        heights[name] = edge + width / 2
         edge += width + BUS_SPACE
-    return radii, edge - BUS_SPACE
+    return heights, edge - BUS_SPACE
+
+
+def channel():
+    """Shield and track centres of the p channel, inner to outer; track k carries tap k + 1."""
+    pitch = TRACK_WIDTH + TRACK_SPACE
+    shields = [CHANNEL_X + 2 * k * pitch for k in range(5)]
+    tracks = [CHANNEL_X + (2 * k + 1) * pitch for k in range(4)]
+    return shields, tracks
 
 
 def tm1_pad(width):
@@ -94,26 +113,55 @@ def block_columns():
     return cols, x
 
 
-def tap_heights(y_npn):
-    """Heights of the tap wires in a side: the out tracks of p and n, the collector's
-    via, and the runs of n and p under the pair to the bases. The tracks swap at each
-    corner, and p's run sits lower by the pair's offset less the drop offset, so that
-    p and n come out equal in length."""
-    inner = y_npn + 5.5
+def slice_offsets():
+    """Height of each stage's slice in the column, by stage."""
+    return {k: (len(SLICE_ORDER) - 1 - SLICE_ORDER.index(k)) * SLICE_PITCH for k in SLICE_ORDER}
+
+
+def track_spans(offsets, y_strap, runs, dummy_base):
+    """Bottom and top of every tap's track, by tap: from its stage's strap to the next
+    stage's runs, and for tap 4 on to the dummy's base. Every track is drawn as long as
+    the longest, with the extra below it as far as the lowest track reaches and the
+    rest above."""
+    needed = {}
+    for k in (1, 2, 3, 4):
+        points = [offsets[k] + y_strap] + [offsets[k % 4 + 1] + y for y in runs]
+        if k == 4:
+            points.append(dummy_base)
+        needed[k] = (min(points) - 0.21, max(points) + 0.21)
+    length = max(top - bottom for bottom, top in needed.values())
+    low = min(bottom for bottom, _ in needed.values())
+    spans = {}
+    for k, (_, top) in needed.items():
+        bottom = max(top - length, low)
+        spans[k] = (bottom, bottom + length)
+    return spans
+
+
+def run_heights(y_npn):
+    """Heights in a slice of the base bars and of the p and n input runs under the pair."""
     run_n = y_npn - 1.9
-    return {"inner": inner, "outer": inner + TRACK_GAP, "rise": y_npn + 2.5,
-            "run_n": run_n, "run_p": run_n - (PAIR_OFFSET - DROP_OFFSET), "base": y_npn - 1.14}
+    return {"base": y_npn - 1.14, "run_n": run_n, "run_p": run_n - RUN_GAP}
 
 
-def tap_lengths(y_npn, crossed=False):
-    """Drawn length of the p and n wires from one stage's collectors to the next stage's bases."""
-    h = tap_heights(y_npn)
-    a, e = PAIR_OFFSET, DROP_OFFSET
-    run = a - e if crossed else a + e
-    p = (h["inner"] - h["rise"]) + (h["outer"] - a) + (h["inner"] + e) + (h["outer"] - h["run_p"]) + run \
-        + (h["base"] - h["run_p"])
-    n = (h["outer"] - h["rise"]) + (h["inner"] + a) + (h["outer"] - e) + (h["inner"] - h["run_n"]) + run \
-        + (h["base"] - h["run_n"])
+def run_ends(crossed=False):
+    """Inner end of the p and n runs and the x where each climbs to its base. Each run
+    starts at the channel's outer track whichever track it takes, and n's runs on past
+    its base by RUN_GAP, so that both come out as long as p's. Stage 1 takes the
+    previous stage's outputs crossed, each to the base on its own side."""
+    a = PAIR_OFFSET
+    ends = {"p": -a, "n": a + RUN_GAP}
+    climbs = {"p": a, "n": -a} if crossed else {"p": -a, "n": a}
+    return ends, climbs
+
+
+def run_lengths(y_npn, crossed=False):
+    """Drawn length of the p and n input runs, from the outer track to the base."""
+    h = run_heights(y_npn)
+    outer = channel()[1][-1]
+    ends, _ = run_ends(crossed)
+    p = (outer - ends["p"]) + (h["base"] - h["run_p"])
+    n = (outer + ends["n"]) + (h["base"] - h["run_n"])
     return p, n
 
 
@@ -246,11 +294,6 @@ class Drawing:
     def run(self, node_only=False):
         cols, width = block_columns()
         block = self.node_block(cols, width)
-        # every stub must land inside its loop's side, at least a micron short of the corner
-        offsets = bus_radii(0.0)[0]
-        inner = max([45.0] + [BLOCK_INNER + x + 1.0 - offsets[net]
-                              for net, points in self.node_pins.items() for x, _ in points])
-        self.radii, self.outer = bus_radii(inner)
         if node_only:
             # the node block alone, its ports labelled, to check it against ring_node
             for net, points in self.node_pins.items():
@@ -259,31 +302,58 @@ class Drawing:
             self.label(block, "TopMetal1", 20.0, NODE_BAR[0] + 0.5, "node")
             return self.write(block)
         stage = self.stage()
-        side = self.layout.create_cell("ring_side")
-        crossed = self.layout.create_cell("ring_side_crossed")
-        for cell, cross in ((side, False), (crossed, True)):
-            self.side(cell, block, stage, cross)
+        self.lines, bundle_top = bundle_lines(0.0)
+        # the bundle's top line stays clear of the block's ties
+        self.bundle_bottom = BLOCK_Y - 0.42 - BUS_SPACE - bundle_top
+        self.lines = {name: y + self.bundle_bottom for name, y in self.lines.items()}
+        trunk_x = BLOCK_X + width + 1.0
+        self.trunk = {}
+        for name, line_width in BUS:
+            self.trunk[name] = trunk_x + line_width / 2
+            trunk_x += line_width + BUS_SPACE
         top = self.layout.create_cell("ring")
-        # stage k on side k, clockwise from the top; stage 1 takes the crossed feedback
-        self.place(top, crossed, 0, 0, 0)
-        self.place(top, side, 0, 0, 270)
-        self.place(top, side, 0, 0, 180)
-        self.place(top, side, 0, 0, 90)
-        for name, loop_width in BUS:
-            r = self.radii[name]
-            for y in (-r, r):
-                self.hwire(top, "Metal4", -r, r, y, loop_width)
-            for x in (-r, r):
-                self.vwire(top, "Metal4", x, -r, r, loop_width)
-        # the supplies enter on their loops, so the stages' current stays off the radial lines
+        self.offsets = slice_offsets()
+        for k in range(1, 5):
+            cell = self.layout.create_cell("ring_slice%d" % k)
+            self.slice(cell, block, stage, k)
+            self.place(top, cell, 0, self.offsets[k])
+        self.block_shield(top, self.offsets[SLICE_ORDER[0]] + SLICE_PITCH)
+        self.dummies(top)
+
+        # tap tracks, each between two vss shields that run the whole channel
+        shields, tracks = channel()
+        h = run_heights(self.y_npn)
+        spans = track_spans(self.offsets, self.y_npn + 2.5, (h["run_p"], h["run_n"]), self.dummy_base)
+        low, high = min(b for b, _ in spans.values()), max(t for _, t in spans.values())
+        for sign in (1, -1):
+            for k, (bottom, top_end) in spans.items():
+                self.vwire(top, "Metal3", sign * tracks[k - 1], bottom, top_end, TRACK_WIDTH)
+            for x in shields:
+                self.vwire(top, "Metal3", sign * x, low, high, TRACK_WIDTH)
+
+        # trunks: from the dummies' supply lines or the top slice's lines down past the lowest
+        bottom_slice = SLICE_ORDER[-1]
+        self.trunk_bottom = self.offsets[bottom_slice] + self.bundle_bottom - BUS_SPACE - 1.0
+        for name, line_width in BUS:
+            high = self.dummy_lines.get(name, self.offsets[SLICE_ORDER[0]] + self.lines[name])
+            for sign in (1, -1):
+                self.vwire(top, "Metal3", sign * self.trunk[name], self.trunk_bottom, high, line_width)
+        # the supplies enter on the left trunk
         for name in ("vcc", "vss"):
-            self.label(top, "Metal4", -self.radii[name], 0.0, name)
+            self.label(top, "Metal3", -self.trunk[name], self.offsets[SLICE_ORDER[0]] + self.lines[name], name)
         self.periphery(top)
         self.write(top)
 
     def write(self, top):
         os.makedirs(os.path.dirname(self.out), exist_ok=True)
         top.flatten(-1, True)
+        # The tie cells carry a text (sub! or well) that makes the kit's LVS deck extract
+        # them as tap devices; without it they are plain ties, as signoff and the
+        # schematic take them.
+        texts = top.shapes(self.layout.layer(63, 0))
+        for shape in list(texts.each()):
+            if shape.is_text() and shape.text_string.lower() in ("sub!", "well"):
+                texts.erase(shape)
         options = self.db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
         self.layout.write(self.out, options)
@@ -379,7 +449,7 @@ class Drawing:
 
     def stage(self):
         """One CML stage (ring_stage) about x = 0: tail, cascode, the npn pair and its loads.
-        Returns the cell; the side draws the taps, the crossing and the bias lines."""
+        Returns the cell; the slice draws the taps and the bias lines."""
         c = self.layout.create_cell("ring_stage")
         a = PAIR_OFFSET
         tail = self.mos(c, "hvn", 80.0, 1.0, 16, -11.19, STAGE_BASE)
@@ -406,9 +476,9 @@ class Drawing:
             self.stack(c, x, y_npn + 2.5, "Metal1", "TopMetal1")
         self.hwire(c, "Metal1", -a - 0.3, a + 0.3, y_load + 2.08, 0.3)
         self.stack(c, 0.0, y_load + 2.08, "Metal1", "Metal2")
-        self.pins = {"vcc": (0.0, y_load + 2.08), "ibias": tail["gate"], "nbc": casc["gate"]}
+        self.stage_pins = {"vcc": (0.0, y_load + 2.08), "ibias": tail["gate"], "nbc": casc["gate"]}
         for net in ("ibias", "nbc"):
-            self.stack(c, self.pins[net][0], self.pins[net][1], "Metal1", "Metal2")
+            self.stack(c, self.stage_pins[net][0], self.stage_pins[net][1], "Metal1", "Metal2")
         # substrate ties: beside the tail and beside the pair
         self.hwire(c, "Metal1", -12.3, 13.0, tail["source"][2], 0.3)
         for x in (-12.3, 12.3):
@@ -416,75 +486,85 @@ class Drawing:
         for x in (-7.75, 7.75):
             self.place(c, self.pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y_npn - 2.39)
         self.hwire(c, "Metal1", 7.75, 13.0, y_npn - 2.0, 0.3)
+        self.vwire(c, "Metal1", 13.0, y_npn - 2.0, tail["source"][2], 0.3)
         self.hwire(c, "Metal1", -7.75, -7.6, y_npn - 2.0, 0.3)
         self.vwire(c, "Metal1", -7.6, y_npn - 2.0, tail["source"][2], 0.3)
         self.stack(c, 13.0, tail["source"][2], "Metal1", "Metal2")
-        self.stack(c, 13.0, y_npn - 2.0, "Metal1", "Metal2")
-        self.pins["vss"] = (13.0, tail["source"][2])
+        self.stage_pins["vss"] = (13.0, tail["source"][2])
         return c
 
-    def side(self, cell, block, stage, crossed):
-        """One side of the square: the stage, its taps on to the next side, and its two node
-        blocks beyond the bus with p on the right."""
-        a, e = PAIR_OFFSET, DROP_OFFSET
-        y_npn = self.y_npn
+    def block_shield(self, cell, y):
+        """A vss line under a slice's bundle, which keeps the node bars of the slice below
+        off its bias lines; above the top slice it gives that slice's node bars the same."""
+        y_shield = y + self.bundle_bottom - BUS_SPACE - 0.2
+        for sign in (1, -1):
+            self.hwire(cell, "Metal4", sign * (BLOCK_X - 0.6), sign * self.trunk["vss"], y_shield, 0.4)
+            self.stack(cell, sign * self.trunk["vss"], y_shield, "Metal3", "Metal4")
+
+    def slice(self, cell, block, stage, k):
+        """Slice k: its stage, both node blocks, the lines under the blocks, the straps from
+        the collectors to the blocks and the inputs from the previous stage's tracks."""
+        a = PAIR_OFFSET
+        lines = self.lines
+        shields, tracks = channel()
         self.place(cell, stage, 0, 0)
-        y = self.outer + 0.8
-        self.place(cell, block, BLOCK_INNER, y)
-        self.place(cell, block, -BLOCK_INNER, y, 180, True)
+        self.place(cell, block, BLOCK_X, BLOCK_Y)
+        self.place(cell, block, -BLOCK_X, BLOCK_Y, 180, True)
+
+        # lines under the blocks out to the trunks; the stage's own cross both channels
+        for name, width in BUS:
+            inner = LINE_END if name in STAGE_LINES else BLOCK_X - 0.6
+            for sign in (1, -1):
+                self.hwire(cell, "Metal4", sign * inner, sign * self.trunk[name], lines[name], width)
+                self.stack(cell, sign * self.trunk[name], lines[name], "Metal3", "Metal4")
+        self.block_shield(cell, 0.0)
         for sign in (1, -1):
             for net, points in self.node_pins.items():
                 for px, py in points:
-                    x = sign * (BLOCK_INNER + px)
+                    x = sign * (BLOCK_X + px)
                     if net != "vb":
-                        self.stack(cell, x, y + py, "Metal1", "Metal3")
-                    self.vwire(cell, "Metal3", x, y + py, self.radii[net])
-                    self.stack(cell, x, self.radii[net], "Metal3", "Metal4")
-            # the tap's own node: out from the collector, then up well apart from its complement
-            # to keep the coupling between the two, which a differential swing doubles, small
-            x_strap = sign * (BLOCK_INNER + STRAP_X)
-            jog = y_npn + 5.5 + TRACK_GAP + 2.0
-            self.box(cell, "TopMetal1", sign * a - 0.82, y_npn + 2.5, sign * a + 0.82, jog + 0.82)
-            self.hwire(cell, "TopMetal1", sign * a, x_strap, jog, 1.64)
-            self.box(cell, "TopMetal1", x_strap - 0.82, jog, x_strap + 0.82, y + NODE_BAR[1])
+                        self.stack(cell, x, BLOCK_Y + py, "Metal1", "Metal3")
+                    self.vwire(cell, "Metal3", x, BLOCK_Y + py, lines[net])
+                    self.stack(cell, x, lines[net], "Metal3", "Metal4")
+            for x in shields:
+                self.stack(cell, sign * x, lines["vss"], "Metal3", "Metal4")
 
-        # stage supplies and bias up to their loops
-        lines = {"vcc": 0.0, "nbc": -14.0, "ibias": -15.0, "vss": 13.0}
-        for net, x in lines.items():
-            px, py = self.pins[net]
-            width = 1.0 if net in ("vss", "vcc") else 0.3
-            self.hwire(cell, "Metal2", px, x, py, 0.3)
-            self.vwire(cell, "Metal2", x, py, self.radii[net], width)
-            self.stack(cell, x, self.radii[net], "Metal2", "Metal4")
+        # stage bias from the left, its supplies from the right
+        for net, x in (("ibias", -14.0), ("nbc", -15.0)):
+            px, py = self.stage_pins[net]
+            self.hwire(cell, "Metal2", px, x, py)
+            self.vwire(cell, "Metal2", x, py, lines[net])
+            self.stack(cell, x, lines[net], "Metal2", "Metal4")
+        px, py = self.stage_pins["vss"]
+        self.vwire(cell, "Metal2", px, py, lines["vss"])
+        self.stack(cell, px, lines["vss"], "Metal2", "Metal4")
+        px, py = self.stage_pins["vcc"]
+        self.stack(cell, px, py, "Metal2", "Metal4")
+        self.hwire(cell, "Metal4", px, 14.2, py, 1.0)
+        self.vwire(cell, "Metal4", 14.2, lines["vcc"], py, 1.0)
 
-        # taps: out on Metal4 to the next side's corner, where p and n swap tracks, and in
-        # on Metal3 from this side's corners; n runs to its base on Metal2 under p's drop
-        h = tap_heights(y_npn)
-        inner, outer = h["inner"], h["outer"]
-        self.vwire(cell, "Metal4", a, h["rise"], inner)
-        self.hwire(cell, "Metal4", a, outer, inner)
-        self.vwire(cell, "Metal4", -a, h["rise"], outer)
-        self.hwire(cell, "Metal4", -a, inner, outer)
-        self.stack(cell, -outer, inner, "Metal3", "Metal4")
-        self.stack(cell, -inner, outer, "Metal3", "Metal4")
-        self.hwire(cell, "Metal3", -outer, -e, inner)
-        self.vwire(cell, "Metal3", -e, inner, h["run_n"])
-        self.hwire(cell, "Metal3", -inner, e, outer)
-        self.vwire(cell, "Metal3", e, outer, h["run_p"])
-        # previous p to inp (left) and n to inn (right); stage 1 takes them crossed
-        x_p, x_n = (a, -a) if crossed else (-a, a)
-        self.hwire(cell, "Metal3", e, x_p, h["run_p"])
-        self.stack(cell, x_p, h["run_p"], "Metal1", "Metal3")
-        self.vwire(cell, "Metal1", x_p, h["run_p"], h["base"])
-        self.stack(cell, -e, h["run_n"], "Metal2", "Metal3")
-        self.hwire(cell, "Metal2", -e, x_n, h["run_n"])
-        self.stack(cell, x_n, h["run_n"], "Metal1", "Metal2")
-        self.vwire(cell, "Metal1", x_n, h["run_n"], h["base"])
+        # straps: each collector out on TopMetal1 over the channel to its block's node,
+        # dropping to its own track on the way
+        y_strap = self.y_npn + 2.5
+        for sign in (1, -1):
+            self.hwire(cell, "TopMetal1", sign * a, sign * (BLOCK_X + STRAP_X), y_strap, 1.64)
+            self.stack(cell, sign * tracks[k - 1], y_strap, "Metal3", "TopMetal1")
+
+        # inputs from the previous stage's tracks, on Metal2 under the pair
+        h = run_heights(self.y_npn)
+        ends, climbs = run_ends(crossed=k == 1)
+        previous = tracks[(k - 2) % 4]
+        for sign, tap in ((1, "p"), (-1, "n")):
+            run = h["run_" + tap]
+            self.hwire(cell, "Metal2", sign * tracks[-1], ends[tap], run)
+            self.stack(cell, sign * previous, run, "Metal2", "Metal3")
+            self.stack(cell, climbs[tap], run, "Metal1", "Metal2")
+            self.vwire(cell, "Metal1", climbs[tap], run, h["base"])
 
     # periphery: devices in a row under a channel of Metal3 tracks, one track a net
     def periphery(self, top):
         self.pins = []
-        y0 = -(self.outer + 0.8 + NODE_BAR[1] + 2.0) - 12.0 - 0.7 * 50
+        y0 = self.trunk_bottom - 2.0 - 12.0 - 0.7 * 50
         self.row_y = y0
         x = -190.0
         self.hwire(top, "Metal1", x, x + 10.0, y0 - 4.5, 0.5)
@@ -526,7 +606,6 @@ class Drawing:
         for px in range(int(self.rail[0]) + 1, int(x) - 1, 5):
             self.place(top, self.pcell("ptap1", w="0.78u", l="0.78u"), px - 0.39, self.rail[1] - 0.39)
         self.pin("vss", self.rail[0] + 1.0, self.rail[1], "Metal1")
-        self.dummies(top)
         self.channel(top, y0 + 12.0)
 
     def pin(self, net, x, y, layer="Metal2"):
@@ -535,8 +614,12 @@ class Drawing:
         self.pins.append((net, x, y))
 
     def clear_of_radials(self, x, width):
-        """Keeps the periphery's devices out from under the radial lines to the loops."""
-        return 6.5 if x < 6.5 and x + width > -6.5 else x
+        """Keeps the periphery's devices out from under the risers to the trunks."""
+        low, high = min(self.trunk.values()) - 1.5, max(self.trunk.values()) + 1.5
+        for start, end in ((-high, -low), (low, high)):
+            if x < end and x + width > start:
+                x = end
+        return x
 
     def device(self, top, x, y, kind, w, l, ng, drain, gate, source):
         self.top_cell = top
@@ -588,51 +671,59 @@ class Drawing:
         return x + 1.2 + w
 
     def dummies(self, top):
-        """ring_dummy on the fourth stage's taps, just outside its node blocks, and the
-        port labels of the other taps on their node bars."""
+        """ring_dummy on the fourth stage's taps: a half above each channel in the npn's own
+        orientation, its base on the tap's track, fed by two supply lines from the trunks.
+        Also the port labels of taps 1 to 3 on their node bars."""
         half = self.layout.create_cell("ring_dummy_half")
-        y_block = self.outer + 0.8
-        bar_outer = -(y_block + NODE_BAR[1])
-        xd, yd = bar_outer - 5.5, 16.0
         self.place(half, self.npn, 0, 0)
-        self.hwire(half, "Metal1", 0.9, 2.1, -1.14, 0.24)
-        self.stack(half, 2.1, -1.14, "Metal1", "TopMetal1")
-        self.box(half, "TopMetal1", 1.28, -1.96, bar_outer - xd + 1.0, -0.32)
-        self.place(half, self.pcell("rppd", w="0.5u", l="13.5u", b="0", ps="0.18u"), -5.25, -13.78)
-        self.stack(half, -5.0, 0.0, "Metal1", "Metal2")
-        self.hwire(half, "Metal2", -5.0, 0.0, 0.0, 0.3)
-        self.hwire(half, "Metal1", -7.0, -5.0, -14.06, 0.3)
-        self.vwire(half, "Metal1", -7.0, -14.06, -2.0, 0.3)
-        self.place(half, self.pcell("ptap1", w="0.78u", l="0.78u"), -7.39, -2.39)
-        self.hwire(half, "Metal1", 0.9, 4.3, 1.13, 0.24)
-        self.stack(half, 4.3, 1.13, "Metal1", "Metal2")
-        self.stack(half, -7.0, -14.06, "Metal1", "Metal2")
+        # emitter up to its resistor, whose far end is tied to vss
+        self.vwire(half, "Metal2", 0.0, 0.0, 4.5)
+        self.stack(half, 0.0, 4.5, "Metal1", "Metal2")
+        self.place(half, self.pcell("rppd", w="0.5u", l="13.5u", b="0", ps="0.18u"), -0.25, 4.78)
+        self.hwire(half, "Metal1", -2.0, 0.0, 18.56, 0.3)
+        self.vwire(half, "Metal1", -2.0, 16.56, 18.56, 0.3)
+        self.place(half, self.pcell("ptap1", w="0.78u", l="0.78u"), -2.39, 16.17)
+        self.stack(half, -2.0, 18.56, "Metal1", "Metal2")
+        self.vwire(half, "Metal2", -2.0, 18.56, 20.0)
+        self.stack(half, -2.0, 20.0, "Metal2", "Metal4")
+        # collector up to vcc
+        self.hwire(half, "Metal1", 0.9, 2.0, 1.13, 0.24)
+        self.stack(half, 2.0, 1.13, "Metal1", "Metal2")
+        self.vwire(half, "Metal2", 2.0, 1.13, 21.8)
+        self.stack(half, 2.0, 21.8, "Metal2", "Metal4")
+
+        _, tracks = channel()
+        xd = (tracks[0] + tracks[-1]) / 2
+        yd = self.offsets[SLICE_ORDER[0]] + self.y_npn + 2.5 + 0.82 + 0.5 + 3.33
+        self.dummy_lines = {"vss": yd + 20.0, "vcc": yd + 21.8}
+        self.dummy_base = yd - 1.14
         for sign in (1, -1):
-            self.place(top, half, xd, sign * yd, 0, sign < 0)
-            self.pins.append(("vcc", xd + 4.3, sign * (yd + 1.13)))
-            self.pins.append(("vss", xd - 7.0, sign * (yd - 14.06)))
+            self.place(top, half, sign * xd, yd)
+            self.hwire(top, "Metal1", sign * (xd + 0.9), sign * tracks[-1], yd - 1.14, 0.24)
+            self.stack(top, sign * tracks[-1], yd - 1.14, "Metal1", "Metal3")
+            for name, x in (("vss", -2.0), ("vcc", 2.0)):
+                self.hwire(top, "Metal4", sign * xd + x, sign * self.trunk[name], self.dummy_lines[name], 1.2)
+                self.stack(top, sign * self.trunk[name], self.dummy_lines[name], "Metal3", "Metal4")
         # tap ports on the node bars of stages 1 to 3
-        for stage, angle in ((1, 0), (2, 270), (3, 180)):
-            turn = self.db.DCplxTrans(1.0, angle, False, 0, 0)
+        for stage in (1, 2, 3):
             for sign, name in ((1, "p"), (-1, "n")):
-                point = turn * self.db.DPoint(sign * (BLOCK_INNER + 20.0), y_block + sum(NODE_BAR) / 2)
-                self.label(top, "TopMetal1", point.x, point.y, "%s%d" % (name, stage))
+                y = self.offsets[stage] + BLOCK_Y + sum(NODE_BAR) / 2
+                self.label(top, "TopMetal1", sign * (BLOCK_X + 20.0), y, "%s%d" % (name, stage))
 
     def channel(self, top, y):
-        """One Metal3 track a net; each pin climbs to its track on Metal2. Nets with a loop
-        go on up to it on Metal2 through the gap between the bottom side's node blocks."""
-        nets = sorted({net for net, _, _ in self.pins})
-        looped = [name for name, _ in BUS]
-        radial = {net: -4.9 + 0.7 * k for k, net in enumerate(looped)}
+        """One Metal3 track a net; each pin climbs to its track on Metal2. Nets with a trunk
+        go on up to both of its trunks on Metal2."""
+        nets = sorted({net for net, _, _ in self.pins} | set(self.trunk))
         ports = subckt_ports(open(os.path.join(ROOT, "spice", "ring.sp")).read())
         for k, net in enumerate(nets):
             ty = y + 0.7 * k
             xs = [px for n, px, _ in self.pins if n == net]
-            if net in radial:
-                xs.append(radial[net])
-                self.stack(top, radial[net], ty, "Metal2", "Metal3")
-                self.vwire(top, "Metal2", radial[net], ty, -self.radii[net])
-                self.stack(top, radial[net], -self.radii[net], "Metal2", "Metal4")
+            if net in self.trunk:
+                for x in (-self.trunk[net], self.trunk[net]):
+                    xs.append(x)
+                    self.stack(top, x, ty, "Metal2", "Metal3")
+                    self.vwire(top, "Metal2", x, ty, self.trunk_bottom)
+                    self.stack(top, x, self.trunk_bottom, "Metal2", "Metal3")
             self.hwire(top, "Metal3", min(xs), max(xs), ty, 0.3)
             for n, px, py in self.pins:
                 if n == net:
@@ -641,7 +732,6 @@ class Drawing:
             if net in ports and net not in ("vcc", "vss"):
                 self.label(top, "Metal3", min(xs), ty, net)
         self.channel_top = y + 0.7 * len(nets)
-
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -26,14 +26,33 @@ def test_continued_subckt_line_is_joined():
         ring.subckt_ports(text, "ring_stage")
 
 
-def test_bus_loops_do_not_touch():
-    radii, outer = ring.bus_radii(50.0)
+def test_bundle_lines_do_not_touch():
+    heights, top = ring.bundle_lines(10.0)
     widths = dict(ring.BUS)
     names = [name for name, _ in ring.BUS]
-    for inner_name, outer_name in zip(names, names[1:]):
-        gap = radii[outer_name] - widths[outer_name] / 2 - (radii[inner_name] + widths[inner_name] / 2)
+    for lower, upper in zip(names, names[1:]):
+        gap = heights[upper] - widths[upper] / 2 - (heights[lower] + widths[lower] / 2)
         assert gap == pytest.approx(ring.BUS_SPACE)
-    assert outer == pytest.approx(radii[names[-1]] + widths[names[-1]] / 2)
+    assert top == pytest.approx(heights[names[-1]] + widths[names[-1]] / 2)
+
+
+def test_vss_between_vcc_and_the_tail_bias():
+    heights, _ = ring.bundle_lines(0.0)
+    for bias in ("ibias", "nbc"):
+        assert heights[bias] < heights["vss"] < heights["vcc"]
+    names = [name for name, _ in ring.BUS]
+    assert abs(names.index("vb") - names.index("vcc")) == 1
+
+
+def test_tracks_alternate_with_shields():
+    shields, tracks = ring.channel()
+    assert len(shields) == len(tracks) + 1 == 5
+    centres = sorted(shields + tracks)
+    assert centres[0::2] == shields
+    pitch = ring.TRACK_WIDTH + ring.TRACK_SPACE
+    assert all(b - a == pytest.approx(pitch) for a, b in zip(centres, centres[1:]))
+    # the node blocks' ties stay clear of the outer shield
+    assert ring.BLOCK_X - 0.59 - (shields[-1] + ring.TRACK_WIDTH / 2) >= 0.6 - 1e-9
 
 
 def test_fine_unit_keeps_top_metal_apart():
@@ -52,21 +71,45 @@ def test_block_columns_leave_room_between_plates():
     assert width > order[-1][1]
 
 
-def test_p_and_n_taps_are_equal():
+def test_p_and_n_inputs_are_equal():
     for y_npn in (30.0, 35.43):
-        p, n = ring.tap_lengths(y_npn)
+        p, n = ring.run_lengths(y_npn)
         assert p == pytest.approx(n)
-        crossed_p, crossed_n = ring.tap_lengths(y_npn, crossed=True)
-        assert crossed_p == pytest.approx(crossed_n)
-        assert p - crossed_p == pytest.approx(2 * ring.DROP_OFFSET)
+        crossed_p, crossed_n = ring.run_lengths(y_npn, crossed=True)
+        assert crossed_p == pytest.approx(p)
+        assert crossed_n == pytest.approx(n)
 
 
-def test_tap_runs_stay_under_the_pair():
-    h = ring.tap_heights(35.0)
-    assert h["outer"] - h["inner"] == pytest.approx(ring.TRACK_GAP)
-    # p's run stays within the room that the stage leaves under the pair
+def test_stage_one_takes_its_inputs_crossed():
+    ends, climbs = ring.run_ends()
+    assert climbs["p"] < 0 < climbs["n"]
+    ends_crossed, climbs_crossed = ring.run_ends(crossed=True)
+    assert ends_crossed == ends
+    assert climbs_crossed == {"p": climbs["n"], "n": climbs["p"]}
+
+
+def test_runs_stay_under_the_pair():
+    h = ring.run_heights(35.43)
     assert h["run_p"] < h["run_n"] < h["base"]
-    assert 35.0 - h["run_p"] < 3.33 + 2.5 - 0.3
+    # both runs clear the cascode's drain bar (Metal2 at 29.1 in the stage)
+    assert h["run_p"] - 0.15 > 29.1 + 0.21 + 0.21
+
+
+def test_every_track_is_as_long_as_the_longest():
+    offsets = ring.slice_offsets()
+    assert sorted(offsets.values()) == [0.0, 32.0, 64.0, 96.0]
+    assert offsets[1] == max(offsets.values())
+    runs = (32.6, 33.53)
+    spans = ring.track_spans(offsets, 37.93, runs, offsets[1] + 41.5)
+    lengths = {k: top - bottom for k, (bottom, top) in spans.items()}
+    assert max(lengths.values()) == pytest.approx(min(lengths.values()))
+    # each track reaches its own stage's strap and the next stage's runs
+    for k, (bottom, top) in spans.items():
+        for y in [offsets[k] + 37.93] + [offsets[k % 4 + 1] + r for r in runs]:
+            assert bottom < y < top
+    assert spans[4][1] >= offsets[1] + 41.5
+    # no track reaches lower than the lowest that one needs
+    assert min(b for b, _ in spans.values()) == pytest.approx(offsets[3] + 32.6 - 0.21)
 
 
 def test_missing_kit_stops_with_a_message(tmp_path):

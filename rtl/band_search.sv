@@ -5,7 +5,8 @@
 // the nearer of the two is kept, and fail is raised when that count still misses
 // 256 by more than MISS_LIMIT (4 counts, 1.56 %, about half a 3 % band).
 // The search is held in reset while run is low (the sequencer outside PRESET and
-// SEARCH), so a restart always begins a fresh search.
+// SEARCH), so a restart always begins a fresh search. band follows the code under
+// trial, while result and final_count change only when a search finishes.
 
 `timescale 1ns / 1ps
 
@@ -23,6 +24,7 @@ module band_search #(
     output logic       done,
     output logic       fail,
     output logic [4:0] band,
+    output logic [4:0] result,
     output logic [9:0] final_count
 );
 
@@ -60,20 +62,20 @@ module band_search #(
             first_count <= '0;
             first_code  <= '0;
             band        <= 5'd16;
+            result      <= 5'd16;
             final_count <= '0;
             done        <= 1'b0;
             fail        <= 1'b0;
         end else if (!run) begin
-            // A search cut short leaves the reset result, not a partial code.
+            // A search cut short puts the ring back on the reset code and leaves
+            // the last finished result as it was.
             state <= IDLE;
             timer <= '0;
             pass  <= '0;
             done  <= 1'b0;
             fail  <= 1'b0;
-            if (state != IDLE) begin
-                band        <= 5'd16;
-                final_count <= '0;
-            end
+            if (state != IDLE)
+                band <= 5'd16;
         end else begin
             done <= 1'b0;
             case (state)
@@ -124,9 +126,11 @@ module band_search #(
                         // keep the nearer of the pair, the faster one on a tie
                         if (miss_first <= miss_second) begin
                             band        <= first_code;
+                            result      <= first_code;
                             final_count <= first_count;
                             fail        <= (miss_first > 10'(MISS_LIMIT));
                         end else begin
+                            result      <= band;
                             final_count <= measured;
                             fail        <= (miss_second > 10'(MISS_LIMIT));
                         end

@@ -36,7 +36,7 @@ module sscg_ctrl (
 
     logic [9:0]         div_count;
     logic               search_done, search_fail;
-    logic [4:0]         search_band;
+    logic [4:0]         search_band, search_code;
     logic [9:0]         search_count;
 
     logic [4:0]         mod_int;
@@ -58,7 +58,7 @@ module sscg_ctrl (
         .band_set(band_set), .fine_set(fine_set), .lost_clear(lost_clear),
         .locked(locked), .lock_lost(lock_lost), .cal_fail(cal_fail),
         .state_code(state_code), .band(band), .fine(fine),
-        .search_count(search_count), .search_band(search_band),
+        .search_count(search_count), .search_code(search_code),
         .monitor_busy(monitor_busy), .monitor_done(monitor_done),
         .monitor_count(monitor_count), .monitor_corr(monitor_corr)
     );
@@ -83,7 +83,7 @@ module sscg_ctrl (
     band_search search (
         .clk(clk), .rst_n(rst_n), .run(search_run), .start(search_start), .div_count(div_count),
         .done(search_done), .fail(search_fail),
-        .band(search_band), .final_count(search_count)
+        .band(search_band), .result(search_code), .final_count(search_count)
     );
 
     assign band = manual ? band_set : search_band;

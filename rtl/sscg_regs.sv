@@ -38,7 +38,7 @@ module sscg_regs (
     input  logic [4:0]  band,
     input  logic [4:0]  fine,
     input  logic [9:0]  search_count,
-    input  logic [4:0]  search_band,
+    input  logic [4:0]  search_code,
     input  logic        monitor_busy,
     input  logic        monitor_done,
     input  logic [31:0] monitor_count,
@@ -177,7 +177,7 @@ module sscg_regs (
                 CODES:     prdata = {19'd0, fine, 3'd0, band};
                 STATUS:    prdata = {20'd0, state_code, 2'd0, monitor_busy, done_flag, error,
                                      cal_fail, lock_lost, locked};
-                SEARCH:    prdata = {11'd0, search_band, 6'd0, search_count};
+                SEARCH:    prdata = {11'd0, search_code, 6'd0, search_count};
                 MON_COUNT: prdata = monitor_count;
                 MON_CORR:  prdata = monitor_corr;
                 default:   prdata = '0;

@@ -232,6 +232,8 @@ START_CYCLE = 2
 WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
 PUMP_LOW, PUMP_HIGH = 0.35, 0.80
 SEARCH_STATE = 3
+LOCK_WAIT_STATE = 5
+RUN_STATE = 6
 # five steps of 32 + 128 cycles and two of 32 + 256
 SEARCH_CYCLES = 1376
 
@@ -388,6 +390,69 @@ async def restart_in_search(dut):
     target = np.abs(np.asarray(fit.band_hz) - 24 * FREF)
     best = set(np.flatnonzero(target <= np.sort(target)[1]).tolist())
     lock_checks(checks, harness, "restart", expect_band=best)
+    checks.close()
+
+
+@cocotb.test()
+async def search_readback(dut):
+    # SEARCH read 100, 500, 900 and 1300 cycles into a first search and into a
+    # second one after a restart, and once each search has finished
+    from model.harness import Case, Harness
+    checks = Checks("search_readback", dut._log)
+    fit = fit_measured()
+    harness = Harness(dut, fit, Case(fit=fit.to_json(), cycles=8000))
+    await harness.start()
+    while harness.cycle_index < START_CYCLE:
+        await harness.cycle()
+    await harness.write(CTRL, RUN_WORD)
+    points = (100, 500, 900, 1300)
+
+    async def wait_for(state, limit=3000):
+        for _ in range(limit):
+            if int(dut.state_code.value) == state:
+                return harness.cycle_index
+            await harness.cycle()
+        return None
+
+    async def search_reads(entered):
+        found = []
+        for point in points:
+            while harness.cycle_index < entered + point:
+                await harness.cycle()
+            trial = int(dut.band.value)
+            value = await harness.read(SEARCH)
+            found.append((trial, (value >> 16) & 0x1F, value & 0x3FF))
+        return found
+
+    def shown(reads):
+        return ", ".join(f"trial {trial} read {code}/{count}" for trial, code, count in reads)
+
+    entered = await wait_for(SEARCH_STATE)
+    first = await search_reads(entered) if entered is not None else []
+    checks.check("first_search_reads_reset", first and all((code, count) == (16, 0) for _, code, count in first),
+                 shown(first))
+    closed = await wait_for(LOCK_WAIT_STATE)
+    value = await harness.read(SEARCH)
+    result = ((value >> 16) & 0x1F, value & 0x3FF)
+    in_use = int(dut.band.value)
+    checks.check("first_result", closed is not None and result[0] == in_use and abs(result[1] - 256) <= 4,
+                 f"SEARCH {result[0]}/{result[1]}, band in use {in_use}")
+
+    await wait_for(RUN_STATE)
+    await harness.write(CTRL, RUN_WORD & ~ENABLE)
+    await harness.write(CTRL, RUN_WORD)
+    entered = await wait_for(SEARCH_STATE)
+    second = await search_reads(entered) if entered is not None else []
+    checks.check("second_search_reads_last_result", second and all((code, count) == result
+                                                                   for _, code, count in second),
+                 shown(second))
+    checks.check("second_search_steps_band", any(trial != result[0] for trial, _, _ in second),
+                 "a trial band differs from the result read" if second else "no second search")
+    closed = await wait_for(LOCK_WAIT_STATE)
+    value = await harness.read(SEARCH)
+    in_use = int(dut.band.value)
+    checks.check("second_result", closed is not None and (value >> 16) & 0x1F == in_use,
+                 f"SEARCH {(value >> 16) & 0x1F}/{value & 0x3FF}, band in use {in_use}")
     checks.close()
 
 

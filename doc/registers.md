@@ -63,7 +63,7 @@ A measurement needs the triangle running, which it does from PRESET on. Clearing
 | 6 | `RUN` | spread and drift tracking as set in `CTRL` |
 | 7 | `FAIL` | `cal_fail`, pump off, vtune held at vmid |
 
-Clearing `ENABLE` sends the sequencer to IDLE from any state, and setting it again starts the whole sequence afresh. Band search is held in reset whenever the sequencer is outside PRESET and SEARCH, so a restart during calibration (for example `ENABLE` cleared 300 cycles into SEARCH and set again two cycles later) runs a whole new search of 1376 cycles. A search cut short this way leaves `SEARCH` at its reset values until the new one finishes.
+Clearing `ENABLE` sends the sequencer to IDLE from any state, and setting it again starts the whole sequence afresh. Band search is held in reset whenever the sequencer is outside PRESET and SEARCH, so a restart during calibration (for example `ENABLE` cleared 300 cycles into SEARCH and set again two cycles later) runs a whole new search of 1376 cycles. A search cut short this way leaves `SEARCH` as it was, with the result of the last search that finished (or its reset values), until the new one finishes. `SEARCH` never shows the band under trial, which `CODES.BAND` reads while a search runs.
 
 ## Band search, lock and drift tracking
 

@@ -22,6 +22,7 @@ from model.loop import Loop, cold
 ROOT = Path(__file__).resolve().parent.parent
 DIV_HIGH_S = 1.5e-9
 SETTLE_PS = 1
+MAX_WAITS = 8
 
 # register map of doc/registers.md
 CTRL, NDIV, DEPTH, CODES, STATUS, SEARCH, MON_COUNT, MON_CORR = range(0, 0x20, 4)
@@ -135,20 +136,25 @@ class Harness:
         dut.paddr.value = address
         dut.pwdata.value = data
 
-    async def write(self, address, data):
-        """An APB write over the next two cycles, with the loop running."""
-        self._apb(address, data, True, 1)
+    async def _transfer(self, address, data, write):
+        """One APB transfer with the loop running: a setup cycle, then access cycles until pready."""
+        self._apb(address, data, write, 1)
         await self.cycle()
-        self._apb(address, data, True, 2)
-        await self.cycle()
+        self._apb(address, data, write, 2)
+        for _ in range(MAX_WAITS + 1):
+            await self.cycle(sample_bus=True)
+            if self.ready:
+                break
+        else:
+            raise RuntimeError(f"pready still low after {MAX_WAITS} wait states")
         self._apb(0, 0, False, 0)
 
+    async def write(self, address, data):
+        """An APB write over the next two cycles (four for NDIV and DEPTH)."""
+        await self._transfer(address, data, True)
+
     async def read(self, address):
-        self._apb(address, 0, False, 1)
-        await self.cycle()
-        self._apb(address, 0, False, 2)
-        await self.cycle(sample_prdata=True)
-        self._apb(0, 0, False, 0)
+        await self._transfer(address, 0, False)
         return self.prdata
 
     # one reference cycle
@@ -210,7 +216,7 @@ class Harness:
                 _, name, level = heapq.heappop(self.events)
                 getattr(self.dut, name).value = level
 
-    async def cycle(self, sample_prdata=False):
+    async def cycle(self, sample_bus=False):
         """From the falling edge of cycle k to that of cycle k + 1, with the rising edge between.
 
         The logic's outputs are read just after the falling edge, so a code or
@@ -229,8 +235,9 @@ class Harness:
         await self._wait_to(fall)
         dut.clk.value = 0
         await self.Timer(SETTLE_PS, "ps")
-        if sample_prdata:
+        if sample_bus:
             self.prdata = int(dut.prdata.value)
+            self.ready = int(dut.pready.value)
         self._controls()
         self._window()
         self._record()

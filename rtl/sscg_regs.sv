@@ -1,8 +1,9 @@
-// APB register block. Every access completes in one access phase. A write is
-// checked against the legal range of its register first: a refused write leaves
-// the register as it was, asserts pslverr and sets the sticky error bit. The
-// legal ranges keep the modulator's divide ratio inside 19..27 with the spread
-// applied, and the spread peak at most 1 % of N.
+// APB register block. A write is checked against the legal range of its register
+// first: a refused write leaves the register as it was, asserts pslverr and sets
+// the sticky error bit. The legal ranges keep the modulator's divide ratio inside
+// 19..27 with the spread applied, and the spread peak at most 1 % of N. That spread
+// check needs two constant multiplies, so a write to NDIV or DEPTH waits two cycles
+// while it runs from registers; every other access completes in one access phase.
 
 `timescale 1ns / 1ps
 
@@ -56,28 +57,46 @@ module sscg_regs (
 
     localparam logic [28:0] RATIO_MIN = {5'd19, 24'd0};
 
-    logic        access, write, write_ok, read_ok;
+    logic        access, checked_write, write, write_ok, read_ok;
     logic        error, done_flag;
-    logic [28:0] new_ratio, ratio;
-    logic [11:0] new_step;
-    logic [28:0] new_peak;
-    logic [40:0] new_step_scaled, new_ratio_wide;
+    logic [28:0] ratio, check_ratio;
+    logic [11:0] check_step;
+    logic [29:0] step_top;
+    logic [28:0] step_floor;
+    logic [1:0]  wait_count;
     logic        spread_fits, ctrl_ok, ndiv_ok, depth_ok, codes_ok, status_ok;
 
-    assign pready = 1'b1;
     assign access = psel & penable;
-    assign write = access & pwrite;
+    assign checked_write = pwrite & ((paddr == NDIV) | (paddr == DEPTH));
+    assign pready = ~(access & checked_write) | (wait_count == 2'd2);
+    assign write = access & pwrite & pready;
 
-    // spread legality for the ratio and step this write would leave
+    // spread check, two wait states
+    // The operands are taken from the bus in the setup phase, the two bounds a
+    // cycle later and the comparison a cycle after that. APB holds paddr and
+    // pwdata through the transfer, so every stage sees the same write.
     assign ratio = {n_int, frac};
-    assign new_ratio = (paddr == NDIV) ? pwdata[28:0] : ratio;
-    assign new_step = (paddr == DEPTH) ? pwdata[11:0] : step;
-    assign new_peak = 29'({17'd0, new_step} * 29'd2000);
-    assign new_step_scaled = 41'({29'd0, new_step} * 41'd200000);
-    assign new_ratio_wide = {12'd0, new_ratio};
-    assign spread_fits = (new_step_scaled <= new_ratio_wide)
-                         && (new_ratio >= new_peak)
-                         && (new_ratio - new_peak >= RATIO_MIN);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wait_count  <= '0;
+            check_ratio <= '0;
+            check_step  <= '0;
+            step_top    <= '0;
+            step_floor  <= '0;
+            spread_fits <= 1'b0;
+        end else begin
+            wait_count <= (access & checked_write & ~pready) ? wait_count + 1'b1 : 2'd0;
+            if (psel) begin
+                check_ratio <= (paddr == NDIV) ? pwdata[28:0] : ratio;
+                check_step  <= (paddr == DEPTH) ? pwdata[11:0] : step;
+            end
+            // peak at most 1 % of N, and N less the peak at least 19.0
+            step_top    <= 30'(check_step) * 30'd200000;
+            step_floor  <= 29'(check_step) * 29'd2000 + RATIO_MIN;
+            spread_fits <= (step_top <= 30'(check_ratio)) && (step_floor <= check_ratio);
+        end
+    end
 
     // legal values
     assign ctrl_ok = (pwdata & ~32'h0000_011F) == '0;
@@ -105,7 +124,7 @@ module sscg_regs (
         endcase
     end
 
-    assign pslverr = access & (pwrite ? ~write_ok : ~read_ok);
+    assign pslverr = access & pready & (pwrite ? ~write_ok : ~read_ok);
 
     // registers
     always_ff @(posedge clk or negedge rst_n) begin

@@ -66,6 +66,11 @@ module tb_sscg_reset;
         pwdata = data;
         @(negedge clk);
         penable = 1'b1;
+        #1;
+        while (pready !== 1'b1) begin
+            @(negedge clk);
+            #1;
+        end
         @(negedge clk);
         psel = 1'b0;
         penable = 1'b0;

@@ -25,6 +25,8 @@ ERROR = 1 << 3
 MON_DONE = 1 << 4
 MON_BUSY = 1 << 5
 
+MAX_WAITS = 8
+
 
 def ndiv(n):
     """NDIV word for a divide ratio n."""
@@ -40,6 +42,7 @@ class Apb:
         dut.pwrite.value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
+        self.waits = 0
 
     async def _transfer(self, write, address, data):
         dut = self.dut
@@ -51,9 +54,15 @@ class Apb:
         await FallingEdge(dut.clk)
         dut.penable.value = 1
         # sample the access phase before the rising edge that completes it
-        await Timer(2, unit="ns")
-        if int(dut.pready.value) != 1:
-            raise RuntimeError("pready low in the access phase")
+        self.waits = 0
+        while True:
+            await Timer(2, unit="ns")
+            if int(dut.pready.value) == 1:
+                break
+            if self.waits == MAX_WAITS:
+                raise RuntimeError(f"pready still low after {MAX_WAITS} wait states")
+            self.waits += 1
+            await FallingEdge(dut.clk)
         error = int(dut.pslverr.value)
         value = int(dut.prdata.value)
         await FallingEdge(dut.clk)
@@ -63,7 +72,7 @@ class Apb:
         return value, error
 
     async def write(self, address, data):
-        """Returns pslverr."""
+        """Returns pslverr; self.waits holds the wait states of the transfer."""
         return (await self._transfer(True, address, data))[1]
 
     async def read(self, address):

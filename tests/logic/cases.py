@@ -71,6 +71,16 @@ async def registers(dut):
                      f"wrote {data:#x}, pslverr {error}, {before:#x} -> {after:#x}, ERROR {flagged}")
         await apb.write(STATUS, ERROR)
 
+    # bus timing: a write to NDIV or DEPTH waits two cycles for its spread check
+    for name, address, data in (("ctrl", CTRL, SPREAD | DRIFT | IRQ_EN), ("ndiv", NDIV, ndiv(24.0)),
+                                ("depth", DEPTH, 1007), ("codes", CODES, 0x1010), ("status", STATUS, 0)):
+        await apb.write(address, data)
+        write_waits = apb.waits
+        await apb.read(address)
+        expected = 2 if address in (NDIV, DEPTH) else 0
+        checks.check(f"wait_states_{name}", write_waits == expected and apb.waits == 0,
+                     f"write {write_waits}, read {apb.waits} wait states, expected {expected} and 0")
+
     # control
     await legal("ctrl_all_off", CTRL, 0)
     await legal("ctrl_options", CTRL, SPREAD | DRIFT | MANUAL | IRQ_EN)
@@ -89,13 +99,22 @@ async def registers(dut):
 
     # depth: 2013 is the largest step within 1 % at N = 24
     await legal("depth_1pct", DEPTH, 2013)
+    await legal("ndiv_1pct_edge", NDIV, 2013 * 200000)
+    await illegal("ndiv_1pct_under", NDIV, 2013 * 200000 - 1)
+    await legal("ndiv_24_again", NDIV, ndiv(24.0))
     await illegal("depth_over_1pct", DEPTH, 2014)
     await illegal("depth_reserved", DEPTH, 0x1000)
     await legal("depth_zero", DEPTH, 0)
     await legal("depth_default", DEPTH, 1007)
     await legal("ndiv_19_2", NDIV, ndiv(19.2))
     await illegal("depth_below_19", DEPTH, 1700)
+    # below N = 19.19 the 19.0 bound binds: STEP = 838 allows N down to 19 + 1676000 x 2^-24
+    await legal("depth_838", DEPTH, 838)
+    await legal("ndiv_floor_edge", NDIV, (19 << 24) | 1676000)
+    await illegal("ndiv_floor_under", NDIV, (19 << 24) | 1675999)
+    await illegal("depth_floor_over", DEPTH, 839)
     await legal("ndiv_back_24", NDIV, ndiv(24.0))
+    await legal("depth_back_default", DEPTH, 1007)
 
     # codes: CODES reads the codes in use, so the band shows in MANUAL and the fine code
     # once it is loaded at the start of a sequence

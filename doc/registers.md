@@ -1,6 +1,6 @@
 # Control registers
 
-The control logic (`rtl/sscg_ctrl.sv`) is reached through a 32-bit APB slave on ref_clk. Every access completes in one access phase (`pready` is tied high). Addresses are byte addresses of 32-bit words, and bits not listed read 0.
+The control logic (`rtl/sscg_ctrl.sv`) is reached through a 32-bit APB slave on ref_clk. Reads and most writes complete in one access phase. A write to `NDIV` or `DEPTH` takes two wait states (`pready` low for the first two cycles of the access phase) while the spread check of the new value runs from registers, and `pslverr` is valid with `pready`, as APB defines. Addresses are byte addresses of 32-bit words, and bits not listed read 0.
 
 A write is checked before it is taken. A write that would put an illegal value in a register, that sets a reserved bit, or that goes to a read-only or unmapped address is refused: the register keeps its old value, `pslverr` is asserted in the access phase, and the sticky `ERROR` bit in `STATUS` is set. A read of an unmapped address returns 0 with `pslverr`.
 

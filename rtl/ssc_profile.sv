@@ -1,7 +1,10 @@
 // Triangle profile for the down-spread. A phase counter runs over 4000 reference
 // cycles, and the divide ratio falls from N by step × ramp, where the ramp climbs from 0
-// to 2000 and back. It also gives the monitor g = 1000 - ramp, the triangle scaled
-// to ±1000 with zero mean over a period, and a pulse at the start of each period.
+// to 2000 and back. The offset step × ramp is kept by adding or taking one step each
+// cycle, with the step taken afresh whenever the phase returns to 0, so a new STEP
+// shows from the next period on. It also gives the monitor g = 1000 - ramp, the
+// triangle scaled to ±1000 with zero mean over a period, and a pulse at the start of
+// each period.
 
 `timescale 1ns / 1ps
 
@@ -23,30 +26,37 @@ module ssc_profile #(
 
     localparam int HALF = PERIOD / 2;
 
-    logic [11:0] phase, ramp;
-    logic        spread_last;
+    logic [11:0] phase, ramp, step_held;
+    logic        spread_last, restart;
     logic [23:0] offset;
     logic [28:0] ratio;
 
-    // phase counter, restarted when spread comes on
+    // phase counter and offset, restarted when spread comes on
+    assign restart = !run || (spread && !spread_last) || (phase == 12'(PERIOD - 1));
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= '0;
             spread_last <= 1'b0;
+            step_held   <= '0;
+            offset      <= '0;
         end else begin
             spread_last <= spread & run;
-            if (!run || (spread && !spread_last))
-                phase <= '0;
-            else if (phase == 12'(PERIOD - 1))
-                phase <= '0;
-            else
-                phase <= phase + 1'b1;
+            if (restart) begin
+                phase     <= '0;
+                step_held <= step;
+                offset    <= '0;
+            end else begin
+                phase  <= phase + 1'b1;
+                offset <= (phase < 12'(HALF)) ? offset + 24'(step_held) : offset - 24'(step_held);
+            end
         end
     end
 
     assign ramp = (phase <= 12'(HALF)) ? phase : 12'(PERIOD) - phase;
-    assign offset = (spread && run) ? 24'({12'd0, step} * {12'd0, ramp}) : '0;
-    assign ratio = {n_int, frac} - {5'd0, offset};
+    // The offset is applied from the cycle after spread comes on, when the phase has
+    // restarted, so the ratio never takes an offset from the free-running phase.
+    assign ratio = {n_int, frac} - ((spread && run && spread_last) ? {5'd0, offset} : 29'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

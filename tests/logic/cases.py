@@ -4,7 +4,7 @@ import numpy as np
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 from tests.logic import streams
 from tests.logic.apb import (CAL_FAIL, CODES, CTRL, DEPTH, DRIFT, ENABLE, ERROR, IRQ_EN, LOCK_LOST,
@@ -472,6 +472,68 @@ async def search_readback(dut):
     in_use = int(dut.band.value)
     checks.check("second_result", closed is not None and (value >> 16) & 0x1F == in_use,
                  f"SEARCH {(value >> 16) & 0x1F}/{value & 0x3FF}, band in use {in_use}")
+    checks.close()
+
+
+async def profile_trace(dut, samples):
+    """(phase, STEP, ratio taken by the modulator) after every rising edge of clk."""
+    profile = dut.profile
+    while True:
+        await FallingEdge(dut.clk)
+        samples.append((int(profile.phase.value), int(profile.step.value),
+                        (int(profile.mod_int.value) << 24) | int(profile.mod_frac.value)))
+
+
+def triangle_misses(samples, ratio):
+    """Samples whose ratio is not N - STEP x ramp of the cycle before, with STEP taken at each period start."""
+    held, misses, steps = None, [], set()
+    for k in range(2, len(samples)):
+        phase = samples[k - 1][0]
+        if phase == 0:
+            held = samples[k - 2][1]
+        if held is None:
+            continue
+        ramp = phase if phase <= 2000 else 4000 - phase
+        steps.add(held)
+        if samples[k][2] != ratio - held * ramp:
+            misses.append(k)
+    return misses, steps
+
+
+@cocotb.test()
+async def profile_triangle(dut):
+    # the ratio that the modulator takes, cycle by cycle, over three triangle periods
+    # with a DEPTH write in the middle of the first
+    from model.harness import Case, Harness
+    checks = Checks("profile_triangle", dut._log)
+    fit = fit_measured()
+    harness = Harness(dut, fit, Case(fit=fit.to_json(), cycles=20000))
+    await harness.start()
+    while harness.cycle_index < START_CYCLE:
+        await harness.cycle()
+    await harness.write(CTRL, RUN_WORD)
+    for _ in range(6000):
+        if int(dut.state_code.value) == RUN_STATE:
+            break
+        await harness.cycle()
+    samples = []
+    tracer = cocotb.start_soon(profile_trace(dut, samples))
+    for _ in range(6000):
+        await harness.cycle()
+    phase_at_write = int(dut.profile.phase.value)
+    await harness.write(DEPTH, 806)
+    for _ in range(9000):
+        await harness.cycle()
+    tracer.cancel()
+
+    misses, steps = triangle_misses(samples, ndiv(24.0))
+    checks.check("triangle_write_mid_period", 1000 <= phase_at_write <= 3000 and steps == {1007, 806},
+                 f"DEPTH written at phase {phase_at_write}, steps in force {sorted(steps)}")
+    checks.check("triangle_exact", len(samples) > 14000 and not misses,
+                 f"{len(misses)} of {len(samples)} cycles off N - STEP x ramp"
+                 + (f", first at sample {misses[0]}" if misses else ""))
+    checks.check("triangle_locked", int(dut.locked.value) == 1 and lost_count(harness) == 0,
+                 f"locked {int(dut.locked.value)}, {lost_count(harness)} loss-of-lock events")
     checks.close()
 
 

@@ -40,7 +40,7 @@ Writes to `STATUS` with bits other than 1, 3 and 4 set, and every write to `SEAR
 
 ## Spread and the monitor
 
-With N = 24.000 and `STEP` = 1007 the divide ratio falls from 24.000 to 23.880 and back over 4000 reference cycles, a down-spread of 0.500 %. The triangle restarts at N whenever spread is switched on.
+With N = 24.000 and `STEP` = 1007 the divide ratio falls from 24.000 to 23.880 and back over 4000 reference cycles, a down-spread of 0.500 %. The triangle restarts at N whenever spread is switched on. A new `STEP` is taken at the start of the next period, so every period is a whole triangle that ends at N, while a new `NDIV` moves the ratio at once.
 
 The monitor reports raw sums, and the depth is found from them as
 

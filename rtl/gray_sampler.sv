@@ -1,5 +1,6 @@
-// Gray counter on a foreign clock, read in the ref_clk domain through two flops.
-// With FALLING set the first flop samples on the falling edge of clk.
+// Gray counter on a foreign clock, read in the ref_clk domain through two flops
+// and decoded into a third. With FALLING set the first flop samples on the falling
+// edge of clk.
 
 `timescale 1ns / 1ps
 
@@ -13,7 +14,7 @@ module gray_sampler #(
     output logic [WIDTH-1:0] count
 );
 
-    logic [WIDTH-1:0] binary, binary_next, gray, first, second;
+    logic [WIDTH-1:0] binary, binary_next, gray, first, second, decoded;
 
     // counter in its own domain
     // The reset is released asynchronously to count_clk. That is harmless, because
@@ -57,10 +58,19 @@ module gray_sampler #(
     end
 
     // Gray to binary
+    // The decode is registered, so its XOR chain stays out of every reader's path.
+    // That adds a cycle of latency, which the readers never see: they take differences.
     generate
         for (genvar i = 0; i < WIDTH; i++) begin : decode
-            assign count[i] = ^second[WIDTH-1:i];
+            assign decoded[i] = ^second[WIDTH-1:i];
         end
     endgenerate
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else
+            count <= decoded;
+    end
 
 endmodule

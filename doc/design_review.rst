@@ -389,6 +389,33 @@ the pending list).
        ``tests/test_loop_chain.py``). The run then keeps band 12 as the model does and settles
        −1.8 ps off, but ``step_error_pct`` is 40.99 % (run loop4, ``doc/notes/loop.md``), so
        ``step_agreement_typical`` stays on the pending list.
+   * - R38
+     - While a search runs, ``SEARCH.CODE`` reads the band under trial (16, 22, 20, 21 at 100,
+       500, 900 and 1300 cycles into a search after a restart), where the register map says it
+       holds the band of the last search that finished, or its reset value.
+     - minor
+     - Band search latches its chosen code and final count when a search finishes, and
+       ``SEARCH`` reads those; a search cut short leaves them as they were.
+     - Covered: the ``logic`` case ``search_readback`` reads ``SEARCH`` 100, 500, 900 and 1300
+       cycles into a first search (16 and 0, the reset values) and into a second one after a
+       restart (12 and 258, the first search's result, while the trial band runs 16, 14, 12, 13),
+       and once each has finished (model, ``doc/notes/logic.md``).
+   * - R39
+     - The logic misses setup at slow by 3.80 ns in the stock flow (3.32 ns without derate): the
+       APB write check in ``sscg_regs`` multiplies the new step by 200,000 and 2,000 and compares
+       with the 29-bit ratio, combinationally between paddr and pwdata and both pslverr and the
+       write enables. Setup repair took 400 s of a 25-minute run and left a chain of 12
+       single-fanout buffers on that path.
+     - serious
+     - A write to ``NDIV`` or ``DEPTH`` takes two APB wait states while the check runs from
+       registers (``doc/registers.md``). The next paths the flow found were then mended too: the
+       spread offset STEP × ramp is kept by adding one step a cycle in place of a multiply, and
+       the Gray samplers register their decoded counts.
+     - Covered: the ``flow`` bench (``flow/run.py``) gives no route violation and slack of 0.495
+       and 0.300 ns (setup, hold) at slow and 1.270 and 0.098 ns at fast with a 5 % derate, on
+       6,087 cells and 736 flip-flops in 10.7 minutes (run flow2 at 60f6d7d). The ``logic``
+       cases ``registers`` and ``profile_triangle`` check the wait states, both bounds at their
+       edges and the spread ratio in every cycle.
    * - L1
      - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
        frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles

@@ -26,6 +26,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **loop4**: `signoff sim signoff/sscg.toml loop --corner tt` at commit 5ee9220 on 2026-12-23, the ring extracted, after the restarted runs were made to solve the extracted ring's varactor-bias and code-line nodes anew.
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
+- **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
 
 CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 5,277 s, with the typical loop's 128 closed cycles (3,808 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,441 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
@@ -70,6 +71,8 @@ CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 
 | The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | CI |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
+| Routing violations of the logic after the stock OpenROAD flow | 0 | 0 | | | `flow` | flow2 |
+| Worst setup and hold slack of the routed logic with a 5 % derate (ns) | ≥ 0 | | 0.495, 0.300 | 1.270, 0.098 | `flow` | flow2 |
 
 ### Before and after extraction
 
@@ -101,6 +104,8 @@ The settling runs take their length from the model's own settling at the corner 
 
 Each block's shortest bench was run once outside CI at four crossings of the corners (ss at −40 °C, ff at 125 °C with low supplies, and each process with the other corner's passives), on the schematic, in `doc/notes/crossings.md`. Every row held there except two, which the pending list holds: at ss with −40 °C the divider chain miscounts at the ring's top (5.40 GHz), though it counts right at 3.0 and 3.2 GHz, and the bias starts in 157 to 167 ns, over its 150 ns, at ff with slow passives and −40 °C.
 
+The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.py`, the `flow` bench), with its own SDC at 125 MHz for ref_clk beside the div_clk and mon_clk domains. The routed block has 6,087 cells with 736 flip-flops, 94,403 µm² of cells in a die of 202,343 µm² at 50 % utilisation, and no route violation. With a 5 % derate on its own extraction it leaves 0.495 ns of setup and 0.300 ns of hold slack at slow and 1.270 and 0.098 ns at fast. The run took 1,028 s of CPU and 644 s of wall time with NUM_CORES = 2, beside one other job (flow2). The APB write check of `NDIV` and `DEPTH` now takes two wait states, the spread offset is kept by addition, and the Gray counts are decoded into registers, which together turned a 3.80 ns miss at slow into these figures (`doc/notes/logic.md`). `SEARCH` holds the result of the last search that finished while a new search runs (`doc/registers.md`).
+
 The review's findings and how each is covered are in `doc/design_review.rst`.
 
 ## The whole loop on transistors
@@ -124,7 +129,7 @@ The `sim` column is `signoff sim signoff/sscg.toml loop --corner tt` on 2026-12-
 
 ## Tools
 
-The project needs these on the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), Python 3.11 with the packages of `requirements.txt` (cocotb and numba among them), and `signoff`, the project's sign-off tool. `signoff run` judges every configuration in `signoff/` against the locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these on the machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys (with read_slang built in), the OpenROAD flow scripts with the ihp-sg13g2 platform under `$FLOW_HOME`, Python 3.11 with the packages of `requirements.txt` (cocotb and numba among them), and `signoff`, the project's sign-off tool. `signoff run` judges every configuration in `signoff/` against the locked limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Getting started
 
@@ -157,6 +162,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 |---|---|
 | `spice/` | one subcircuit a block, `divchain.sp` and `sscg_top.sp` above them, `logic_drivers.sp` and `behavioural.sp` for benches |
 | `rtl/` | the control logic, its modulator, testbenches and co-simulation wrappers |
+| `flow/` | the logic's run through the stock OpenROAD flow: its script, configuration, SDC and checks |
 | `model/` | the phase-domain model, its fit, its cocotb harness and the noise budget |
 | `benches/` | command benches, one script each, run by `signoff` |
 | `sscg/` | measurement code of the benches and the supply-rejection tool |

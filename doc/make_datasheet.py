@@ -23,7 +23,8 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 ESTIMATED_FIGURES = {"model.rj_ps"}
 
 # Benches whose source is not read off their cells
-BENCH_SOURCES = {"settle": "behavioural ring and dividers fitted at the corner, other blocks schematic"}
+BENCH_SOURCES = {"settle": "behavioural ring and dividers fitted at the corner, other blocks schematic",
+                 "flow": "RTL routed by the kit's OpenROAD flow"}
 
 ANALOG_PINS = {
     "ref": ("input", "vdd", "125 MHz reference clock, CMOS"),
@@ -54,7 +55,7 @@ LOGIC_PINS = {
     "paddr": "APB byte address",
     "pwdata": "APB write data",
     "prdata": "APB read data",
-    "pready": "APB ready, tied high",
+    "pready": "APB ready, low for two wait states on a write to NDIV or DEPTH",
     "pslverr": "APB error on a refused access",
     "div_clk": "from the macro",
     "mon_clk": "from the macro",

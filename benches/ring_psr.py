@@ -9,6 +9,7 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -20,7 +21,14 @@ from sscg.spiceio import SimulationOutputError, read_wrdata  # noqa: E402
 
 TARGET = 3.0e9
 BAND_BITS = 5
-FINE_MID = [0, 0, 0, 0, 1]
+FINE_BITS = 5
+FINE_MID = 16
+# One fine LSB moves the ring by about -0.55 % near 3 GHz (the model's fit at tt gives
+# -0.548 %). It only picks the fine code that brings a window level near the target.
+FINE_STEP = -0.0055
+# vtune levels closer than this share their runs
+SAME_LEVEL_V = 2e-3
+LEVELS = ("lock", "low", "high")
 UNUSED_BIAS = ["i_div", "i_mod", "i_psc", "i_buf", "i_cnvd", "i_cnvm", "i_cp"]
 SETTLE = 5e-9
 STEP_SETTLE = 2.5e-9
@@ -40,7 +48,9 @@ PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "1"))
 GROUPS = ["tail", "load", "varactor", "follower"]
 SPLIT_PORTS = {"load": "psr_load", "varactor": "psr_varactor", "follower": "psr_follower"}
 
-PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim", "cparasitic", "rparasitic"}
+RESISTORS = {"r", "rppd", "rsil", "rhigh", "rparasitic"}
+CAPACITORS = {"c", "cap_cmim", "cparasitic"}
+PASSIVES = RESISTORS | CAPACITORS
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -87,6 +97,59 @@ def instance_nodes(fields):
     """Nodes and model of an X line: the tokens before the first parameter."""
     plain = [field for field in fields[1:] if "=" not in field]
     return plain[:-1], plain[-1].lower()
+
+
+def device_nodes(fields):
+    """Nodes and model (or element letter) of a device card."""
+    name = fields[0].lower()
+    if name.startswith("x"):
+        return instance_nodes(fields)
+    return fields[1:3], name[0]
+
+
+def series_ends(body, ports):
+    """A function giving the nodes that a passive's node reaches through series resistors.
+
+    An extraction splits a long resistor into segments whose joints carry
+    nothing but the two segments and wiring capacitance. From `node`, away
+    from the device named `start` (both ways when that device is not one of
+    the joint's segments), every such joint is passed through, and the first
+    nodes that hold anything else are returned.
+    """
+    resistors, others = {}, {}
+    for line in body:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        nodes, model = device_nodes(fields)
+        name = fields[0].lower()
+        if model in RESISTORS:
+            for node in nodes[:2]:
+                resistors.setdefault(node, []).append((name, nodes[:2]))
+        elif model not in CAPACITORS:
+            for node in nodes:
+                others[node] = others.get(node, 0) + 1
+
+    def joint(node):
+        return node not in ports and not others.get(node) and len(resistors.get(node, [])) == 2
+
+    def walk(node, came):
+        for _ in range(len(resistors) + 1):
+            if not joint(node):
+                return node
+            name, ends = next(item for item in resistors[node] if item[0] != came)
+            came = name
+            node = ends[1] if ends[0] == node else ends[0]
+        return node
+
+    def ends(node, start):
+        if not joint(node):
+            return {node}
+        if any(name == start for name, _ in resistors[node]):
+            return {walk(node, start)}
+        return {walk(node, name) for name, _ in resistors[node]}
+
+    return ends
 
 
 def split_supply(text, top="ring", supply="vcc"):
@@ -140,17 +203,14 @@ def split_supply(text, top="ring", supply="vcc"):
         roles[name] = (varactor, collector)
         return roles[name]
 
-    def group(fields, local_supply, varactor, collector):
-        name = fields[0].lower()
-        if name.startswith("x"):
-            nodes, model = instance_nodes(fields)
-        else:
-            nodes, model = fields[1:3], name[0]
-        if model in PASSIVES or model in ("r", "c"):
+    def group(fields, local_supply, varactor, collector, series):
+        nodes, model = device_nodes(fields)
+        if model in PASSIVES:
             other = [node for node in nodes[:2] if node != local_supply]
-            if other and other[0] in varactor:
+            ends = series(other[0], fields[0].lower()) if other else set()
+            if ends & varactor:
                 return "varactor"
-            if other and other[0] in collector:
+            if ends & collector:
                 return "load"
         if model.startswith("npn") and nodes and nodes[0] == local_supply:
             return "follower"
@@ -166,6 +226,7 @@ def split_supply(text, top="ring", supply="vcc"):
         varactor, collector = node_roles(name)
         varactor.discard(local_supply)
         collector.discard(local_supply)
+        series = series_ends([lines[index] for index in subckts[name]["body"]], set(subckts[name]["ports"]))
         header = subckts[name]["header"]
         lines[header] = lines[header] + " " + " ".join(SPLIT_PORTS.values())
         for index in subckts[name]["body"]:
@@ -181,7 +242,7 @@ def split_supply(text, top="ring", supply="vcc"):
                     fields[position:position] = list(SPLIT_PORTS.values())
                     lines[index] = " ".join(fields)
                     continue
-            kind = group(fields, local_supply, varactor, collector)
+            kind = group(fields, local_supply, varactor, collector, series)
             counts[kind] += 1
             if kind != "tail":
                 fields = [SPLIT_PORTS[kind] if field == local_supply else field for field in fields]
@@ -195,6 +256,13 @@ def split_supply(text, top="ring", supply="vcc"):
 
 # decks
 
+class Setting(NamedTuple):
+    """Band and fine codes of the ring, and the level that the filter's preset holds (None: vmid)."""
+    code: int
+    fine: int = FINE_MID
+    hold: Optional[float] = None
+
+
 class Bench:
     def __init__(self, folder, header, netlist, split_netlist):
         self.folder = folder
@@ -202,20 +270,27 @@ class Bench:
         self.netlist = netlist
         self.split_netlist = split_netlist
         self.runs = 0
-        self.vtune = None
         self.lock = threading.Lock()
 
-    def circuit(self, code, supplies, split, vdd_supply=None):
-        """Ring, bias, window and lpf with vtune held at the preset level, taps loaded by followers.
+    def circuit(self, setting, supplies, split, vdd_supply=None):
+        """Ring, bias, window and lpf with vtune held by the filter's preset, taps loaded by followers.
 
         Code bits, enables and preset are tied to the vdd node itself, so a
         ripple on vdd reaches them as it would from the logic.
         """
-        bits = [(code >> bit) & 1 for bit in range(BAND_BITS)]
-        levels = [*("vdd" if value else "0" for value in bits), *("vdd" if value else "0" for value in FINE_MID)]
+        bits = [(setting.code >> bit) & 1 for bit in range(BAND_BITS)]
+        bits += [(setting.fine >> bit) & 1 for bit in range(FINE_BITS)]
+        levels = ["vdd" if value else "0" for value in bits]
         tail = "vcc_tail" if split else "vcc"
         ring_extra = " " + " ".join(f"vcc_{group}" for group in SPLIT_PORTS) if split else ""
         follower = "vcc_follower" if split else "vcc"
+        if setting.hold is None:
+            preset = ["* filter preset and the ring's reference from the window block's vmid",
+                      "xlpf vctrl vtune vdd vmid vdd 0 lpf"]
+        else:
+            preset = ["* filter preset held at a level of the window, the ring's reference at vmid",
+                      f"vhold hold 0 {setting.hold:.5f}",
+                      "xlpf vctrl vtune vdd hold vdd 0 lpf"]
         lines = [
             f".include {self.header}",
             f".include {self.split_netlist if split else self.netlist}",
@@ -224,16 +299,15 @@ class Bench:
             *supplies,
             vdd_supply or "vvdd vdd 0 {vdd}",
             "",
-            "* filter preset and the ring's reference from the window block's vmid",
+            *preset,
             "xwin vtune hi lo vmid i_win vdd 0 vwin",
-            "xlpf vctrl vtune vdd vmid vdd 0 lpf",
             "",
             "* bias, unused outputs into diode loads",
             f"xbias vdd i_ring {' '.join(UNUSED_BIAS)} i_win {tail} vdd 0 bias",
             *(f"xd_{pin} {pin} {pin} 0 0 sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u"
               for pin in UNUSED_BIAS),
             "",
-            "* band, fine at mid code and enable on the vdd node",
+            "* band and fine codes and enable on the vdd node",
             f"xring vtune vmid {' '.join(levels)} vdd p1 n1 p2 n2 p3 n3 i_ring {tail} vdd 0{ring_extra} ring",
             "",
             "* next blocks' inputs: one emitter follower per side on every tap",
@@ -247,15 +321,17 @@ class Bench:
         ]
         return lines
 
-    def run(self, name, code, supplies, stop, maximum_step, start=0.0, split=False, vdd_supply=None):
+    def run(self, name, setting, supplies, stop, maximum_step, start=0.0, split=False, vdd_supply=None):
+        """One transient; returns p1 and n1 with vtune and the window's two levels at its start."""
         deck = self.folder / f"{name}.sp"
         output = self.folder / f"{name}.txt"
         log = self.folder / f"{name}.log"
-        text = [f"* ring_psr {name}", *self.circuit(code, supplies, split, vdd_supply), "",
-                ".control", "set num_threads=1", "save v(p1) v(n1) v(vtune)",
+        probes = {"vtune": "v(vtune)", "window_low": "v(xwin.vl)", "window_high": "v(i_win)"}
+        text = [f"* ring_psr {name}", *self.circuit(setting, supplies, split, vdd_supply), "",
+                ".control", "set num_threads=1", f"save v(p1) v(n1) {' '.join(probes.values())}",
                 f"tran {maximum_step:.4g} {stop:.6g} {start:.6g} {maximum_step:.4g}",
                 f"wrdata {output.name} v(p1) v(n1)",
-                "print v(vtune)[0]",
+                *(f"print {probe}[0]" for probe in probes.values()),
                 ".endc", ".end"]
         deck.write_text("\n".join(text) + "\n")
         output.unlink(missing_ok=True)
@@ -268,11 +344,12 @@ class Bench:
         log_text = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"^\s*error", log_text, re.IGNORECASE | re.MULTILINE):
             raise SimulationOutputError(f"ngspice failed on {deck.name}; see {log.name}")
-        vtune = re.search(r"v\(vtune\)\[0\]\s*=\s*([-+0-9.eE]+)", log_text)
-        if not vtune:
-            raise SimulationOutputError(f"{log.name}: no vtune printed")
         data = read_wrdata(output, ["p1", "n1"])
-        data["vtune"] = self.vtune = float(vtune.group(1))
+        for key, probe in probes.items():
+            found = re.search(re.escape(probe) + r"\[0\]\s*=\s*([-+0-9.eE]+)", log_text)
+            if not found:
+                raise SimulationOutputError(f"{log.name}: no {probe} printed")
+            data[key] = float(found.group(1))
         return data
 
 
@@ -280,22 +357,26 @@ def steady(names):
     return [f"v{name} {name} 0 {{vcc}}" for name in names]
 
 
-def frequency_at(bench, code):
+def frequency_at(bench, setting, name):
+    """Frequency of p1-n1 over eight periods after 2 ns, with vtune and the window levels of the run."""
     period = 1 / TARGET
     stop = 2e-9 + 8 * period
-    data = bench.run(f"band{code}", code, steady(["vcc"]), stop, period / 50, start=1.5e-9)
-    edges = timing.edges_in(data, "p1", "n1", 2e-9, source=f"band{code}")
-    return 1 / np.mean(timing.periods(edges)), data["vtune"]
+    data = bench.run(name, setting, steady(["vcc"]), stop, period / 50, start=1.5e-9)
+    edges = timing.edges_in(data, "p1", "n1", 2e-9, source=name)
+    return 1 / np.mean(timing.periods(edges)), data
 
 
 def search_band(bench):
-    """The coarse code nearest the target, assuming frequency falls as the code rises."""
+    """The coarse code nearest the target at vmid, assuming frequency falls as the code rises.
+
+    Returns the code, the frequency of every code tried, and the run of the kept code.
+    """
     measured = {}
 
     def measure(code):
         if code not in measured:
-            measured[code] = frequency_at(bench, code)[0]
-        return measured[code]
+            measured[code] = frequency_at(bench, Setting(code), f"band{code}")
+        return measured[code][0]
 
     low, high = 0, 2**BAND_BITS - 1
     while high - low > 1:
@@ -305,10 +386,94 @@ def search_band(bench):
         else:
             high = middle
     best = min((low, high), key=lambda code: abs(measure(code) - TARGET))
-    return best, measure(best), measured
+    return best, {code: found[0] for code, found in measured.items()}, measured[best][1]
 
 
-def supply_gains(bench, code, period):
+# levels of vtune
+
+def lock_level(levels, frequencies, target=TARGET):
+    """vtune at which a band runs at `target`, from its frequency at three rising levels.
+
+    The curve is the parabola through the three points. Returns the level and
+    -1, 0 or +1: 0 when the lock point lies between the outer levels, else
+    the side on which it lies outside them, where the outer level is returned.
+    """
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("a lock point needs the frequency at three levels")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise ValueError("a level or a frequency is missing")
+    if not (np.all(np.diff(levels) > 0) and np.all(np.diff(frequencies) > 0)):
+        raise ValueError("the frequency must rise with vtune over rising levels")
+    if target <= frequencies[0]:
+        return float(levels[0]), -1
+    if target >= frequencies[-1]:
+        return float(levels[-1]), 1
+    curve = np.polynomial.Polynomial.fit(levels, frequencies, 2)
+    low, high = levels[0], levels[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return float((low + high) / 2), 0
+
+
+def fine_code_for(frequency, target=TARGET, step=FINE_STEP, middle=FINE_MID):
+    """The fine code that brings a ring at `frequency` (fine at `middle`) nearest `target`."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(step) and -0.1 < step < 0):
+        raise ValueError(f"no fine code for {frequency!r} Hz with a step of {step!r}")
+    steps = round(np.log(target / frequency) / np.log(1 + step))
+    return int(np.clip(middle + steps, 0, 2**FINE_BITS - 1))
+
+
+def worst_level(deviations):
+    """The level with the largest deviation, and that deviation."""
+    if not deviations:
+        raise ValueError("no level was measured")
+    for name, value in deviations.items():
+        if not (np.isfinite(value) and value >= 0):
+            raise ValueError(f"level {name}: deviation {value!r} is not a peak-to-peak time")
+    name = max(deviations, key=lambda key: deviations[key])
+    return name, deviations[name]
+
+
+def window_settings(bench, code, vmid_run):
+    """The ring's setting at the lock point and at both levels of the window.
+
+    The band is the one that band search keeps at vmid. Its frequency is taken
+    at both window levels with the fine bank at mid code, which places its lock
+    point. At each window level the fine code is the one that drift tracking
+    would have stepped to, so the ring runs near the target there too. A lock
+    point outside the window is one that drift tracking brings back to its
+    edge, so it takes that level's runs.
+    """
+    window = (vmid_run["window_low"], vmid_run["window_high"])
+    if not window[0] < vmid_run["vtune"] < window[1]:
+        raise SimulationOutputError(f"vmid {vmid_run['vtune']:.4f} V lies outside the window "
+                                    f"{window[0]:.4f} to {window[1]:.4f} V")
+    edges = {}
+    for name, level in zip(("low", "high"), window):
+        frequency, run = frequency_at(bench, Setting(code, FINE_MID, level), f"band{code}_{name}")
+        edges[name] = (frequency, run["vtune"])
+    vmid_frequency = 1 / np.mean(timing.periods(timing.edges_in(vmid_run, "p1", "n1", 2e-9, source="vmid")))
+    lock, side = lock_level([edges["low"][1], vmid_run["vtune"], edges["high"][1]],
+                            [edges["low"][0], vmid_frequency, edges["high"][0]])
+    settings = {"low": Setting(code, fine_code_for(edges["low"][0]), window[0]),
+                "high": Setting(code, fine_code_for(edges["high"][0]), window[1])}
+    if side:
+        settings["lock"] = settings["low" if side < 0 else "high"]
+    else:
+        settings["lock"] = Setting(code, FINE_MID, lock)
+    for name in ("low", "high"):
+        if abs(settings[name].hold - lock) < SAME_LEVEL_V:
+            settings["lock"] = settings[name]
+    return {name: settings[name] for name in LEVELS}, edges, lock, side
+
+
+def supply_gains(bench, setting, period):
     """Supply gain of every source group at a crossing of p1-n1, from held vcc steps.
 
     The step ends one transition (T0/2N) before the crossing, so it lands as
@@ -322,7 +487,7 @@ def supply_gains(bench, code, period):
     stop = STEP_SETTLE + 1.5 * period + STEP_HOLD
     limit = period / 50
     save_from = STEP_SETTLE - period
-    nominal = bench.run("step_nominal", code, steady(nodes), stop, limit, start=save_from, split=True)
+    nominal = bench.run("step_nominal", setting, steady(nodes), stop, limit, start=save_from, split=True)
     crossing = timing.edges_in(nominal, "p1", "n1", STEP_SETTLE + period / 2, least=1, source="step_nominal")[0]
     end = crossing - period / (2 * psr.STAGES)
     begin = end - STEP_EDGE
@@ -338,7 +503,7 @@ def supply_gains(bench, code, period):
             if group in stepped_groups else f"v{node} {node} 0 {{vcc}}"
             for group, node in zip(GROUPS, nodes)
         ]
-        data = bench.run(f"step_{case}", code, supplies, stop, limit, start=save_from, split=True)
+        data = bench.run(f"step_{case}", setting, supplies, stop, limit, start=save_from, split=True)
         edge_gains[case], slope = psr.step_response(
             (nominal["time"], nominal["p1"] - nominal["n1"]),
             (data["time"], data["p1"] - data["n1"]),
@@ -355,7 +520,7 @@ def both_edges(data, source):
     return np.sort(np.concatenate((rising, falling)))
 
 
-def ripple_edges(bench, code, name, amplitude, frequency, duration, period, steps, rail="vcc"):
+def ripple_edges(bench, setting, name, amplitude, frequency, duration, period, steps, rail="vcc"):
     """Edges of p1-n1 with a sinusoid of `amplitude` at `frequency` on vcc or on vdd alone."""
     ripple = f"v{rail} {rail} 0 dc {{{rail}}} sin({{{rail}}} {amplitude:g} {frequency:.8g})"
     if rail == "vcc":
@@ -364,7 +529,7 @@ def ripple_edges(bench, code, name, amplitude, frequency, duration, period, step
         supplies, vdd_supply = steady(["vcc"]), ripple
     else:
         raise ValueError(f"no supply rail named {rail}")
-    data = bench.run(name, code, supplies, SETTLE + duration, period / steps, start=SETTLE, vdd_supply=vdd_supply)
+    data = bench.run(name, setting, supplies, SETTLE + duration, period / steps, start=SETTLE, vdd_supply=vdd_supply)
     return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name)
 
 
@@ -381,10 +546,10 @@ def ripple_figures(edges, amplitude, frequency, sensitivity, delay, reference=No
     return measured, predicted, agreement, mean_period, raw
 
 
-def reference_run(bench, code, duration, period):
-    """The edges without ripple, over the span and time limit of the run at fm."""
-    data = bench.run("reference", code, steady(["vcc"]), SETTLE + duration, period / 50, start=SETTLE)
-    return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source="reference")
+def reference_run(bench, setting, name, duration, period):
+    """The edges without ripple, over the span and time limit of the run at fm, and the run's vtune."""
+    data = bench.run(name, setting, steady(["vcc"]), SETTLE + duration, period / 50, start=SETTLE)
+    return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name), data["vtune"]
 
 
 def main():
@@ -401,30 +566,59 @@ def main():
     print("# vcc devices by source group: " + ", ".join(f"{group} {count}" for group, count in counts.items()))
     bench = Bench(folder, header, netlist, split_netlist)
 
-    # band nearest the target with vtune at the preset level
-    code, band_frequency, searched = search_band(bench)
+    # band nearest the target with vtune at vmid, as band search keeps it
+    code, searched, vmid_run = search_band(bench)
     print("# band search: " + ", ".join(f"{c}: {f / 1e9:.3f} GHz" for c, f in sorted(searched.items())))
     print(f"band_code = {code}")
-    print(f"band_ghz = {band_frequency / 1e9:.4f}")
-    period = 1 / band_frequency
+    print(f"band_ghz = {searched[code] / 1e9:.4f}")
+    print(f"vmid_v = {vmid_run['vtune']:.4f}")
+    print(f"window_low_v = {vmid_run['window_low']:.4f}")
+    print(f"window_high_v = {vmid_run['window_high']:.4f}")
 
-    # Independent runs go side by side, each an ngspice process of its own: the
-    # supply-gain steps, the run without ripple and the run at the row's ripple.
-    # The run without ripple takes out the slow start-up drift of the bias.
+    # the lock point and both window levels, each with the fine code that puts the ring near the target
+    settings, edges, lock, side = window_settings(bench, code, vmid_run)
+    for name in ("low", "high"):
+        print(f"band_ghz_{name} = {edges[name][0] / 1e9:.4f}")
+    print(f"lock_point_v = {lock:.4f}")
+    if side:
+        print(f"# the kept band's lock point lies {'below' if side < 0 else 'above'} the window; drift tracking "
+              "brings it to the window's edge, whose runs it takes")
+    distinct = list(dict.fromkeys(settings.values()))
+    period = 1 / TARGET
+    span = RIPPLE_PERIODS / frequency
+
+    # Every run below is an ngspice process of its own. The run without ripple at each
+    # level takes out the slow start-up drift of the bias at that level.
     seed = os.environ.get("SIGNOFF_SEED", "")
     # SAMPLE_PREDICTION=1 adds the supply-gain steps and the prediction to a mismatch
     # sample; CI does not set it
     sample_prediction = seed and os.environ.get("SAMPLE_PREDICTION", "") == "1"
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        gains_job = None if seed and not sample_prediction else pool.submit(supply_gains, bench, code, period)
-        span = RIPPLE_PERIODS / frequency
-        reference_job = pool.submit(reference_run, bench, code, span, period)
-        fm_job = pool.submit(ripple_edges, bench, code, "ripple_fm", amplitude, frequency, span, period, 50)
-        vdd_job = None if seed else pool.submit(ripple_edges, bench, code, "ripple_vdd", amplitude, frequency,
-                                                span, period, 50, "vdd")
-        reference, fm_edges = reference_job.result(), fm_job.result()
-        vdd_edges = vdd_job.result() if vdd_job else None
-        gains_result = gains_job.result() if gains_job else None
+        jobs = {setting: (pool.submit(reference_run, bench, setting, f"reference_{index}", span, period),
+                          pool.submit(ripple_edges, bench, setting, f"ripple_fm_{index}", amplitude, frequency,
+                                      span, period, 50))
+                for index, setting in enumerate(distinct)}
+        runs = {setting: (reference.result(), ripple.result()) for setting, (reference, ripple) in jobs.items()}
+
+    # deviation at every level, the worst of them the row's figure
+    found = {}
+    for setting, ((reference, vtune), fm_edges) in runs.items():
+        measured, _, _, mean_period, raw = ripple_figures(fm_edges, amplitude, frequency, None, None, reference)
+        found[setting] = {"vtune": vtune, "f0": 1 / mean_period, "measured": measured, "raw": raw,
+                          "reference": psr.measure(reference)}
+    for name, setting in settings.items():
+        figures = found[setting]
+        print(f"vtune_v_{name} = {figures['vtune']:.4f}")
+        print(f"fine_code_{name} = {setting.fine}")
+        print(f"f0_ghz_{name} = {figures['f0'] / 1e9:.4f}")
+        print(f"deviation_pp_ps_{name} = {figures['measured']['deviation_pp'] * 1e12:.4f}")
+    worst, _ = worst_level({name: found[setting]["measured"]["deviation_pp"] for name, setting in settings.items()})
+    setting = settings[worst]
+    reference, vtune = runs[setting][0]
+    fm_edges = runs[setting][1]
+    print(f"# worst level: {worst}; the figures below are taken there")
+    print(f"ripple_mv = {amplitude * 1e3:.3f}")
+    print(f"ripple_mhz = {frequency / 1e6:.3f}")
 
     if seed and not sample_prediction:
         # a mismatch sample is judged on the deviation alone; the supply-gain steps,
@@ -432,12 +626,19 @@ def main():
         print(f"# mismatch sample {seed}: deviation at the row's ripple on vcc only; no supply-gain steps, "
               "no prediction, no vdd ripple, no other ripple frequency")
         measured, _, _, mean_period, raw = ripple_figures(fm_edges, amplitude, frequency, None, None, reference)
-        print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
+        print_deviation(vtune, mean_period, measured, raw, reference)
         print_usage(bench)
         return
 
-    # supply gains and slope at the crossing, then the period sensitivity
-    edge_gains, gains, delays, slope = gains_result
+    # supply gains and slope at the worst level, and the ripple on vdd alone against its reference
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        gains_job = pool.submit(supply_gains, bench, setting, 1 / found[setting]["f0"])
+        vdd_job = None if seed else pool.submit(ripple_edges, bench, setting, "ripple_vdd", amplitude, frequency,
+                                                span, period, 50, "vdd")
+        edge_gains, gains, delays, slope = gains_job.result()
+        vdd_edges = vdd_job.result() if vdd_job else None
+
+    # period sensitivity, then the prediction beside the transient
     sensitivity = psr.period_sensitivity(gains["all"], slope)
     edge_sensitivity = psr.period_sensitivity(edge_gains["all"], slope)
     parts = {group: gains[group] for group in GROUPS}
@@ -455,16 +656,15 @@ def main():
     print(f"delay_ps_per_v = {delays['all'] * 1e12:.3f}")
     for group in GROUPS:
         print(f"delay_{group}_ps_per_v = {delays[group] * 1e12:.3f}")
-    print(f"pushing_mhz_per_v = {-sensitivity * band_frequency**2 / 1e6:.3f}")
+    f0 = found[setting]["f0"]
+    print(f"pushing_mhz_per_v = {-sensitivity * f0**2 / 1e6:.3f}")
     for group in GROUPS:
         print(f"{group}_share_pct = {shares[group]:.1f}")
     print(f"# dominant source of supply gain: {psr.dominant(parts)}")
 
-    # ripple at the row's frequency
     measured, predicted, agreement, mean_period, raw = ripple_figures(
         fm_edges, amplitude, frequency, sensitivity, delays["all"], reference)
-    f0 = 1 / mean_period
-    print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference)
+    print_deviation(vtune, mean_period, measured, raw, reference)
     print(f"predicted_pp_ps = {predicted['deviation_pp'] * 1e12:.4f}")
     edge_prediction = psr.predict(edge_sensitivity, amplitude, frequency, mean_period, predicted["edges"].size,
                                   start=predicted["edges"][0])
@@ -496,11 +696,13 @@ def main():
         print("# the ripple at f0, f0/2 and 50 MHz runs at tt only")
         print_usage(bench)
         return
+    f0 = 1 / mean_period
     extras = (("f0", f0, F0_PERIODS / f0, 100, None),
               ("half_f0", f0 / 2, F0_PERIODS / f0, 100, None),
               (f"{EXTRA_FREQUENCY / 1e6:.0f}mhz", EXTRA_FREQUENCY, 2 / EXTRA_FREQUENCY, 50, reference))
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(ripple_edges, bench, code, f"ripple_{suffix}", amplitude, ripple, duration, period, steps)
+        jobs = [pool.submit(ripple_edges, bench, setting, f"ripple_{suffix}", amplitude, ripple, duration, period,
+                            steps)
                 for suffix, ripple, duration, steps, _ in extras]
         extra_edges = [job.result() for job in jobs]
     for (suffix, ripple, _, _, paired), edges in zip(extras, extra_edges):
@@ -516,11 +718,9 @@ def main():
     print_usage(bench)
 
 
-def print_deviation(bench, amplitude, frequency, mean_period, measured, raw, reference):
-    print(f"vtune_v = {bench.vtune:.4f}")
+def print_deviation(vtune, mean_period, measured, raw, reference):
+    print(f"vtune_v = {vtune:.4f}")
     print(f"f0_ghz = {1 / mean_period / 1e9:.4f}")
-    print(f"ripple_mv = {amplitude * 1e3:.3f}")
-    print(f"ripple_mhz = {frequency / 1e6:.3f}")
     print(f"deviation_pp_ps = {measured['deviation_pp'] * 1e12:.4f}")
     print(f"deviation_pp_ps_raw = {raw['deviation_pp'] * 1e12:.4f}")
     print(f"reference_pp_ps = {psr.measure(reference)['deviation_pp'] * 1e12:.4f}")

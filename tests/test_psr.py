@@ -197,21 +197,137 @@ def test_supply_split_by_source():
         split_supply(RING.replace("xvar", "*xvar"))
 
 
-def test_ripple_rail_and_code_levels():
+def test_supply_split_follows_a_segmented_resistor():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    from ring_psr import split_supply
+
+    # an extraction's R_b in two segments, with wiring capacitance on the joint and one
+    # segment of a load beside it whose joint also holds a transistor
+    segmented = RING.replace("xrb vcc vb vss rppd w=4u l=30u",
+                             "xrb1 j vcc vss rppd w=4u l=15u\nxrb2 j vb vss rppd w=4u l=15u\ncj j vcc 5e-17")
+    segmented = segmented.replace("xmt t t vcc vcc", "xrt vcc u vss rppd w=1u l=2u\nxru u t vss rppd w=1u l=2u\n"
+                                  "xmu u t vss vss sg13_hv_nmos w=1u l=1u\nxmt t t vcc vcc")
+    text, counts = split_supply(segmented)
+    assert counts == {"tail": 2, "load": 2, "varactor": 3, "follower": 1}
+    lines = text.splitlines()
+    assert "xrb1 j psr_varactor vss rppd w=4u l=15u" in lines
+    assert "cj j psr_varactor 5e-17" in lines
+    assert "xrt vcc u vss rppd w=1u l=2u" in lines
+
+
+def _bench_module():
     import sys
     from pathlib import Path
 
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import ring_psr
+    return ring_psr
 
+
+def test_ripple_rail_and_code_levels():
+    from pathlib import Path
+
+    ring_psr = _bench_module()
     bench = ring_psr.Bench(Path("."), "header.sp", "cells.sp", None)
     with pytest.raises(ValueError, match="rail"):
-        ring_psr.ripple_edges(bench, 5, "bad", 0.01, 10e6, 2e-7, 1 / F0, 50, "vss")
+        ring_psr.ripple_edges(bench, ring_psr.Setting(5), "bad", 0.01, 10e6, 2e-7, 1 / F0, 50, "vss")
 
     # code 5 sets b0 and b2; fine at mid code sets f4; the ripple source drives the same vdd node
-    deck = bench.circuit(5, ring_psr.steady(["vcc"]), False, "vvdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+07)")
+    deck = bench.circuit(ring_psr.Setting(5), ring_psr.steady(["vcc"]), False,
+                         "vvdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+07)")
     ring = next(line for line in deck if line.startswith("xring")).split()
     assert ring[3:14] == ["vdd", "0", "vdd", "0", "0", "0", "0", "0", "0", "vdd", "vdd"]
     assert "vvdd vdd 0 dc {vdd} sin({vdd} 0.01 1e+07)" in deck
     assert not any(line.startswith("vvdd vdd 0 {vdd}") for line in deck)
     assert "xlpf vctrl vtune vdd vmid vdd 0 lpf" in deck
+    assert not any(line.startswith("vhold") for line in deck)
+
+    # fine code 11 sets f0, f1 and f3, and the preset holds the level given
+    deck = bench.circuit(ring_psr.Setting(5, 11, 0.4512), ring_psr.steady(["vcc"]), False)
+    ring = next(line for line in deck if line.startswith("xring")).split()
+    assert ring[8:13] == ["vdd", "vdd", "0", "vdd", "0"]
+    assert "vhold hold 0 0.45120" in deck
+    assert "xlpf vctrl vtune vdd hold vdd 0 lpf" in deck
+    assert next(line for line in deck if line.startswith("xwin")).split()[4] == "vmid"
+
+
+def test_lock_level_of_a_known_curve():
+    ring_psr = _bench_module()
+    levels = [0.45, 0.575, 0.70]
+
+    # a straight line of 600 MHz/V through 2.97 GHz at vmid locks 50 mV above it
+    line = [2.97e9 + 600e6 * (level - 0.575) for level in levels]
+    assert ring_psr.lock_level(levels, line) == (pytest.approx(0.625, abs=1e-6), 0)
+    # a bending curve: the parabola through the points, solved exactly
+    bent = [2.90e9, 2.98e9, 3.02e9]
+    lock, side = ring_psr.lock_level(levels, bent)
+    curve = np.polynomial.Polynomial.fit(levels, bent, 2)
+    assert side == 0 and curve(lock) == pytest.approx(3e9, rel=1e-9)
+    assert 0.575 < lock < 0.70
+    # outside the window on either side: the edge and the side
+    assert ring_psr.lock_level(levels, [3.01e9, 3.05e9, 3.08e9]) == (0.45, -1)
+    assert ring_psr.lock_level(levels, [2.90e9, 2.93e9, 2.96e9]) == (0.70, 1)
+    for bad in (([0.45, 0.575], [2.9e9, 3.0e9]), ([0.45, 0.70, 0.575], line),
+                (levels, [3.0e9, 2.98e9, 3.02e9]), (levels, [2.9e9, float("nan"), 3.1e9])):
+        with pytest.raises(ValueError):
+            ring_psr.lock_level(*bad)
+
+
+def test_fine_code_for_a_level():
+    ring_psr = _bench_module()
+    # 2 % slow at mid code: about 3.6 LSBs of -0.55 % fewer, so code 12
+    assert ring_psr.fine_code_for(3e9 / 1.02) == 12
+    assert ring_psr.fine_code_for(3e9 * 1.02) == 20
+    assert ring_psr.fine_code_for(3e9) == 16
+    assert ring_psr.fine_code_for(3e9 / 1.02, step=-0.011) == 14
+    # held at the ends of the bank
+    assert ring_psr.fine_code_for(2.0e9) == 0
+    assert ring_psr.fine_code_for(4.0e9) == 31
+    for bad in ((float("nan"),), (-3e9,), (3e9, 3e9, 0.01)):
+        with pytest.raises(ValueError):
+            ring_psr.fine_code_for(*bad)
+
+
+def test_worst_level_in_both_orders():
+    ring_psr = _bench_module()
+    assert ring_psr.worst_level({"lock": 4.1e-12, "low": 6.7e-12, "high": 3.4e-12}) == ("low", 6.7e-12)
+    assert ring_psr.worst_level({"high": 6.7e-12, "low": 4.1e-12, "lock": 3.4e-12}) == ("high", 6.7e-12)
+    assert ring_psr.worst_level({"lock": 3.4e-12, "high": 4.1e-12, "low": 2.0e-12}) == ("high", 4.1e-12)
+    for bad in ({}, {"lock": float("nan"), "low": 1e-12}, {"lock": -1e-12}):
+        with pytest.raises(ValueError):
+            ring_psr.worst_level(bad)
+
+
+def test_window_settings_place_the_lock_point(monkeypatch):
+    ring_psr = _bench_module()
+    period = 1 / 2.97e9
+    vmid_run = {"time": np.arange(0, 5e-9, period / 50), "vtune": 0.575, "window_low": 0.45,
+                "window_high": 0.70}
+    vmid_run["p1"] = np.sin(2 * np.pi * vmid_run["time"] / period)
+    vmid_run["n1"] = -vmid_run["p1"]
+
+    def curve(gain):
+        def frequency_at(bench, setting, name):
+            return 2.97e9 + gain * (setting.hold - 0.575), {"vtune": setting.hold}
+        return frequency_at
+
+    # 600 MHz/V: lock 50 mV above vmid; the low level runs 3.5 % slow, the high 1.5 % fast
+    monkeypatch.setattr(ring_psr, "frequency_at", curve(600e6))
+    settings, edges, lock, side = ring_psr.window_settings(None, 22, vmid_run)
+    assert side == 0 and lock == pytest.approx(0.625, abs=1e-4)
+    assert settings["lock"] == ring_psr.Setting(22, 16, pytest.approx(0.625, abs=1e-4))
+    assert settings["low"] == ring_psr.Setting(22, 10, 0.45)
+    assert settings["high"] == ring_psr.Setting(22, 19, 0.70)
+    assert edges["low"] == (pytest.approx(2.895e9), 0.45)
+
+    # 200 MHz/V: the band cannot reach 3.0 GHz inside the window, so the lock takes the high level
+    monkeypatch.setattr(ring_psr, "frequency_at", curve(200e6))
+    settings, _, lock, side = ring_psr.window_settings(None, 22, vmid_run)
+    assert (lock, side) == (0.70, 1)
+    assert settings["lock"] is settings["high"]
+
+    with pytest.raises(ring_psr.SimulationOutputError, match="outside the window"):
+        ring_psr.window_settings(None, 22, dict(vmid_run, vtune=0.72))

@@ -8,7 +8,9 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 
 ## The testbench
 
-`benches/ring_psr.py` simulates the ring, the bias, the window block and the loop filter, schematic, with the taps loaded by one npn13G2 emitter follower per side (the input stage of the outbuf, divider and prescaler). As in the top, `vmid` of the window block feeds both the ring's `vref` and the filter's preset gate, which ties vctrl to it, so vtune (0.574 V at tt) is held through the filter's own impedance. The code bits, the enable and the preset are tied to the vdd node itself, as the logic would drive them. The coarse band is chosen by a short binary search for the code nearest 3.0 GHz, and the fine bank sits at mid code. The ring is started by a 100 ps current kick into p1, after which that source carries no current.
+`benches/ring_psr.py` simulates the ring, the bias, the window block and the loop filter, schematic, with the taps loaded by one npn13G2 emitter follower per side (the input stage of the outbuf, divider and prescaler). As in the top, `vmid` of the window block feeds both the ring's `vref` and the filter's preset gate, which ties vctrl to it, so vtune (0.574 V at tt) is held through the filter's own impedance. The code bits, the enable and the preset are tied to the vdd node itself, as the logic would drive them. The coarse band is chosen by a short binary search for the code nearest 3.0 GHz at vmid, with the fine bank at mid code, as band search does it. The ring is started by a 100 ps current kick into p1, after which that source carries no current.
+
+Drift tracking lets vtune sit anywhere between the window comparators' thresholds, the levels `vl` and `vh` of the window ladder, so the deviation is measured at three levels of vtune and the worst of them is `deviation_pp_ps`. The kept band's frequency is also taken at `vl` and `vh`, and its lock point is where the parabola through the three points reaches 3.0 GHz. At each window level the fine code is the one that drift tracking would have stepped to, estimated from a nominal step of −0.55 %, so the ring runs within about one LSB of 3.0 GHz there too. A lock point outside the window is one that drift tracking brings back to the window's edge, so it takes that level's runs. At the lock point and the window levels the filter's preset gate is fed from a DC source at the level, while the ring's `vref` stays on `vmid`. Each level prints its vtune, fine code, f0 and deviation (`deviation_pp_ps_lock`, `deviation_pp_ps_low` and `deviation_pp_ps_high`). The supply steps, the prediction, the ripple on vdd and the other ripple frequencies then run at the worst level alone, and the figures without a level suffix belong to it.
 
 The run has four parts:
 
@@ -35,10 +37,12 @@ The bench splits the ring's vcc by device before the step runs, so each group ca
 |---|---|
 | tail | every other vcc connection: tail and cascode bias mirrors, the varactor V-to-I, and the bias block |
 | load | resistors and capacitors from vcc to a bipolar collector (the rppd loads) |
-| varactor | resistors and capacitors from vcc to the varactors' bias node V_b (R_b top and C_b) |
+| varactor | resistors and capacitors from vcc to the varactors' bias node V_b (R_b top and C_b), directly or through the segments of a resistor that the extraction splits |
 | follower | bipolar collectors on vcc (the tap followers and the stage-4 dummy) |
 
 A share is the magnitude of a group's settled gain over the sum of the magnitudes, so groups that oppose each other are both counted. The sum of the group gains is printed next to the gain of the whole step. They agree within 0.5 ps/V, against about 25 ps/V for each of the two main groups, so the groups add up.
+
+The extraction draws R_b as two segments with a joint between them. Until the split followed such joints, the upper segment stayed on vcc as part of the tail group, and a step on the varactor group moved only C_b, whose kick then decayed through R_b. The shares printed on the extracted ring were therefore wrong, for example load 56 %, tail 37 % and varactor 6 % at vtune 0.45 V at fast. With the joints followed, the same case gives load 51.6 %, varactor 44.0 % and tail 4.1 % (`ring_psr` at fast on the extracted ring of 965b662). The gain of the whole step, and so the prediction, did not depend on the split.
 
 ## Results
 

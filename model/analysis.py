@@ -17,16 +17,20 @@ def filter_impedance(fit, s):
     return 1 / admittance / (1 + s * r3 * c3)
 
 
-def open_loop(fit, frequencies, band=None, n=24.0):
-    """Open-loop gain L(j 2 pi f) = Icp Z Kvco / (N s), with the divider's delay."""
+def open_loop(fit, frequencies, band=None, n=24.0, kvco=None):
+    """Open-loop gain L(j 2 pi f) = Icp Z Kvco / (N s), with the divider's delay.
+
+    Kvco is the fit's at the lock point of `band` unless given.
+    """
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    return fit.icp * filter_impedance(fit, s) * fit.kvco(band) / (n * s) * np.exp(-s * fit.divider_delay_s)
+    gain = fit.kvco(band) if kvco is None else kvco
+    return fit.icp * filter_impedance(fit, s) * gain / (n * s) * np.exp(-s * fit.divider_delay_s)
 
 
-def crossover(fit, band=None, n=24.0):
-    """Crossover frequency (Hz) and phase margin (degrees) from the fitted Kvco and Icp."""
+def crossover(fit, band=None, n=24.0, kvco=None):
+    """Crossover frequency (Hz) and phase margin (degrees) from the fitted Kvco (or `kvco`) and Icp."""
     grid = np.logspace(4, 9, 5001)
-    magnitude = np.abs(open_loop(fit, grid, band, n))
+    magnitude = np.abs(open_loop(fit, grid, band, n, kvco))
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0 or below[0] == 0:
         raise ValueError("the loop gain does not cross unity between 10 kHz and 1 GHz")
@@ -34,12 +38,12 @@ def crossover(fit, band=None, n=24.0):
     low, high = grid[index - 1], grid[index]
     for _ in range(60):
         middle = np.sqrt(low * high)
-        if abs(open_loop(fit, middle, band, n)) > 1:
+        if abs(open_loop(fit, middle, band, n, kvco)) > 1:
             low = middle
         else:
             high = middle
     frequency = np.sqrt(low * high)
-    margin = 180 + np.degrees(np.angle(open_loop(fit, frequency, band, n)))
+    margin = 180 + np.degrees(np.angle(open_loop(fit, frequency, band, n, kvco)))
     return float(frequency), float(margin)
 
 

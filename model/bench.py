@@ -73,6 +73,15 @@ def print_ramp(ramp, prefix="ramp"):
     print(f"{prefix}_fine_high = {ramp['fine_range'][1]}")
     print(f"{prefix}_vtune_low_v = {ramp['vtune_range'][0]:.4f}")
     print(f"{prefix}_vtune_high_v = {ramp['vtune_range'][1]:.4f}")
+    gain = ramp["loop_gain"]
+    if gain is None:
+        print(f"# {prefix}: the loop was never locked over the ramp, so no crossover is taken")
+        return
+    print(f"{prefix}_kvco_low_mhz_per_v = {gain['kvco'][0] / 1e6:.1f}")
+    print(f"{prefix}_kvco_high_mhz_per_v = {gain['kvco'][1] / 1e6:.1f}")
+    print(f"{prefix}_crossover_low_mhz = {gain['low'][0] / 1e6:.3f}")
+    print(f"{prefix}_crossover_high_mhz = {gain['high'][0] / 1e6:.3f}")
+    print(f"{prefix}_margin_low_deg = {min(gain['low'][1], gain['high'][1]):.1f}")
 
 
 def print_ramps(records, fit):

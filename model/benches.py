@@ -157,7 +157,7 @@ def ring_deck(runs, header, netlist, vdd, period=None, cycles=CYCLES, measured=M
         lines += [
             f"alter vtune dc={offset}",
             "tran $step $stop 0 $step",
-            f"wrdata {name}.txt v(p1) v(n1) v(vtune) v(vmid)",
+            f"wrdata {name}.txt v(p1) v(n1) v(vtune) v(vmid) v(xwin.vl) v(i_win)",
             "meas tran early when v(p1)=v(n1) rise=2",
             f"meas tran late when v(p1)=v(n1) rise={2 + measured}",
             f"let next_step = (late - early) / {measured} / {STEPS_PER_CYCLE}",
@@ -175,9 +175,10 @@ def _ring_run(folder, header, netlist, vdd, name, runs, period=None, cycles=CYCL
     _simulate(folder, name, ring_deck(runs, header, netlist, vdd, period, cycles, measured))
     result = {}
     for run_name, *_ in runs:
-        data = read_wrdata(folder / f"{run_name}.txt", ["p1", "n1", "vtune", "vmid"])
-        result[run_name] = (read_frequency(folder / f"{run_name}.txt", ("p1", "n1", "vtune", "vmid"), measured),
-                            float(data["vtune"][-1]), float(data["vmid"][-1]))
+        names = ["p1", "n1", "vtune", "vmid", "window_low", "window_high"]
+        data = read_wrdata(folder / f"{run_name}.txt", names)
+        result[run_name] = (read_frequency(folder / f"{run_name}.txt", names, measured),
+                            *(float(data[name][-1]) for name in names[2:]))
     return result
 
 
@@ -493,6 +494,8 @@ def measure_fit(environment):
             table.update(future.result())
         band_hz = np.array([table[f"m{code:02d}"][0] for code in range(BANDS)])
         vmid = float(np.mean([table[f"m{code:02d}"][2] for code in range(BANDS)]))
+        # the window comparators' thresholds: the ladder's levels either side of vmid
+        window = [float(np.mean([table[f"m{code:02d}"][index] for code in range(BANDS)])) for index in (3, 4)]
         near = int(np.argmin(np.abs(band_hz - TARGET_HZ)))
 
         # the band nearest the target first, beside the fine step and the temperatures, which
@@ -533,6 +536,8 @@ def measure_fit(environment):
         icp_down=float(icp_down),
         reset_s=reset_s,
         divider_delay_s=chain_delay + converter_delay,
+        vwin_lo=window[0],
+        vwin_hi=window[1],
         source=f"measured at {corner} on {fit_source(netlist)}",
         notes={"curve_bands": sorted(levels),
                "temp_hz": {str(t): float(temp_freq[t]) for t in temps},

@@ -66,6 +66,8 @@ class Fit:
             value = getattr(self, name)
             if not (np.isfinite(value) and value > 0):
                 raise ValueError(f"{name} = {value!r} must be positive")
+        if not (np.isfinite(self.vwin_lo) and np.isfinite(self.vwin_hi) and self.vwin_lo < self.vmid < self.vwin_hi):
+            raise ValueError(f"the window {self.vwin_lo!r} to {self.vwin_hi!r} V must hold vmid {self.vmid!r} V")
         if not -0.05 < self.fine_step < 0:
             raise ValueError(f"fine step {self.fine_step!r} must be a small negative ratio")
         if len(self.temp_coeff) != 2:
@@ -237,6 +239,8 @@ class Fit:
             f"fit_reset_ps = {self.reset_s * 1e12:.1f}",
             f"fit_divider_delay_ps = {self.divider_delay_s * 1e12:.1f}",
             f"fit_vmid_v = {self.vmid:.4f}",
+            f"fit_window_low_v = {self.vwin_lo:.4f}",
+            f"fit_window_high_v = {self.vwin_hi:.4f}",
         ]
         return lines
 

@@ -2,8 +2,9 @@
 
 import numpy as np
 
+from model.analysis import crossover
 from model.harness import CTRL, DEPTH, DRIFT, ENABLE, IRQ_EN, MON_CYCLES, SPREAD, Case
-from model.loop import count_slips
+from model.loop import Loop, count_slips
 
 TRIANGLE_CYCLES = 4000
 ENABLE_CYCLE = 2
@@ -85,6 +86,37 @@ def window_exits(times, vtune, low, high, period, longest=WINDOW_EXIT_CYCLES):
     return exits
 
 
+def ring_gains(record, fit, keep):
+    """The ring's local gain df/dvtune (Hz/V) at the recorded points where `keep` is true.
+
+    Band, fine code, vtune and temperature come from the record, so the gain
+    follows drift tracking's steps and the spread's swing of vtune.
+    """
+    names = ("band", "fine", "vtune", "temp")
+    if any(name not in record for name in names):
+        raise ValueError("ramp record is missing a column or garbled")
+    columns = [np.asarray(record[name], dtype=float) for name in names]
+    keep = np.asarray(keep, dtype=bool)
+    if any(column.shape != keep.shape for column in columns):
+        raise ValueError("ramp record is missing a column or garbled")
+    if not np.any(keep):
+        raise ValueError("no recorded point to take the ring's gain from")
+    loop = Loop(fit)
+    return np.array([loop.gain(int(band), int(fine), vtune, temp)
+                     for band, fine, vtune, temp in zip(*(column[keep] for column in columns))])
+
+
+def crossover_range(gains, fit):
+    """Lowest and highest Kvco (Hz/V) over a run, and the crossover (Hz) and margin (degrees) at each."""
+    gains = np.asarray(gains, dtype=float)
+    if gains.size == 0 or not np.all(np.isfinite(gains)):
+        raise ValueError("no gain to take the crossover from")
+    low, high = float(gains.min()), float(gains.max())
+    if low <= 0:
+        raise ValueError(f"the ring's gain fell to {low / 1e6:.1f} MHz/V, so the loop has no crossover there")
+    return {"kvco": (low, high), "low": crossover(fit, kvco=low), "high": crossover(fit, kvco=high)}
+
+
 def ramp_figures(record, fit, first=RAMP_LOW, second=RAMP_HIGH, back=True):
     """Loss-of-lock events over the ramp: 2 pi slips of the phase error, the logic's flag, and window exits.
 
@@ -109,7 +141,10 @@ def ramp_figures(record, fit, first=RAMP_LOW, second=RAMP_HIGH, back=True):
     exits = window_exits(times[ramp], vtune[ramp], fit.vwin_lo, fit.vwin_hi, period)
     unlocks = max(slips, flags, exits, 0 if locked_at_start else 1)
     steps = int(np.count_nonzero(np.diff(fine[ramp])))
-    return {"unlocks": unlocks, "slips": slips, "flags": flags, "window_exits": exits,
+    # the loop's gain where it was locked over the ramp
+    held = ramp & (locked == 1)
+    loop_gain = crossover_range(ring_gains(record, fit, held), fit) if np.any(held) else None
+    return {"unlocks": unlocks, "slips": slips, "flags": flags, "window_exits": exits, "loop_gain": loop_gain,
             "locked_at_start": int(locked_at_start), "fine_steps": steps,
             "fine_range": (int(fine[ramp].min()), int(fine[ramp].max())),
             "vtune_range": (float(vtune[ramp].min()), float(vtune[ramp].max()))}

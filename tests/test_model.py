@@ -186,9 +186,10 @@ def test_ramp_figures_count_slips_and_flags_inside_the_ramp():
     edges[int(start * fit.fref) + 5000:] += period
     times = np.arange(0, cycles, 16) / fit.fref
     record = {"div_edges": list(edges), "time": list(times), "locked": [1] * times.size,
-              "fine": [16] * times.size, "vtune": [0.57] * times.size,
-              "lost_events": [100, int(start * fit.fref) + 5010]}
+              "fine": [16] * times.size, "vtune": [0.57] * times.size, "band": [17] * times.size,
+              "temp": [27.0] * times.size, "lost_events": [100, int(start * fit.fref) + 5010]}
     figures = ramp_figures(record, fit)
+    assert figures["loop_gain"]["kvco"] == pytest.approx((586e6, 586e6))
     assert figures["slips"] == 1
     assert figures["flags"] == 1
     assert figures["window_exits"] == 0
@@ -200,6 +201,7 @@ def test_ramp_figures_count_slips_and_flags_inside_the_ramp():
     figures = ramp_figures(record, fit)
     assert figures["slips"] == 0 and figures["locked_at_start"] == 0
     assert figures["unlocks"] == 1
+    assert figures["loop_gain"] is None
     # vtune held above the window through the ramp counts as one exit
     record["locked"] = [1] * times.size
     record["vtune"] = [0.57] * times.size
@@ -207,6 +209,31 @@ def test_ramp_figures_count_slips_and_flags_inside_the_ramp():
     record["vtune"] = list(np.where(inside, 0.72, 0.57))
     figures = ramp_figures(record, fit)
     assert figures["window_exits"] == 1 and figures["unlocks"] == 1
+
+
+def test_crossover_range_follows_the_gain_over_a_ramp():
+    from model.analysis import crossover
+    from model.runs import crossover_range, ring_gains
+    fit = typical()
+    # band 17 runs 586 MHz/V at mid code and 27 C; four codes up and 50 K hotter scale it
+    record = {"band": [17, 17, 17, 18], "fine": [16, 20, 16, 16], "vtune": [0.57, 0.60, 0.50, 0.57],
+              "temp": [27.0, 27.0, 77.0, 27.0]}
+    gains = ring_gains(record, fit, [True, True, True, False])
+    assert gains == pytest.approx([586e6, 586e6 * (1 - 0.0065) ** 4, 586e6 * (1 - 50 * 2e-4)], rel=1e-6)
+    found = crossover_range([700e6, 350e6, 500e6], fit)
+    assert found["kvco"] == (350e6, 700e6)
+    assert found["low"] == pytest.approx(crossover(fit, kvco=350e6))
+    assert found["high"] == pytest.approx(crossover(fit, kvco=700e6))
+    assert found["low"][0] < found["high"][0]
+    assert crossover_range([350e6, 700e6], fit)["low"] == found["low"]
+    with pytest.raises(ValueError):
+        crossover_range([500e6, 0.0], fit)
+    with pytest.raises(ValueError):
+        crossover_range([], fit)
+    with pytest.raises(ValueError):
+        ring_gains({key: value for key, value in record.items() if key != "temp"}, fit, [True] * 4)
+    with pytest.raises(ValueError):
+        ring_gains(record, fit, [False] * 4)
 
 
 def test_window_exits_count_only_long_excursions():

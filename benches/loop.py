@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,9 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sscg import lockcheck, phase, power  # noqa: E402
+from sscg.restart import Restart, flat_devices  # noqa: E402
 from sscg.ringfreq import frequency, lock_point  # noqa: E402
-from sscg.spiceio import (SimulationOutputError, analysis_seconds, attempt_name, read_raw,  # noqa: E402
-                          read_values, read_wrdata, run_ngspice, with_retries)
+from sscg.spiceio import (SimulationOutputError, analysis_seconds, attempt_name, initial_solution,  # noqa: E402
+                          read_raw, read_values, read_wrdata, run_ngspice, with_retries)
 
 FREF = 125e6
 N_INT, FRACTION = 23, 0.94
@@ -105,56 +107,32 @@ WORD_LATENCY = 1
 WAVES = ("ref", "div", "vco", "word", "vtune")
 RAILS = ("ivcc", "ivdd")
 
-# Nets whose state the next run takes from the operating point rather than from
-# the last run: the filter and pump (preset anew), the window comparators and
-# the varactor bias that follow vtune, the codes and enable, and bench sources.
+# Nets outside the ring whose state the next run takes from the operating point
+# rather than from the last run: the filter and pump (preset anew), the window
+# comparators that follow vtune, the codes and enable, and bench sources. The
+# ring's own come from its netlist (ring_restart).
 RESOLVED = re.compile(
-    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4]_\w+)$"
-    r"|xring\.x(rb|cb|rbl|well|rsa|rsb|q[bf][0-4])\.)"
+    r"^(xtop\.(vctrl|vtune|xlpf\.|xcp\.|xwin\.)"
     r"|(ref|hi|lo|ring_en|cp_en|preset|bias_en|[bf][0-4]|vcc|vdd|logic|vccl|q[0-3]|\w+src)$"
     r"|x(rb|rf)[0-4]\.|x(ren|rcp|rpre|rbe)\.)")
 
 
 FILTER = re.compile(r"^xtop\.(vctrl|vtune|xlpf\.)")
 
-# The extracted ring numbers its devices, so a device's own nodes (a MIM's
-# plate, a resistor's heat node) are matched by the ring nets it joins.
+# The ring's nets that follow vtune and the codes: the varactor bias and the code
+# drivers. The netlist adds every net that only joins these (resistor joints of an
+# extracted ring, the quiet rail vq) and the bank lines of a switched bit.
+RING = "xtop.xring."
+VB = RING + "vb"
 RING_NETS = re.compile(r"^(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4][._]\w+)$")
-KIT_DEVICES = {"cap_cmim", "rppd", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2"}
+RING_SOLVED = ("vtune", "b0", "b1", "b2", "b3", "b4", "f0", "f1", "f2", "f3", "f4", "en")
+RING_RAILS = ("vcc", "vdd", "vss")
 
 
-def ring_devices(text, name="ring"):
-    """Kit devices of subckt `name`, each with the nets it joins, in lower case."""
-    lines = []
-    for line in text.lower().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    devices, inside, found = {}, False, False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            found = found or inside
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            if plain and plain[-1] in KIT_DEVICES:
-                devices[words[0]] = plain[:-1]
-    if not found:
-        raise SimulationOutputError(f"the netlist holds no subckt {name}")
-    return devices
-
-
-def resolved_devices(devices, changed_bits=()):
-    """Node prefixes of the ring's devices on a net that the next run solves anew."""
-    banks = re.compile(r"^xl\d[pn][._](" + "|".join(changed_bits) + r")$") if changed_bits else None
-    return {f"xtop.xring.{device}." for device, nets in devices.items()
-            if any(RING_NETS.match(net) or (banks and banks.match(net)) for net in nets)}
+def ring_restart(netlist, switched=()):
+    """The ring's nets and device nodes that a restart solves anew, with the code lines `switched` changed."""
+    ports, devices = netlist
+    return Restart(ports, devices, RING_SOLVED, RING_RAILS, RING_NETS, switched)
 
 
 def next_band(code, measured, target=TARGET_HZ):
@@ -259,8 +237,8 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash
         # The filter is preset by every later run, not here: held at vmid with the
         # supplies at zero, it left the power-on with no operating point at tt.
         # The bank gates' quiet rail charges through 200 kOhm into 5 pF, about 1 us,
-        # longer than the power-on, so it starts at its settled level (and the start
-        # run sets it there again, after the ramp has pulled it down).
+        # longer than the power-on, so it starts at its settled level. The ramp still
+        # pulls it down, and the wake run solves it anew.
         lines += ["* start state", f".ic v(xtop.xring.vq)={vdd}"]
     else:
         lines += ["* start state and filter preset",
@@ -271,26 +249,38 @@ def netlist(header, cells, vdd, vcc, band, fine, ramp, state, vtune, image="mash
     return lines
 
 
-def state_of(raw, changed_bits=(), devices=None):
+def vb_move(log, raw, last=1e-9):
+    """The varactor bias at a run's operating point, and its mean over the run's last ns less that."""
+    start = initial_solution(log).get(VB)
+    if start is None:
+        raise SimulationOutputError(f"the initial solution of {raw.parent.name} lacks {VB}")
+    names, table = read_raw(raw)
+    try:
+        time, vb = table[:, names.index("time")], table[:, names.index(f"v({VB})")]
+    except ValueError:
+        raise SimulationOutputError(f"{raw}: lacks time or {VB}") from None
+    tail = time >= time[-1] - last
+    if np.count_nonzero(tail) < 2:
+        raise SimulationOutputError(f"{raw}: fewer than two points in its last {last * 1e9:g} ns")
+    end = np.trapezoid(vb[tail], time[tail]) / np.ptp(time[tail])
+    return start, float(end - start)
+
+
+def state_of(raw, restart):
     """Node voltages at the end of a run, as (held, guessed) for the next run's operating point.
 
     Held nodes keep their voltage through the operating point. The nets that the
-    next run solves anew are only guessed, which spares the search its gmin
-    steps, except the filter (preset anew) and the bank nodes of a changed code
-    bit. Bench nodes outside the IP are not guessed. `devices` (from
-    ring_devices) adds the own nodes of the ring's devices on those nets.
+    next run solves anew (RESOLVED, and the ring's from `restart`) are only
+    guessed, which spares the search its gmin steps, except the filter (preset
+    anew) and bench nodes outside the IP, which are left to it.
     """
     names, table = read_raw(raw)
-    banks = re.compile(r"^xtop\.xring\.xl\d[pn][._](" + "|".join(changed_bits) + r")$") if changed_bits else None
-    own = resolved_devices(devices or {}, changed_bits)
     held, guessed = {}, {}
     for name, value in zip(names, table[-1]):
         if not name.startswith("v(") or "#" in name:
             continue
         node = name[2:-1]
-        if banks and banks.match(node):
-            continue
-        if not RESOLVED.match(node) and node[:node.rfind(".") + 1] not in own:
+        if not (RESOLVED.match(node) or (node.startswith(RING) and node[len(RING):] in restart)):
             held[f"v({node})"] = float(value)
         elif node.startswith("xtop.") and not FILTER.match(node):
             guessed[f"v({node})"] = float(value)
@@ -383,9 +373,9 @@ def point_state(raw, loads):
     return point
 
 
-def bank_nodes(old_band, new_band):
-    """Bank nodes whose switch changes between two coarse codes (fine code unchanged)."""
-    return [f"c{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
+def code_lines(old_band, new_band):
+    """The ring's coarse code lines that change between two codes (fine code unchanged)."""
+    return [f"qb{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
 
 
 def tap_frequency(raw):
@@ -432,12 +422,13 @@ class Loop:
         self.vmid = None
         self.lock = threading.Lock()
         self.ring = None
+        self.vb_moves = {}
 
-    def devices(self):
-        """The ring's devices and their nets, read once from the cells' netlist."""
+    def restart(self, switched=()):
+        """What a restart solves anew in the ring, its devices read once from the cells' netlist."""
         if self.ring is None:
-            self.ring = ring_devices(Path(self.cells).read_text())
-        return self.ring
+            self.ring = flat_devices(Path(self.cells).read_text(), "ring")
+        return ring_restart(self.ring, switched)
 
     def folder(self, name):
         path = self.run / name
@@ -512,7 +503,9 @@ class Loop:
                 ".endc",
             ]
 
-        folder, _ = self.simulate(name, lines, control, step)
+        folder, log = self.simulate(name, lines, control, step)
+        if not power_on:
+            self.vb_moves[name] = vb_move(log, folder / "state.raw")
         return folder / "state.raw"
 
     def quiet_start(self, band, vtune):
@@ -523,13 +516,12 @@ class Loop:
         and the wake run enables the bias and lets the other blocks settle.
         """
         raw = self.stored_run("power_on", band, ({}, {}), vtune, QUIET_POWER_ON_NS, 0.5, power_on=True, bias=False)
-        held, guessed = state_of(raw, devices=self.devices())
+        held, guessed = state_of(raw, self.restart())
         for node, value in self.operating_point(band).items():
             if node in held:
                 held[node] = value
             elif node in guessed:
                 guessed[node] = value
-        held["v(xtop.xring.vq)"] = self.vdd
         return self.stored_run("wake", band, (held, guessed), self.vmid, WAKE_NS, 0.5)
 
     def operating_point(self, band):
@@ -551,18 +543,13 @@ class Loop:
 
     def start(self, band, vtune, power_on):
         """The ring started from the power-on state; its frequency once running."""
-        held, guessed = state_of(power_on, devices=self.devices())
-        # The bank gates' quiet rail lags the supply ramp by its RC of about 1 us, and left
-        # there it moved the ring 10 MHz over a closed run. The sequencer's bias and
-        # preset waits and band search give it several us, so the ring starts with it
-        # settled (1.1998 V by the operating point of ring_bands at tt).
-        held["v(xtop.xring.vq)"] = self.vdd
-        raw = self.stored_run("start", band, (held, guessed), vtune, START_NS, MEASURE_NS + 0.5)
+        state = state_of(power_on, self.restart())
+        raw = self.stored_run("start", band, state, vtune, START_NS, MEASURE_NS + 0.5)
         return raw, tap_frequency(raw)
 
     def probe(self, name, band, vtune, start_raw, start_band):
         """Frequency at (band, vtune), restarted from the running ring."""
-        state = state_of(start_raw, bank_nodes(start_band, band), self.devices())
+        state = state_of(start_raw, self.restart(code_lines(start_band, band)))
         raw = self.stored_run(name, band, state, vtune, PROBE_NS, MEASURE_NS + 0.5)
         return tap_frequency(raw)
 
@@ -578,7 +565,7 @@ class Loop:
         """
         period = 1 / FREF
         vdd = self.vdd
-        state = state_of(start_raw, bank_nodes(start_band, band), self.devices())
+        state = state_of(start_raw, self.restart(code_lines(start_band, band)))
         lines = netlist(self.header, self.cells, vdd, self.vcc, band, FINE, False, state, vtune, self.image)
         align = (SHORT_ALIGN_NS if short else ALIGN_NS) * 1e-9
         # the first reference edge comes at most a divider period and 0.5 ns after the stop
@@ -592,8 +579,9 @@ class Loop:
         else:
             alignment = [
                 "* next divider edge from the last two before the stop",
-                f"meas tran div_a when v(div_clk)={vdd / 2} rise=1 from={align - 17e-9:.6g}",
-                f"meas tran div_b when v(div_clk)={vdd / 2} rise=2 from={align - 17e-9:.6g}",
+                f"meas tran div_b when v(div_clk)={vdd / 2} rise=last",
+                "let before_b = div_b - 10p",
+                f"meas tran div_a when v(div_clk)={vdd / 2} rise=last to=$&before_b",
                 "let div_period = div_b - div_a",
                 "echo pre_div_period_s = $&div_period",
             ]
@@ -682,7 +670,31 @@ def fit_model(environment):
     return model.measure(environment)
 
 
+def lock_transient(figures, waves, path):
+    """The closed run's phase error (the modulator's pattern removed) and vtune, one row a reference cycle.
+
+    Time counts from the first reference edge, and vtune is its mean over the
+    cycle that ends at the row's edge (at the first edge, its value there).
+    """
+    times, corrected = np.asarray(figures["times"]), np.asarray(figures["corrected"])
+    if times.size != corrected.size or times.size < 2:
+        raise SimulationOutputError(f"{times.size} reference edges for {corrected.size} phase errors")
+    time, vtune = np.asarray(waves["time"]), np.asarray(waves["vtune"])
+    if time[0] > times[0] or time[-1] < times[-1]:
+        raise SimulationOutputError("vtune does not span the closed run's reference edges")
+    means = [float(np.interp(times[0], time, vtune))]
+    for first, last in zip(times[:-1], times[1:]):
+        inside = (time >= first) & (time <= last)
+        means.append(float(np.trapezoid(vtune[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+                     if np.count_nonzero(inside) > 1 else float(np.interp(last, time, vtune)))
+    rows = ["time_us,phase_error_ps,vtune_v"]
+    rows += [f"{(edge - times[0]) * 1e6:.5f},{error * 1e12:.2f},{level:.5f}"
+             for edge, error, level in zip(times, corrected, means)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
 def main():
+    started = time.monotonic()
     run = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -718,6 +730,7 @@ def main():
         closed = waves["time"] >= printed["first_reference_s"] - 2e-9
         waves = {name: values[closed] for name, values in waves.items()}
         figures = phase.analyse(waves, MODULUS, vdd, window=WINDOW, latency=WORD_LATENCY)
+        lock_transient(figures, waves, run / "lock_transient.csv")
         rails = read_wrdata(folder / "rails.txt", RAILS)
         window = read_wrdata(folder / "window.txt", ("hi", "lo"))
     except SimulationOutputError as error:
@@ -777,6 +790,12 @@ def main():
     for code, measured in sorted(bands.items()):
         print(f"# band {code} at vmid ({vmid:.4f} V): {measured / 1e9:.5f} GHz")
     print(f"# band {band} at {v_step:.4f} V: {f_step / 1e9:.5f} GHz")
+    for name, (level, move) in loop.vb_moves.items():
+        print(f"# run {name}: vb {level:.5f} V at its operating point, {move * 1e3:+.2f} mV over the run")
+    probes = [abs(move) for name, (_, move) in loop.vb_moves.items() if name.startswith(("band", "gain"))]
+    if probes:
+        print(f"probe_vb_move_mv = {max(probes) * 1e3:.2f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     return 0
 
 

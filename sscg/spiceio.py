@@ -112,6 +112,31 @@ def read_raw(path):
     return names, table
 
 
+def initial_solution(log):
+    """Node voltages of the operating point that a transient starts from, as its log prints them."""
+    lines = log.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise SimulationOutputError("the log prints no initial transient solution") from None
+    voltages = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields or set(fields[0]) == {"-"} or fields[0] == "Node":
+            if voltages and not fields:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            voltages[fields[0].lower()] = float(fields[1])
+        except ValueError:
+            raise SimulationOutputError(f"unparsed line in the initial solution: {line.strip()!r}") from None
+    if not voltages:
+        raise SimulationOutputError("the initial transient solution lists no node")
+    return voltages
+
+
 _FAILED_MEASURE = re.compile(r"^\s*meas \w+ \w+ .* failed!", re.M)
 _ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
 _STEP_STOP = re.compile(r"timestep too small;\s*time\s*=\s*([-+0-9.eE]+)", re.I)

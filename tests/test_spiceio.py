@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sscg.spiceio import (SimulationOutputError, StepFailure, analysis_seconds, attempt_name, read_raw, read_values,
-                          run_ngspice, with_retries)
+from sscg.spiceio import (SimulationOutputError, StepFailure, analysis_seconds, attempt_name, initial_solution,
+                          read_raw, read_values, run_ngspice, with_retries)
 
 
 def write_raw(path, names, table, points=None):
@@ -176,3 +176,32 @@ def test_other_failures_are_not_retried():
 
 def test_attempt_names():
     assert [attempt_name("closed", number) for number in range(3)] == ["closed", "closed_retry1", "closed_retry2"]
+
+
+SOLUTION = """Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xtop.xring.vb                          1.39931
+XTOP.VMID                              0.5751
+vvcc#branch                            -0.0211
+
+
+No. of Data Rows : 501
+"""
+
+
+def test_initial_solution_reads_the_node_table():
+    assert initial_solution(SOLUTION) == {"xtop.xring.vb": 1.39931, "xtop.vmid": 0.5751, "vvcc#branch": -0.0211}
+
+
+def test_initial_solution_missing_or_garbled_fails():
+    with pytest.raises(SimulationOutputError, match="no initial"):
+        initial_solution(SOLUTION.replace("Initial Transient Solution", "Operating point"))
+    with pytest.raises(SimulationOutputError, match="unparsed"):
+        initial_solution(SOLUTION.replace("0.5751", "0.57x1"))
+    with pytest.raises(SimulationOutputError, match="lists no node"):
+        initial_solution("Initial Transient Solution\n\n\n")

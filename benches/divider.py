@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from sscg import crossing  # noqa: E402
 from sscg.benchparts import bias_lines  # noqa: E402
+from sscg.restart import code_lines, flat_devices, ring_restart  # noqa: E402
 from sscg.clocks import TOP_VTUNE, centred_counts, clock_frequency, held_state, ring_top  # noqa: E402
 from sscg.counting import count_errors, crossings, expected_counts, high_intervals, window_margin  # noqa: E402
 from sscg.spiceio import (SimulationOutputError, attempt_name, read_raw, read_wrdata,  # noqa: E402
@@ -83,15 +84,12 @@ OPTIONS = ".options method=trap xmu=0.49 klu"
 # nodes driven by bench sources, which take no .ic: KLU has no matrix element for them
 SOURCE_NODES = {"vcc", "vdd", "vccd", "vddd", "vccf", "vload", "logic", "vtsrc", "ds0", "ds1", "ds2", "ds3"}
 
-# Nets that a run at other codes or vtune solves anew at its operating point
-# rather than taking from the power-on: vtune and what follows it (the window
-# comparators and the ring's varactor bias), and the codes.
-RESOLVED = re.compile(
-    r"^(vtune|hi|lo|en|[bf][0-4]"
-    r"|xwin\..*"
-    r"|xring\.(vb|vt|sa|sb|nd|ns|q[bf][0-4])"
-    r"|xring\.x(rb|cb|rbl|well|rsa|rsb|mpi|q[bf][0-4])\..*"
-    r"|x(rvt|ren|rb[0-4]|rf[0-4])\..*)$")
+# Nets outside the ring that a run at other codes or vtune solves anew at its
+# operating point rather than taking from the power-on: vtune, the window
+# comparators that follow it, and the codes. The ring's own come from its
+# netlist (ring_restart), as in the loop.
+RESOLVED = re.compile(r"^(vtune|hi|lo|en|[bf][0-4]|xwin\..*|x(rvt|ren|rb[0-4]|rf[0-4])\..*)$")
+RING = "xring."
 
 WAVES = ["vin", "cml", "div_clk", "ck1", "ck2", "ck3", "ck4", "mo1", "mo2", "mo3", "mo4",
          "pb0", "pb1", "pb2", "pb3", "power"]
@@ -210,20 +208,19 @@ def power_on(workdir, vdd, setting):
             if node not in SOURCE_NODES}
 
 
-def start_state(powered, powered_codes, codes):
+def start_state(powered, powered_codes, codes, ring):
     """(held, guessed) for a run at codes = (coarse, fine) from the power-on state at `powered_codes`.
 
-    The nets in RESOLVED and the bank nodes of the bits that differ are only
-    guessed. Tap 1 is kicked, because the ring sits at its balanced point
-    after the power-on.
+    The nets in RESOLVED and the ring's nets that the restart solves anew with
+    the code lines that differ (`ring` from flat_devices) are only guessed.
+    Tap 1 is kicked, because the ring sits at its balanced point after the
+    power-on.
     """
-    changed = [f"c{bit}" for bit in range(5) if ((codes[0] ^ powered_codes[0]) >> bit) & 1]
-    changed += [f"{node}{bit}" for bit in range(5) if ((codes[1] ^ powered_codes[1]) >> bit) & 1
-                for node in "dm"]
-    banks = re.compile(r"^xring\.xl\d[pn]\.(" + "|".join(changed) + r")$")
+    switched = code_lines(powered_codes[0], codes[0]) + code_lines(powered_codes[1], codes[1], "f")
+    restart = ring_restart(ring, switched)
     held, guessed = {}, {}
     for node, value in powered.items():
-        if RESOLVED.match(node) or (changed and banks.match(node)):
+        if RESOLVED.match(node) or (node.startswith(RING) and node[len(RING):] in restart):
             guessed[node] = value
         else:
             held[node] = value
@@ -297,9 +294,9 @@ def transient(workdir, name, setting, vdd, words, state, stop, waves, step):
     return data, length
 
 
-def start_run(workdir, tag, setting, vdd, powered, powered_codes, expected):
+def start_run(workdir, tag, setting, vdd, powered, powered_codes, expected, ring):
     """The ring at `setting` from the power-on: its frequency and the first counted output rise."""
-    state = start_state(powered, powered_codes, setting[:2])
+    state = start_state(powered, powered_codes, setting[:2], ring)
     data, step = transient(workdir, f"start_{tag}", setting, vdd, word_sources(vdd, [], INITIAL), state,
                            first_stop(expected), ["vin", "div_clk"], 1 / (STEPS_PER_CYCLE * expected))
     edges = crossings(data["time"], data["vin"], 0.0, "rise")
@@ -310,21 +307,22 @@ def start_run(workdir, tag, setting, vdd, powered, powered_codes, expected):
             "start": rises[0] if rises.size else None}
 
 
-def find_clock(workdir, tag, vdd, powered, powered_codes, corner):
+def find_clock(workdir, tag, vdd, powered, powered_codes, corner, ring):
     """The start run at the case's frequency: a search on vtune (and the code) for 3.0 and 3.2 GHz."""
     if tag == "top":
         expected = TOP_GUESS.get(corner, TOP_GUESS["tt"])
-        run = start_run(workdir, tag, TOP, vdd, powered, powered_codes, expected)
+        run = start_run(workdir, tag, TOP, vdd, powered, powered_codes, expected, ring)
         if abs(run["frequency"] / expected - 1) > TOP_STEP_TOLERANCE:
             print(f"# top: {run['frequency'] / 1e9:.4f} GHz against the {expected / 1e9:.2f} GHz that set "
                   "the step; once more at 50 steps of it", flush=True)
-            run = start_run(workdir, f"{tag}_again", TOP, vdd, powered, powered_codes, run["frequency"])
+            run = start_run(workdir, f"{tag}_again", TOP, vdd, powered, powered_codes, run["frequency"], ring)
         return run
     target = TARGETS[tag]
     band, vtune = BANDS.get(corner, BANDS["tt"])[tag], VTUNE_START
     tried = []
     for attempt in range(SEARCH_RUNS):
-        run = start_run(workdir, f"{tag}_{attempt}", (band, FINE, vtune), vdd, powered, powered_codes, target)
+        run = start_run(workdir, f"{tag}_{attempt}", (band, FINE, vtune), vdd, powered, powered_codes, target,
+                        ring)
         tried.append((band, vtune, run["frequency"]))
         print(f"# {tag}: code {band}, vtune {vtune:.4f} V: {run['frequency'] / 1e9:.4f} GHz", flush=True)
         if abs(run["frequency"] / target - 1) <= TOLERANCE:
@@ -421,11 +419,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     powered_codes = (BANDS.get(corner, BANDS["tt"])["3g0"], FINE)
+    ring = flat_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "ring")
 
     powered = power_on(workdir, vdd, (*powered_codes, VTUNE_START))
     # two simulations at a time, every search queued ahead of the sequences
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searches = {tag: pool.submit(find_clock, workdir, tag, vdd, powered, powered_codes, corner)
+        searches = {tag: pool.submit(find_clock, workdir, tag, vdd, powered, powered_codes, corner, ring)
                     for tag in ("3g0", "3g2", "top")}
         failures, runs, results = {}, {}, {}
         for tag, search in searches.items():

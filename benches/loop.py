@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sscg import lockcheck, phase, power  # noqa: E402
-from sscg.restart import Restart, flat_devices  # noqa: E402
+from sscg.restart import code_lines, flat_devices, ring_restart  # noqa: E402
 from sscg.ringfreq import frequency, lock_point  # noqa: E402
 from sscg.spiceio import (SimulationOutputError, analysis_seconds, attempt_name, initial_solution,  # noqa: E402
                           read_raw, read_values, read_wrdata, run_ngspice, with_retries)
@@ -119,20 +119,8 @@ RESOLVED = re.compile(
 
 FILTER = re.compile(r"^xtop\.(vctrl|vtune|xlpf\.)")
 
-# The ring's nets that follow vtune and the codes: the varactor bias and the code
-# drivers. The netlist adds every net that only joins these (resistor joints of an
-# extracted ring, the quiet rail vq) and the bank lines of a switched bit.
 RING = "xtop.xring."
 VB = RING + "vb"
-RING_NETS = re.compile(r"^(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4][._]\w+)$")
-RING_SOLVED = ("vtune", "b0", "b1", "b2", "b3", "b4", "f0", "f1", "f2", "f3", "f4", "en")
-RING_RAILS = ("vcc", "vdd", "vss")
-
-
-def ring_restart(netlist, switched=()):
-    """The ring's nets and device nodes that a restart solves anew, with the code lines `switched` changed."""
-    ports, devices = netlist
-    return Restart(ports, devices, RING_SOLVED, RING_RAILS, RING_NETS, switched)
 
 
 def next_band(code, measured, target=TARGET_HZ):
@@ -371,11 +359,6 @@ def point_state(raw, loads):
     if "v(xtop.vmid)" not in point:
         raise SimulationOutputError(f"{raw}: lacks vmid")
     return point
-
-
-def code_lines(old_band, new_band):
-    """The ring's coarse code lines that change between two codes (fine code unchanged)."""
-    return [f"qb{bit}" for bit in range(5) if bits(old_band)[bit] != bits(new_band)[bit]]
 
 
 def tap_frequency(raw):

@@ -149,3 +149,22 @@ class Restart:
             return True
         cut = node.rfind(".")
         return cut > 0 and node[:cut] in self.devices
+
+
+# The ring's inner nets that follow vtune and the codes: the varactor bias and
+# the code drivers. Its ports vtune, codes and enable are solved anew, and it
+# sits on three supplies.
+RING_NETS = re.compile(r"^(vb|vt|sa|sb|nd|ns|q[bf][0-4]|xq[bf][0-4][._]\w+)$")
+RING_SOLVED = ("vtune", "b0", "b1", "b2", "b3", "b4", "f0", "f1", "f2", "f3", "f4", "en")
+RING_RAILS = ("vcc", "vdd", "vss")
+
+
+def ring_restart(netlist, switched=()):
+    """The ring's nets and device nodes that a restart solves anew; `netlist` is flat_devices(text, "ring")."""
+    ports, devices = netlist
+    return Restart(ports, devices, RING_SOLVED, RING_RAILS, RING_NETS, switched)
+
+
+def code_lines(old, new, kind="b"):
+    """The ring's code lines (qb0 to qb4, or qf0 to qf4 with kind "f") that differ between two codes."""
+    return [f"q{kind}{bit}" for bit in range(5) if ((old ^ new) >> bit) & 1]

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import divider  # noqa: E402
+from sscg.restart import flat_devices  # noqa: E402
 from sscg.spiceio import SimulationOutputError, StepFailure  # noqa: E402
 
 
@@ -63,29 +64,54 @@ def test_no_code_left_fails():
         divider.next_setting(3.0e9, [(0, 0.575, 2.5e9)])
 
 
-POWERED = {"tap1p": 2.4, "tap1n": 2.4, "vtune": 0.575, "xring.vb": 1.3, "xring.xl1p.c1": 0.2,
-           "xring.xl1p.c0": 0.0, "xring.xl4n.d4": 0.0, "xring.xl2p.m4": 0.0, "xring.xl2p.m3": 0.0,
-           "xdiv.x1.q2p": 2.2, "xwin.t": 0.3}
+RING = """\
+.subckt ring_node node qb0 qb1 qf3 qf4 vb vss
+xc0 node c0 cap_cmim w=1.45u l=1.45u
+xc1 node c1 cap_cmim w=1.45u l=2.9u
+xs0 c0 qb0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xs1 c1 qb1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xf3a node m3 cap_cmim w=2.28u l=4.56u
+xf3b m3 d3 cap_cmim w=2.28u l=4.56u
+xt3 d3 qf3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xk3 m3 vss vss vss sg13_lv_nmos w=0.15u l=0.13u
+xf4a node m4 cap_cmim w=4.56u l=4.56u
+xf4b m4 d4 cap_cmim w=4.56u l=4.56u
+xt4 d4 qf4 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xk4 m4 vss vss vss sg13_lv_nmos w=0.15u l=0.13u
+xvar vb node vb vb sg13_hv_pmos w=21u l=0.4u
+.ends ring_node
+.subckt ring vtune vref b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 en p1 n1 vcc vdd vss
+xl1p p1 qb0 qb1 qf3 qf4 vb vss ring_node
+xl4n n1 qb0 qb1 qf3 qf4 vb vss ring_node
+xrb1 vcc joint vss rppd w=4u l=16.3u
+xrb2 joint vb vss rppd w=4u l=16.3u
+.ends ring
+"""
+RING_DEVICES = flat_devices(RING, "ring")
+
+POWERED = {"tap1p": 2.4, "tap1n": 2.4, "vtune": 0.575, "xring.vb": 1.3, "xring.joint": 1.9, "xring.xl1p.c1": 0.2,
+           "xring.xl1p.c0": 0.0, "xring.xl4n.d4": 0.0, "xring.xl4n.m4": 0.4, "xring.xl4n.m3": 0.4,
+           "xring.xl4n.d3": 0.0, "xring.xl1p.xc1.1": 0.2, "xdiv.x1.q2p": 2.2, "xwin.t": 0.3}
 
 
 def test_start_state_kicks_tap_one_and_guesses_what_follows_the_settings():
-    held, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00001, 16))
+    held, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00001, 16), RING_DEVICES)
     assert held["tap1p"] - held["tap1n"] == pytest.approx(divider.RING_KICK)
-    assert set(guessed) == {"vtune", "xring.vb", "xring.xl1p.c1", "xwin.t"}
+    assert set(guessed) == {"vtune", "xring.vb", "xring.joint", "xring.xl1p.c1", "xring.xl1p.xc1.1", "xwin.t"}
     assert held["xring.xl1p.c0"] == 0.0 and held["xdiv.x1.q2p"] == 2.2
-    held, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00011, 16))
-    assert "xring.xl1p.c1" in held and "xring.xl4n.d4" in held
+    held, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00011, 16), RING_DEVICES)
+    assert "xring.xl1p.c1" in held and "xring.xl4n.d4" in held and "xring.joint" in guessed
 
 
-def test_start_state_guesses_the_fine_bank_nodes_of_changed_bits():
-    _, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00011, 0))
-    assert {"xring.xl4n.d4", "xring.xl2p.m4"} <= set(guessed)
-    assert "xring.xl2p.m3" not in guessed
+def test_start_state_guesses_the_fine_bank_line_of_a_changed_bit_and_holds_its_middle_plate():
+    held, guessed = divider.start_state(POWERED, (0b00011, 16), (0b00011, 0), RING_DEVICES)
+    assert "xring.xl4n.d4" in guessed
+    assert {"xring.xl4n.m4", "xring.xl4n.m3", "xring.xl4n.d3"} <= set(held)
 
 
 def test_start_state_without_the_tap_fails():
     with pytest.raises(SimulationOutputError):
-        divider.start_state({"vtune": 0.5}, (0, 16), (0, 16))
+        divider.start_state({"vtune": 0.5}, (0, 16), (0, 16), RING_DEVICES)
 
 
 def test_netlist_sets_code_and_vtune(monkeypatch):

@@ -243,6 +243,7 @@ def test_state_of_holds_what_the_restart_keeps_and_guesses_the_rest(tmp_path):
 def test_code_lines_names_the_bits_that_change():
     assert whole.code_lines(17, 12) == ["qb0", "qb2", "qb3", "qb4"]
     assert whole.code_lines(12, 13) == ["qb0"]
+    assert whole.code_lines(16, 0, "f") == ["qf4"]
     assert whole.code_lines(12, 12) == []
 
 

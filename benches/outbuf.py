@@ -59,7 +59,7 @@ def deck(frequency, header, netlist, output):
         "xrln vcc latn 0 rppd w=0.5u l=1.69u",
         "xrlt latt 0 0 rppd w=0.5u l=8u",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",

@@ -242,7 +242,7 @@ def deck(header, cells, vdd, vcc, ring, modulus=MODULUS, phase_error=PHASE_ERROR
         "xcdiv div_clk 0 cparasitic c=10f",
         "",
         f".ic v(xcore.vctrl)={vtune:.5f} v(xcore.xlpf.z)={vtune:.5f} v(vtune)={vtune:.5f}",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set numdgt=12",

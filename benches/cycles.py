@@ -26,9 +26,10 @@ MODULUS = N_INT + FRACTION
 CYCLES = 10
 PHASE_ERROR_S = 250e-12
 
-# Coarse codes near 23.75 x 125 MHz at vmid, from the band tables of each corner.
-# The bench measures the loaded ring and walks from there.
-PRESET_BANDS = {"tt": 17, "slow": 8, "fast": 27}
+# Coarse codes near 23.75 x 125 MHz at vmid on the extracted ring (runs loop4 and
+# cycles4). The bench measures the loaded ring and walks from there, a probe run
+# for each band it passes.
+PRESET_BANDS = {"tt": 13, "slow": 5, "fast": 23}
 
 MODULATOR = """`timescale 1ns / 1ps
 

@@ -30,8 +30,10 @@ TARGET_HZ = MODULUS * FREF
 
 # Codes as band search leaves them at tt: the band whose frequency at vmid is
 # nearest the target, fine bank at mid code. The bench checks the band against
-# its neighbours on the loaded ring.
-BAND = 17
+# its neighbours on the loaded ring and walks on while they come nearer, a
+# probe run each. Band 12 is the extracted ring's (3.0215 GHz at vmid against
+# 2.9541 GHz in band 13, run loop4).
+BAND = 12
 FINE = 16
 BANDS = 32
 
@@ -92,12 +94,12 @@ RESET_MODULUS = 23
 ALIGN_NS = 16.5
 SHORT_ALIGN_NS = 9.0
 PHASE_ERROR_NS = 0.25
-# The run lasts until the error has settled and one window more. On the extracted
-# ring at tt the loop keeps band 13, whose lock point lies where the varactor's
-# gain has fallen, and the error's tail decays with about 29 reference cycles
-# (an exponential fitted to cycles 30 to 64 of a 64-cycle run): after 96 cycles
-# the last window's halves would still differ by 35 ps, after 128 by 12 ps.
-CYCLES = 128
+# The run lasts until the error has settled and one window more, with room to
+# spare. On the extracted ring at tt the error comes within 50 ps in 22
+# reference cycles, overshoots by 25 ps at cycle 40 and is back within 5 ps by
+# cycle 60 (run loop5). 72 cycles start the window after the overshoot's peak
+# and leave room for a lock point with about 40 % less gain.
+CYCLES = 72
 WINDOW = 32
 
 # modreg captures the word on a rising edge of div_clk, and the chain applies it to the

@@ -335,7 +335,8 @@ the pending list).
        2373 times over its ramps at tt (``doc/notes/model.md``); in CI the fault's reruns of
        ``model`` at every corner gave pump gains of −63.25, −58.14 and −68.80 µA, no cold lock, and
        2373, 2033 and 2056 slips over the ramps (tt, slow, fast), so ``drift_lock`` failed
-       at each.
+       at each. The fault now reruns the shorter ``temp_ramp`` bench for the row
+       ``drift_lock_ramp`` at tt (R40): 2159 events there with the patch, 0 without.
    * - R29
      - The jitter estimate added the ring's shared bias noise as independent stage and path
        sources, and its 24 kicks fell in about eight clusters.
@@ -433,7 +434,7 @@ the pending list).
        adds the retiming latency.
      - Covered: ``settle`` at every corner; the patch ``tests/faults/updn_swap.patch`` (pfd's up
        and down swapped at the pump) gives ``locked = 0`` there (tt, run by hand). The fault in
-       ``signoff/sscg.toml`` is now aimed at the model row ``drift_lock`` (R28).
+       ``signoff/sscg.toml`` is aimed at a model row, ``drift_lock_ramp`` (R28, R40).
    * - L3
      - The loop on the repaired blocks did not settle in its 64 cycles: at a given vtune the ring
        slowed by 10 MHz over the closed run, and the loop followed 550 ps behind.

@@ -59,7 +59,7 @@ A ramp counts as many loss-of-lock events as the largest of its 2π slips from t
 
 ## Planted fault
 
-With `tests/faults/updn_swap.patch` applied to a copy (`signoff sim signoff/sscg.toml model --corner tt`, 2026-12-22, schematic, 902 s of CPU with one ngspice at a time) the fit measured −63.25 µA of pump gain, the model ran with it, and the loop never locked: `cold_locked` 0, 2373 slips over the ramps (`ramp_unlocks` 2373 against 0 for `drift_lock`), `depth_pct` 0.0626, and no `rj_ps` or `cold_lock_us`. The fault entry in `signoff/sscg.toml` was first aimed at `drift_lock`, so each of its reruns took the whole `model` bench (fit, noise budget and three model runs, about 25 minutes a corner in CI). It is now aimed at `drift_lock_ramp`, a project row on the `temp_ramp` bench at tt, which fits and runs the two ramps alone. With the patch applied to a copy of 965b662 (`signoff sim signoff/sscg.toml temp_ramp --corner tt`, extracted ring, 544 s of CPU on a loaded machine) the fit measured −63.25 µA and the ramp counted 2159 events against 0 on the clean tree (560 s of CPU). `drift_lock` still holds the same ramp at every corner in the `model` bench.
+With `tests/faults/updn_swap.patch` applied to a copy (`signoff sim signoff/sscg.toml model --corner tt`, 2026-12-22, schematic, 902 s of CPU with one ngspice at a time) the fit measured −63.25 µA of pump gain, the model ran with it, and the loop never locked: `cold_locked` 0, 2373 slips over the ramps (`ramp_unlocks` 2373 against 0 for `drift_lock`), `depth_pct` 0.0626, and no `rj_ps` or `cold_lock_us`. The fault entry in `signoff/sscg.toml` was first aimed at `drift_lock`, so each of its reruns took the whole `model` bench (fit, noise budget and three model runs, about 25 minutes a corner in CI). It is now aimed at `drift_lock_ramp`, a project row on the `temp_ramp` bench at tt, which fits and runs the two ramps alone. With the patch applied to a copy of 6bc035d and its new row (`signoff sim signoff/sscg.toml temp_ramp --corner tt`, extracted ring, 544 s of CPU on a loaded machine) the fit measured −63.25 µA and the ramp counted 2159 events against 0 on the clean tree (560 s of CPU). `drift_lock` still holds the same ramp at every corner in the `model` bench.
 
 ## Design failures
 

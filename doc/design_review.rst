@@ -390,6 +390,35 @@ the pending list).
        ``tests/test_loop_chain.py``). The run then keeps band 12 as the model does and settles
        −1.8 ps off, but ``step_error_pct`` is 40.99 % (run loop4, ``doc/notes/loop.md``), so
        ``step_agreement_typical`` stays on the pending list.
+   * - R34
+     - A third of the supply deviation at tt was one wiring capacitance: 50.7 fF from ibias to vcc,
+       where the ibias loop, the gate line of every tail, ran 0.6 um beside the vcc loop round the
+       whole square. With that capacitor alone moved to vss, ``ring_psr`` at tt fell from 4.12 to
+       2.75 ps (fast 4.54 to 4.67 ps). The README gave the larger varactor as the cause.
+     - serious
+     - vss runs between vcc and the ibias and nbc lines, and vb beside vcc: first as loops in the
+       square (ibias to vcc 0.34 fF), then in the bundles and trunks of the column that replaced
+       it (R37, 1.76 fF). The README and ``doc/notes/layout.md`` give the cause.
+     - Covered: ``make layout`` prints the extracted wiring capacitance from ibias, nbc and vb to
+       vcc (``layout/coupling.py``, ``tests/test_coupling.py``). ``ring_psr`` with vtune at vmid
+       (extracted, outside CI): 2.64 ps at tt and 4.57 ps at fast on the shielded square
+       (ee19b2b), and 2.89, 2.53 and 4.83 ps at tt, slow and fast on the column (7d74948), where
+       ``ring_bands`` still meets its rows. The five fast samples were not rerun on either.
+   * - R37
+     - The ``tool:`` reason of ``kit_lvs`` did not hold. The kit's deck extracts a ptap1 or ntap1
+       as a device only where the PCell's text marks it, and takes an npn13G2's emitter width
+       from its extent in x, so only the HBTs of the two turned sides came out exchanged. Both
+       causes lay in the design's choices. Besides, the deck read ``spice/ring.sp``'s x lines as
+       calls of subcircuits it does not have, so its schematic held no device at all.
+     - serious
+     - The ring is a column of four alike slices, with every npn13G2 and MIM in its cell's own
+       orientation. ``ring.py`` deletes the tie texts, so both decks take the ties as wires, as
+       ``spice/ring.sp`` does, and the kit's deck compares the CDL that ``layout/cdl.py`` writes
+       from ``spice/ring.sp``.
+     - Covered: ``make layout`` fails unless the kit's deck matches; it matched 339 devices and
+       186 nets on the ring of 7b7ad0c, with zero DRC markers (``tests/test_cdl.py``,
+       ``doc/notes/layout.md``). ``kit_lvs`` is off the pending list. The missing-via fault still
+       fails signoff's ``lvs``, and the kit's deck finds no match on it either.
    * - R38
      - While a search runs, ``SEARCH.CODE`` reads the band under trial (16, 22, 20, 21 at 100,
        500, 900 and 1300 cycles into a search after a restart), where the register map says it

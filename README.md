@@ -13,7 +13,7 @@ A 3.0 GHz spread-spectrum clock generator for IHP SG13G2. A 125 MHz reference is
                                 bias (HBT reference) feeds every 2.5 V block and the pump
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with junction areas, and with estimated wire loads except in the ring, whose wiring comes from its extraction. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring is drawn by `layout/ring.py` (`make layout`, `doc/notes/layout.md`): zero DRC markers in the kit's KLayout deck, an LVS match in `signoff`, and every bench of both configurations simulates its extracted netlist.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with junction areas, and with estimated wire loads except in the ring, whose wiring comes from its extraction. `spice/sscg_top.sp` wires them together. The control logic is synthesisable SystemVerilog in `rtl/` with `sscg_ctrl` as its top (`doc/registers.md` has the register map); its modulator runs inside ngspice through d_cosim and Icarus in the transistor loop runs. `model/` is the phase-domain model in numba, fitted at each corner to short block benches, which runs the RTL itself under Verilator and cocotb and carries the noise budget. The ring is drawn by `layout/ring.py` (`make layout`, `doc/notes/layout.md`) as a column of four alike slices, with every device in its cell's own orientation: zero DRC markers in the kit's KLayout deck, an LVS match in `signoff` and in the kit's KLayout deck, and every bench of both configurations simulates its extracted netlist.
 
 ## Results
 
@@ -96,7 +96,7 @@ The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, 
 | typical `loop` settling within 50 ps (µs), power (mW) | ≤ 70 mW | 0.208, 47.22 | 0.44, 47.22 (loop4) |
 | typical `loop` step agreement with the model (%) | ≤ 20 | 3.43 | 40.99 (loop4) |
 
-Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The larger varactor put the supply deviation at tt up from 1.43 to 4.12 ps, inside the 6 ps. On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop keeps band 12 and locks with −1.8 ps (loop4), and the step agreement with the model is 40.99 % (pending, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
+Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The supply deviation at tt rose from 1.43 to 4.12 ps, inside the 6 ps, mostly through 50.7 fF of wiring from the ibias loop, the gate line of every tail, to the vcc loop beside it. With vss drawn between them, and on the column floorplan that replaced the square, `ring_psr` with vtune at vmid gives 2.89, 2.53 and 4.83 ps at tt, slow and fast (extracted, commit 7d74948, outside CI; `doc/notes/layout.md`). On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop keeps band 12 and locks with −1.8 ps (loop4), and the step agreement with the model is 40.99 % (pending, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
 
 The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, one frequency-noise source for the bias devices that every ring stage shares, an impulse sensitivity function from 32 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop. `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source. The ring stages' own devices make up two thirds to four fifths of it and the shared bias 13 to 34 %.
 
@@ -153,7 +153,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 | `make bist` | the logic's monitor against the model's true mean frequency and depth over several prescaler phases |
 | `make logic` | the logic's reset test in Icarus and its cocotb bench around the model, under Verilator |
 | `make test` | unit tests of the measurement code, the modulator's testbench and the logic's reset test |
-| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `doc/ring_layout.png`), runs the kit's KLayout DRC and LVS decks, extracts it with `signoff extract`, and prints `ring_bands` at `CORNER` for the extracted ring beside the schematic's |
+| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `doc/ring_layout.png`), runs the kit's KLayout DRC and LVS decks and fails on a marker or a mismatch, extracts it with `signoff extract`, prints the wiring capacitance from ibias, nbc and vb to vcc, and prints `ring_bands` at `CORNER` for the extracted ring beside the schematic's |
 | `make layout-gds` | draws `build/layout/ring.gds` only, as CI does before sign-off |
 
 ## Layout of the repository
@@ -166,7 +166,7 @@ Two commands set a fresh machine up. The first runs the main job, the whole tran
 | `model/` | the phase-domain model, its fit, its cocotb harness and the noise budget |
 | `benches/` | command benches, one script each, run by `signoff` |
 | `sscg/` | measurement code of the benches and the supply-rejection tool |
-| `layout/` | the ring's layout script, the DRC marker count and the schematic-against-extracted band table |
+| `layout/` | the ring's layout script, the DRC marker count, the CDL writer for the kit's LVS deck, the bias lines' coupling to vcc and the schematic-against-extracted band table |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | design notes, the design review table, the register map, the supply-rejection note and plots |
 | `signoff/` | the two configurations, their locked limits and the pending list |

@@ -46,10 +46,10 @@ The checks below were run on 2026-12-23 on the ring of commit 7b7ad0c, which thi
 
 | Check | Result |
 |---|---|
-| Kit DRC, density excluded (as `make layout` runs it) | 0 markers |
+| Kit DRC, density excluded (`make layout CORNER=tt`) | 0 markers |
 | signoff `drc` (`signoff run signoff/ring.toml --only drc`) | passes, 0 markers |
 | signoff `lvs` against `spice/ring.sp` | match: 339 devices and 23 ports |
-| Kit LVS deck against `build/layout/ring.cdl` (as `make layout` runs it) | match: 339 devices and 186 nets, every npn13G2 with we = 0.07 um and le = 0.9 um |
+| Kit LVS deck against `build/layout/ring.cdl` (`make layout CORNER=tt`) | match: 339 devices and 186 nets, every npn13G2 with we = 0.07 um and le = 0.9 um |
 | signoff `pex` | passes; `build/extracted/ring.spice`, C only |
 | Fault `tests/faults/ring_missing_via.patch` (a signoff `[[fault]]`) | signoff's LVS fails on the patched copy, as it must; the kit's deck finds no match on it either |
 | Area | 532 by 250 um, 0.133 mm² |
@@ -98,7 +98,7 @@ The complement now couples 0.7 fF where the square's 2.5 um spaced outputs coupl
 
 The shield took 1.5 ps off the deviation at tt, as the review's run with that one capacitor moved to vss had shown (2.75 ps), and the column is 2.2 ps lower than the square at slow. At fast it changed little, as that run had also shown (4.67 ps). On the column the fast corner lands one band higher, and its deviation is 4.83 ps. A `ring_bands` run took 419 to 587 s of ngspice CPU a corner, and a `ring_psr` run 837 to 1176 s, on a shared machine.
 
-`make layout CORNER=tt` on the square floorplan printed the same bench on the schematic, which carries no wiring, beside the extracted ring (2026-12-22): the bare schematic reached 7.31 GHz in its fastest band and 9.45 GHz at its top, against 4.32 and 4.97 GHz extracted, so the drawn wiring, not the devices, sets the top of the ring.
+`make layout CORNER=tt` prints the same bench on the schematic, which carries no wiring, beside the extracted ring. On the column (2026-12-23, commit 653ccbf) the bare schematic reaches 7.31 GHz in its fastest band and 9.45 GHz at its top, against 4.41 and 5.09 GHz extracted (4.32 and 4.97 GHz on the square), so the drawn wiring, not the devices, sets the top of the ring.
 
 ## Design failures
 

@@ -75,8 +75,8 @@ LOGIC_PINS = {
 }
 
 PLOTS = [
-    ("ring_tuning.png", "Tuning curves of every band at each corner, extracted ring", "benches/plot_tuning.py"),
-    ("lock_transient.png", "Lock transient of the whole transistor loop at tt, extracted ring", "the loop bench"),
+    ("ring_tuning.png", "Tuning curves of every band at each corner, extracted ring", "`benches/plot_tuning.py`"),
+    ("lock_transient.png", "Lock transient of the whole transistor loop at tt, extracted ring", "the `loop` bench"),
     ("phase_noise.png", f"Closed-loop phase noise by source at the worst corner, an {ESTIMATE}",
      "`make budget`"),
     ("ring_layout.png", "Layout of the ring", "`make layout`"),
@@ -153,7 +153,7 @@ class Run:
     folder: Path
     report: dict
     record: dict
-    table: dict
+    table: dict  # row name: status
     values: list
 
 
@@ -178,20 +178,41 @@ def load_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
+def merged(into, other):
+    """Arrays of tables add up, the included file's first, and corners of the same name merge."""
+    for key, value in other.items():
+        if key not in into:
+            into[key] = value
+        elif isinstance(value, dict) and isinstance(into[key], dict):
+            merged(into[key], value)
+        elif key == "corner":
+            named = {corner["name"]: corner for corner in into[key]}
+            for corner in value:
+                if corner["name"] in named:
+                    merged(named[corner["name"]], corner)
+                else:
+                    into[key].append(corner)
+        elif isinstance(value, list) and isinstance(into[key], list):
+            into[key] = into[key] + value
+    return into
+
+
 def load_configuration(path, root):
-    settings = load_toml(path)
-    if "include" in settings:
-        included = load_toml(root / settings["include"])
-        for key in ("spec", "bench", "corner", "cell", "fault"):
-            settings[key] = included.get(key, []) + settings.get(key, [])
-        for key, value in included.items():
-            settings.setdefault(key, value)
-    rows = [Row(name=spec["name"], figure=spec["figure"], about=spec.get("about", spec["name"]),
-                unit=spec.get("unit", ""), low=spec.get("min"), high=spec.get("max"),
-                stretch=spec.get("stretch", False), corners=spec.get("corners"), reason=spec.get("reason", ""),
-                samples=spec.get("samples", 0))
-            for spec in settings.get("spec", [])]
-    corners = [corner["name"] for corner in settings.get("corner", [])]
+    own = load_toml(path)
+    settings = {}
+    included = own.pop("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        merged(settings, load_toml(root / other))
+    merged(settings, own)
+    try:
+        rows = [Row(name=spec["name"], figure=spec["figure"], about=spec.get("about") or spec["name"],
+                    unit=spec.get("unit", ""), low=spec.get("min"), high=spec.get("max"),
+                    stretch=spec.get("stretch", False), corners=spec.get("corners"), reason=spec.get("reason", ""),
+                    samples=spec.get("samples", 0))
+                for spec in settings.get("spec", [])]
+        corners = [corner["name"] for corner in settings.get("corner", [])]
+    except KeyError as error:
+        raise DatasheetError(f"{path}: a row or corner has no {error}") from None
     return Configuration(path, path.relative_to(root).as_posix(), settings.get("name", path.stem), settings, rows,
                          corners)
 
@@ -285,22 +306,17 @@ def split_cells(line):
 
 
 def read_table(path):
-    """{about text: status} of spec/table.md."""
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError:
-        raise DatasheetError(f"{path} is missing") from None
+    """[(about text, status)] of spec/table.md, in the order of the rows."""
+    lines = [line for line in text_of(path).splitlines() if line.strip()]
     if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEADER or not re.fullmatch(r"(\|---)+\|", lines[1].strip()):
         raise DatasheetError(f"{path} is garbled: its header is not {' | '.join(TABLE_HEADER)}")
-    statuses = {}
+    entries = []
     for number_, line in enumerate(lines[2:], start=3):
         cells = split_cells(line)
         if cells is None or len(cells) != len(TABLE_HEADER) or not cells[-1]:
             raise DatasheetError(f"{path} is garbled at line {number_}: '{line}'")
-        if cells[0] in statuses:
-            raise DatasheetError(f"{path} holds '{cells[0]}' twice")
-        statuses[cells[0]] = cells[-1]
-    return statuses
+        entries.append((cells[0], cells[-1]))
+    return entries
 
 
 def read_values(path):
@@ -329,21 +345,23 @@ def read_run(configuration, runs):
     report_path = folder / "report.json"
     report = read_report(report_path, configuration.name)
     record = read_record(folder / "run.txt", report_path)
-    table = read_table(folder / "spec" / "table.md")
+    table_path = folder / "spec" / "table.md"
+    entries = read_table(table_path)
     values = read_values(folder / "spec" / "values.csv")
     names = {row.name for row in configuration.rows}
-    abouts = {row.about for row in configuration.rows}
     for name, _, _ in values:
         if name not in names:
             raise DatasheetError(f"{folder / 'spec' / 'values.csv'} holds row '{name}', which "
                                  f"{configuration.label} does not have")
-    for about in table:
-        if about not in abouts:
-            raise DatasheetError(f"{folder / 'spec' / 'table.md'} holds '{about}', which no row of "
-                                 f"{configuration.label} describes")
-    for row in configuration.rows:
-        if row.about not in table:
-            raise DatasheetError(f"{folder / 'spec' / 'table.md'} has no line for row {row.name}")
+    for index, row in enumerate(configuration.rows):
+        if index >= len(entries):
+            raise DatasheetError(f"{table_path} has no line for row {row.name}")
+        if entries[index][0] != row.about:
+            raise DatasheetError(f"{table_path} line {index + 3} is '{entries[index][0]}', where {configuration.label} "
+                                 f"has row {row.name}")
+    if len(entries) > len(configuration.rows):
+        raise DatasheetError(f"{table_path} has {len(entries)} rows, and {configuration.label} {len(configuration.rows)}")
+    table = {row.name: status for row, (_, status) in zip(configuration.rows, entries)}
     return Run(configuration, folder, report, record, table, values)
 
 
@@ -394,7 +412,7 @@ def spec_lines(run):
                 cells.append(number(found[0]))
         margins = [row.margin(value) for _, value in values]
         margin = number(min(margins)) if values and margins[0] is not None else ""
-        status = run.table[row.about]
+        status = run.table[row.name]
         if "pending" in items.get(row.name, {}):
             status = f"{status}, pending"
         label = f"{row.about} (`{row.name}`)" + (f", {row.samples} mismatch samples" if row.samples else "")
@@ -603,10 +621,13 @@ def render(root, runs, pending, plots_folder, out, replotted):
     ]
     for run in runs:
         text += [f"### `{run.configuration.label}`", "", *spec_lines(run), ""]
-        fewer = [row for row in run.configuration.rows if row.corners and row.reason]
+        fewer = {}
+        for row in run.configuration.rows:
+            if row.corners and row.reason:
+                fewer.setdefault((", ".join(row.corners), row.reason), []).append(f"`{row.name}`")
         if fewer:
             text += ["Rows held at fewer corners:", ""]
-            text += [f"- `{row.name}` at {', '.join(row.corners)}, because {row.reason}" for row in fewer]
+            text += [f"- {', '.join(names)} at {corners}, because {reason}" for (corners, reason), names in fewer.items()]
             text += [""]
     text += ["### Sign-off checks", "", *check_lines(runs), ""]
     text += ["## Open items", "",

@@ -111,6 +111,21 @@ def test_worst_sample_and_pending(project):
     assert "| `cold_lock` | the project's own row, with no configuration |" in text
 
 
+def test_rows_that_share_their_text(project):
+    build(project)
+    text = sheet(project)
+    assert row_of(text, "swing_mismatch")[2] == "399 (worst of 3)"
+    assert row_of(text, "swing_mismatch")[7] == "met"
+    assert row_of(text, "supply_deviation_mismatch")[7] == "missed, pending"
+
+
+def test_a_table_with_an_extra_line_fails(project, capsys):
+    table = project / "build" / "signoff" / "small" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| an extra row | at most 1 | 0 |  | tt | 0 | 0 | met |\n")
+    assert build(project) == 1
+    assert "table.md has 11 rows, and signoff/small.toml 10" in capsys.readouterr().err
+
+
 def test_worst_sample_in_either_order(project):
     values = project / "build" / "signoff" / "small" / "spec" / "values.csv"
     lines = values.read_text().splitlines()
@@ -168,7 +183,8 @@ def test_a_row_missing_from_the_table_fails(project, capsys):
     table = project / "build" / "signoff" / "small" / "spec" / "table.md"
     table.write_text("".join(line for line in table.read_text().splitlines(keepends=True) if "(model)" not in line))
     assert build(project) == 1
-    assert "has no line for row random_jitter" in capsys.readouterr().err
+    assert "line 7 is 'outputs left unknown after reset', where signoff/small.toml has row random_jitter" \
+        in capsys.readouterr().err
 
 
 def test_a_value_of_an_unknown_row_fails(project, capsys):

@@ -44,3 +44,11 @@ figure = "outbuf.swing_mv"
 min = 250.0
 unit = "mV"
 about = "single-ended swing of clk_out at 3.2 GHz, the smaller side | both sides loaded (transistors)"
+
+[[spec]]
+name = "swing_mismatch"
+figure = "outbuf.swing_mv"
+min = 250.0
+unit = "mV"
+samples = 3
+about = "the same with device mismatch, fixed seeds (transistors)"

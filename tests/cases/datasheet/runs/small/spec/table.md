@@ -9,3 +9,4 @@
 | outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | random jitter estimate, stretch goal (model) | at most 15 | 6.88 | ps rms | slow | 4.71 | 6.88 | met (stretch) |
 | single-ended swing of clk_out at 3.2 GHz, the smaller side \| both sides loaded (transistors) | at least 250 | 402 | mV | slow | 402 | 416 | met |
+| the same with device mismatch, fixed seeds (transistors) | at least 250 | 399 | mV | tt sample 2 | 399 | 405 | met |

@@ -133,28 +133,56 @@ The project needs these on the machine: ngspice 45 with the IHP SG13G2 models un
 
 ## Getting started
 
-Two commands set a fresh machine up. The first runs the main job, the whole transistor loop at the typical corner, and the second passes the tests:
+The targets need `PDK_ROOT` set to the folder that holds ihp-sg13g2, and `PYTHON_EXE` set to a Python that imports klayout. A fresh machine installs the Python packages and passes the tests with
 
-    python3 -m pip install -r requirements.txt && make loop CORNER=tt
     python3 -m pip install -r requirements.txt && make test
 
-`make loop` prints every figure of the bench, with `step_error_pct` against the model fitted in the same run, and judges its rows.
+and then runs the main job, the whole transistor loop at the typical corner, with
 
-`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator's images, checks that Yosys synthesises the logic, runs the tests and the logic's reset test, draws the ring's GDS, and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`.
+    make loop CORNER=tt
 
-| Target | What it does |
-|---|---|
-| `make loop CORNER=tt` | whole transistor loop, prints lock, static phase error and power (`CORNER` is tt, slow or fast) |
-| `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring for a sinusoid on vcc, with the time-domain prediction beside it |
-| `make ring-bands` | band table of the ring at `CORNER` |
-| `make model-fit CORNER=fast` | fits the phase-domain model to the block benches at `CORNER` and prints its parameters |
-| `make budget` | random-jitter estimate (model) at the slow corner, each source's share, and `doc/phase_noise.png` |
-| `make temp-ramp` | the model with the logic over 165 °C up and down in 200 µs each, spread on, loss-of-lock events counted |
-| `make bist` | the logic's monitor against the model's true mean frequency and depth over several prescaler phases |
-| `make logic` | the logic's reset test in Icarus and its cocotb bench around the model, under Verilator |
-| `make test` | unit tests of the measurement code, the modulator's testbench and the logic's reset test |
-| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `doc/ring_layout.png`), runs the kit's KLayout DRC and LVS decks and fails on a marker or a mismatch, extracts it with `signoff extract`, prints the wiring capacitance from ibias, nbc and vb to vcc, and prints `ring_bands` at `CORNER` for the extracted ring beside the schematic's |
-| `make layout-gds` | draws `build/layout/ring.gds` only, as CI does before sign-off |
+`make loop` prints every figure of the bench, with `step_error_pct` against the model fitted in the same run. Every target checks its arguments and environment before it starts a simulation, and stops with a message that names what is valid: an unknown corner, a `RIPPLE` or `FM` that is not a number in its range, a `PHASES` that is not a count, or a missing kit or Python. The bench targets draw the ring's GDS first when it is missing or older than `layout/ring.py` or `spice/ring.sp`, because every bench that holds the ring simulates its extraction.
+
+`bash .ci/run` does everything CI does: it installs what is missing, builds the modulator's images, checks that Yosys synthesises the logic, runs the tests and the logic's reset test, draws the ring's GDS, and then `signoff run` on every configuration side by side (`signoff/ring.toml`, the ring alone with its own locked limits, and `signoff/sscg.toml`, the whole IP), prints each run's log whole with how long it took, and prints `signoff/pending`. Beside each configuration's report it leaves a record of the run's commit and times (`build/signoff/NAME/run.txt`), from which `make datasheet` builds `doc/datasheet.md`.
+
+| Target | What it does | CPU time of one run |
+|---|---|---|
+| `make loop CORNER=tt` | whole transistor loop on the extracted ring, prints lock, static phase error, settling time, power and the step agreement with the model (`CORNER` is tt, slow or fast) | 3,822 s at tt (loop4) |
+| `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring and bias for `RIPPLE` volts at `FM` hertz on vcc with vtune held, the time-domain prediction beside it, the same ripple on vdd, and at tt the ripple at f0, f0/2 and 50 MHz (`RIPPLE` above 0 and up to 125 mV, `FM` from 1 MHz to 3.2 GHz) | 3,577 s at tt |
+| `make ring-bands` | band table of the ring at `CORNER` | 9 to 13 min a corner (not rerun here) |
+| `make model-fit CORNER=fast` | fits the phase-domain model to the block benches at `CORNER` and prints its parameters, crossover and phase margin | 725 s at fast |
+| `make budget` | random-jitter estimate (model) at the slow corner, or at `CORNER` when given, each source's share, and `doc/phase_noise.png` | 1,515 s at slow |
+| `make temp-ramp` | the model with the logic over 165 °C up and down in 200 µs each, spread on, loss-of-lock events, fine steps and vtune's range | 529 s at tt |
+| `make bist` | the logic's monitor against the model's true mean frequency and depth over `PHASES` prescaler phases (8) | 829 s at tt |
+| `make logic` | the logic's reset test in Icarus and its cocotb bench around the model, under Verilator | 140 to 150 s (not rerun here) |
+| `make test` | unit tests of the measurement code, the argument checks and the datasheet generator, the modulator's testbench and the logic's reset test | 48 s |
+| `make layout CORNER=tt` | draws the ring (`build/layout/ring.gds`, `doc/ring_layout.png`), runs the kit's KLayout DRC and LVS decks and fails on a marker or a mismatch, extracts it with `signoff extract`, prints the wiring capacitance from ibias, nbc and vb to vcc, and prints `ring_bands` at `CORNER` for the extracted ring beside the schematic's | not run here |
+| `make layout-gds` | draws `build/layout/ring.gds` only, as CI does before sign-off | under 1 s |
+| `make datasheet` | builds `doc/datasheet.md` from the last sign-off of every configuration by `.ci/run`, draws `doc/ring_tuning.png` and `doc/phase_noise.png` again from that run, and stops on a report, spec table, value file or run record that is missing or garbled | a few seconds |
+
+The CPU times are user and system time of the whole target, one run each at commit 965b662 on 2026-12-23, on a machine shared with other runs, with the ring extracted from that commit's layout (before ee19b2b put vss between the bias loops and vcc). They printed:
+
+- `make model-fit CORNER=fast`: Kvco 570.8 MHz/V at the lock point (0.568 V in band 22), pump 68.8 µA, crossover 1.516 MHz and 60.8° of phase margin (model fitted to the schematics and the extracted ring).
+- `make temp-ramp`: no loss of lock over both ramps at tt, with 20 fine steps between codes 4 and 16 and vtune from 0.445 to 0.708 V (model).
+- `make ring-psr RIPPLE=10m FM=10e6`: 4.123 ps peak-to-peak at tt against a prediction of 4.067 ps, and 0.404 ps for the same ripple on vdd (extracted ring, other blocks schematic). The bench counted 1,061 s of CPU in its 17 ngspice runs, and the rest of the target's 3,577 s (in 1,975 s of wall time) was not traced.
+- `make budget`: 6.881 ps rms at slow, an estimate from simulated sensitivities and device noise, with the ring's devices 67.2 % and the shared bias 29.2 % of it (model).
+- `make bist`: over eight prescaler phases at tt the monitor's worst errors were 0.00009 % in mean frequency and 0.00316 points in depth (model).
+
+## Release
+
+A release is cut from a commit whose CI ended green, by running the release bars on every configuration after the same build as CI (`make build`, `make layout-gds`):
+
+    signoff run --release signoff/ring.toml
+    signoff run --release signoff/sscg.toml
+
+With `--release`, signoff no longer takes the pending list as leave to fail. An item under a pending row fails, `tool:` rows included, so each run must end SIGNOFF PASS. The one exception is a row of the locked limits that carries `out_of_reach` with the records of three different attempts: signoff still measures it and prints it unmet with its figure, marks it as allowed to stand, and ends SIGNOFF OPEN rather than FAIL. A `[[fault]]` with `release = true` runs only in this mode (the project has none). Rows whose key holds no configuration's name are the project's own, and signoff does not read them, so they are cleared by hand before a release.
+
+| Rows of `signoff/pending` | At a release | Why |
+|---|---|---|
+| a row whose locked limit carries `out_of_reach` (none so far) | may stand, printed unmet with its best figure | the specification lets a row that analysis and three recorded attempts show out of reach stay open; the records are added to the locked file, never to the project's copy alone |
+| `cold_lock`, on the stretch row `cold_lock_stretch` | may stand | stretch rows (`random_jitter_stretch`, `cold_lock_stretch`) are printed and gate nothing |
+| `crossing_divider_top`, `crossing_bias_startup` | may stand | they are cases outside the corners, which the specification asks to be mended and kept as a row, or listed |
+| every other row, the project's own included | must be gone | signoff fails them at a release, and the specification cuts no release while a binding row, a figure not yet met or a part not yet built stands |
 
 ## Layout of the repository
 

@@ -193,8 +193,8 @@ With `--release`, signoff no longer takes the pending list as leave to fail. An 
 | `flow/` | the logic's run through the stock OpenROAD flow: its script, configuration, SDC and checks |
 | `model/` | the phase-domain model, its fit, its cocotb harness and the noise budget |
 | `benches/` | command benches, one script each, run by `signoff` |
-| `sscg/` | measurement code of the benches and the supply-rejection tool |
+| `sscg/` | measurement code of the benches, the supply-rejection tool and the make targets' argument checks |
 | `layout/` | the ring's layout script, the DRC marker count, the CDL writer for the kit's LVS deck, the bias lines' coupling to vcc and the schematic-against-extracted band table |
 | `tests/` | unit tests, the logic bench's cases in `tests/logic/`, test inputs in `tests/cases/`, fault patches in `tests/faults/` |
-| `doc/` | design notes, the design review table, the register map, the supply-rejection note and plots |
+| `doc/` | design notes, the design review table, the register map, the supply-rejection note, plots, and the datasheet's generator (`make_datasheet.py`) |
 | `signoff/` | the two configurations, their locked limits and the pending list |

@@ -1,7 +1,9 @@
 """Draws the ring oscillator of spice/ring.sp into build/layout/ring.gds."""
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "ring.gds")
@@ -183,15 +185,22 @@ def main(args):
     if problem:
         sys.exit(problem)
     sys.path[:0] = [paths["python"], os.path.join(paths["python"], "pycell4klayout-api", "source", "python")]
+    # The kit's PCell library writes and deletes fixed names in the temporary
+    # folder while it loads, so two drawings at once (a fault's build beside
+    # another) break each other. Each drawing gets a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="ring_pcells_")
     try:
-        import klayout.db as db
-        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-    except ImportError as error:
-        sys.exit("ring.py: cannot load KLayout or the kit's PCell library (%s); run it with $PYTHON_EXE" % error)
-    drawing = Drawing(db, paths, out)
-    drawing.run(node_only="--node" in args)
-    if "--png" in args:
-        drawing.picture(option(args, "--png"))
+        try:
+            import klayout.db as db
+            import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+        except ImportError as error:
+            sys.exit("ring.py: cannot load KLayout or the kit's PCell library (%s); run it with $PYTHON_EXE" % error)
+        drawing = Drawing(db, paths, out)
+        drawing.run(node_only="--node" in args)
+        if "--png" in args:
+            drawing.picture(option(args, "--png"))
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
 
 
 class Drawing:

@@ -9,15 +9,15 @@ The `loop` bench runs every analog block on transistors from `spice/sscg_top.sp`
 | `wake` | the bias enabled from that state; the ring starts and the other blocks take their currents, 30 ns | trap with xmu = 0.49, 50 a VCO cycle |
 | `start` | the ring runs 20 ns at vmid; its frequency over the last 20 cycles | trap with xmu = 0.49, 50 a VCO cycle |
 | `neighbour`, `gain` | the neighbouring band at vmid, and the preset band 70 mV towards the target, side by side | as above |
-| `closed` | the chosen band at the lock point, the first reference edge placed for a 250 ps phase error, then the loop closed for 64 reference cycles | as above |
+| `closed` | the chosen band at the lock point, the first reference edge placed for a 250 ps phase error, then the loop closed for 72 reference cycles | as above |
 
-With the bias disabled nothing starts in the power-on, which only brings the supplies and the logic's levels up. The operating point then gives the bias's outputs, vmid and the varactor bias their settled values, which a power-on with the bias running reaches only after microseconds (see below). The top as a whole has no operating point, so that deck keeps the four blocks that set the ring's frequency, and a bias output that only a left-out block took is loaded by a diode-connected sg13_hv_nmos of the same size. The wake run starts the ring within a few ns and gives the divider chain's bias mirror the 30 ns it takes to charge. The same start state serves the `cycles` bench. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the bank nodes of a changed code bit are solved again from their saved voltages as guesses (`.nodeset`).
+With the bias disabled nothing starts in the power-on, which only brings the supplies and the logic's levels up. The operating point then gives the bias's outputs, vmid and the varactor bias their settled values, which a power-on with the bias running reaches only after microseconds (see below). The top as a whole has no operating point, so that deck keeps the four blocks that set the ring's frequency, and a bias output that only a left-out block took is loaded by a diode-connected sg13_hv_nmos of the same size. The wake run starts the ring within a few ns and gives the divider chain's bias mirror the 30 ns it takes to charge. The same start state serves the `cycles` bench. The restart holds every node of the IP at its saved voltage through the operating point (`.ic`), except the nets that the next run changes: the filter is preset anew, and the pump, the window comparators, the varactor bias and the code drivers are solved again from their saved voltages as guesses (`.nodeset`). In the ring the bench goes further, from the cells' netlist (`sscg/restart.py`). The bank line of a switched code bit is solved anew, because its switch changes state. So is every group of ring nets whose devices reach only re-solved nets, the supplies or each other. That takes in the joints between the segments of a resistor that the extraction splits (r_b in two, the tracking resistor in five and the quiet rail's resistor in twenty) and the quiet rail vq itself. A device on a re-solved net has its own nodes (a resistor's heat node, a MIM's inner node) solved anew too. The `divider` bench restarts its ring the same way.
 
 Every run of the chain that stops on "timestep too small" at a time inside the run is run again from the same saved state with its maximum step 3 % shorter, at most twice (`with_retries` in `sscg/spiceio.py`). Each attempt has its own folder (`closed`, then `closed_retry1`, `closed_retry2`), the bench prints a comment line for each retry, and every figure comes from the attempt that finished. The bench prints `retries`, the count over the whole chain, and `cpu_s` includes the CPU of the attempts that stopped. A failed operating point, a failed measure or any other error is not retried. The `settle` and `cycles` benches use the same function.
 
 The modulator is held in reset (modulus 23) until the first reference edge and starts from zero accumulators, so its own phase pattern has a mean of about −0.9 ns over the run, and placing the reference a fixed time after a divider edge left the loop a step of 1.4 ns to settle. The bench therefore runs the modulator RTL alone in Icarus (`rtl/mash_sequence.sv`), whose words match the counts of the transistor run cycle for cycle, and places the first reference edge so that the divider leads it by 250 ps on average over the run.
 
-Band and fine codes are picked as band search would pick them. The `start` run measures the preset band at vmid (the window ladder's level), `neighbour` the next band towards the target, and the nearer of the two is kept. A second level of vtune in the kept band gives the ring's gain, and the lock point is where the line through the two points reaches 23.94 × 125 MHz. The closed run prints its own frequency before closure from the divider period at the reset modulus of 23.
+Band and fine codes are picked as band search would pick them. The `start` run measures the preset band at vmid (the window ladder's level), `neighbour` the next band towards the target, and the nearer of the two is kept. A second level of vtune in the kept band gives the ring's gain, and the lock point is where the line through the two points reaches 23.94 × 125 MHz. The closed run prints its own frequency before closure from the last two divider edges before the reference starts, at the reset modulus of 23. The bench starts from band 12, band search's choice on the extracted ring at tt, and walks on for as long as a neighbour comes nearer, so a ring that has moved costs one probe run a band.
 
 The same chain, shortened, serves the `cycles` bench (doc/notes/settle.md): it keeps the preset band when its lock point lies inside the window, and its closed run takes the divider period from the target, so it needs one divider edge before the reference is placed, and stops after ten reference cycles.
 
@@ -112,8 +112,23 @@ Cause of the 154 ps: every restarted run (the band and gain probes and the close
 
 A diagnostic run of 600 ns from the closed deck at band 13 with the pump parked and vtune held showed the effect. vb started at the start run's 1.561 V (band 17 at vmid) and rose to 1.692 V with a time constant of about 6 ns. The lines of the two bank bits that turn on (b2, b3) started low and charged their gates from the quiet rail vq at once, so vq fell by 71 mV in 2 ns and then recovered through its 200 kΩ and 5 pF with about 1.15 µs. As vq recovered, the ring slowed from 2.9982 GHz (40 to 80 ns) to 2.9926 GHz (520 to 560 ns) at a fixed vtune, about 0.24 MHz for each mV of vq. The closed loop tracked that ramp of about 9 MHz over its run, which gave the static phase error of 154 ps, the slow tail and the model's fitted leak of −997 nA, and each probe read its band with its own part of the dip.
 
-Fix: the bench reads the ring's kit devices and their nets from the cells' netlist (`ring_devices` in `benches/loop.py`), and a restart solves anew the own nodes of every device on a re-solved net, as well as the flattened code-driver and bank nets. On the schematic the names matched already. The `cycles` bench uses the same restart.
+Fix: the bench reads the ring's kit devices and their nets from the cells' netlist (now `sscg/restart.py`), and a restart solves anew the own nodes of every device on a re-solved net, as well as the flattened code-driver and bank nets. On the schematic the names matched already. The `cycles` bench uses the same restart.
 
 Result (`signoff sim signoff/sscg.toml loop --corner tt`, extracted ring, 2026-12-23, commit 5ee9220, run loop4): band 12 kept (3.02153 GHz at vmid against 2.95411 GHz in band 13), 601.2 MHz/V between 0.508 V and vmid, preset 0.5301 V, 0.038 % off the target before closure. `locked` 1, settled within 50 ps in 0.44 µs, static phase error −1.8 ps, every count right, 47.22 mW. The closed run took 3,355 s of CPU for 159,151 time points and the whole bench 3,822 s with no retry. The ring's frequency against its two probe points now stays within 1.5 MHz from 200 ns to the end, where it had drifted by 9 MHz. The model fits a leak of −12 nA, but `step_error_pct` is still 40.99 %. The run's error overshoots to +88 ps after 32 cycles and decays over about 25 cycles, while the model's overshoots by 16 ps. Over the first 200 ns the ring runs up to 1.7 MHz slower than over the rest of the run at the same mean vtune, while the pump's pulses are largest, and the probes and the frequency before closure are read within 16 ns of a restart, while vb is still settling from its operating point (about 70 mV below its level in oscillation). Neither is in the model, and they have not been followed further. The `cycles` runs at slow and fast keep their bands (5 and 23) and still meet every count and the correction (run cycles4, same commit), with presets of 0.606 and 0.612 V where the held nets had given 0.564 and 0.594 V.
 
 The dip itself is real on silicon: a code step that turns bank bits on draws their gate charge from vq, and the ring then moves by up to about 0.5 % over a few µs. Band search counts 32 reference cycles after each step, so its counts carry part of that recovery, and neither band search nor the model knows of it.
+
+### Held joints of split resistors
+
+Cause: the extraction splits r_b into two segments and the tracking resistor into five, and the restart still held their joints at the start run's voltages. The operating point of a probe then moved vb by only 45 % of its true change, and vb settled the rest of the way with about 4.7 ns after each restart (about 88 mV in `gain12`). The gain probe read its band while vb was still high, so it measured 601 MHz/V where the ring has about 670, the preset landed 4.7 mV low, and the frequency before closure was read from the first two divider edges of the closed run, again while vb settled. The model therefore started 0.14 % away from the ring, which gave the run's overshoot of +88 ps and most of the 40.99 %.
+
+Fix: the restart takes the nets it solves anew from the ring's netlist, flattened through every level (`sscg/restart.py`). A group of ring nets whose devices reach only re-solved nets, the supplies or each other is solved anew, which finds every joint of a split resistor and the quiet rail, and the bank line of a switched bit is found from the switch its code line drives. The closed run reads the frequency before closure from the last two divider edges before the reference starts. Each restarted run prints vb at its operating point and its move over the run, and `probe_vb_move_mv` is the largest move over the probes. Tests are in `tests/test_loop_chain.py`.
+
+Result (`signoff sim signoff/sscg.toml loop --corner tt --out build/loop5`, extracted ring, 2026-12-23, the tree of 965b662 with the restart of d506015 and the closed run cut to 96 cycles, run loop5): vb stays within 0.06 mV of its operating point in the start run and in every probe. Band 12 kept (3.02152 GHz at vmid against 2.95413 GHz in band 13), 670.7 MHz/V between 0.5084 V and vmid, preset 0.5351 V, 2.99344 GHz before closure. That is 0.031 % fast, because the tuning curve bows above the line through the two points. `locked` 1, settled within 50 ps in 0.176 µs (22 cycles), static phase error −10.2 ps, every count right, no window flag, 47.22 mW, and `step_error_pct` 6.88 % with a fitted leak of +142.5 nA. The closed run took 3,370 s of CPU for 120,354 time points, and the bench 4,292 s and 4,221 s of wall time, on a machine that ran 15 to 25 other simulations at the time. No run needed a retry. No change to the model was needed.
+
+### Length of the closed run
+
+The closed run used to last 128 reference cycles, sized from the slow tail of the runs with held nets (29 cycles). After the mend the error with the modulator's pattern removed falls from −283 ps about its final mean to within 50 ps at cycle 22, overshoots by 25 ps at cycle 40, and stays within 5 ps from cycle 60 (run loop5, `lock_transient.csv` in the run's folder). `locked` needs the error inside 50 ps over the last 32 cycles with the halves of that window within 25 ps of each other. The run now lasts 72 cycles: 22 to settle and 32 for the window leave 18 to spare, the window starts after the overshoot's peak (cut at 72 cycles, loop5's error settles at cycle 23 and its last window's halves differ by 10 ps), and a lock point with some 40 % less gain (as band 13's above vmid) would still settle before the window. The 250 ps starting step is kept, because its overshoot stays well inside the 50 ps band and the step agreement is judged as a share of the step.
+
+The bench also starts from band 12 rather than band 17, which the schematic ring's band table had given. From band 17 it walked through five bands to band 12, a probe run each (about 90 s of CPU apiece), before the gain probe.
+

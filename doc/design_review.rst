@@ -386,10 +386,29 @@ the pending list).
        against the model fitted at tt); the settling runs give 11.74, 12.33 and 14.82 % at tt, slow
        and fast. Open on the extracted ring: 48.29 % at tt while the run kept band 13 and settled
        154 ps off. That offset came from restarts that held the extracted ring's varactor-bias and
-       code-line nodes (``ring_devices`` in ``benches/loop.py`` now solves them anew, with tests in
+       code-line nodes (now solved anew from the netlist, ``sscg/restart.py``, with tests in
        ``tests/test_loop_chain.py``). The run then keeps band 12 as the model does and settles
-       −1.8 ps off, but ``step_error_pct`` is 40.99 % (run loop4, ``doc/notes/loop.md``), so
-       ``step_agreement_typical`` stays on the pending list.
+       −1.8 ps off, but ``step_error_pct`` was 40.99 % (run loop4, ``doc/notes/loop.md``) until
+       the mend of R33.
+   * - R33
+     - On the extracted ring ``step_agreement_typical`` stood at 40.99 %. The restart held the
+       joints between the segments of a split resistor (r_b's one, the tracking resistor's four),
+       so the operating point moved vb by only 45 % of its change and vb settled for some 5 ns
+       after each restart. The gain probe read 601 MHz/V where the ring has about 670, the preset
+       landed 0.10 % slow, and the frequency before closure was read while vb still settled, so
+       the model started 0.14 % away from the ring.
+     - serious
+     - A restart solves anew every group of ring nets whose devices reach only re-solved nets,
+       the supplies or each other, found from the flattened netlist (``sscg/restart.py``): the
+       joints of r_b, the tracking resistor and the quiet rail's resistor, and vq. The bank line
+       of a switched bit is found from its switch. The frequency before closure comes from the
+       last two divider edges before the reference starts. The ``divider`` bench restarts its
+       ring the same way.
+     - Covered: tests in ``tests/test_loop_chain.py`` and ``tests/test_divider.py``; each restarted
+       run prints vb's move, and ``probe_vb_move_mv`` is 0.05 mV in run loop5 at tt (extracted
+       ring), which measured 670.7 MHz/V and gave ``step_error_pct`` 6.88 %
+       (``doc/notes/loop.md``). The ``divider`` bench with the new restart counts right at every
+       corner (``doc/notes/divider.md``).
    * - R34
      - A third of the supply deviation at tt was one wiring capacitance: 50.7 fF from ibias to vcc,
        where the ibias loop, the gate line of every tail, ran 0.6 um beside the vcc loop round the

@@ -49,6 +49,22 @@ The limiter adds about 1.4 mA from vcc, and the chain, `modreg` and one `c2cmos`
 
 The bench takes 27 to 35 CPU minutes a corner. Nearly all of it is the three sequences at 50 steps a ring period, each with the ring's 16 varactor and bank nodes and some 200 MOS devices in every step. The searches add one or two 10 to 16 ns start runs at each clock. Coarser steps are not an option: a fortieth of the 3 GHz period (8.3 ps) stopped an earlier form of this bench at a clock edge, and 8.4 ps stopped the whole top (see `loop.md`). A clocked run that stops on "timestep too small" is retried from the same state at a 3 % shorter step, at most twice, and the bench prints each retry. A power-on that stops is tried again with a 200 ns ramp, then at 0.1 ns steps, and the bench prints that too.
 
+### Restart through the ring's netlist
+
+On the extracted ring the bench's restarts picked the ring's re-solved nets by the schematic's instance names and its `xl\d[pn].` bank nets, which the extraction names otherwise, so they held vb's devices, the joints of the split resistors and the bank lines at the power-on's voltages. The bench now takes them from the ring's netlist, as the loop does (`sscg/restart.py`, `doc/notes/loop.md`): every ring net that only joins re-solved nets or the supplies is solved anew, and so is the bank line of each code bit that differs from the power-on's. The middle plate of a switched fine bit keeps its charge, where the name-picked restart had solved it anew as well. The three corners were run again on the extracted column layout of commit 5d04d2f (`signoff sim signoff/sscg.toml divider --corner CORNER`, 2026-12-23, one corner at a time, two simulations at a time, on a machine that ran four to eight other simulations):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| ring clock at 3.0 GHz, 3.2 GHz and the top | 2.998, 3.204, 5.084 GHz | 3.004, 3.202, 4.184 GHz | 3.004, 3.178, 6.062 GHz |
+| codes and vtune at 3.0 and 3.2 GHz | 14 and 16 at 0.678 V, 11 and 16 at 0.689 V | 6 and 16 at 0.674 V, 4 and 16 at 0.767 V | 23 and 16 at 0.575 V, 19 and 16 at 0.494 V |
+| count errors at each clock (9 cycles each) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| P margin at each clock | 711, 722, 777 ps | 1011, 1025, 1048 ps | 510, 518, 593 ps |
+| power at 3.0 GHz | 18.78 mW | 16.08 mW | 22.24 mW |
+| c2cmos delay at 3.0 GHz, worst 10-90 % rise and fall | 350 ps, 74 and 75 ps | 445 ps, 104 and 109 ps | 277 ps, 56 and 57 ps |
+| ngspice CPU time | 1272 s | 1639 s | 1603 s |
+
+Every row still holds, with the P margins within 2 ps of the schematic runs above.
+
 ## Design failures
 
 ### Swallow bit lost on the ring's own clock at fast

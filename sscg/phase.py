@@ -104,7 +104,14 @@ def analyse(data, modulus, vdd, tolerance=50e-12, window=64, latency=0):
     vco_edges = crossings(time, data["vco"], 0.0)
 
     ref_times, errors, first = phase_errors(ref_edges, div_edges)
+    if vco_edges.size < 2:
+        raise SimulationOutputError(f"{vco_edges.size} VCO crossings; counting needs the oscillator running")
+    # A divider edge in the run's last VCO period has no crossing after it, so
+    # its cycle can't be counted: the run's end cuts such a pair off.
     cycles = errors.size
+    while cycles > 0 and div_edges[first + cycles - 1] >= vco_edges[-1]:
+        cycles -= 1
+    ref_times, errors = ref_times[:cycles], errors[:cycles]
     div_used = div_edges[first:first + cycles]
 
     # the last paired edge closes no counted cycle

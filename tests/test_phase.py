@@ -184,3 +184,26 @@ def test_count_boundaries_keep_counts_when_a_crossing_sits_on_the_divider_edge()
     assert np.array_equal(cycle_counts(vco, moved), moduli)
     with pytest.raises(SimulationOutputError):
         phase.count_boundaries(vco[:5], div)
+
+
+def test_run_ending_inside_the_last_divider_edges_vco_period_drops_that_pair():
+    data, _ = synthetic(cycles=64, delay=lambda t: 300e-12 * np.exp(-t / 80e-9) + STATIC)
+    whole = phase.analyse(data, N, VDD, window=32)
+    div_edges = phase.crossings(data["time"], data["div"], VDD / 2)
+    # no VCO crossing after the last divider edge, as when the run ends inside that period
+    data["vco"] = np.where(data["time"] > div_edges[-1] + 5e-12, -0.4, data["vco"])
+    vco_edges = phase.crossings(data["time"], data["vco"], 0.0)
+    assert div_edges[-1] >= vco_edges[-1]
+    result = phase.analyse(data, N, VDD, window=32)
+    assert result["cycles"] == whole["cycles"] - 1
+    assert result["locked"] and result["count_errors"] == 0
+    assert np.allclose(result["errors"], whole["errors"][:result["cycles"]], atol=1e-15)
+
+
+def test_divider_edge_before_the_first_vco_crossing_still_fails():
+    data, _ = synthetic(cycles=64, delay=lambda t: 300e-12 * np.exp(-t / 80e-9) + STATIC)
+    vco_edges = phase.crossings(data["time"], data["vco"], 0.0)
+    # the oscillator silent until after the first divider edge
+    data["vco"] = np.where(data["time"] < vco_edges[2] - 1e-12, -0.4, data["vco"])
+    with pytest.raises(SimulationOutputError):
+        phase.analyse(data, N, VDD, window=32)

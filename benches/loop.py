@@ -31,8 +31,8 @@ TARGET_HZ = MODULUS * FREF
 # Codes as band search leaves them at tt: the band whose frequency at vmid is
 # nearest the target, fine bank at mid code. The bench checks the band against
 # its neighbours on the loaded ring and walks on while they come nearer, a
-# probe run each. Band 12 is the extracted ring's (3.0215 GHz at vmid against
-# 2.9541 GHz in band 13, run loop4).
+# probe run each. Band 12 was the square layout's choice (run loop4), and the
+# column layout keeps band 13, one probe on (run loop6).
 BAND = 12
 FINE = 16
 BANDS = 32

@@ -406,9 +406,10 @@ the pending list).
        ring the same way.
      - Covered: tests in ``tests/test_loop_chain.py`` and ``tests/test_divider.py``; each restarted
        run prints vb's move, and ``probe_vb_move_mv`` is 0.05 mV in run loop5 at tt (extracted
-       ring), which measured 670.7 MHz/V and gave ``step_error_pct`` 6.88 %
-       (``doc/notes/loop.md``). The ``divider`` bench with the new restart counts right at every
-       corner (``doc/notes/divider.md``).
+       square layout; 670.7 MHz/V, ``step_error_pct`` 6.88 %) and 0.03 mV in run loop6
+       (extracted column layout, commit 82f9a6f; 662.3 MHz/V, ``step_error_pct`` 3.60 %), so
+       ``step_agreement_typical`` is met (``doc/notes/loop.md``). The ``divider`` bench with the
+       new restart counts right at every corner (``doc/notes/divider.md``).
    * - R34
      - A third of the supply deviation at tt was one wiring capacitance: 50.7 fF from ibias to vcc,
        where the ibias loop, the gate line of every tail, ran 0.6 um beside the vcc loop round the
@@ -465,6 +466,20 @@ the pending list).
        6,087 cells and 736 flip-flops in 10.7 minutes (run flow2 at 60f6d7d). The ``logic``
        cases ``registers`` and ``profile_triangle`` check the wait states, both bounds at their
        edges and the spread ratio in every cycle.
+   * - R40
+     - The review's fresh-clone CI of 29732fb took 113.8 minutes of CI's 120, of which the typical
+       loop's 128 closed cycles (3,355 s of CPU for the closed run) and, after it, the up/down-swap
+       fault's reruns of the whole ``model`` bench at three corners (1,685 s).
+     - serious
+     - The closed run lasts 72 cycles, sized from the run's own settling (22 to 25 cycles) and the
+       32-cycle window, and the loop and ten-cycle benches start from the extracted ring's bands.
+       The fault reruns ``temp_ramp`` at tt for the row ``drift_lock_ramp``. KLU runs in the
+       settling, output-buffer and fit decks whose operating point it solves.
+     - Open: the loop bench took 3,025 s of wall time and 3,749 s of CPU in run loop6, and each
+       CI run prints each configuration's wall time. Summed from the benches' measured CPU, the
+       rows need about 92 minutes of the eight cores, with ``ring_psr`` at three vtune levels a
+       third of it, so CI is now bound by the cores and not by the loop; the estimate is about
+       135 minutes, over the limit (``doc/notes/ci.md``, ``ci_wall_time`` on the pending list).
    * - L1
      - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
        frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles

@@ -24,6 +24,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **sch**: `signoff sim` of the bench on the schematic ring on 2026-12-21 or 2026-12-22, before the layout; the figure was not rerun on the extracted ring.
 - **loop3**: `signoff sim signoff/sscg.toml loop --corner tt` at commit 2aa855c on 2026-12-23, the ring extracted, with the 128-cycle closed run.
 - **loop4**: `signoff sim signoff/sscg.toml loop --corner tt` at commit 5ee9220 on 2026-12-23, the ring extracted, after the restarted runs were made to solve the extracted ring's varactor-bias and code-line nodes anew.
+- **loop6**: `signoff sim signoff/sscg.toml loop --corner tt --out build/loop6` at commit 82f9a6f on 2026-12-23, the ring extracted from its column layout, with the restarts that solve every ring net joining only re-solved nets anew and the 72-cycle closed run, beside four to eight other simulations. Run **loop5** was the same bench on the square layout of 965b662 with 96 closed cycles.
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
 - **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
@@ -32,10 +33,10 @@ CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked from its preset with a 662 ps phase error, 128 closed cycles | 1 | 1 | | | `loop` | loop4 |
-| Power of both rails in the locked window (mW) | ≤ 70 | 47.22 | | | `loop` | loop4 |
-| Static phase error over the last 32 cycles (ps), settling within 50 ps (µs) | | −1.8, 0.44 | | | `loop` | loop4 |
-| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 40.99 (pending) | | | `loop` against `model` | loop4 |
+| Whole transistor loop locked from its preset with a 645 ps phase error, 72 closed cycles | 1 | 1 | | | `loop` | loop6 |
+| Power of both rails in the locked window (mW) | ≤ 70 | 47.13 | | | `loop` | loop6 |
+| Static phase error over the last 32 cycles (ps), settling within 50 ps (µs) | | 26.0, 0.200 | | | `loop` | loop6 |
+| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 3.60 | | | `loop` against `model` | loop6 |
 | Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | CI |
 | Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
 | Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
@@ -92,11 +93,11 @@ The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, 
 | `pump_spur` crossover (MHz), margin (°) | ≥ 50° | 1.57, 60.9; 1.12, 61.5; 1.46, 61.3 | 1.78, 60.1; 1.30, 61.6; 1.68, 60.5 |
 | `settle` locked, step agreement (%) | 1, ≤ 20 | 1, 11.74; 1, 12.33; 1, 14.82 | 1, 14.87; 1, 12.73; 1, 17.39 |
 | `cycles` count errors, correction of the right sign | 0, 1 | 0, 1 at every corner | 0, 1 at every corner |
-| typical `loop` locked, static phase error (ps) | 1 | 1, 24.2 | 1, −1.8 (loop4) |
-| typical `loop` settling within 50 ps (µs), power (mW) | ≤ 70 mW | 0.208, 47.22 | 0.44, 47.22 (loop4) |
-| typical `loop` step agreement with the model (%) | ≤ 20 | 3.43 | 40.99 (loop4) |
+| typical `loop` locked, static phase error (ps) | 1 | 1, 24.2 | 1, 26.0 (loop6) |
+| typical `loop` settling within 50 ps (µs), power (mW) | ≤ 70 mW | 0.208, 47.22 | 0.200, 47.13 (loop6) |
+| typical `loop` step agreement with the model (%) | ≤ 20 | 3.43 | 3.60 (loop6) |
 
-Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The supply deviation at tt rose from 1.43 to 4.12 ps, inside the 6 ps, mostly through 50.7 fF of wiring from the ibias loop, the gate line of every tail, to the vcc loop beside it. With vss drawn between them, and on the column floorplan that replaced the square, `ring_psr` with vtune at vmid gives 2.89, 2.53 and 4.83 ps at tt, slow and fast (extracted, commit 7d74948, outside CI; `doc/notes/layout.md`). On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop keeps band 12 and locks with −1.8 ps (loop4), and the step agreement with the model is 40.99 % (pending, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
+Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The supply deviation at tt rose from 1.43 to 4.12 ps, inside the 6 ps, mostly through 50.7 fF of wiring from the ibias loop, the gate line of every tail, to the vcc loop beside it. With vss drawn between them, and on the column floorplan that replaced the square, `ring_psr` with vtune at vmid gives 2.89, 2.53 and 4.83 ps at tt, slow and fast (extracted, commit 7d74948, outside CI; `doc/notes/layout.md`). On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop kept band 12 and locked with −1.8 ps (loop4), but the step agreement with the model was 40.99 %, because the restarts still held the joints between the segments of the resistors that the extraction splits. Now every ring net that joins only re-solved nets is solved anew, found from the netlist, and on the column layout the loop keeps band 13, settles within 50 ps in 0.200 µs and follows the model within 3.60 % of its step (loop6, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
 
 The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, one frequency-noise source for the bias devices that every ring stage shares, an impulse sensitivity function from 32 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop. `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source. The ring stages' own devices make up two thirds to four fifths of it and the shared bias 13 to 34 %.
 
@@ -110,11 +111,11 @@ The review's findings and how each is covered are in `doc/design_review.rst`.
 
 ## The whole loop on transistors
 
-The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). The supplies ramp with the bias disabled, the bias, window ladder, preset filter and ring take their operating point in a deck of their own, and a 30 ns wake run starts the ring and the other blocks. The bench then measures the loaded ring in the preset band and its neighbour, presets the filter at the lock point of the nearer band, and closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. The closed run lasts 128 reference cycles. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus. A run that stops on "timestep too small" is retried from the same saved state with a 3 % shorter step, at most twice, and the bench prints `retries`.
+The `loop` bench runs every analog block on transistors, with the modulator in co-simulation at N = 23.94, at the typical corner, as a chain of short ngspice runs that restart from saved states (`doc/notes/loop.md`). The supplies ramp with the bias disabled, the bias, window ladder, preset filter and ring take their operating point in a deck of their own, and a 30 ns wake run starts the ring and the other blocks. The bench then measures the loaded ring in the preset band and its neighbour, presets the filter at the lock point of the nearer band, and closes the loop with the first reference edge placed for a phase error of 250 ps against the modulator's own pattern. A restart solves anew every net that the next run changes, and in the ring every net whose devices reach only such nets or the supplies, as read from the ring's netlist. The closed run lasts 72 reference cycles, sized from the run's own settling (22 to 25 cycles) and the 32-cycle window with room to spare. `locked` is 1 when the phase error, with the modulator's pattern removed, has settled within 50 ps over the last 32 reference cycles with no drift, and every divider cycle of that window counted its commanded modulus. A run that stops on "timestep too small" is retried from the same saved state with a 3 % shorter step, at most twice, and the bench prints `retries`.
 
 On the schematic ring, in the CI run of d7e9082, the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
 
-On the extracted ring (**CI** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when that 65-cycle run ended, so `locked` was 0. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. With 128 closed cycles (**loop3** run) the same band and preset lock: settled within 50 ps in 0.56 µs, static phase error 154.1 ps, 46.92 mW, every count right. That closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s for 180,730. After the restart was mended (**loop4** run) the loop kept band 12 (3.0215 GHz at vmid against 2.9541 GHz in band 13), measured 601.2 MHz/V between 0.508 V and vmid, preset vtune to 0.530 V and ran 0.038 % off before closure. It settled within 50 ps in 0.44 µs with a static phase error of −1.8 ps, every count right, and 47.22 mW. Its closed run took 3,355 s of CPU for 159,151 time points, and the whole bench 3,822 s for 180,680, with no retry (`doc/notes/loop.md`).
+On the extracted ring (**CI** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when that 65-cycle run ended, so `locked` was 0. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. With 128 closed cycles (**loop3** run) the same band and preset lock: settled within 50 ps in 0.56 µs, static phase error 154.1 ps, 46.92 mW, every count right. That closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s for 180,730. After the restart was mended (**loop4** run) the loop kept band 12 (3.0215 GHz at vmid against 2.9541 GHz in band 13), measured 601.2 MHz/V between 0.508 V and vmid, preset vtune to 0.530 V and ran 0.038 % off before closure. It settled within 50 ps in 0.44 µs with a static phase error of −1.8 ps, every count right, and 47.22 mW. Its closed run took 3,355 s of CPU for 159,151 time points, and the whole bench 3,822 s for 180,680, with no retry. Its restarts still held the joints of the extracted ring's split resistors, so vb settled for some 5 ns after each restart, the gain probe read 601 MHz/V where the ring has about 670, and the model started 0.14 % away from the ring: the step agreement was 40.99 %. With those joints solved anew (**loop6** run, column layout) every probe holds vb within 0.03 mV of its operating point. The loop kept band 13 (2.9968 GHz at vmid against 3.0662 GHz in band 12 and 2.9394 GHz in band 14), measured 662.3 MHz/V between 0.508 V and vmid, preset vtune to 0.572 V and ran 0.016 % fast before closure. From 645 ps at the first reference edge it settled within 50 ps in 0.200 µs, overshot by 11 ps, held a static phase error of 26.0 ps with every count right and no window flag, and drew 47.13 mW. The model follows it within 3.60 % of the step. The closed run took 2,452 s of CPU for 91,244 time points, and the whole bench 3,099 s (3,749 s with the model's fit beside it) and 3,025 s of wall time, with no retry. `doc/lock_transient.png` shows its phase error and vtune, from the `lock_transient.csv` that the bench writes in its folder (`doc/plot_lock_transient.py`).
 
 The schematic run's chain:
 

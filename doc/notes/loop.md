@@ -132,3 +132,7 @@ The closed run used to last 128 reference cycles, sized from the slow tail of th
 
 The bench also starts from band 12 rather than band 17, which the schematic ring's band table had given. From band 17 it walked through five bands to band 12, a probe run each (about 90 s of CPU apiece), before the gain probe.
 
+Result on the column layout (`signoff sim signoff/sscg.toml loop --corner tt --out build/loop6`, extracted ring, 2026-12-23, commit 82f9a6f, run loop6, beside four to eight other simulations): the column floorplan moved the bands up by about 1.5 %, so from band 12 (3.06620 GHz at vmid) the bench walked to band 13 (2.99677 GHz, against 2.93939 GHz in band 14). It measured 662.3 MHz/V between 0.5084 V and vmid, preset vtune to 0.5720 V and ran 0.016 % fast before closure, and vb stayed within 0.06 mV of its operating point in every restarted run after the wake run. The error with the modulator's pattern removed fell from −327 ps about its final mean to within 50 ps in 0.200 µs (25 cycles), overshot by 11 ps at cycle 40, and the last window's halves differ by 11 ps. `locked` 1, static phase error 26.0 ps, every count right, no window flag, 47.13 mW, and `step_error_pct` 3.60 % with a fitted leak of +15.5 nA. The closed run of 72 cycles took 2,452 s of CPU for 91,244 time points, the bench 3,099 s (3,749 s with the fit beside it) and 3,025 s of wall time, with no retry. `doc/lock_transient.png` is this run's phase error and vtune (`python3 doc/plot_lock_transient.py build/loop6/spec/loop/tt/lock_transient.csv doc/lock_transient.png "..."`).
+
+The `cycles` bench on the same commit kept band 13 at tt (preset 0.536 V) and band 5 at slow (0.523 V) with one probe each, and counted every modulus with a correction of the right sign: 681 and 731 s of CPU (runs cyc_tt and cyc_slow).
+

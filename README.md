@@ -117,6 +117,22 @@ On the schematic ring, in the CI run of d7e9082, the loop kept band 16 (3.0155 G
 
 On the extracted ring (**CI** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when that 65-cycle run ended, so `locked` was 0. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. With 128 closed cycles (**loop3** run) the same band and preset lock: settled within 50 ps in 0.56 µs, static phase error 154.1 ps, 46.92 mW, every count right. That closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s for 180,730. After the restart was mended (**loop4** run) the loop kept band 12 (3.0215 GHz at vmid against 2.9541 GHz in band 13), measured 601.2 MHz/V between 0.508 V and vmid, preset vtune to 0.530 V and ran 0.038 % off before closure. It settled within 50 ps in 0.44 µs with a static phase error of −1.8 ps, every count right, and 47.22 mW. Its closed run took 3,355 s of CPU for 159,151 time points, and the whole bench 3,822 s for 180,680, with no retry. Its restarts still held the joints of the extracted ring's split resistors, so vb settled for some 5 ns after each restart, the gain probe read 601 MHz/V where the ring has about 670, and the model started 0.14 % away from the ring: the step agreement was 40.99 %. With those joints solved anew (**loop6** run, column layout) every probe holds vb within 0.03 mV of its operating point. The loop kept band 13 (2.9968 GHz at vmid against 3.0662 GHz in band 12 and 2.9394 GHz in band 14), measured 662.3 MHz/V between 0.508 V and vmid, preset vtune to 0.572 V and ran 0.016 % fast before closure. From 645 ps at the first reference edge it settled within 50 ps in 0.200 µs, overshot by 11 ps, held a static phase error of 26.0 ps with every count right and no window flag, and drew 47.13 mW. The model follows it within 3.60 % of the step. The closed run took 2,452 s of CPU for 91,244 time points, and the whole bench 3,099 s (3,749 s with the model's fit beside it) and 3,025 s of wall time, with no retry. `doc/lock_transient.png` shows its phase error and vtune, from the `lock_transient.csv` that the bench writes in its folder (`doc/plot_lock_transient.py`).
 
+### At the slow and fast corners
+
+`make loop CORNER=slow` and `make loop CORNER=fast` were each run once outside CI on 2026-12-23, on the column layout of the ring before the varactor-bias filter and the narrowed window (the typical corner is CI's). The bench starts from band 12 at every corner and walks to the band nearest the target, so these runs take several more probe runs than the typical one.
+
+| Figure | slow (59028d8) | fast, first run (a171c0e) | fast (7edb3e9) |
+|---|---|---|---|
+| Band kept, at vmid (GHz) | 5, 3.0114 | 23, 2.9880 | 23, 2.9880 |
+| Kvco measured (MHz/V), preset vtune (V) | 612.1, 0.562 | | 476.3, 0.578 |
+| Locked, count errors | 1, 0 | no figure | 1, 0 |
+| Settling within 50 ps (µs), static phase error (ps) | 0.192, −2.5 | | 0.240, 24.6 |
+| Step agreement with the model (%) | 15.03 | | 5.63 |
+| Power of both rails (mW) | 40.41 | | 55.62 |
+| Bench CPU, wall time (s) | 3,442, 3,386 | | 4,958, 4,926 |
+
+The first fast run failed in its analysis: its closed run ended 128 ps after the last divider edge, before the next VCO crossing, and the phase analysis needed a crossing on each side of every divider edge it counted. The analysis now leaves out a last pair whose divider edge falls in the run's final VCO period (7edb3e9, with a test in `tests/test_phase.py`), and the rerun locked. No run needed a retry.
+
 The schematic run's chain:
 
 | Run of the chain | Time points | CPU (s), `signoff sim` | CPU (s), CI |
@@ -148,7 +164,7 @@ and then runs the main job, the whole transistor loop at the typical corner, wit
 
 | Target | What it does | CPU time of one run |
 |---|---|---|
-| `make loop CORNER=tt` | whole transistor loop on the extracted ring, prints lock, static phase error, settling time, power and the step agreement with the model (`CORNER` is tt, slow or fast) | 3,822 s at tt (loop4) |
+| `make loop CORNER=tt` | whole transistor loop on the extracted ring, prints lock, static phase error, settling time, power and the step agreement with the model (`CORNER` is tt, slow or fast) | 3,099 s at tt (loop6), 3,442 s at slow, 4,958 s at fast |
 | `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring and bias for `RIPPLE` volts at `FM` hertz on vcc with vtune held, the time-domain prediction beside it, the same ripple on vdd, and at tt the ripple at f0, f0/2 and 50 MHz (`RIPPLE` above 0 and up to 125 mV, `FM` from 1 MHz to 3.2 GHz) | 3,577 s at tt |
 | `make ring-bands` | band table of the ring at `CORNER` | 9 to 13 min a corner (not rerun here) |
 | `make model-fit CORNER=fast` | fits the phase-domain model to the block benches at `CORNER` and prints its parameters, crossover and phase margin | 725 s at fast |

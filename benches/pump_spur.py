@@ -29,6 +29,8 @@ FINE_MID = 16
 RING_STEP = 5e-12
 RING_STOP = 4.5e-9
 RING_CYCLES = 5
+# the code that the trim keeps at vmid on the extracted ring, where the walk starts
+TRIM_START = {"tt": 13, "slow": 5, "fast": 23}
 KVCO_GUESS = 500e6
 KVCO_STEP = 0.03
 LOCK_TRIES = 3
@@ -84,9 +86,15 @@ class Ring:
         self.vmid = float(read_wrdata(self.folder / f"{name}.txt", ["p1", "n1", "vmid"])["vmid"][-1])
         return read_frequency(self.folder / f"{name}.txt", ("p1", "n1", "vmid"), RING_CYCLES)
 
-    def trim(self):
-        """Coarse code whose frequency at vmid is nearest TARGET_HZ; the bands fall as the code rises."""
+    def trim(self, start):
+        """Coarse code whose frequency at vmid is nearest TARGET_HZ; the bands fall as the code rises.
+
+        The walk from `start` finds the slowest code that still reaches the
+        target, as a binary search over all codes would, in two runs when
+        `start` is that code.
+        """
         at_vmid = {}
+        top = 2 ** BAND_BITS - 1
 
         def measure(code):
             if code not in at_vmid:
@@ -94,14 +102,14 @@ class Ring:
                 print(f"# code {code:2d} at vmid: {at_vmid[code] / 1e9:.4f} GHz")
             return at_vmid[code]
 
-        low, high = 0, 2 ** BAND_BITS - 1
-        for _ in range(BAND_BITS):
-            middle = (low + high + 1) // 2
-            if measure(middle) >= TARGET_HZ:
-                low = middle
-            else:
-                high = middle - 1
-        candidates = {low, min(low + 1, 2 ** BAND_BITS - 1)}
+        low = start
+        if measure(low) >= TARGET_HZ:
+            while low < top and measure(low + 1) >= TARGET_HZ:
+                low += 1
+        else:
+            while low > 0 and measure(low) < TARGET_HZ:
+                low -= 1
+        candidates = {low, min(low + 1, top)}
         code = min(candidates, key=lambda c: abs(measure(c) - TARGET_HZ))
         return code, measure(code)
 
@@ -168,7 +176,7 @@ def main():
 
     # trimmed band and its lock point
     ring = Ring(folder, header, netlist)
-    code, at_vmid = ring.trim()
+    code, at_vmid = ring.trim(TRIM_START.get(os.environ.get("SIGNOFF_CORNER", "tt"), TRIM_START["tt"]))
     lock, kvco = ring.lock_point(code, at_vmid)
     volts = ring.vmid + lock
     print(f"# band {code}: {at_vmid / 1e9:.4f} GHz at vmid {ring.vmid:.4f} V; "

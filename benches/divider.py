@@ -34,20 +34,22 @@ LATENCY = 2
 
 # Clock cases. The ring runs on transistors with its bias and window block,
 # tap 2 into the chain and followers on taps 1 and 3. For 3.0 and 3.2 GHz the
-# coarse code starts from this table (frequency at vtune 0.575 V nearest the
-# target, measured with this bench) with the fine bank at mid code, as band
-# search leaves it, and vtune is moved until the ring runs within TOLERANCE of
-# the target. The top is every coarse and fine bit off at 0.80 V, the fastest
-# that the codes and the pump can drive the ring.
+# search starts from STARTS with the fine bank at mid code, as band search
+# leaves it, and moves vtune (and the code) until the ring runs within
+# TOLERANCE of the target. The top is every coarse and fine bit off at 0.80 V,
+# the fastest that the codes and the pump can drive the ring.
 TARGETS = {"3g0": 3.0e9, "3g2": 3.2e9}
-# extracted ring (layout/ring.py), from this bench's runs of 2026-12-22:
-# tt 14 at 2.988 and 11 at 3.173 GHz, slow 6 at 3.040 and 4 at 3.172 GHz,
-# fast 24 at 2.947 and 20 at 3.145 GHz, about 1.8 to 2.3 % a code; where a
-# code missed its target by more than 1 %, the table holds its neighbour
-BANDS = {
-    "tt": {"3g0": 14, "3g2": 11},
-    "slow": {"3g0": 7, "3g2": 4},
-    "fast": {"3g0": 23, "3g2": 19},
+# The power-on's code, at VTUNE_START: the code nearest 3.0 GHz at 0.575 V on
+# the extracted ring in this bench's runs of 2026-12-22 (tt 14 at 2.988 GHz,
+# slow 6 at 3.040 GHz, fast 24 at 2.947 GHz, about 1.8 to 2.3 % a code), or its
+# neighbour where that missed 3.0 GHz by more than 1 %.
+POWER_ON_BANDS = {"tt": 14, "slow": 7, "fast": 23}
+# Code and vtune where this bench's own search ended on the extracted ring
+# (runs of 2026-12-23), so that one start run normally finds each clock
+STARTS = {
+    "tt": {"3g0": (14, 0.6778), "3g2": (11, 0.6887)},
+    "slow": {"3g0": (6, 0.6735), "3g2": (4, 0.7665)},
+    "fast": {"3g0": (23, 0.575), "3g2": (19, 0.4937)},
 }
 FINE = 16
 TOP = (0, 0, TOP_VTUNE)
@@ -318,7 +320,7 @@ def find_clock(workdir, tag, vdd, powered, powered_codes, corner, ring):
             run = start_run(workdir, f"{tag}_again", TOP, vdd, powered, powered_codes, run["frequency"], ring)
         return run
     target = TARGETS[tag]
-    band, vtune = BANDS.get(corner, BANDS["tt"])[tag], VTUNE_START
+    band, vtune = STARTS.get(corner, STARTS["tt"])[tag]
     tried = []
     for attempt in range(SEARCH_RUNS):
         run = start_run(workdir, f"{tag}_{attempt}", (band, FINE, vtune), vdd, powered, powered_codes, target,
@@ -418,7 +420,7 @@ def main():
         handle.write("\nset num_threads=1\n")
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    powered_codes = (BANDS.get(corner, BANDS["tt"])["3g0"], FINE)
+    powered_codes = (POWER_ON_BANDS.get(corner, POWER_ON_BANDS["tt"]), FINE)
     ring = flat_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "ring")
 
     powered = power_on(workdir, vdd, (*powered_codes, VTUNE_START))

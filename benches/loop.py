@@ -75,7 +75,7 @@ PROBE_STEP_V = 0.07
 STEPS_PER_CYCLE = 50
 
 # window comparators' thresholds, and the least distance of a lock point from them
-WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
+WINDOW_LOW, WINDOW_HIGH = 0.475, 0.625
 LOCK_MARGIN_V = 0.02
 
 # Trap with xmu = 0.49 in the fine runs. Pure trap now and then stalled Newton

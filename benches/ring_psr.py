@@ -552,12 +552,10 @@ def reference_run(bench, setting, name, duration, period):
     return timing.edges_in(data, "p1", "n1", SETTLE, least=8, source=name), data["vtune"]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def start(folder):
+    """Band search at vmid and the ring's setting at the lock point and both window levels, printed."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    amplitude = spice_number(os.environ.get("RIPPLE", "10m"))
-    frequency = spice_number(os.environ.get("FM", "10e6"))
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
 
     split_text, counts = split_supply(inline(netlist))
@@ -583,6 +581,60 @@ def main():
     if side:
         print(f"# the kept band's lock point lies {'below' if side < 0 else 'above'} the window; drift tracking "
               "brings it to the window's edge, whose runs it takes")
+    return bench, settings
+
+
+def step_prediction(bench, setting, name, amplitude, frequency, span):
+    """Predicted deviation for a ripple from one held vcc step at `setting`, with the run's vtune and f0."""
+    period = 1 / TARGET
+    stop = STEP_SETTLE + 1.5 * period + STEP_HOLD
+    save_from = STEP_SETTLE - period
+    nominal = bench.run(f"{name}_nominal", setting, steady(["vcc"]), stop, period / 50, start=save_from)
+    nominal_edges = both_edges(nominal, f"{name}_nominal")
+    period = 2 * float(np.mean(np.diff(nominal_edges)))
+    crossing = timing.edges_in(nominal, "p1", "n1", STEP_SETTLE + period / 2, least=1, source=f"{name}_nominal")[0]
+    end = crossing - period / (2 * psr.STAGES)
+    step = [f"vvcc vcc 0 pwl(0 {{vcc}} {end - STEP_EDGE:.6g} {{vcc}} {end:.6g} {{vcc+{STEP:g}}})"]
+    stepped = bench.run(f"{name}_step", setting, step, stop, 1 / TARGET / 50, start=save_from)
+    sensitivity, delay = psr.settled_response(nominal_edges, both_edges(stepped, f"{name}_step"), STEP,
+                                              crossing + STEP_HOLD / 2, end, period)
+    count = int(span / period) + 1
+    predicted = psr.predict(sensitivity, amplitude, frequency, period, count, start=SETTLE, delay=delay)
+    return {"vtune": nominal["vtune"], "f0": 1 / period, "sensitivity": sensitivity, "delay": delay,
+            "deviation_pp": predicted["deviation_pp"]}
+
+
+def predict_main():
+    """The short bench: the step prediction alone at the lock point and both window levels, the worst judged."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    amplitude = spice_number(os.environ.get("RIPPLE", "10m"))
+    frequency = spice_number(os.environ.get("FM", "10e6"))
+    bench, settings = start(folder)
+    span = RIPPLE_PERIODS / frequency
+    found = {}
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        jobs = {setting: pool.submit(step_prediction, bench, setting, f"predict_{index}", amplitude, frequency, span)
+                for index, setting in enumerate(dict.fromkeys(settings.values()))}
+        found = {setting: job.result() for setting, job in jobs.items()}
+    for name, setting in settings.items():
+        figures = found[setting]
+        print(f"vtune_v_{name} = {figures['vtune']:.4f}")
+        print(f"fine_code_{name} = {setting.fine}")
+        print(f"f0_ghz_{name} = {figures['f0'] / 1e9:.4f}")
+        print(f"period_sensitivity_ps_per_v_{name} = {figures['sensitivity'] * 1e12:.4f}")
+        print(f"delay_ps_per_v_{name} = {figures['delay'] * 1e12:.3f}")
+        print(f"predicted_pp_ps_{name} = {figures['deviation_pp'] * 1e12:.4f}")
+    worst, value = worst_level({name: found[setting]["deviation_pp"] for name, setting in settings.items()})
+    print(f"# worst level: {worst}")
+    print(f"predicted_pp_ps = {value * 1e12:.4f}")
+    print_usage(bench)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    amplitude = spice_number(os.environ.get("RIPPLE", "10m"))
+    frequency = spice_number(os.environ.get("FM", "10e6"))
+    bench, settings = start(folder)
     distinct = list(dict.fromkeys(settings.values()))
     period = 1 / TARGET
     span = RIPPLE_PERIODS / frequency
@@ -734,7 +786,7 @@ def print_usage(bench):
 
 if __name__ == "__main__":
     try:
-        main()
+        predict_main() if sys.argv[1:] == ["predict"] else main()
     except (SimulationOutputError, KeyError, OSError, ValueError) as error:
         print(f"ring_psr failed: {error}", file=sys.stderr)
         sys.exit(1)

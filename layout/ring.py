@@ -596,7 +596,9 @@ class Drawing:
         x = self.device(top, x, y0, "lvp", 1.0, 0.13, 1, "enb", "en", "vdd") + 1.0
         x = self.device(top, x, y0, "hvp", 20.0, 1.0, 2, "pd", "pd", "vcc")
         x = self.device(top, x, y0, "hvp", 20.0, 1.0, 2, "nbc", "pd", "vcc")
-        x = self.device(top, x, y0, "hvp", 40.0, 1.0, 4, "vt", "pd", "vcc")
+        x = self.chain(top, x, y0, 0.5, 19.3, 5, "pd", "pt") + 2.0
+        x = self.cap(top, x, y0 + 9.7, 74.0, 74.0, "pt", "vcc") + 2.0
+        x = self.device(top, x, y0, "hvp", 40.0, 1.0, 4, "vt", "pt", "vcc")
         x = self.device(top, x, y0, "hvp", 40.0, 1.0, 4, "vb", "pd", "vcc")
         x = self.device(top, x, y0, "hvn", 40.0, 0.5, 4, "nbc", "nbc", "cg")
         x = self.device(top, x, y0, "hvn", 10.0, 1.0, 2, "cg", "cg", "vss")

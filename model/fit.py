@@ -15,8 +15,6 @@ TARGET_HZ = 24 * FREF
 # a typed-in fit is a line through vmid, held outside this range
 LINEAR_RANGE = (0.2, 1.0)
 LEAST_LEVELS = 5
-# the summary prints the gain at these levels of vtune
-GAIN_LEVELS = (0.45, 0.575, 0.70)
 # points a volt of the grid that the model's ring reads the curve from
 GRID_PER_V = 1000
 
@@ -40,8 +38,8 @@ class Fit:
     reset_s: float
     divider_delay_s: float
     # window comparators and the filter's preset path
-    vwin_hi: float = 0.70
-    vwin_lo: float = 0.45
+    vwin_hi: float = 0.625
+    vwin_lo: float = 0.475
     preset_ohm: float = 4.6e3
     # C1, R1, C2, R3, C3 of spice/lpf.sp
     filter: tuple = (80e-12, 6.3e3, 4e-12, 2.5e3, 1e-12)
@@ -218,8 +216,8 @@ class Fit:
             f"fit_lock_vtune_v = {lock:.4f}",
             f"fit_kvco_mhz_per_v = {self.kvco() / 1e6:.1f}",
         ]
-        for level in GAIN_LEVELS:
-            lines.append(f"fit_kvco_{round(level * 1000):04d}mv_mhz_per_v = {self.gain_at(band, level) / 1e6:.1f}")
+        for name, level in (("window_low", self.vwin_lo), ("vmid", self.vmid), ("window_high", self.vwin_hi)):
+            lines.append(f"fit_kvco_{name}_mhz_per_v = {self.gain_at(band, level) / 1e6:.1f}")
         low, high = self.tune_range
         lines += [
             f"fit_tune_low_v = {low:.4f}",

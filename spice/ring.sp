@@ -137,7 +137,14 @@ xoff ibias enb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 * Varactor bias: vb = vcc - ib*rb from a ground-referenced pair. The output
 * is the side driven by vtune, so ib falls as vtune rises and Kvco is
 * positive. 100 uA tail, mirror ratio 8, 1.96 kohm from vb to ac ground.
-xmpt vt pd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* The tail's gate is pd through a 0.4 MHz low-pass to vcc. On pd itself the
+* tail followed vcc's ripple, and the output side carries most of it into vb
+* at low vtune, which pushed the ring by up to 3 ps/V more there. A short rppd
+* and a large MIM: a 200 kohm rppd's own capacitance to the substrate let pt
+* lag vcc and made the push worse.
+xrpt pd pt vss rppd w=0.5u l=96.5u
+xcpt pt vcc cap_cmim w=74u l=74u
+xmpt vt pt vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xrsa vt sa vss rppd w=1u l=1.9u
 xrsb vt sb vss rppd w=1u l=1.9u
 xma nd vtune sa sa sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

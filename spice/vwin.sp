@@ -39,10 +39,12 @@ xco2 o2 vss cparasitic c=2f
 * Ladder: the bias block's 50 uA HBT reference straight into rppd to vss, so
 * the levels follow neither vdd nor the rppd spread (the reference is set by
 * rppd too). vmid drives the ring's vref and the filter preset.
-* vl 0.45 V, vmid 0.575 V, vh 0.70 V; lengths include the 35 Ohm of the heads
-xr1 vss vl vss rppd w=2u l=69.2u b=0
-xr2 vl vmid vss rppd w=2u l=19.03u b=0
-xr3 vmid ibias vss rppd w=2u l=19.03u b=0
+* vl 0.475 V, vmid 0.575 V, vh 0.625 V; lengths include the 35 Ohm of the heads.
+* The window sits low on vmid: above 0.625 V the varactor flattens and Kvco
+* falls below 500 MHz/V, and at fast the supply push grows as vtune falls.
+xr1 vss vl vss rppd w=2u l=73.06u b=0
+xr2 vl vmid vss rppd w=2u l=15.17u b=0
+xr3 vmid ibias vss rppd w=2u l=7.45u b=0
 * 5 pF against coupling into vmid's 11.5 kOhm, a 28 MHz pole
 xcm vmid vss cap_cmim w=58u l=58u
 
@@ -53,9 +55,9 @@ xn0 bn bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
 xn1 bp bn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=2u
 xp1 bp bp vdd vdd sg13_lv_pmos w=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u l=0.5u
 
-* hi above 0.70 V, nmos pair for the upper threshold
+* hi above vh, nmos pair for the upper threshold
 xhi vtune ibias hi bn vdd vss vwin_compn
-* lo below 0.45 V, pmos pair for the lower threshold
+* lo below vl, pmos pair for the lower threshold
 xlo vl vtune lo bn bp vdd vss vwin_compp
 
 * wire loads

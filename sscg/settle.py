@@ -48,8 +48,6 @@ ALIGN_S = 24e-9
 # only at a time point, so each divider edge has up to one step of jitter.
 STEPS_PER_CYCLE = 16
 
-WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
-
 # A divider edge this far from its reference edge in the last window is no lock. The
 # word changes on the reference's falling edge, so it cannot be read near there.
 RUNAWAY_S = 2e-9
@@ -128,7 +126,7 @@ def from_fit(fit, target_hz=MODULUS * FREF):
             lock = ring.lock_point(target_hz)
         except SimulationOutputError:
             continue
-        if WINDOW_LOW < lock < WINDOW_HIGH:
+        if fit.vwin_lo < lock < fit.vwin_hi:
             return ring
     raise SimulationOutputError(f"no band near {target_hz / 1e9:.4f} GHz locks inside the window")
 

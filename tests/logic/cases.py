@@ -248,7 +248,6 @@ async def monitor_restart(dut):
 
 RUN_WORD = ENABLE | SPREAD | DRIFT | IRQ_EN
 START_CYCLE = 2
-WINDOW_LOW, WINDOW_HIGH = 0.45, 0.70
 PUMP_LOW, PUMP_HIGH = 0.35, 0.80
 SEARCH_STATE = 3
 LOCK_WAIT_STATE = 5
@@ -612,7 +611,7 @@ async def ramp(dut, name, first, last, gain_scale=1.0, expect_steps=False):
     begin = int(round(start_s * FREF))
     checks.check(f"{name}_locked_before_ramp", lock is not None and lock < begin, f"locked at {lock}")
     steps = step_directions(record, lock or begin)
-    centre = (WINDOW_LOW + WINDOW_HIGH) / 2
+    centre = (fit.vwin_lo + fit.vwin_hi) / 2
     wrong = [step for step in steps if step[1] != (-1 if step[2] > centre else 1)]
     wanted = -1 if last > first else 1
     along = sum(1 for step in steps if step[1] == wanted)

@@ -76,7 +76,10 @@ def deck(runs, header, netlist, vdd):
         "* start-up kick, idle after 50 ps",
         "ikick p1 0 pulse(0 300u 10p 10p 10p 20p 1)",
         "",
-        ".options method=trap klu",
+        # Sparse rather than KLU: with KLU the operating point of band 0 at vtune 0.35 V
+        # at fast hit a singular matrix in every gmin and source step, on a ring whose
+        # only change was an RC on one gate line, while Sparse solved it at once.
+        ".options method=trap",
         ".control",
         "set num_threads=1",
     ]

@@ -36,13 +36,13 @@ Loss of lock is counted from the phase error itself (`model.loop.count_slips`): 
 
 The pump's gain is taken from charge, not from its held-output currents, because the loop sees the charge. Because the deck takes the pump and detector from the top, a change of their wiring there reaches the model: with up and down swapped between pfd and cp, a late divider edge removes charge and both gains come out negative. The charge is the sum of the currents of the filter's kit capacitors (read from the netlist), so it also carries the small currents that the window comparators and preset gates draw from the filter. At tt it gave 63.28 µA against 63.46 µA from the earlier deck with an ammeter between its own pfd, cp and lpf (`signoff sim signoff/sscg.toml model_fit --corner tt`, 2026-12-22, schematic).
 
-The fit prints the gain at 0.45, 0.575 and 0.70 V and at the lock point (`fit_kvco_0450mv_mhz_per_v` and so on), the measured range, and the frequency range above and below vmid.
+The fit prints the gain at the lock point and at the window's low level, vmid and its high level as the ladder gives them at the corner (`fit_kvco_window_low_mhz_per_v`, `fit_kvco_vmid_mhz_per_v` and `fit_kvco_window_high_mhz_per_v`), the measured range, and the frequency range above and below vmid.
 
 `model.typical()` holds figures from the schematic runs at tt for tests. The preset path's 4.6 kΩ comes from `pump_check`'s preset time of 4.0 µs at tt.
 
 ## Harness
 
-`model/harness.py` closes the loop around the logic. After each falling reference edge it reads the codes, the enables and p into the model, sets vtune_hi and vtune_lo from the model's vtune against 0.70 and 0.45 V, and runs the model to the next falling edge. The rising edge, div_clk and mon_clk are then driven at the model's times. A code or enable that the logic changes on a rising edge therefore reaches the model half a cycle late. A `Case` adds a temperature profile, injected slips (one whole divider cycle), a frequency held off with vtune frozen, and a replacement band table through its fit. The harness's own tests run it around a small stand-in of the logic (`tests/cases/standin_ctrl.sv`).
+`model/harness.py` closes the loop around the logic. After each falling reference edge it reads the codes, the enables and p into the model, sets vtune_hi and vtune_lo from the model's vtune against the fit's window thresholds, and runs the model to the next falling edge. The rising edge, div_clk and mon_clk are then driven at the model's times. A code or enable that the logic changes on a rising edge therefore reaches the model half a cycle late. A `Case` adds a temperature profile, injected slips (one whole divider cycle), a frequency held off with vtune frozen, and a replacement band table through its fit. The harness's own tests run it around a small stand-in of the logic (`tests/cases/standin_ctrl.sv`).
 
 ## Runs
 

@@ -37,7 +37,10 @@ test or run covers the case today, and which part it waits for when it is not co
        fault ``tests/faults/varactor_filter_to_vss.patch`` (C_b to vss, in the layout script and
        the schematic) moves the extracted ring's deviation to 5.36, 2.98 and 6.54 ps at tt, slow and fast, so
        the row catches it at fast (``signoff sim`` of ``ring_psr`` on a patched copy,
-       2026-12-22).
+       2026-12-22). On the ring with the filtered varactor-bias tail (f6ffc50) the fault is aimed
+       at ``supply_deviation_predicted``, whose ``ring_push`` predicts 9.83, 4.89 and 10.75 ps at
+       tt, slow and fast on a patched copy against 3.08, 5.19 and 5.11 ps on the clean ring
+       (``doc/notes/supply_window.md``).
    * - R3
      - A bare schematic top of 3.6 GHz at the slow corner leaves too little for extraction, and
        the fast-corner ring outruns the dividers.
@@ -312,7 +315,7 @@ the pending list).
        the local gain at the lock point for the bandwidth and the noise budget, holds the
        frequency outside the measured range, gives the settling run's behavioural ring the
        same curve, and fails a ramp whose vtune stays outside the window.
-     - Covered: the fit prints the gain at 0.45, 0.575 and 0.70 V and at the lock point; at
+     - Covered: the fit prints the gain at both window levels, vmid and the lock point; at
        the lock point it lies within −0.1, +2.4 and −2.1 % of ``pump_spur``'s at tt, slow
        and fast (``doc/notes/model.md``, model fitted to the schematic).
    * - R27
@@ -424,6 +427,39 @@ the pending list).
        (extracted, outside CI): 2.64 ps at tt and 4.57 ps at fast on the shielded square
        (ee19b2b), and 2.89, 2.53 and 4.83 ps at tt, slow and fast on the column (7d74948), where
        ``ring_bands`` still meets its rows. The five fast samples were not rerun on either.
+   * - R35
+     - ``ring_psr`` held vtune at vmid, while drift tracking lets it run over the whole window.
+       At the window's low level the extracted column ring gave 6.81 ps at fast (0.445 V,
+       against 4.38 ps at the lock point), because the varactor is steepest there and the
+       varactor-bias tail, whose gate ``pd`` followed vcc by only about 0.985, steered its share
+       of the ripple into vb.
+     - serious
+     - ``ring_psr`` measures the lock point and both window levels at every corner and judges
+       the worst (897558b). The tail's gate takes ``pd`` through a 0.4 MHz low-pass to vcc
+       (50 kΩ of rppd in five segments and an 8 pF MIM), and the window is narrowed to 0.475 and
+       0.625 V. Three attempts and their causes are in ``doc/notes/supply_window.md``.
+     - Covered: ``supply_deviation`` (``ring_psr``) gives 5.19 ps at fast at the low level
+       (0.469 V) on the extracted ring of f6ffc50 (run d2_fast), and ``ring_push``, the
+       prediction alone, 3.08, 5.19 and 5.11 ps at tt, slow and fast. ``ring_psr`` at tt and
+       slow and the samples are listed in the note as they are run. ``ring_bands`` keeps its
+       rows at every corner. The varactor fault now reruns ``ring_push`` and is caught at tt and
+       fast (9.83 and 10.75 ps on a patched copy).
+   * - R36
+     - Across the drift window the extracted gain of band 12 ran from 709 MHz/V at 0.475 V to
+       about 370 MHz/V at 0.70 V, so at 65.7 µA of pump current the crossover went from 1.77 to
+       0.97 MHz at tt and to 0.89 MHz at slow, against the specified 1.5 MHz.
+     - minor
+     - The window's top is 0.625 V, under the varactor's flat part, with the low level at
+       0.475 V (R35). The crossover over a ramp still spans about 1.5:1, so
+       ``loop_bandwidth_trim`` stays on the pending list for a pump current stepped with the
+       fine code.
+     - Open: ``make temp-ramp`` prints the lowest and highest Kvco and the crossover at each
+       over the ramp's locked span. On the extracted ring of e6c7ed9 (model) the ramp at tt
+       visits 0.472 to 0.636 V with 451 to 697 MHz/V, a crossover of 1.14 to 1.68 MHz, and at
+       slow 0.484 to 0.649 V with 464 to 578 MHz/V, 1.08 to 1.32 MHz (hot start 1.38 to
+       1.42 MHz), with 60° or more of margin (runs d2r_tt and d2r_slow). The fit's Kvco at the
+       low level, vmid and the high level is 698, 608 and 487 MHz/V at tt and 608, 600 and
+       534 MHz/V at slow.
    * - R37
      - The ``tool:`` reason of ``kit_lvs`` did not hold. The kit's deck extracts a ptap1 or ntap1
        as a device only where the PCell's text marks it, and takes an npn13G2's emitter width

@@ -27,6 +27,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **loop6**: `signoff sim signoff/sscg.toml loop --corner tt --out build/loop6` at commit 82f9a6f on 2026-12-23, the ring extracted from its column layout, with the restarts that solve every ring net joining only re-solved nets anew and the 72-cycle closed run, beside four to eight other simulations. Run **loop5** was the same bench on the square layout of 965b662 with 96 closed cycles.
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
+- **d2**: `signoff sim signoff/sscg.toml BENCH --corner CORNER --samples 0` on 2026-12-23 and 2026-12-24, outside CI, on the extracted column ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window: `ring_psr` and `ring_push` on the design of f6ffc50, `ring_bands` and `temp_ramp` at e6c7ed9 (`doc/notes/supply_window.md`).
 - **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
 
 CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 5,277 s, with the typical loop's 128 closed cycles (3,808 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,441 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
@@ -41,13 +42,15 @@ CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 
 | Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
 | Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
 | Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 14.87 | 12.73 | 17.39 | `settle` | CI |
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.063 | 1.706 | 2.487 | `ring_bands` | CI |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.320 | 3.566 | 5.153 | `ring_bands` | CI |
-| Band overlap (%) | ≥ 3.0 | 5.09 | 3.78 | 5.44 | `ring_bands` | CI |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 513 | +1, 506 | +1, 518 | `ring_bands` | CI |
-| Supply deviation, 10 mV at 10 MHz on vcc (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | CI |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.084 | 1.723 | 2.515 | `ring_bands` | d2 |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.410 | 3.636 | 5.267 | `ring_bands` | d2 |
+| Band overlap (%) | ≥ 3.0 | 5.16 | 3.85 | 5.50 | `ring_bands` | d2 |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 506 | +1, 500 | +1, 515 | `ring_bands` | d2 |
+| Supply deviation, 10 mV at 10 MHz on vcc, worst of the lock point and both window levels (ps pk-pk) | ≤ 6 | | | 5.19 | `ring_psr` | d2 |
+| The same predicted from one held vcc step (ps pk-pk) | ≤ 6 | 3.08 | 5.19 | 5.11 | `ring_push` | d2 |
+| Supply deviation with vtune at vmid, before the filter and the narrowed window (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | CI |
 | The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.97 to 5.52 | | | `ring_psr` | CI |
-| The same, five mismatch samples at slow and fast, extracted ring (ps pk-pk) | ≤ 6 | | 3.88 to 5.13 | 4.37 to 6.12 (pending) | `ring_psr` | psr3 (`doc/notes/supply_mismatch.md`) |
+| The same, five mismatch samples at slow and fast, extracted square ring (ps pk-pk) | ≤ 6 | | 3.88 to 5.13 | 4.37 to 6.12 (pending) | `ring_psr` | psr3 (`doc/notes/supply_mismatch.md`) |
 | The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.40 | 0.37 | 0.32 | `ring_psr` | CI |
 | Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −89.2 | −87.4 | −87.9 | `pump_spur` | CI |
 | Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 709 | 534 | 591 | `pump_spur` | CI |
@@ -70,6 +73,7 @@ CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 
 | Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | CI |
 | Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | CI |
 | The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | CI |
+| Crossover over the temperature ramp with the fixed pump (MHz) | | 1.14 to 1.68 | 1.08 to 1.32 | | `temp_ramp` (model) | d2 |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 | Routing violations of the logic after the stock OpenROAD flow | 0 | 0 | | | `flow` | flow2 |
@@ -97,7 +101,7 @@ The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, 
 | typical `loop` settling within 50 ps (µs), power (mW) | ≤ 70 mW | 0.208, 47.22 | 0.200, 47.13 (loop6) |
 | typical `loop` step agreement with the model (%) | ≤ 20 | 3.43 | 3.60 (loop6) |
 
-Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The supply deviation at tt rose from 1.43 to 4.12 ps, inside the 6 ps, mostly through 50.7 fF of wiring from the ibias loop, the gate line of every tail, to the vcc loop beside it. With vss drawn between them, and on the column floorplan that replaced the square, `ring_psr` with vtune at vmid gives 2.89, 2.53 and 4.83 ps at tt, slow and fast (extracted, commit 7d74948, outside CI; `doc/notes/layout.md`). On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop kept band 12 and locked with −1.8 ps (loop4), but the step agreement with the model was 40.99 %, because the restarts still held the joints between the segments of the resistors that the extraction splits. Now every ring net that joins only re-solved nets is solved anew, found from the netlist, and on the column layout the loop keeps band 13, settles within 50 ps in 0.200 µs and follows the model within 3.60 % of its step (loop6, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
+Extraction gave each tap node 35 to 36 fF of wiring against the 12 fF estimated, which took 21 to 24 % off the highest band while the fixed MIM was still in place (3.07 GHz at slow, under its 3.2 GHz); the mended band plan holds every band row again. The supply deviation at tt rose from 1.43 to 4.12 ps, inside the 6 ps, mostly through 50.7 fF of wiring from the ibias loop, the gate line of every tail, to the vcc loop beside it. With vss drawn between them, and on the column floorplan that replaced the square, `ring_psr` with vtune at vmid gives 2.89, 2.53 and 4.83 ps at tt, slow and fast (extracted, commit 7d74948, outside CI; `doc/notes/layout.md`). Drift tracking lets vtune run over the whole window, though, and at the window's low level (0.445 V) the column ring gave 6.81 ps at fast. The varactor-bias tail now takes its gate through a 0.4 MHz low-pass to vcc, and the window is narrowed to 0.475 to 0.625 V, which gives 5.19 ps at fast at the new low level and holds Kvco between 451 and 697 MHz/V over a temperature ramp at tt (run d2, `doc/notes/supply_window.md`). On the extracted ring the typical loop keeps band 13, whose lock point at 0.634 V lies above vmid where the varactor's gain has fallen, and its error's tail decays with about 29 reference cycles, against 12 on the schematic. In 64 closed cycles it did not settle (CI of 11c6909). The closed run now lasts 128 cycles, and the loop locked with a static phase error of 154 ps (loop3). That offset came from the bench: its restarts held the extracted ring's varactor-bias and code-line nodes, whose names differ from the schematic's, so the quiet rail vq gave up 71 mV to the bank gates at the closed run's start and the ring drifted by 9 MHz as vq recovered. With those nodes solved anew the loop kept band 12 and locked with −1.8 ps (loop4), but the step agreement with the model was 40.99 %, because the restarts still held the joints between the segments of the resistors that the extraction splits. Now every ring net that joins only re-solved nets is solved anew, found from the netlist, and on the column layout the loop keeps band 13, settles within 50 ps in 0.200 µs and follows the model within 3.60 % of its step (loop6, `doc/notes/loop.md`). A varactor bias centred on vmid settled the loop with 14 cycles but put the supply deviation at fast to 6.82 ps, so it was not kept.
 
 The random jitter is an estimate from simulated sensitivities and device noise (`.noise` at the pump's, the filter's and the ring's bias points, one frequency-noise source for the bias devices that every ring stage shares, an impulse sensitivity function from 32 charge kicks in one transient, and the modulator's shaped quantization noise), each shaped by the loop. `doc/notes/noise.md` gives the method and each source's share, and `doc/phase_noise.png` the spectra by source. The ring stages' own devices make up two thirds to four fifths of it and the shared bias 13 to 34 %.
 

@@ -21,6 +21,19 @@ The run has four parts:
 
 Edges are found by a cubic through the four samples around each crossing, because 50 time steps a cycle leave a linear interpolation error of about 0.05 ps on the period. The ripple runs at fm use 50 steps a cycle, and those at f0 and f0/2 use 100. The trapezoidal rule's small frequency error (0.2 % at 50 steps a cycle) is a constant offset, which the ideal clock at the mean frequency removes.
 
+## Across the window
+
+The varactor is steepest at low vtune, and there the V-to-I steers most of the tail current to the side that sets vb, so the net sensitivity grows as vtune falls. On the extracted column ring the low level of the old window (0.445 V) gave 6.81 ps at fast against 4.38 ps at the lock point. Two changes hold the row now. The varactor-bias tail takes its gate from `pd` through a 0.4 MHz low-pass to vcc, because `pd` followed vcc by only about 0.985 and the tail carried that error into vb. The window is narrowed to 0.475 to 0.625 V, which also keeps Kvco off the varactor's flat top. On the extracted ring (run d2):
+
+| Corner | Bench | Lock point (ps) | Low level (ps) | High level (ps) |
+|---|---|---|---|---|
+| fast | `ring_psr` | 3.56 | 5.19 | 3.27 |
+| tt | `ring_push` | 2.38 | 3.08 | 1.98 |
+| slow | `ring_push` | 4.68 | 4.47 | 5.19 |
+| fast | `ring_push` | 3.60 | 5.11 | 3.25 |
+
+`ring_push` prints the time-domain prediction alone from one held vcc step at each level, which at fast reads within 0.1 ps of the measurement. `doc/notes/supply_window.md` has the attempts, the runs and the figures at tt and slow as they are measured.
+
 ## Edge gain, drift and delay
 
 Taken literally, dVo/dV is the deviation that the step leaves at the first crossing after it. We print this as `supply_gain_edge`, but it does not predict a slow ripple. The step's 10 ps edge pushes the output common mode through the load resistors while the node capacitance holds it back, and the two sides of a switching stage answer differently, so the first crossing moves early by 0.1 to 0.2 ps. A 10 MHz ripple has no such edge. The later edges then drift at a steady rate, often the other way, and that drift is what a slow ripple sees.

@@ -71,6 +71,8 @@ The ladder's levels are the reference current times rppd, and the reference is i
 | slow | 45.6 | 0.459 | 0.586 | 0.713 |
 | fast | 55.2 | 0.442 | 0.565 | 0.688 |
 
+The window was later narrowed to 0.475, 0.575 and 0.625 V at tt (`doc/notes/supply_window.md`) by lengthening R1 and shortening R2 and R3, so vmid and its source resistance stay. In the `ring_push` runs the levels read 0.478, 0.579 and 0.629 V at tt, 0.490, 0.593 and 0.644 V at slow and 0.469, 0.568 and 0.618 V at fast.
+
 `vmid` now has 11.5 kΩ of source resistance instead of 3.75 kΩ, which would have slowed the filter preset from 4 µs to about 7 µs. A second transmission gate in the filter shorts R1 while `preset` is high, so C1 charges through the gate alone. A transient of bias, window block and filter from 0 V gives 5.2 µs at tt, 6.6 µs at slow and 4.0 µs at fast to reach 1 % of `vmid`, against 4.0 µs and 5.2 µs at tt and slow before.
 
 With both changes, 10 mV at 10 MHz on vdd moves the edges by 0.39 ps at tt, 0.46 ps at slow and 0.35 ps at fast (ring_psr's reference and vdd ripple runs, schematic), against 27.1 ps before. The band plan did not move beyond the shift of `vref` itself, which no longer follows vdd between corners (ring_bands, schematic): 2.160 to 4.905 GHz with 4.32 % overlap at tt, 1.749 to 3.893 GHz with 3.86 % at slow and 2.675 to 6.124 GHz with 4.66 % at fast, Kvco 456, 468 and 445 MHz/V.

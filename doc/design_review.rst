@@ -37,7 +37,7 @@ test or run covers the case today, and which part it waits for when it is not co
        fault ``tests/faults/varactor_filter_to_vss.patch`` (C_b to vss, in the layout script and
        the schematic) moves the extracted ring's deviation to 5.36, 2.98 and 6.54 ps at tt, slow and fast, so
        the row catches it at fast (``signoff sim`` of ``ring_psr`` on a patched copy,
-       2026-12-22). On the ring with the filtered varactor-bias tail (f6ffc50) the fault is aimed
+       2026-12-22). On the ring with the filtered varactor-bias tail (4053b61) the fault is aimed
        at ``supply_deviation_predicted``, whose ``ring_push`` predicts 9.83, 4.89 and 10.75 ps at
        tt, slow and fast on a patched copy against 3.08, 5.19 and 5.11 ps on the clean ring
        (``doc/notes/supply_window.md``).
@@ -438,8 +438,8 @@ the pending list).
        the worst (897558b). The tail's gate takes ``pd`` through a 0.4 MHz low-pass to vcc
        (50 kΩ of rppd in five segments and an 8 pF MIM), and the window is narrowed to 0.475 and
        0.625 V. Three attempts and their causes are in ``doc/notes/supply_window.md``.
-     - Covered: ``supply_deviation`` (``ring_psr``) gives 5.19 ps at fast at the low level
-       (0.469 V) on the extracted ring of f6ffc50 (run d2_fast), and ``ring_push``, the
+     - Covered in part: ``supply_deviation`` (``ring_psr``) gives 5.19 ps at fast at the low level
+       (0.469 V) on the extracted ring of 4053b61 (run d2_fast), and ``ring_push``, the
        prediction alone, 3.08, 5.19 and 5.11 ps at tt, slow and fast. ``ring_psr`` at tt and
        slow and the samples are listed in the note as they are run. ``ring_bands`` keeps its
        rows at every corner. The varactor fault now reruns ``ring_push`` and is caught at tt and
@@ -454,7 +454,7 @@ the pending list).
        ``loop_bandwidth_trim`` stays on the pending list for a pump current stepped with the
        fine code.
      - Open: ``make temp-ramp`` prints the lowest and highest Kvco and the crossover at each
-       over the ramp's locked span. On the extracted ring of e6c7ed9 (model) the ramp at tt
+       over the ramp's locked span. On the extracted ring of 53d930d (model) the ramp at tt
        visits 0.472 to 0.636 V with 451 to 697 MHz/V, a crossover of 1.14 to 1.68 MHz, and at
        slow 0.484 to 0.649 V with 464 to 578 MHz/V, 1.08 to 1.32 MHz (hot start 1.38 to
        1.42 MHz), with 60° or more of margin (runs d2r_tt and d2r_slow). The fit's Kvco at the

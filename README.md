@@ -27,7 +27,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **loop6**: `signoff sim signoff/sscg.toml loop --corner tt --out build/loop6` at commit 82f9a6f on 2026-12-23, the ring extracted from its column layout, with the restarts that solve every ring net joining only re-solved nets anew and the 72-cycle closed run, beside four to eight other simulations. Run **loop5** was the same bench on the square layout of 965b662 with 96 closed cycles.
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
-- **d2**: `signoff sim signoff/sscg.toml BENCH --corner CORNER --samples 0` on 2026-12-23 and 2026-12-24, outside CI, on the extracted column ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window: `ring_psr` and `ring_push` on the design of f6ffc50, `ring_bands` and `temp_ramp` at e6c7ed9 (`doc/notes/supply_window.md`).
+- **d2**: `signoff sim signoff/sscg.toml BENCH --corner CORNER --samples 0` on 2026-12-23 and 2026-12-24, outside CI, on the extracted column ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window: `ring_psr` and `ring_push` on the design of 4053b61, `ring_bands` and `temp_ramp` at 53d930d (`doc/notes/supply_window.md`).
 - **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
 
 CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 5,277 s, with the typical loop's 128 closed cycles (3,808 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,441 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.

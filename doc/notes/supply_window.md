@@ -1,6 +1,6 @@
 # Supply rejection across the vtune window
 
-Drift tracking lets vtune sit anywhere between the window comparators' levels, so `ring_psr` measures the supply deviation at the lock point and at both levels and judges the worst (`doc/supply_rejection.md`). The ring now holds the 6 ps limit across the window through two changes, both in f6ffc50:
+Drift tracking lets vtune sit anywhere between the window comparators' levels, so `ring_psr` measures the supply deviation at the lock point and at both levels and judges the worst (`doc/supply_rejection.md`). The ring now holds the 6 ps limit across the window through two changes, both in 4053b61:
 
 - The varactor-bias tail `xmpt` takes its gate from `pd` through a low-pass to vcc (`xrpt`, rppd 0.5 × 96.5 µm in five segments, about 50 kΩ, and `xcpt`, a 74 µm MIM of about 8 pF, a pole near 0.4 MHz). At DC the tail is mirrored as before, and at the ripple frequency its gate follows vcc.
 - The window ladder in `spice/vwin.sp` puts vl, vmid and vh at 0.475, 0.575 and 0.625 V in place of 0.45, 0.575 and 0.70 V. vmid and its source resistance stay, because R1 + R2 keep their total length.
@@ -62,13 +62,13 @@ At fast and the low level the tail group fell from 3.1 % to 0.1 % of the supply 
 | Kvco near 3.0 GHz (MHz/V) | | 505.9 | 500.0 | 515.2 |
 | Ring top (GHz) | | 5.09 | 4.19 | 6.05 |
 
-These are the column's figures before the change (`doc/notes/layout.md`) to within 0.01 in the last place, since the filter moves nothing at DC. The runs are d2s_tt, d2s_slow and d2s_fast at e6c7ed9.
+These are the column's figures before the change (`doc/notes/layout.md`) to within 0.01 in the last place, since the filter moves nothing at DC. The runs are d2s_tt, d2s_slow and d2s_fast at 53d930d.
 
 The first run of the bench on d2 at fast stopped: under KLU, no band found its operating point at vtune 0.35 V (a singular matrix through every gmin and source step), while every band at 0.80 V did. The same point solved at once with Sparse, with KLU at 0.36 V or at −39 °C, and with KLU on the ring without the filter. The deck now runs with Sparse, which costs 543 s of ngspice CPU at tt against 445 s with KLU and gave the same figures at tt and slow.
 
 ## Gain across the window
 
-The narrower window also keeps the ring off the flat top of the varactor's curve. Over the 0.45 to 0.70 V window the extracted gain of band 12 had run from 709 to about 370 MHz/V, and the fixed pump crossed over at 1.77 to 0.97 MHz at tt. `make temp-ramp` prints the lowest and highest Kvco over the ramp's locked span, with the crossover at each, from the fit's curve at the vtune that the ramp visits and the fit's pump current. On d2 (`signoff sim signoff/sscg.toml temp_ramp --corner C --samples 0`, model fitted to the extracted ring of e6c7ed9, runs d2r_tt and d2r_slow):
+The narrower window also keeps the ring off the flat top of the varactor's curve. Over the 0.45 to 0.70 V window the extracted gain of band 12 had run from 709 to about 370 MHz/V, and the fixed pump crossed over at 1.77 to 0.97 MHz at tt. `make temp-ramp` prints the lowest and highest Kvco over the ramp's locked span, with the crossover at each, from the fit's curve at the vtune that the ramp visits and the fit's pump current. On d2 (`signoff sim signoff/sscg.toml temp_ramp --corner C --samples 0`, model fitted to the extracted ring of 53d930d, runs d2r_tt and d2r_slow):
 
 | Corner | vtune over the ramp (V) | Kvco (MHz/V) | Crossover (MHz) | Fit's Kvco at vl, vmid, vh (MHz/V) | Pump (µA) |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Every ramp kept lock with no slip, flag or window exit, and the phase margin sta
 
 ## The varactor fault
 
-`tests/faults/varactor_filter_to_vss.patch` returns C_b to vss in the layout script and the schematic, a slip that leaves V_b following vcc only through r_b's divider. Its rerun is `ring_push`, 4 to 6 minutes of ngspice CPU a corner, and it is aimed at the project's row `supply_deviation_predicted` (at most 6 ps). On a copy of f6ffc50 with the patch applied and its GDS drawn again (`make layout-gds`), `signoff sim signoff/sscg.toml ring_push --corner C --samples 0` gave:
+`tests/faults/varactor_filter_to_vss.patch` returns C_b to vss in the layout script and the schematic, a slip that leaves V_b following vcc only through r_b's divider. Its rerun is `ring_push`, 4 to 6 minutes of ngspice CPU a corner, and it is aimed at the project's row `supply_deviation_predicted` (at most 6 ps). On a copy of 4053b61 with the patch applied and its GDS drawn again (`make layout-gds`), `signoff sim signoff/sscg.toml ring_push --corner C --samples 0` gave:
 
 | Corner | Lock point (ps) | Low level (ps) | High level (ps) | Row figure, fault (ps) | Row figure, clean (ps) |
 |---|---|---|---|---|---|
@@ -92,4 +92,4 @@ The row catches the fault at tt and at fast. At slow the varactor path outweighs
 
 ## Layout
 
-`xrpt` and `xcpt` sit in the bias row under the column, beside the tail they feed, and the cell is now 622 by 266 µm. `make layout CORNER=tt` at 6f4b04c found no marker in the kit's DRC deck (density excluded) and a match in its LVS deck, and `signoff run signoff/ring.toml --only drc,lvs` passed both. The extracted wiring from ibias, nbc and vb to vcc is 1.76, 2.40 and 131.79 fF, against 1.76, 2.34 and 122.35 fF on the column before (`doc/notes/layout.md`). vb is meant to follow vcc, so its share is harmless, and the extracted ring gives the same band table as the runs above.
+`xrpt` and `xcpt` sit in the bias row under the column, beside the tail they feed, and the cell is now 622 by 266 µm. `make layout CORNER=tt` at ed6bf32 found no marker in the kit's DRC deck (density excluded) and a match in its LVS deck, and `signoff run signoff/ring.toml --only drc,lvs` passed both. The extracted wiring from ibias, nbc and vb to vcc is 1.76, 2.40 and 131.79 fF, against 1.76, 2.34 and 122.35 fF on the column before (`doc/notes/layout.md`). vb is meant to follow vcc, so its share is harmless, and the extracted ring gives the same band table as the runs above.

@@ -331,3 +331,38 @@ def test_window_settings_place_the_lock_point(monkeypatch):
 
     with pytest.raises(ring_psr.SimulationOutputError, match="outside the window"):
         ring_psr.window_settings(None, 22, dict(vmid_run, vtune=0.72))
+
+
+def test_levels_to_measure_in_both_orders():
+    ring_psr = _bench_module()
+    assert ring_psr.levels_to_measure({"lock": 3.60e-12, "low": 5.11e-12, "high": 3.25e-12}) == ["low"]
+    assert ring_psr.levels_to_measure({"lock": 5.11e-12, "low": 3.25e-12, "high": 3.60e-12}) == ["lock"]
+    # slow corner of run d2p_slow: lock at 90.2 % of the worst is measured too
+    assert ring_psr.levels_to_measure({"lock": 4.68e-12, "low": 4.47e-12, "high": 5.19e-12}) == ["lock", "high"]
+    assert ring_psr.levels_to_measure({"lock": 4.68e-12, "low": 4.47e-12, "high": 5.19e-12}, share=0.95) == ["high"]
+    for bad in ({}, {"lock": float("nan")}, {"lock": -1e-12}):
+        with pytest.raises(ValueError):
+            ring_psr.levels_to_measure(bad)
+    with pytest.raises(ValueError):
+        ring_psr.levels_to_measure({"lock": 1e-12}, share=0)
+
+
+def test_judged_deviations_scale_only_upwards():
+    ring_psr = _bench_module()
+    predicted = {"lock": 3.0e-12, "low": 5.0e-12, "high": 4.0e-12}
+    # measured 10 % above its prediction: the others are raised by 10 %
+    judged, scale = ring_psr.judged_deviations(predicted, {"low": 5.5e-12})
+    assert scale == pytest.approx(1.1)
+    assert judged == {"lock": pytest.approx(3.3e-12), "low": 5.5e-12, "high": pytest.approx(4.4e-12)}
+    # measured below its prediction: the others stay at their predictions
+    judged, scale = ring_psr.judged_deviations(predicted, {"low": 4.0e-12})
+    assert scale == 1.0
+    assert judged == {"lock": 3.0e-12, "low": 4.0e-12, "high": 4.0e-12}
+    # two measured levels: the larger ratio sets the scale, in either order
+    for measured in ({"low": 5.0e-12, "high": 4.8e-12}, {"high": 4.8e-12, "low": 5.0e-12}):
+        judged, scale = ring_psr.judged_deviations(predicted, measured)
+        assert scale == pytest.approx(1.2)
+        assert judged["lock"] == pytest.approx(3.6e-12)
+    for bad in ({}, {"mid": 1e-12}, {"low": 0.0}, {"low": float("nan")}):
+        with pytest.raises(ValueError):
+            ring_psr.judged_deviations(predicted, bad)

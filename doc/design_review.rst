@@ -438,11 +438,11 @@ the pending list).
        the worst (897558b). The tail's gate takes ``pd`` through a 0.4 MHz low-pass to vcc
        (50 kΩ of rppd in five segments and an 8 pF MIM), and the window is narrowed to 0.475 and
        0.625 V. Three attempts and their causes are in ``doc/notes/supply_window.md``.
-     - Covered in part: ``supply_deviation`` (``ring_psr``) gives 5.19 ps at fast at the low level
-       (0.469 V) on the extracted ring of 4053b61 (run d2_fast), and ``ring_push``, the
-       prediction alone, 3.08, 5.19 and 5.11 ps at tt, slow and fast. ``ring_psr`` at tt and
-       slow and the samples are listed in the note as they are run. ``ring_bands`` keeps its
-       rows at every corner. The varactor fault now reruns ``ring_push`` and is caught at tt and
+     - Covered: ``supply_deviation`` (``ring_psr``, the worst of the three levels) gives 3.50,
+       4.47 and 5.19 ps at tt, slow and fast on the extracted ring of 4053b61 (runs e_tt,
+       e_slow and e_fast at e70435c), and the five samples at tt 3.27 to 4.21 ps (run e_mm).
+       ``ring_push``, the prediction alone, gives 3.08, 5.19 and 5.11 ps. ``ring_bands`` keeps
+       its rows at every corner. The varactor fault now reruns ``ring_push`` and is caught at tt and
        fast (9.83 and 10.75 ps on a patched copy).
    * - R36
      - Across the drift window the extracted gain of band 12 ran from 709 MHz/V at 0.475 V to

@@ -44,10 +44,16 @@ The runs d1_fast and d2_fast are `signoff sim signoff/sscg.toml ring_psr --corne
 
 At fast and the low level the tail group fell from 3.1 % to 0.1 % of the supply gain, the net sensitivity from +7.44 to +4.88 ps/V and the pushing from −67.1 to −44.3 MHz/V. The prediction reads 5.01 ps against the 5.19 ps measured, with a phase correlation of 1.000.
 
-`ring_psr` at tt and slow and the five mismatch samples on d2 are listed here as they are run:
+`ring_psr` now predicts every level from one held step first and makes the ripple pair only at the levels predicted within 90 % of the worst (`doc/supply_rejection.md`). Its runs on d2 at e70435c (`signoff sim signoff/sscg.toml ring_psr --corner C --samples 0 --out build/runs/e_C`, and `--corner tt --samples 5` for e_mm) give, as vtune in V with the judged deviation in ps, M marking a measured level and P a prediction raised by the run's `prediction_scale`:
 
-| Run | Corner | Lock point | Low level | High level | Row figure (ps) |
-|---|---|---|---|---|---|
+| Run | Corner | Lock point | Low level | High level | Row figure (ps) | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| e_tt | tt | 0.574, 2.70 P | 0.478, 3.50 M | 0.629, 2.25 P | 3.50 | 1,265 |
+| e_slow | slow | 0.546, 3.73 M | 0.490, 4.47 P | 0.644, 4.15 M | 4.47 | 1,529 |
+| e_fast | fast | 0.589, 3.65 P | 0.469, 5.19 M | 0.618, 3.30 P | 5.19 | 1,774 |
+| e_mm | tt, five samples | 0.542 to 0.646 | 0.464 to 0.524 | 0.610 to 0.690 | 3.27 to 4.21 | 664 to 854 a sample |
+
+The measured deviation stood at 1.14 times the prediction at tt (1.13 to 1.16 on the samples), 0.80 at slow on both measured levels and 1.02 at fast, so the prediction's scale varies with the corner while its order of the levels held wherever two or three levels were measured. At slow the low level is judged on its unscaled prediction, 4.47 ps, above the 4.15 ps measured at the high level.
 
 ## Band plan
 

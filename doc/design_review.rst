@@ -450,16 +450,17 @@ the pending list).
        0.97 MHz at tt and to 0.89 MHz at slow, against the specified 1.5 MHz.
      - minor
      - The window's top is 0.625 V, under the varactor's flat part, with the low level at
-       0.475 V (R35). The crossover over a ramp still spans about 1.5:1, so
+       0.475 V (R35). The crossover over a ramp still spans up to 1.7:1, so
        ``loop_bandwidth_trim`` stays on the pending list for a pump current stepped with the
        fine code.
      - Open: ``make temp-ramp`` prints the lowest and highest Kvco and the crossover at each
        over the ramp's locked span. On the extracted ring of 53d930d (model) the ramp at tt
        visits 0.472 to 0.636 V with 451 to 697 MHz/V, a crossover of 1.14 to 1.68 MHz, and at
        slow 0.484 to 0.649 V with 464 to 578 MHz/V, 1.08 to 1.32 MHz (hot start 1.38 to
-       1.42 MHz), with 60° or more of margin (runs d2r_tt and d2r_slow). The fit's Kvco at the
-       low level, vmid and the high level is 698, 608 and 487 MHz/V at tt and 608, 600 and
-       534 MHz/V at slow.
+       1.42 MHz), and at fast 0.464 to 0.625 V with 422 to 789 MHz/V, 1.16 to 2.02 MHz, with
+       58° or more of margin (runs d2r_tt, d2r_slow and d2r_fast). The fit's Kvco at the low
+       level, vmid and the high level is 698, 608 and 487 MHz/V at tt, 608, 600 and 534 MHz/V
+       at slow and 767, 578 and 440 MHz/V at fast.
    * - R37
      - The ``tool:`` reason of ``kit_lvs`` did not hold. The kit's deck extracts a ptap1 or ntap1
        as a device only where the PCell's text marks it, and takes an npn13G2's emitter width

@@ -73,7 +73,7 @@ CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 
 | Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | CI |
 | Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | CI |
 | The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | CI |
-| Crossover over the temperature ramp with the fixed pump (MHz) | | 1.14 to 1.68 | 1.08 to 1.32 | | `temp_ramp` (model) | d2 |
+| Crossover over the temperature ramp with the fixed pump (MHz) | | 1.14 to 1.68 | 1.08 to 1.32 | 1.16 to 2.02 | `temp_ramp` (model) | d2 |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
 | Routing violations of the logic after the stock OpenROAD flow | 0 | 0 | | | `flow` | flow2 |

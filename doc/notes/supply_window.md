@@ -74,15 +74,16 @@ The first run of the bench on d2 at fast stopped: under KLU, no band found its o
 
 ## Gain across the window
 
-The narrower window also keeps the ring off the flat top of the varactor's curve. Over the 0.45 to 0.70 V window the extracted gain of band 12 had run from 709 to about 370 MHz/V, and the fixed pump crossed over at 1.77 to 0.97 MHz at tt. `make temp-ramp` prints the lowest and highest Kvco over the ramp's locked span, with the crossover at each, from the fit's curve at the vtune that the ramp visits and the fit's pump current. On d2 (`signoff sim signoff/sscg.toml temp_ramp --corner C --samples 0`, model fitted to the extracted ring of 53d930d, runs d2r_tt and d2r_slow):
+The narrower window also keeps the ring off the flat top of the varactor's curve. Over the 0.45 to 0.70 V window the extracted gain of band 12 had run from 709 to about 370 MHz/V, and the fixed pump crossed over at 1.77 to 0.97 MHz at tt. `make temp-ramp` prints the lowest and highest Kvco over the ramp's locked span, with the crossover at each, from the fit's curve at the vtune that the ramp visits and the fit's pump current. On d2 (`signoff sim signoff/sscg.toml temp_ramp --corner C --samples 0`, model fitted to the extracted ring of 53d930d, runs d2r_tt, d2r_slow and d2r_fast):
 
 | Corner | vtune over the ramp (V) | Kvco (MHz/V) | Crossover (MHz) | Fit's Kvco at vl, vmid, vh (MHz/V) | Pump (µA) |
 |---|---|---|---|---|---|
 | tt | 0.472 to 0.636 | 451 to 697 | 1.14 to 1.68 | 698, 608, 487 | 63.3 |
 | slow | 0.484 to 0.649 | 464 to 578 | 1.08 to 1.32 | 608, 600, 534 | 58.2 |
 | slow, hot start | 0.484 to 0.545 | 606 to 630 | 1.38 to 1.42 | | 58.2 |
+| fast | 0.464 to 0.625 | 422 to 789 | 1.16 to 2.02 | 767, 578, 440 | 68.8 |
 
-Every ramp kept lock with no slip, flag or window exit, and the phase margin stayed at 60° or more. The span is still about 1.5:1 against the specified 1.5 MHz, so `loop_bandwidth_trim` stays on the pending list. The fast corner's ramp was not run on d2.
+Every ramp kept lock with no slip, flag or window exit, and the phase margin stayed at 58° or more. The span is still 1.2:1 to 1.7:1 about the specified 1.5 MHz, widest at fast, where the varactor's curve bends most across the window, so `loop_bandwidth_trim` stays on the pending list.
 
 ## The varactor fault
 

@@ -71,7 +71,7 @@ loop: check-corner check-kit $(RING_GDS) build
 
 # Ring supply rejection: sinusoid of RIPPLE volts at FM hertz on vcc
 ring-psr: check-corner check-ripple check-kit $(RING_GDS)
-	RIPPLE=$(RIPPLE) FM=$(FM) signoff sim $(CONFIG) ring_psr --corner $(CORNER)
+	PSR_DETAIL=1 RIPPLE=$(RIPPLE) FM=$(FM) signoff sim $(CONFIG) ring_psr --corner $(CORNER)
 
 ring-bands: check-corner check-kit $(RING_GDS)
 	signoff sim $(CONFIG) ring_bands --corner $(CORNER)

@@ -49,6 +49,10 @@ RIPPLE_PERIODS = 1
 # the row order, so runs side by side here only load the cores further. A run by
 # hand on an idle machine may set PARALLEL_RUNS=3.
 PARALLEL_RUNS = int(os.environ.get("PARALLEL_RUNS", "1"))
+# PSR_DETAIL=1 (make ring-psr) adds the supply-gain steps by source group at the
+# worst measured level and, at tt, the ripple at f0, f0/2 and 50 MHz. No row
+# judges them, so CI leaves them out.
+DETAIL = os.environ.get("PSR_DETAIL", "") == "1"
 GROUPS = ["tail", "load", "varactor", "follower"]
 SPLIT_PORTS = {"load": "psr_load", "varactor": "psr_varactor", "follower": "psr_follower"}
 
@@ -735,6 +739,17 @@ def main():
         print_usage(bench)
         return
 
+    if not seed and not DETAIL:
+        # the row's figures and the ripple on vdd alone, against the same reference run
+        vdd_edges = ripple_edges(bench, setting, "ripple_vdd", amplitude, frequency, span, period, 50, "vdd")
+        measured, _, _, mean_period, raw = ripple_figures(fm_edges, amplitude, frequency, None, None, reference)
+        print_deviation(vtune, mean_period, measured, raw, reference, value)
+        print_vdd(vdd_edges, reference, amplitude, frequency, mean_period)
+        print("# the supply-gain steps by source and the ripple at f0, f0/2 and 50 MHz run with PSR_DETAIL=1 "
+              "(make ring-psr)")
+        print_usage(bench)
+        return
+
     # supply gains and slope at the worst level, and the ripple on vdd alone against its reference
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         gains_job = pool.submit(supply_gains, bench, setting, 1 / found[setting]["f0"])
@@ -789,12 +804,7 @@ def main():
         return
 
     # the same ripple on vdd alone, against the same reference run
-    vdd_measured = psr.measure(vdd_edges, reference)
-    vdd_raw = psr.measure(vdd_edges)
-    print(f"vdd_deviation_pp_ps = {vdd_measured['deviation_pp'] * 1e12:.4f}")
-    print(f"vdd_deviation_pp_ps_raw = {vdd_raw['deviation_pp'] * 1e12:.4f}")
-    vdd_pushing = psr.pushing_from_deviation(vdd_measured["deviation_pp"], frequency, 1 / mean_period) / amplitude
-    print(f"vdd_pushing_mhz_per_v = {vdd_pushing / 1e6:.2f}")
+    print_vdd(vdd_edges, reference, amplitude, frequency, mean_period)
 
     # ripple at f0, where cycle-to-cycle jitter has its null, at f0/2, where it peaks, and at 50 MHz
     if os.environ.get("SIGNOFF_CORNER", "tt") != "tt":
@@ -830,6 +840,15 @@ def print_deviation(vtune, mean_period, measured, raw, reference, judged):
     print(f"deviation_pp_ps = {judged * 1e12:.4f}")
     print(f"deviation_pp_ps_raw = {raw['deviation_pp'] * 1e12:.4f}")
     print(f"reference_pp_ps = {psr.measure(reference)['deviation_pp'] * 1e12:.4f}")
+
+
+def print_vdd(vdd_edges, reference, amplitude, frequency, mean_period):
+    vdd_measured = psr.measure(vdd_edges, reference)
+    vdd_raw = psr.measure(vdd_edges)
+    print(f"vdd_deviation_pp_ps = {vdd_measured['deviation_pp'] * 1e12:.4f}")
+    print(f"vdd_deviation_pp_ps_raw = {vdd_raw['deviation_pp'] * 1e12:.4f}")
+    vdd_pushing = psr.pushing_from_deviation(vdd_measured["deviation_pp"], frequency, 1 / mean_period) / amplitude
+    print(f"vdd_pushing_mhz_per_v = {vdd_pushing / 1e6:.2f}")
 
 
 def print_usage(bench):

@@ -169,7 +169,7 @@ and then runs the main job, the whole transistor loop at the typical corner, wit
 | Target | What it does | CPU time of one run |
 |---|---|---|
 | `make loop CORNER=tt` | whole transistor loop on the extracted ring, prints lock, static phase error, settling time, power and the step agreement with the model (`CORNER` is tt, slow or fast) | 3,099 s at tt (loop6), 3,442 s at slow, 4,958 s at fast |
-| `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring and bias for `RIPPLE` volts at `FM` hertz on vcc with vtune held, the time-domain prediction beside it, the same ripple on vdd, and at tt the ripple at f0, f0/2 and 50 MHz (`RIPPLE` above 0 and up to 125 mV, `FM` from 1 MHz to 3.2 GHz) | 3,577 s at tt |
+| `make ring-psr RIPPLE=10m FM=10e6` | phase deviation of the ring and bias for `RIPPLE` volts at `FM` hertz on vcc with vtune held at the lock point and both window levels, the time-domain prediction beside it with the supply gain of each source group (which CI leaves out), the same ripple on vdd, and at tt the ripple at f0, f0/2 and 50 MHz (`RIPPLE` above 0 and up to 125 mV, `FM` from 1 MHz to 3.2 GHz) | 3,577 s at tt |
 | `make ring-bands` | band table of the ring at `CORNER` | 9 to 13 min a corner (not rerun here) |
 | `make model-fit CORNER=fast` | fits the phase-domain model to the block benches at `CORNER` and prints its parameters, crossover and phase margin | 725 s at fast |
 | `make budget` | random-jitter estimate (model) at the slow corner, or at `CORNER` when given, each source's share, and `doc/phase_noise.png` | 1,515 s at slow |

@@ -10,7 +10,7 @@ For a sinusoidal ripple A sin(2π fm t), period k sees the ripple averaged over 
 
 `benches/ring_psr.py` simulates the ring, the bias, the window block and the loop filter, schematic, with the taps loaded by one npn13G2 emitter follower per side (the input stage of the outbuf, divider and prescaler). As in the top, `vmid` of the window block feeds both the ring's `vref` and the filter's preset gate, which ties vctrl to it, so vtune (0.574 V at tt) is held through the filter's own impedance. The code bits, the enable and the preset are tied to the vdd node itself, as the logic would drive them. The coarse band is chosen by a short binary search for the code nearest 3.0 GHz at vmid, with the fine bank at mid code, as band search does it. The ring is started by a 100 ps current kick into p1, after which that source carries no current.
 
-Drift tracking lets vtune sit anywhere between the window comparators' thresholds, the levels `vl` and `vh` of the window ladder, so the deviation is measured at three levels of vtune and the worst of them is `deviation_pp_ps`. The kept band's frequency is also taken at `vl` and `vh`, and its lock point is where the parabola through the three points reaches 3.0 GHz. At each window level the fine code is the one that drift tracking would have stepped to, estimated from a nominal step of −0.55 %, so the ring runs within about one LSB of 3.0 GHz there too. A lock point outside the window is one that drift tracking brings back to the window's edge, so it takes that level's runs. At the lock point and the window levels the filter's preset gate is fed from a DC source at the level, while the ring's `vref` stays on `vmid`. At every level the deviation is first predicted from one held 10 mV step on vcc (`predicted_pp_ps_lock`, `_low`, `_high`, the method of step 3 below with the whole rail stepped). The ripple runs of step 2 are then made only at the levels whose prediction comes within 90 % of the largest, because a pair of them costs about five times the three predictions. At the other levels the prediction is judged, raised by the largest ratio of measured to predicted deviation among the measured levels when that ratio is above one (`prediction_scale`). In run d2_fast, which measured all three levels at fast, the prediction agreed with the ripple runs within 1.6 % (3.60, 5.11 and 3.25 ps predicted against 3.56, 5.19 and 3.27 ps measured). Each level prints its vtune, fine code, f0, prediction, measured deviation where it ran and judged deviation (`deviation_pp_ps_lock`, `deviation_pp_ps_low` and `deviation_pp_ps_high`), and the worst judged level gives `deviation_pp_ps`. The ripple on vdd then runs at the worst measured level alone, and the figures without a level suffix belong to it. The supply steps by source group and the other ripple frequencies run there too with `PSR_DETAIL=1`, which `make ring-psr` sets and CI does not, since no row judges them.
+Drift tracking lets vtune sit anywhere between the window comparators' thresholds, the levels `vl` and `vh` of the window ladder, so the deviation is measured at three levels of vtune and the worst of them is `deviation_pp_ps`. The kept band's frequency is also taken at `vl` and `vh`, and its lock point is where the parabola through the three points reaches 3.0 GHz. At each window level the fine code is the one that drift tracking would have stepped to, estimated from a nominal step of −0.55 %, so the ring runs within about one LSB of 3.0 GHz there too. A lock point outside the window is one that drift tracking brings back to the window's edge, so it takes that level's runs. At the lock point and the window levels the filter's preset gate is fed from a DC source at the level, while the ring's `vref` stays on `vmid`. At every level the deviation is first predicted from one held 10 mV step on vcc (`predicted_pp_ps_lock`, `_low`, `_high`, the method of step 3 below with the whole rail stepped). The ripple runs of step 2 are then made only at the levels whose prediction comes within 90 % of the largest, because a pair of them costs about five times the three predictions. At the other levels the prediction is judged, raised by the largest ratio of measured to predicted deviation among the measured levels when that ratio is above one (`prediction_scale`). In run d2_fast, which measured all three levels at fast, the prediction agreed with the ripple runs within 1.6 % (3.60, 5.11 and 3.25 ps predicted against 3.56, 5.19 and 3.27 ps measured). At tt the measured deviation stood at 1.14 times the prediction and at slow at 0.80 times on both measured levels (runs e_tt and e_slow), so the prediction's scale moves with the corner, while its order of the levels held wherever two or three were measured. Each level prints its vtune, fine code, f0, prediction, measured deviation where it ran and judged deviation (`deviation_pp_ps_lock`, `deviation_pp_ps_low` and `deviation_pp_ps_high`), and the worst judged level gives `deviation_pp_ps`. The ripple on vdd then runs at the worst measured level alone, and the figures without a level suffix belong to it. The supply steps by source group and the other ripple frequencies run there too with `PSR_DETAIL=1`, which `make ring-psr` sets and CI does not, since no row judges them.
 
 The run has four parts:
 

@@ -511,12 +511,18 @@ the pending list).
      - The closed run lasts 72 cycles, sized from the run's own settling (22 to 25 cycles) and the
        32-cycle window, and the loop and ten-cycle benches start from the extracted ring's bands.
        The fault reruns ``temp_ramp`` at tt for the row ``drift_lock_ramp``. KLU runs in the
-       settling, output-buffer and fit decks whose operating point it solves.
-     - Open: the loop bench took 3,025 s of wall time and 3,749 s of CPU in run loop6, and each
-       CI run prints each configuration's wall time. Summed from the benches' measured CPU, the
-       rows need about 92 minutes of the eight cores, with ``ring_psr`` at three vtune levels a
-       third of it, so CI is now bound by the cores and not by the loop; the estimate is about
-       135 minutes, over the limit (``doc/notes/ci.md``, ``ci_wall_time`` on the pending list).
+       settling, output-buffer and fit decks whose operating point it solves. ``ring_psr``
+       predicts every vtune level from one held step and makes its 105 ns ripple pairs only
+       where the prediction is near the worst, and the divider and spur benches start their
+       searches at the corner's own codes.
+     - Covered in part: the fresh-clone CI of e3e5aa7 took 88.6 minutes, its sign-off 87.8
+       minutes (``signoff/sscg.toml`` 5,269 s with ``-j 8``, its faults' reruns 590 s of that,
+       beside ``signoff/ring.toml`` 2,186 s), and printed each configuration's wall time; its
+       loop bench took 3,611 s of wall time and 3,746 s of CPU. ``ring_psr`` now runs its ripple
+       pairs only at the levels that its step prediction puts within 90 % of the worst, and the
+       varactor fault reruns ``ring_push``. The 60 minutes aimed at are not reached: the rows
+       need about 32,700 s of CPU on the eight cores (``doc/notes/ci.md``, ``ci_wall_time`` on
+       the pending list).
    * - L1
      - A lock detector that judges only the 128-cycle window count passes a loop held 0.3 % off
        frequency: div_clk drifts onto ref_clk's falling edge and stays there, single cycles

@@ -76,7 +76,8 @@ LOGIC_PINS = {
 
 PLOTS = [
     ("ring_tuning.png", "Tuning curves of every band at each corner, extracted ring", "`benches/plot_tuning.py`"),
-    ("lock_transient.png", "Lock transient of the whole transistor loop at tt, extracted ring", "the `loop` bench"),
+    ("lock_transient.png", "Lock transient of the whole transistor loop at tt, extracted ring",
+     "`doc/plot_lock_transient.py` from the `loop` bench's `lock_transient.csv` of the run named on the plot"),
     ("phase_noise.png", f"Closed-loop phase noise by source at the worst corner, an {ESTIMATE}",
      "`make budget`"),
     ("ring_layout.png", "Layout of the ring", "`make layout`"),

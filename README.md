@@ -19,7 +19,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 The ring's figures come from its extracted layout (`signoff extract`, C only), and every other block's from its schematic, on the kit's models, except where the Bench column names the model. The column "Run" names the run that printed each figure:
 
-- **CI**: `.ci/run` in a fresh clone of commit bfbe76e on 2026-12-23 with `../shared` beside it and an empty HOME, the ring extracted from its layout. It ran `signoff run signoff/sscg.toml -j 7` beside `signoff run signoff/ring.toml -j 1`; `signoff/ring.toml` ended SIGNOFF PASS and `signoff/sscg.toml` SIGNOFF OPEN, with every failed item on the pending list, and CI passed. Its ring, ring_bands, ring_psr, pump_spur, settle and cycles figures are those of the CI of 11c6909 (same ring and benches, with the loop's and the ten-cycle runs' restarts solving the extracted ring's varactor-bias and code-line nodes anew), and its typical loop printed the loop4 run's figures.
+- **CI**: `.ci/run` in a fresh clone of commit e3e5aa7 on 2026-12-24 with `../shared` beside it and an empty HOME, the ring extracted from its column layout with the filtered varactor-bias tail. It ran `signoff run signoff/sscg.toml -j 8` beside `signoff run signoff/ring.toml -j 1`; both ended SIGNOFF PASS, and CI passed. `doc/datasheet.md` is built from this run.
 - **ext**: `signoff run signoff/sscg.toml -j 8` in a fresh clone of commit 291d418 on 2026-12-22, the same design before the bench repairs of 11c6909. It printed the same figures as CI to within 0.1 %, except the divider's (its bench then took its starting band codes from the schematic ring and missed 3.0 and 3.2 GHz at fast) and the overlap at fast (5.43 %).
 - **sch**: `signoff sim` of the bench on the schematic ring on 2026-12-21 or 2026-12-22, before the layout; the figure was not rerun on the extracted ring.
 - **loop3**: `signoff sim signoff/sscg.toml loop --corner tt` at commit 2aa855c on 2026-12-23, the ring extracted, with the 128-cycle closed run.
@@ -30,58 +30,57 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **d2**: `signoff sim signoff/sscg.toml BENCH --corner CORNER --samples 0` on 2026-12-23 and 2026-12-24, outside CI, on the extracted column ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window: `ring_psr` and `ring_push` on the design of 4053b61, `ring_bands` and `temp_ramp` at 53d930d (`doc/notes/supply_window.md`).
 - **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
 
-CI took about 93 minutes in all, of which sign-off 5,277 s: `signoff/sscg.toml` 5,277 s, with the typical loop's 128 closed cycles (3,808 s of CPU for the bench) before its faults' reruns, and `signoff/ring.toml` 1,441 s beside it. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
+CI took 88.6 minutes in all, of which sign-off 87.8 minutes: `signoff/sscg.toml` 5,269 s, its three faults' reruns 590 s of that, and `signoff/ring.toml` 2,186 s beside it. The typical loop's bench took 3,611 s of wall time (3,746 s of CPU) in it. `doc/notes/ci.md` gives each bench's share. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
 
 | Figure | Limit | tt | slow | fast | Bench | Run |
 |---|---|---|---|---|---|---|
-| Whole transistor loop locked from its preset with a 645 ps phase error, 72 closed cycles | 1 | 1 | | | `loop` | loop6 |
-| Power of both rails in the locked window (mW) | ≤ 70 | 47.13 | | | `loop` | loop6 |
-| Static phase error over the last 32 cycles (ps), settling within 50 ps (µs) | | 26.0, 0.200 | | | `loop` | loop6 |
-| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 3.60 | | | `loop` against `model` | loop6 |
+| Whole transistor loop locked from its preset with a 645 ps phase error, 72 closed cycles | 1 | 1 | | | `loop` | CI |
+| Power of both rails in the locked window (mW) | ≤ 70 | 47.13 | | | `loop` | CI |
+| Static phase error over the last 32 cycles (ps), settling within 50 ps (µs) | | 29.0, 0.200 | | | `loop` | CI |
+| Largest difference of the model's and the loop's phase-step responses (%) | ≤ 20 | 3.80 | | | `loop` against `model` | CI |
 | Ten cycles on transistors: divider count errors | 0 | 0 | 0 | 0 | `cycles` | CI |
 | Ten cycles on transistors: correction of the right sign | 1 | 1 | 1 | 1 | `cycles` | CI |
 | Settling run locked (behavioural ring and dividers fitted at the corner, the rest transistors) | 1 | 1 | 1 | 1 | `settle` | CI |
-| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 14.87 | 12.73 | 17.39 | `settle` | CI |
-| Lowest band frequency (GHz) | ≤ 2.8 | 2.084 | 1.723 | 2.515 | `ring_bands` | d2 |
-| Highest band frequency (GHz) | ≥ 3.2 | 4.410 | 3.636 | 5.267 | `ring_bands` | d2 |
-| Band overlap (%) | ≥ 3.0 | 5.16 | 3.85 | 5.50 | `ring_bands` | d2 |
-| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 506 | +1, 500 | +1, 515 | `ring_bands` | d2 |
-| Supply deviation, 10 mV at 10 MHz on vcc, worst of the lock point and both window levels (ps pk-pk) | ≤ 6 | | | 5.19 | `ring_psr` | d2 |
-| The same predicted from one held vcc step (ps pk-pk) | ≤ 6 | 3.08 | 5.19 | 5.11 | `ring_push` | d2 |
-| Supply deviation with vtune at vmid, before the filter and the narrowed window (ps pk-pk) | ≤ 6 | 4.12 | 4.69 | 4.54 | `ring_psr` | CI |
-| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.97 to 5.52 | | | `ring_psr` | CI |
+| Largest difference of the model's and the settling run's phase-step responses (%) | ≤ 20 | 13.90 | 12.59 | 17.37 | `settle` | CI |
+| Lowest band frequency (GHz) | ≤ 2.8 | 2.084 | 1.723 | 2.515 | `ring_bands` | CI |
+| Highest band frequency (GHz) | ≥ 3.2 | 4.410 | 3.636 | 5.267 | `ring_bands` | CI |
+| Band overlap (%) | ≥ 3.0 | 5.16 | 3.85 | 5.50 | `ring_bands` | CI |
+| Sign of df/dvtune in every band, Kvco near 3 GHz (MHz/V) | positive | +1, 506 | +1, 500 | +1, 515 | `ring_bands` | CI |
+| Supply deviation, 10 mV at 10 MHz on vcc, worst of the lock point and both window levels (ps pk-pk) | ≤ 6 | 3.50 | 4.47 | 5.19 | `ring_psr` | CI |
+| The same predicted from one held vcc step (ps pk-pk) | ≤ 6 | 3.08 | 5.19 | 5.11 | `ring_push` | CI |
+| The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.27 to 4.21 | | | `ring_psr` | CI |
 | The same, five mismatch samples at slow and fast, extracted square ring (ps pk-pk) | ≤ 6 | | 3.88 to 5.13 | 4.37 to 6.12 (pending) | `ring_psr` | psr3 (`doc/notes/supply_mismatch.md`) |
-| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.40 | 0.37 | 0.32 | `ring_psr` | CI |
-| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −89.2 | −87.4 | −87.9 | `pump_spur` | CI |
-| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 709 | 534 | 591 | `pump_spur` | CI |
-| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −92.3 to −84.7 | | | `pump_spur` | CI |
-| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −71.1 | −73.5 | −70.9 | `pump_spur` | CI |
-| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.78, 60.1 | 1.30, 61.6 | 1.68, 60.5 | `pump_spur` | CI |
+| The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.47 | 0.56 | 0.40 | `ring_psr` | CI |
+| Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.3 | −87.5 | −92.4 | `pump_spur` | CI |
+| Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 627 | 626 | 528 | `pump_spur` | CI |
+| The spur at tt, five mismatch samples (dBc) | ≤ −32 | −97.0 to −85.4 | | | `pump_spur` | CI |
+| Spur with 10 mV at 125 MHz on vdd (dBc) | ≤ −32 | −71.9 | −72.7 | −72.5 | `pump_spur` | CI |
+| Crossover (MHz) and phase margin (°) from measured Kvco and pump current | ≥ 50° | 1.58, 60.9 | 1.48, 61.2 | 1.54, 61.1 | `pump_spur` | CI |
 | Pump current (µA) and up/down mismatch over 0.35 to 0.80 V (%) | < 3 % | 65.7, 1.16 | 60.0, 1.47 | 72.4, 1.32 | `pump_check` | sim |
 | Dump recovery after a 5 ns one-sided pulse (ns) | | 3.4 | 5.0 | 2.1 | `pump_check` | sim |
 | Output swing at 3.2 GHz, smaller side (mV) | ≥ 250 | 406 | 402 | 416 | `outbuf` | CI |
 | Prescaler count errors at 3.0, 3.2 GHz and the ring's top | 0 | 0 | 0 | 0 | `prescaler` | CI |
-| Ring top, clocking the divider chain through its limiter (GHz) | | 4.97 | 4.10 | 5.91 | `divider` | CI |
+| Ring top, clocking the divider chain through its limiter (GHz) | | 5.09 | 4.19 | 6.05 | `divider` | CI |
 | Divider count errors at 3.0, 3.2 GHz and the top, modulus sequence through modreg, odd moduli included | 0 | 0 | 0 | 0 | `divider` | CI |
-| Smallest P window margin (ps) | ≥ 0 | 713 | 1011 | 509 | `divider` | CI |
+| Smallest P window margin (ps) | ≥ 0 | 711 | 1010 | 511 | `divider` | CI |
 | Divider chain, limiter, modreg and one c2cmos at 3.0 GHz (mW) | | 18.8 | 16.1 | 22.2 | `divider` | CI |
 | Bias start-up after a 2 ns ramp, worst supply order (ns) | ≤ 150 | 76 | 134 | 95 | `bias_check` | sim |
 | Bias started on every one of five mismatch samples and three supply orders | 1 | 1 | | | `bias_check` | CI |
-| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.33 | 6.88 | 4.71 | `model` (model) | CI |
-| Spread depth (%) | 0.45 to 0.55 | 0.5012 | 0.5016 | 0.5013 | `model` (model) | CI |
-| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 27) | 0 | `model` (model) | CI |
-| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0023 | 0.00009, 0.0010 | 0.00009, 0.0016 | `model` (model) | CI |
-| Cold lock, band search included (µs) | ≤ 15 stretch | 15.66 | 14.63 | 15.66 | `model` (model) | CI |
-| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 701, 1.69, 60.0 | 537, 1.24, 61.1 | 571, 1.52, 60.8 | `model` (model) | CI |
-| Crossover over the temperature ramp with the fixed pump (MHz) | | 1.14 to 1.68 | 1.08 to 1.32 | 1.16 to 2.02 | `temp_ramp` (model) | d2 |
+| Random jitter, 100 kHz to 62.5 MHz, spread off (ps rms, estimate) | ≤ 20 | 5.87 | 7.48 | 4.93 | `model` (model) | CI |
+| Spread depth (%) | 0.45 to 0.55 | 0.5013 | 0.5014 | 0.5013 | `model` (model) | CI |
+| Loss-of-lock events over 165 °C in 200 µs, both ways, and from a hot start | 0 | 0 | 0 (hot start: 0, fine codes 16 to 31) | 0 | `model` (model) | CI |
+| Monitor: mean frequency error (%), depth error (points) | ±0.05 | 0.00009, 0.0007 | 0.00009, 0.0007 | 0.00009, 0.0015 | `model` (model) | CI |
+| Cold lock, band search included (µs) | ≤ 15 stretch | 14.63 | 15.66 | 15.66 | `model` (model) | CI |
+| The fit's Kvco at the lock point (MHz/V), crossover (MHz) and phase margin (°) | | 623, 1.52, 60.7 | 627, 1.42, 60.9 | 518, 1.39, 61.2 | `model` (model) | CI |
+| Crossover over the temperature ramp with the fixed pump (MHz) | | 1.14 to 1.68 (CI) | 1.08 to 1.32 | 1.16 to 2.02 | `temp_ramp` (model) | d2 |
 | Output bits unknown after reset (Icarus) | 0 | 0 | | | `logic` | CI |
 | Failed checks of the logic bench around the model | 0 | 0 | | | `logic` | CI |
-| Routing violations of the logic after the stock OpenROAD flow | 0 | 0 | | | `flow` | flow2 |
-| Worst setup and hold slack of the routed logic with a 5 % derate (ns) | ≥ 0 | | 0.495, 0.300 | 1.270, 0.098 | `flow` | flow2 |
+| Routing violations of the logic after the stock OpenROAD flow | 0 | 0 | | | `flow` | CI |
+| Worst setup and hold slack of the routed logic with a 5 % derate (ns) | ≥ 0 | | 0.495, 0.300 | 1.270, 0.098 | `flow` | CI |
 
 ### Before and after extraction
 
-The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, on the ring's schematic with its estimated wire loads (12 fF a tap node) and its fixed 2.95 um MIM on every node. The extracted column is the **CI** run above, after the band plan was mended for the drawn ring: the fixed MIM out and the varactor grown from 18 to 21 um (`doc/notes/layout.md`).
+The schematic column is the fresh-clone CI run of commit d7e9082 on 2026-12-22, on the ring's schematic with its estimated wire loads (12 fF a tap node) and its fixed 2.95 um MIM on every node. The extracted column is the fresh-clone CI of bfbe76e on 2026-12-23 (whose ring, band, supply, spur, settling and ten-cycle figures are those of the CI of 11c6909) on the square layout, after the band plan was mended for the drawn ring: the fixed MIM out and the varactor grown from 18 to 21 um (`doc/notes/layout.md`). Its loop rows are run loop6 on the column layout. The **CI** run of the table above is on the column layout with the filtered varactor-bias tail.
 
 | Figure | Limit | Schematic tt, slow, fast | Extracted tt, slow, fast |
 |---|---|---|---|
@@ -119,7 +118,7 @@ The `loop` bench runs every analog block on transistors, with the modulator in c
 
 On the schematic ring, in the CI run of d7e9082, the loop kept band 16 (3.0155 GHz at vmid against 2.9491 GHz in band 17), measured 598 MHz/V, and ran 0.028 % fast before closure. From 642 ps at the first reference edge it settled within 50 ps in 0.208 µs, held a static phase error of 24.2 ps with every divider cycle counted right, and drew 47.22 mW from both rails. The model, fitted at tt beside the closed run and started from the run's measured state, follows the run's phase error within 3.43 % of the step. No run needed a retry.
 
-On the extracted ring (**CI** run) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when that 65-cycle run ended, so `locked` was 0. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. With 128 closed cycles (**loop3** run) the same band and preset lock: settled within 50 ps in 0.56 µs, static phase error 154.1 ps, 46.92 mW, every count right. That closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s for 180,730. After the restart was mended (**loop4** run) the loop kept band 12 (3.0215 GHz at vmid against 2.9541 GHz in band 13), measured 601.2 MHz/V between 0.508 V and vmid, preset vtune to 0.530 V and ran 0.038 % off before closure. It settled within 50 ps in 0.44 µs with a static phase error of −1.8 ps, every count right, and 47.22 mW. Its closed run took 3,355 s of CPU for 159,151 time points, and the whole bench 3,822 s for 180,680, with no retry. Its restarts still held the joints of the extracted ring's split resistors, so vb settled for some 5 ns after each restart, the gain probe read 601 MHz/V where the ring has about 670, and the model started 0.14 % away from the ring: the step agreement was 40.99 %. With those joints solved anew (**loop6** run, column layout) every probe holds vb within 0.03 mV of its operating point. The loop kept band 13 (2.9968 GHz at vmid against 3.0662 GHz in band 12 and 2.9394 GHz in band 14), measured 662.3 MHz/V between 0.508 V and vmid, preset vtune to 0.572 V and ran 0.016 % fast before closure. From 645 ps at the first reference edge it settled within 50 ps in 0.200 µs, overshot by 11 ps, held a static phase error of 26.0 ps with every count right and no window flag, and drew 47.13 mW. The model follows it within 3.60 % of the step. The closed run took 2,452 s of CPU for 91,244 time points, and the whole bench 3,099 s (3,749 s with the model's fit beside it) and 3,025 s of wall time, with no retry. `doc/lock_transient.png` shows its phase error and vtune, from the `lock_transient.csv` that the bench writes in its folder (`doc/plot_lock_transient.py`).
+On the extracted ring (the CI of 11c6909) the loop kept band 13 (2.9682 GHz at vmid against 3.0399 GHz in band 12), measured 436.5 MHz/V between vmid and 0.648 V, preset vtune to 0.634 V and ran 0.017 % off before closure. Every divider cycle counted its modulus, but the phase error with the modulator's pattern removed still drifted 3.7 ps a cycle when that 65-cycle run ended, so `locked` was 0. The closed run took 1,685 s of CPU for 81,548 time points and the whole bench 2,374 s for 103,126, with one retry of the `band12` probe at a 3 % shorter step. With 128 closed cycles (**loop3** run) the same band and preset lock: settled within 50 ps in 0.56 µs, static phase error 154.1 ps, 46.92 mW, every count right. That closed run took 3,023 s of CPU for 159,154 time points, and the whole bench 4,163 s for 180,730. After the restart was mended (**loop4** run) the loop kept band 12 (3.0215 GHz at vmid against 2.9541 GHz in band 13), measured 601.2 MHz/V between 0.508 V and vmid, preset vtune to 0.530 V and ran 0.038 % off before closure. It settled within 50 ps in 0.44 µs with a static phase error of −1.8 ps, every count right, and 47.22 mW. Its closed run took 3,355 s of CPU for 159,151 time points, and the whole bench 3,822 s for 180,680, with no retry. Its restarts still held the joints of the extracted ring's split resistors, so vb settled for some 5 ns after each restart, the gain probe read 601 MHz/V where the ring has about 670, and the model started 0.14 % away from the ring: the step agreement was 40.99 %. With those joints solved anew (**loop6** run, column layout) every probe holds vb within 0.03 mV of its operating point. The loop kept band 13 (2.9968 GHz at vmid against 3.0662 GHz in band 12 and 2.9394 GHz in band 14), measured 662.3 MHz/V between 0.508 V and vmid, preset vtune to 0.572 V and ran 0.016 % fast before closure. From 645 ps at the first reference edge it settled within 50 ps in 0.200 µs, overshot by 11 ps, held a static phase error of 26.0 ps with every count right and no window flag, and drew 47.13 mW. The model follows it within 3.60 % of the step. The closed run took 2,452 s of CPU for 91,244 time points, and the whole bench 3,099 s (3,749 s with the model's fit beside it) and 3,025 s of wall time, with no retry. In the **CI** run, on the ring with the filtered varactor-bias tail and the narrowed window, the loop kept band 13 (662.5 MHz/V), settled within 50 ps in 0.200 µs, held a static phase error of 29.0 ps with every count right, drew 47.13 mW and followed the model within 3.80 % of the step. Its bench took 3,746 s of CPU and 3,611 s of wall time beside the other rows. `doc/lock_transient.png` shows that run's phase error and vtune, from the `lock_transient.csv` that the bench writes in its folder (`doc/plot_lock_transient.py`).
 
 ### At the slow and fast corners
 

@@ -28,6 +28,7 @@ The ring's figures come from its extracted layout (`signoff extract`, C only), a
 - **psr3**: `signoff sim signoff/sscg.toml ring_psr --corner slow` and `--corner fast` with their five mismatch samples, at the ring of 7e9740e (unchanged since) on 2026-12-23, outside CI.
 - **sim**: `signoff sim signoff/sscg.toml BENCH --corner CORNER` on 2026-12-21 or 2026-12-22, one run a corner, on blocks that hold no ring and are unchanged since.
 - **d2**: `signoff sim signoff/sscg.toml BENCH --corner CORNER --samples 0` on 2026-12-23 and 2026-12-24, outside CI, on the extracted column ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window: `ring_psr` and `ring_push` on the design of 4053b61, `ring_bands` and `temp_ramp` at 53d930d (`doc/notes/supply_window.md`).
+- **e_mmfast**: `signoff sim signoff/sscg.toml ring_psr --corner fast --samples 5 -j 3 --out build/runs/e_mmfast` at commit e3e5aa7 on 2026-12-24, outside CI, at the lowest priority beside the CI run.
 - **flow2**: `signoff sim signoff/sscg.toml flow --out build/flow2` at commit 60f6d7d on 2026-12-23, the logic through the kit's stock OpenROAD flow, timed on its own extraction of the routed layout.
 
 CI took 88.6 minutes in all, of which sign-off 87.8 minutes: `signoff/sscg.toml` 5,269 s, its three faults' reruns 590 s of that, and `signoff/ring.toml` 2,186 s beside it. The typical loop's bench took 3,611 s of wall time (3,746 s of CPU) in it. `doc/notes/ci.md` gives each bench's share. `signoff/pending` lists each row and part that is not met or not built yet, with its reason.
@@ -49,7 +50,7 @@ CI took 88.6 minutes in all, of which sign-off 87.8 minutes: `signoff/sscg.toml`
 | Supply deviation, 10 mV at 10 MHz on vcc, worst of the lock point and both window levels (ps pk-pk) | ≤ 6 | 3.50 | 4.47 | 5.19 | `ring_psr` | CI |
 | The same predicted from one held vcc step (ps pk-pk) | ≤ 6 | 3.08 | 5.19 | 5.11 | `ring_push` | CI |
 | The same, five mismatch samples at tt (ps pk-pk) | ≤ 6 | 3.27 to 4.21 | | | `ring_psr` | CI |
-| The same, five mismatch samples at slow and fast, extracted square ring (ps pk-pk) | ≤ 6 | | 3.88 to 5.13 | 4.37 to 6.12 (pending) | `ring_psr` | psr3 (`doc/notes/supply_mismatch.md`) |
+| The same, five mismatch samples at fast, outside CI (ps pk-pk) | ≤ 6 | | | 4.99 to 5.79 | `ring_psr` | e_mmfast (`doc/notes/supply_window.md`) |
 | The same on vdd alone, code bits on vdd (ps pk-pk) | ≤ 6 | 0.47 | 0.56 | 0.40 | `ring_psr` | CI |
 | Reference spur, Kvco and lock point measured in the run (dBc) | ≤ −32 | −90.3 | −87.5 | −92.4 | `pump_spur` | CI |
 | Kvco at the lock point of the band nearest 3.0 GHz (MHz/V) | | 627 | 626 | 528 | `pump_spur` | CI |
@@ -196,6 +197,8 @@ A release is cut from a commit whose CI ended green, by running the release bars
     signoff run --release signoff/sscg.toml
 
 With `--release`, signoff no longer takes the pending list as leave to fail. An item under a pending row fails, `tool:` rows included, so each run must end SIGNOFF PASS. The one exception is a row of the locked limits that carries `out_of_reach` with the records of three different attempts: signoff still measures it and prints it unmet with its figure, marks it as allowed to stand, and ends SIGNOFF OPEN rather than FAIL. A `[[fault]]` with `release = true` runs only in this mode (the project has none). Rows whose key holds no configuration's name are the project's own, and signoff does not read them, so they are cleared by hand before a release.
+
+At commit e3e5aa7, `signoff run --release signoff/ring.toml -j 3` ended SIGNOFF PASS (2026-12-24, after the CI run of that commit; an earlier attempt at the lowest priority beside CI timed out in `ring_bands` after 45 minutes and ended FAIL). `signoff run --release signoff/sscg.toml` was not run, because a whole run takes about 90 minutes, so its release verdict is not known; CI's ordinary run of it ended SIGNOFF PASS with no failed item, and no row of `signoff/pending` names that configuration. The project's own rows on the pending list, which signoff does not read, still stand, so no release is cut yet (table below).
 
 | Rows of `signoff/pending` | At a release | Why |
 |---|---|---|

@@ -130,3 +130,5 @@ Against main, B's corner fell by 0.28 ps at fast, 0.19 ps at slow and 0.45 ps at
 At slow, ngspice found no operating point for the bench's deck (`ring_bands.sp`). Gmin stepping and source stepping failed on a singular matrix at `xring.x1_e`, the emitter of the first stage's pair, and the transient then stopped, so no band was measured and the three band rows failed. The same run on main's drawn ring (`--out build/bands_main_slow`) passed the operating point and gave the CI figures (1.706 and 3.566 GHz, 3.78 %, 506 MHz/V), so the failure is B's.
 
 B is not kept, because a row that cannot be measured fails, and `spice/ring.sp` and `layout/ring.py` stay at r = 0.92 with five segments and xmpi at w=40u ng=4. Its supply figures are lower than main's at every corner, so a higher r is worth another attempt once its operating point at slow is found. Main's fast sample 3 (6.12 ps) stays on the pending list, and it is a single mismatch draw that no variant can repeat while the instance order moves. Note that `tests/faults/varactor_filter_to_vss.patch` carries rbl's line and the ratio comment as context, so it no longer applies to either variant's files and must be made again with any change of r.
+
+On the ring with the filtered varactor-bias tail and the 0.475 to 0.625 V window the five samples at fast give 4.99 to 5.79 ps (sample 3: 5.79 ps), inside the limit at r = 0.92 (run e_mmfast, `doc/notes/supply_window.md`).

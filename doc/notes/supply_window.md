@@ -52,8 +52,9 @@ At fast and the low level the tail group fell from 3.1 % to 0.1 % of the supply 
 | e_slow | slow | 0.546, 3.73 M | 0.490, 4.47 P | 0.644, 4.15 M | 4.47 | 1,529 |
 | e_fast | fast | 0.589, 3.65 P | 0.469, 5.19 M | 0.618, 3.30 P | 5.19 | 1,774 |
 | e_mm | tt, five samples | 0.542 to 0.646 | 0.464 to 0.524 | 0.610 to 0.690 | 3.27 to 4.21 | 664 to 854 a sample |
+| e_mmfast | fast, five samples | | 0.458 to 0.513, measured | | 4.99 to 5.79 | 888 to 1,052 a sample |
 
-The measured deviation stood at 1.14 times the prediction at tt (1.13 to 1.16 on the samples), 0.80 at slow on both measured levels and 1.02 at fast, so the prediction's scale varies with the corner while its order of the levels held wherever two or three levels were measured. At slow the low level is judged on its unscaled prediction, 4.47 ps, above the 4.15 ps measured at the high level.
+The measured deviation stood at 1.14 times the prediction at tt (1.13 to 1.16 on the samples), 0.80 at slow on both measured levels and 1.02 at fast, so the prediction's scale varies with the corner while its order of the levels held wherever two or three levels were measured. Run e_mmfast (`--corner fast --samples 5` at e3e5aa7, outside CI) measured the low level on every sample, with `prediction_scale` from 1.000 to 1.037. Sample 3, which gave 6.12 ps on the square floorplan, gives 5.79 ps, so the five fast samples now meet the 6 ps of `supply_deviation_mismatch`, whose CI row runs at tt alone. At slow the low level is judged on its unscaled prediction, 4.47 ps, above the 4.15 ps measured at the high level.
 
 ## Band plan
 

@@ -125,17 +125,17 @@ On the extracted ring (the CI of 11c6909) the loop kept band 13 (2.9682 GHz at v
 
 `make loop CORNER=slow` and `make loop CORNER=fast` were each run once outside CI on 2026-12-23, on the column layout of the ring before the varactor-bias filter and the narrowed window (the typical corner is CI's). The bench starts from band 12 at every corner and walks to the band nearest the target, so these runs take several more probe runs than the typical one.
 
-| Figure | slow (59028d8) | fast, first run (a171c0e) | fast (7edb3e9) |
-|---|---|---|---|
-| Band kept, at vmid (GHz) | 5, 3.0114 | 23, 2.9880 | 23, 2.9880 |
-| Kvco measured (MHz/V), preset vtune (V) | 612.1, 0.562 | | 476.3, 0.578 |
-| Locked, count errors | 1, 0 | no figure | 1, 0 |
-| Settling within 50 ps (µs), static phase error (ps) | 0.192, −2.5 | | 0.240, 24.6 |
-| Step agreement with the model (%) | 15.03 | | 5.63 |
-| Power of both rails (mW) | 40.41 | | 55.62 |
-| Bench CPU, wall time (s) | 3,442, 3,386 | | 4,958, 4,926 |
+| Figure | slow (59028d8) | fast, first run (a171c0e) | fast (7edb3e9) | slow, filtered tail (187e16c) |
+|---|---|---|---|---|
+| Band kept, at vmid (GHz) | 5, 3.0114 | 23, 2.9880 | 23, 2.9880 | 5 |
+| Kvco measured (MHz/V), preset vtune (V) | 612.1, 0.562 | | 476.3, 0.578 | 612.2, 0.562 |
+| Locked, count errors | 1, 0 | no figure | 1, 0 | 1, 0 |
+| Settling within 50 ps (µs), static phase error (ps) | 0.192, −2.5 | | 0.240, 24.6 | 0.192, 4.2 |
+| Step agreement with the model (%) | 15.03 | | 5.63 | 14.95 |
+| Power of both rails (mW) | 40.41 | | 55.62 | 40.41 |
+| Bench CPU, wall time (s) | 3,442, 3,386 | | 4,958, 4,926 | 3,404, 3,356 |
 
-The first fast run failed in its analysis: its closed run ended 128 ps after the last divider edge, before the next VCO crossing, and the phase analysis needed a crossing on each side of every divider edge it counted. The analysis now leaves out a last pair whose divider edge falls in the run's final VCO period (7edb3e9, with a test in `tests/test_phase.py`), and the rerun locked. No run needed a retry.
+`make loop CORNER=slow` was run once more on 2026-12-24 at 187e16c, on the ring with the filtered varactor-bias tail and the narrowed window, and locked with the same band and preset (last column). The same bench at fast on that commit (`signoff sim signoff/sscg.toml loop --corner fast --out build/loopd2_fast`) was still in its closed run when these lines were written, so it has no column. The first fast run failed in its analysis: its closed run ended 128 ps after the last divider edge, before the next VCO crossing, and the phase analysis needed a crossing on each side of every divider edge it counted. The analysis now leaves out a last pair whose divider edge falls in the run's final VCO period (7edb3e9, with a test in `tests/test_phase.py`), and the rerun locked. No run needed a retry.
 
 The schematic run's chain:
 
